@@ -1,0 +1,23 @@
+# Combined 5.2 GHz power amplifier
+
+CELLS := pa_stage pa_reference wilkinson_split wilkinson_combine collector_feed pa_detector
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON ?= python3
+
+.PHONY: all netlist test signoff main clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/symbols/*.sym) | build/xschem
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+
+build/xschem:
+	mkdir -p $@
+
+clean:
+	rm -rf build

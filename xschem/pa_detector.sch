@@ -1,0 +1,12 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=RF}
+C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=VDD}
+C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=VSS}
+C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=IBIAS}
+C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VDET}
+C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=VREF}
