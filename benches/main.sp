@@ -1,11 +1,28 @@
-* trial
-.include spice/top.spice
-xtop c b topx
-vc c 0 1.2
-vb b 0 0.85
+* main: 5.2 GHz tone at -10 dBm available, both branches on, 50 ohm in and out
+.include spice/combined_pa.spice
+.include benches/supply.inc
+.param fin=5.2e9 pavs_dbm=-10
+.param vsrc_peak={2*sqrt(2*50*1e-3*pwr(10, pavs_dbm/10))}
+
+* supplies through their leads
+Vcc vcc_src 0 {vdd}
+xleadcc vcc_src VCC supply_lead
+Vdd vdd_src 0 {vdd}
+xleaddd vdd_src VDD supply_lead
+Vdisa DISA 0 0
+Vdisb DISB 0 0
+
+* 50 ohm source with a 1 ns amplitude ramp, 50 ohm load
+Venv env 0 pwl(0 0 1n 1)
+Brf src 0 v={vsrc_peak}*v(env)*sin(2*pi*fin*time)
+Rsource src RFIN 50
+Rload RFOUT 0 50
+
+xdut RFIN RFOUT VCC VDD 0 DISA DISB VDET VREF combined_pa
+
 .control
-op
-print i(vc)
-echo "gain_db = 10"
+save v(src) v(rfin) v(rfout) i(vcc) i(vdd) v(xdut.xcore.outa) v(xdut.xcore.outb)
+tran 2p 12n
+wrdata main.dat v(src) v(rfin) v(rfout) i(vcc) i(vdd)
 .endc
 .end

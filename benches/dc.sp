@@ -1,0 +1,33 @@
+* dc: supply power with no RF, both branches on, then each branch alone
+.include spice/combined_pa.spice
+.include benches/supply.inc
+.param disa=0 disb=0
+
+Vcc vcc_src 0 {vdd}
+xleadcc vcc_src VCC supply_lead
+Vdd vdd_src 0 {vdd}
+xleaddd vdd_src VDD supply_lead
+Vdisa DISA 0 {disa*vdd}
+Vdisb DISB 0 {disb*vdd}
+Rsource RFIN 0 50
+Rload RFOUT 0 50
+
+xdut RFIN RFOUT VCC VDD 0 DISA DISB VDET VREF combined_pa
+
+* Idle currents come from a transient, because a failed operating point
+* would silently become a transient one.
+.control
+save v(vcc_src) i(vcc) v(vdd_src) i(vdd)
+tran 0.1n 200n
+wrdata dc_both.dat v(vcc_src) i(vcc) v(vdd_src) i(vdd)
+alterparam disa=1
+reset
+tran 0.1n 200n
+wrdata dc_a_disabled.dat v(vcc_src) i(vcc) v(vdd_src) i(vdd)
+alterparam disa=0
+alterparam disb=1
+reset
+tran 0.1n 200n
+wrdata dc_b_disabled.dat v(vcc_src) i(vcc) v(vdd_src) i(vdd)
+.endc
+.end

@@ -1,0 +1,73 @@
+"""P1dB and PAE from the compression staircase, with the collector headroom at P1dB."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import numpy as np
+
+from pa.measure import (MeasureError, available_power, dbm, delivered_power, load_power, main, mean_over,
+                        p1db, phasor, plateaus, read_wrdata)
+
+FREQUENCY = 5.2e9
+MEASURED = 10e-9
+LEAST_STEP = 20e-9
+NAMES = ["env", "src", "rfin", "rfout", "vcc", "icc", "vdd", "idd", "outa", "outb"]
+
+
+def steps(data):
+    """Available input, output and delivered input power and DC power of each step."""
+    time = data["x"]
+    rows = []
+    for start, stop, level in plateaus(time, data["env"], LEAST_STEP):
+        if level <= 0:
+            continue
+        window = (stop - MEASURED, stop)
+        source = phasor(time, data["src"], FREQUENCY, *window)
+        node = phasor(time, data["rfin"], FREQUENCY, *window)
+        output = phasor(time, data["rfout"], FREQUENCY, *window)
+        supply = -mean_over(time, data["vcc"] * data["icc"] + data["vdd"] * data["idd"], *window)
+        rows.append((dbm(available_power(source)), dbm(load_power(output)),
+                     delivered_power(node, source), supply, start, stop))
+    if len(rows) < 3:
+        raise MeasureError(f"{len(rows)} drive steps found in the envelope, too few")
+    return np.array(rows)
+
+
+def measure(folder):
+    data = read_wrdata(os.path.join(folder, "compression.dat"), NAMES)
+    time = data["x"]
+    table = steps(data)
+    pin, pout, delivered, supply = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    p1db_out, p1db_in = p1db(pin, pout)
+
+    # PAE interpolated at the 1 dB point
+    pae = 100 * (1e-3 * 10 ** (pout / 10) - delivered) / supply
+    pae_at_p1db = float(np.interp(p1db_in, pin, pae))
+
+    # Collector headroom in the step nearest P1dB
+    nearest = int(np.argmin(np.abs(pin - p1db_in)))
+    window = (table[nearest, 5] - MEASURED, table[nearest, 5])
+    chosen = (time >= window[0]) & (time <= window[1])
+    collector_dc = min(mean_over(time, data["outa"], *window), mean_over(time, data["outb"], *window))
+    collector_least = float(min(data["outa"][chosen].min(), data["outb"][chosen].min()))
+
+    # Supply current drift over the held overdrive step
+    start, stop = table[-1, 4], table[-1, 5]
+    first = mean_over(time, data["icc"], start + 5e-9, start + 15e-9)
+    last = mean_over(time, data["icc"], stop - 10e-9, stop)
+    drift = 100 * (last - first) / first
+
+    return [
+        ("p1db_dbm", p1db_out),
+        ("pae_pct", pae_at_p1db),
+        ("gain_small_signal_db", float(pout[0] - pin[0])),
+        ("p1db_input_dbm", p1db_in),
+        ("collector_dc_v", collector_dc),
+        ("collector_least_v", collector_least),
+        ("overdrive_icc_drift_pct", drift),
+    ]
+
+
+if __name__ == "__main__":
+    main(measure)

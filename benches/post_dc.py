@@ -1,0 +1,34 @@
+"""DC power with both branches on, and the VCC current of each half alone."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from pa.measure import main, mean_over, read_wrdata
+
+WINDOW = (150e-9, 200e-9)
+
+
+def supplies(path):
+    """Mean power and mean VCC and VDD currents over the window."""
+    data = read_wrdata(path, ["vcc", "icc", "vdd", "idd"])
+    time = data["x"]
+    power = -mean_over(time, data["vcc"] * data["icc"] + data["vdd"] * data["idd"], *WINDOW)
+    return power, -mean_over(time, data["icc"], *WINDOW), -mean_over(time, data["idd"], *WINDOW)
+
+
+def measure(folder):
+    power, icc, idd = supplies(os.path.join(folder, "dc_both.dat"))
+    _, icc_b_alone, _ = supplies(os.path.join(folder, "dc_a_disabled.dat"))
+    _, icc_a_alone, _ = supplies(os.path.join(folder, "dc_b_disabled.dat"))
+    return [
+        ("power_mw", 1e3 * power),
+        ("icc_ma", 1e3 * icc),
+        ("idd_ma", 1e3 * idd),
+        ("icc_a_alone_ma", 1e3 * icc_a_alone),
+        ("icc_b_alone_ma", 1e3 * icc_b_alone),
+    ]
+
+
+if __name__ == "__main__":
+    main(measure)

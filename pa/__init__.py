@@ -1,0 +1,1 @@
+"""Measurement and model code of the combined 5.2 GHz power amplifier."""
