@@ -1,0 +1,175 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from pa.measure import (MeasureError, available_power, dbm, load_power, network, p1db, phasor, plateaus,
+                        read_wrdata, rollett, settle_time)
+
+import post_sparams
+import post_stability
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+F = 5.2e9
+
+
+def uneven_time(stop, count=20000, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / steps.sum()
+
+
+# Tones
+
+def test_phasor_amplitude_and_phase():
+    time = uneven_time(4e-9)
+    signal = 0.3 * np.cos(2 * math.pi * F * time + math.radians(40)) + 0.05
+    value = phasor(time, signal, F, 2e-9, 4e-9)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3)
+    assert math.degrees(np.angle(value)) == pytest.approx(40, abs=0.2)
+
+
+def test_phasor_sign_of_sine():
+    time = uneven_time(4e-9)
+    plus = phasor(time, np.sin(2 * math.pi * F * time), F, 2e-9, 4e-9)
+    minus = phasor(time, -np.sin(2 * math.pi * F * time), F, 2e-9, 4e-9)
+    assert math.degrees(np.angle(plus)) == pytest.approx(-90, abs=0.2)
+    assert math.degrees(np.angle(minus)) == pytest.approx(90, abs=0.2)
+
+
+def test_phasor_rejects_wrong_period():
+    time = uneven_time(4e-9)
+    signal = np.cos(2 * math.pi * F * time)
+    assert abs(phasor(time, signal, F / 2, 2e-9, 4e-9)) < 0.01
+    assert abs(phasor(time, signal, 2 * F, 2e-9, 4e-9)) < 0.01
+
+
+def test_power_and_gain():
+    # 1 V peak into 50 ohm is 10 mW; a 0.2 V source peak has 0.1 mW available
+    assert dbm(load_power(1.0)) == pytest.approx(10.0, abs=1e-9)
+    assert dbm(available_power(0.2)) == pytest.approx(-10.0, abs=1e-9)
+    time = uneven_time(4e-9)
+    source = phasor(time, 0.2 * np.sin(2 * math.pi * F * time), F, 2e-9, 4e-9)
+    output = phasor(time, 0.4 * np.sin(2 * math.pi * F * time), F, 2e-9, 4e-9)
+    gain = dbm(load_power(output)) - dbm(available_power(source))
+    assert gain == pytest.approx(20 * math.log10(4), abs=0.01)
+
+
+def test_window_outside_run_fails():
+    time = uneven_time(4e-9)
+    with pytest.raises(MeasureError):
+        phasor(time, np.zeros_like(time), F, 3e-9, 5e-9)
+
+
+# Compression
+
+def rapp(pin_dbm, gain_db=11.0, psat_dbm=16.0, smoothness=2.0):
+    """Rapp AM-AM curve, output power in dBm."""
+    vin = 10 ** ((pin_dbm + gain_db) / 20)
+    vsat = 10 ** (psat_dbm / 20)
+    return 20 * np.log10(vin / (1 + (vin / vsat) ** (2 * smoothness)) ** (1 / (2 * smoothness)))
+
+
+def test_p1db_of_known_curve():
+    fine = np.linspace(-20, 15, 35001)
+    compression = rapp(fine) - fine - 11.0
+    exact = rapp(fine)[np.argmin(np.abs(compression + 1))]
+    steps = np.concatenate([np.arange(-16, -3, 3.0), np.arange(-2, 10, 0.5)])
+    measured, _ = p1db(steps, rapp(steps))
+    assert measured == pytest.approx(exact, abs=0.05)
+
+
+def test_p1db_not_reached_fails():
+    steps = np.arange(-20, -5, 1.0)
+    with pytest.raises(MeasureError, match="never fell"):
+        p1db(steps, steps + 11)
+
+
+def test_plateaus_find_steps():
+    time = np.linspace(0, 100e-9, 10001)
+    level = np.interp(time, [0, 1e-9, 30e-9, 31e-9, 60e-9, 61e-9, 100e-9], [0, 1, 1, 2, 2, 3, 3])
+    found = plateaus(time, level, 20e-9)
+    assert [round(step[2]) for step in found] == [1, 2, 3]
+
+
+# Two-ports
+
+def test_rollett_known_two_port():
+    frequency = np.array([1e9, 2e9])
+    ones = np.ones(2, complex)
+    k, delta = rollett(network(frequency, 0.5 * ones, 2 * ones, 0.1 * ones, 0.4 * ones))
+    assert k == pytest.approx([1.475, 1.475])
+    assert delta == pytest.approx([0.0, 0.0], abs=1e-12)
+    k, delta = rollett(network(frequency, 0.5 * ones, 2 * ones, -0.1 * ones, 0.4 * ones))
+    assert delta == pytest.approx([0.4, 0.4])
+
+
+def write_sparams(path, frequency, s11, s21, s12, s22):
+    with open(path, "w") as handle:
+        for index, f in enumerate(frequency):
+            row = []
+            for value in (s11[index], s21[index], s12[index], s22[index]):
+                row += [f, value.real, value.imag]
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sparams_worst_in_both_orders(tmp_path, order):
+    frequency = np.array([5.0e9, 5.15e9, 5.25e9, 5.35e9, 5.5e9])
+    s21 = np.array([0.1, 3.0, 4.0, 3.5, 0.1])[::order].astype(complex)
+    s11 = np.array([0.9, 0.2, 0.1, 0.3, 0.9])[::order].astype(complex)
+    s22 = np.array([0.9, 0.4, 0.2, 0.1, 0.9])[::order].astype(complex)
+    write_sparams(tmp_path / "sparams.dat", frequency, s11, s21, 0.01 * np.ones(5, complex), s22)
+    figures = dict(post_sparams.measure(str(tmp_path)))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(3.0))
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(0.3))
+    assert figures["s22_db"] == pytest.approx(20 * math.log10(0.4))
+
+
+def test_stability_one_value_per_state(tmp_path):
+    frequency = np.linspace(1e9, 20e9, 5)
+    ones = np.ones(5, complex)
+    for state, s12 in [("both", 0.1), ("a_disabled", 0.2), ("b_disabled", 0.05)]:
+        write_sparams(tmp_path / f"stability_{state}.dat", frequency, 0.5 * ones, 2 * ones, s12 * ones, 0.4 * ones)
+    figures = post_stability.measure(str(tmp_path))
+    k_values = [value for name, value in figures if name == "k_min"]
+    assert len(k_values) == 3
+    assert k_values[1] < k_values[0] < k_values[2]
+
+
+# Settling
+
+def test_settle_time():
+    time = np.linspace(0, 10e-6, 10001)
+    signal = 1 - np.exp(-np.clip(time - 1e-6, 0, None) / 0.5e-6)
+    assert settle_time(time, signal, 1e-6, 0.02, 1e-6) == pytest.approx(0.5e-6 * math.log(50), rel=0.01)
+
+
+# Missing and garbled simulator output
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_wrdata(str(tmp_path / "absent.dat"), ["a"])
+
+
+def test_empty_file():
+    with pytest.raises(MeasureError, match="too few"):
+        read_wrdata(os.path.join(CASES, "empty.dat"), ["a"])
+
+
+def test_garbled_file():
+    with pytest.raises(MeasureError):
+        read_wrdata(os.path.join(CASES, "garbled.dat"), ["a", "b"])
+
+
+@pytest.mark.parametrize("script", ["post_main.py", "post_dc.py", "post_sparams.py", "post_stability.py",
+                                    "post_compression.py", "post_testmode.py"])
+def test_post_script_fails_without_output(tmp_path, script):
+    benches = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
+    result = subprocess.run([sys.executable, os.path.join(benches, script)], capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode != 0
+    assert "measurement failed" in result.stderr
+    assert " = " not in result.stdout
