@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff main clean
+.PHONY: all netlist test main clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -21,3 +21,16 @@ build/xschem:
 
 clean:
 	rm -rf build
+
+# the test command: the project's own tests, then the sign-off of every configuration
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -q 'SIGNOFF \(PASS\|OPEN\)' || exit 1; \
+	done
+
+# the main benches at the typical corner, with their figures
+main: netlist
+	@for bench in main dc sparams; do signoff sim signoff/combined_pa.toml $$bench --corner tt; done

@@ -12,3 +12,209 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=IBIAS}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=DIS}
 C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=BDRIVE}
 C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=BFEED}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUT}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=B1}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=E1}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/rsil.sym} 20 120 0 0 {name=RE1 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 20 90 0 0 {name=l5 lab=E1}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l6 lab=VSS}
+C {sg13g2_pr/rppd.sym} -60 -160 0 0 {name=RF1 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -60 -190 0 0 {name=l7 lab=BFEED}
+C {devices/lab_pin.sym} -60 -130 0 0 {name=l8 lab=B1}
+C {sg13g2_pr/rppd.sym} -120 -160 0 0 {name=RB1 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -120 -190 0 0 {name=l9 lab=IN}
+C {devices/lab_pin.sym} -120 -130 0 0 {name=l10 lab=B1}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l11 lab=OUT}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l12 lab=B2}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l13 lab=E2}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l14 lab=VSS}
+C {sg13g2_pr/rsil.sym} 220 120 0 0 {name=RE2 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 220 90 0 0 {name=l15 lab=E2}
+C {devices/lab_pin.sym} 220 150 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/rppd.sym} 140 -160 0 0 {name=RF2 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 140 -190 0 0 {name=l17 lab=BFEED}
+C {devices/lab_pin.sym} 140 -130 0 0 {name=l18 lab=B2}
+C {sg13g2_pr/rppd.sym} 80 -160 0 0 {name=RB2 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 80 -190 0 0 {name=l19 lab=IN}
+C {devices/lab_pin.sym} 80 -130 0 0 {name=l20 lab=B2}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l21 lab=OUT}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l22 lab=B3}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l23 lab=E3}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/rsil.sym} 420 120 0 0 {name=RE3 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l25 lab=E3}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l26 lab=VSS}
+C {sg13g2_pr/rppd.sym} 340 -160 0 0 {name=RF3 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 340 -190 0 0 {name=l27 lab=BFEED}
+C {devices/lab_pin.sym} 340 -130 0 0 {name=l28 lab=B3}
+C {sg13g2_pr/rppd.sym} 280 -160 0 0 {name=RB3 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 280 -190 0 0 {name=l29 lab=IN}
+C {devices/lab_pin.sym} 280 -130 0 0 {name=l30 lab=B3}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l31 lab=OUT}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l32 lab=B4}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l33 lab=E4}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l34 lab=VSS}
+C {sg13g2_pr/rsil.sym} 620 120 0 0 {name=RE4 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 620 90 0 0 {name=l35 lab=E4}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/rppd.sym} 540 -160 0 0 {name=RF4 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 540 -190 0 0 {name=l37 lab=BFEED}
+C {devices/lab_pin.sym} 540 -130 0 0 {name=l38 lab=B4}
+C {sg13g2_pr/rppd.sym} 480 -160 0 0 {name=RB4 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 480 -190 0 0 {name=l39 lab=IN}
+C {devices/lab_pin.sym} 480 -130 0 0 {name=l40 lab=B4}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l41 lab=OUT}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l42 lab=B5}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l43 lab=E5}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/rsil.sym} 820 120 0 0 {name=RE5 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 820 90 0 0 {name=l45 lab=E5}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l46 lab=VSS}
+C {sg13g2_pr/rppd.sym} 740 -160 0 0 {name=RF5 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 740 -190 0 0 {name=l47 lab=BFEED}
+C {devices/lab_pin.sym} 740 -130 0 0 {name=l48 lab=B5}
+C {sg13g2_pr/rppd.sym} 680 -160 0 0 {name=RB5 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 680 -190 0 0 {name=l49 lab=IN}
+C {devices/lab_pin.sym} 680 -130 0 0 {name=l50 lab=B5}
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l51 lab=OUT}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l52 lab=B6}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l53 lab=E6}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/rsil.sym} 1020 120 0 0 {name=RE6 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1020 90 0 0 {name=l55 lab=E6}
+C {devices/lab_pin.sym} 1020 150 0 0 {name=l56 lab=VSS}
+C {sg13g2_pr/rppd.sym} 940 -160 0 0 {name=RF6 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 940 -190 0 0 {name=l57 lab=BFEED}
+C {devices/lab_pin.sym} 940 -130 0 0 {name=l58 lab=B6}
+C {sg13g2_pr/rppd.sym} 880 -160 0 0 {name=RB6 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 880 -190 0 0 {name=l59 lab=IN}
+C {devices/lab_pin.sym} 880 -130 0 0 {name=l60 lab=B6}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l61 lab=OUT}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l62 lab=B7}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l63 lab=E7}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l64 lab=VSS}
+C {sg13g2_pr/rsil.sym} 1220 120 0 0 {name=RE7 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1220 90 0 0 {name=l65 lab=E7}
+C {devices/lab_pin.sym} 1220 150 0 0 {name=l66 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1140 -160 0 0 {name=RF7 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1140 -190 0 0 {name=l67 lab=BFEED}
+C {devices/lab_pin.sym} 1140 -130 0 0 {name=l68 lab=B7}
+C {sg13g2_pr/rppd.sym} 1080 -160 0 0 {name=RB7 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1080 -190 0 0 {name=l69 lab=IN}
+C {devices/lab_pin.sym} 1080 -130 0 0 {name=l70 lab=B7}
+C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l71 lab=OUT}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l72 lab=B8}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l73 lab=E8}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l74 lab=VSS}
+C {sg13g2_pr/rsil.sym} 1420 120 0 0 {name=RE8 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1420 90 0 0 {name=l75 lab=E8}
+C {devices/lab_pin.sym} 1420 150 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1340 -160 0 0 {name=RF8 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1340 -190 0 0 {name=l77 lab=BFEED}
+C {devices/lab_pin.sym} 1340 -130 0 0 {name=l78 lab=B8}
+C {sg13g2_pr/rppd.sym} 1280 -160 0 0 {name=RB8 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1280 -190 0 0 {name=l79 lab=IN}
+C {devices/lab_pin.sym} 1280 -130 0 0 {name=l80 lab=B8}
+T {eight Nx=10 devices, 80 units: fast_hot peak under 0.8 ikf; 3.5 ohm rsil ballast each} 0 180 0 0 0.2 0.2 {}
+T {1508 ohm feeds isolate the rail at RF; 104 ohm series base resistors for stability} 0 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=RFB w=2u l=2.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -300 270 0 0 {name=l81 lab=OUT}
+C {devices/lab_pin.sym} -300 330 0 0 {name=l82 lab=FB}
+C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=CFB model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 270 0 0 {name=l83 lab=FB}
+C {devices/lab_pin.sym} -200 330 0 0 {name=l84 lab=IN}
+T {351 ohm feedback sets the output resistance and the gain; 2.0 pF DC block} -340 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 300 0 0 {name=RSTAB w=20u l=1.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -500 270 0 0 {name=l85 lab=IN}
+C {devices/lab_pin.sym} -500 330 0 0 {name=l86 lab=STAB}
+C {sg13g2_pr/cap_cmim.sym} -500 420 0 0 {name=CSTAB model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -500 390 0 0 {name=l87 lab=STAB}
+C {devices/lab_pin.sym} -500 450 0 0 {name=l88 lab=VSS}
+T {16 ohm shunt R-C on IN: K above 1 from 1 GHz up} -700 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 300 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1820 270 0 1 {name=l89 lab=IBIAS}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l90 lab=BR}
+C {devices/lab_pin.sym} 1820 330 0 1 {name=l91 lab=ER}
+C {devices/lab_pin.sym} 1820 300 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/rsil.sym} 1820 420 0 0 {name=RR w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1820 390 0 0 {name=l93 lab=ER}
+C {devices/lab_pin.sym} 1820 450 0 0 {name=l94 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=RFR w=0.5u l=90u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1700 170 0 0 {name=l95 lab=BFEED}
+C {devices/lab_pin.sym} 1700 230 0 0 {name=l96 lab=BR}
+T {replica: one Nx=1 unit at IBIAS; its ballast also covers the density and self-heating offset to the array} 1860 300 0 0 0.2 0.2 {}
+C {symbols/lv_nmos.sym} 2100 300 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=10u l=0.5u ng=4 as=3.4p ad=3.4p ps=22.7u pd=22.7u}
+C {devices/lab_pin.sym} 2120 270 0 1 {name=l97 lab=PG}
+C {devices/lab_pin.sym} 2120 330 0 1 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l99 lab=IBIAS}
+C {devices/lab_pin.sym} 2120 300 0 1 {name=l100 lab=VSS}
+C {symbols/lv_pmos.sym} 2300 100 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=15u l=0.3u ng=4 as=5.1p ad=5.1p ps=32.7u pd=32.7u}
+C {devices/lab_pin.sym} 2320 70 0 1 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 2320 130 0 1 {name=l102 lab=PG}
+C {devices/lab_pin.sym} 2280 100 0 0 {name=l103 lab=PG}
+C {devices/lab_pin.sym} 2320 100 0 1 {name=l104 lab=VDD}
+C {symbols/lv_pmos.sym} 2500 100 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=60u l=0.3u ng=16 as=20.4p ad=20.4p ps=131u pd=131u}
+C {devices/lab_pin.sym} 2520 70 0 1 {name=l105 lab=VDD}
+C {devices/lab_pin.sym} 2520 130 0 1 {name=l106 lab=BDRIVE}
+C {devices/lab_pin.sym} 2480 100 0 0 {name=l107 lab=PG}
+C {devices/lab_pin.sym} 2520 100 0 1 {name=l108 lab=VDD}
+T {MP2 at four times MP1 keeps under 0.2 V of drop at slow_cold} 2300 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=RZ w=1u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2100 470 0 0 {name=l109 lab=IBIAS}
+C {devices/lab_pin.sym} 2100 530 0 0 {name=l110 lab=ZC}
+C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CZ model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 570 0 0 {name=l111 lab=ZC}
+C {devices/lab_pin.sym} 2100 630 0 0 {name=l112 lab=VSS}
+T {R-C on the replica collector: integrator at DC, resistive near the crossover} 2140 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 100 0 0 {name=RSB w=0.5u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2700 70 0 0 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 2700 130 0 0 {name=l114 lab=SB}
+C {symbols/lv_nmos.sym} 2700 300 0 0 {name=MSB model=sg13_lv_nmos spiceprefix=X w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 2720 270 0 1 {name=l115 lab=SB}
+C {devices/lab_pin.sym} 2720 330 0 1 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 2680 300 0 0 {name=l117 lab=SB}
+C {devices/lab_pin.sym} 2720 300 0 1 {name=l118 lab=VSS}
+C {symbols/lv_nmos.sym} 2900 300 0 0 {name=MSK model=sg13_lv_nmos spiceprefix=X w=10u l=1u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u}
+C {devices/lab_pin.sym} 2920 270 0 1 {name=l119 lab=BDRIVE}
+C {devices/lab_pin.sym} 2920 330 0 1 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 2880 300 0 0 {name=l121 lab=SB}
+C {devices/lab_pin.sym} 2920 300 0 1 {name=l122 lab=VSS}
+T {standing sink keeps MP2 sourcing when avalanche reverses the base current} 2700 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3100 300 0 0 {name=CR1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 270 0 0 {name=l123 lab=BFEED}
+C {devices/lab_pin.sym} 3100 330 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3200 300 0 0 {name=CR2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 270 0 0 {name=l125 lab=BFEED}
+C {devices/lab_pin.sym} 3200 330 0 0 {name=l126 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3300 300 0 0 {name=CR3 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 270 0 0 {name=l127 lab=BFEED}
+C {devices/lab_pin.sym} 3300 330 0 0 {name=l128 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3400 300 0 0 {name=CR4 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 270 0 0 {name=l129 lab=BFEED}
+C {devices/lab_pin.sym} 3400 330 0 0 {name=l130 lab=VSS}
+T {20 pF rail decoupling: dominant pole of the base loop} 3100 360 0 0 0.2 0.2 {}
+C {symbols/lv_nmos.sym} 3600 300 0 0 {name=MD1 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 3620 270 0 1 {name=l131 lab=IBIAS}
+C {devices/lab_pin.sym} 3620 330 0 1 {name=l132 lab=VSS}
+C {devices/lab_pin.sym} 3580 300 0 0 {name=l133 lab=DIS}
+C {devices/lab_pin.sym} 3620 300 0 1 {name=l134 lab=VSS}
+C {symbols/lv_nmos.sym} 3800 300 0 0 {name=MD2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u}
+C {devices/lab_pin.sym} 3820 270 0 1 {name=l135 lab=BDRIVE}
+C {devices/lab_pin.sym} 3820 330 0 1 {name=l136 lab=VSS}
+C {devices/lab_pin.sym} 3780 300 0 0 {name=l137 lab=DIS}
+C {devices/lab_pin.sym} 3820 300 0 1 {name=l138 lab=VSS}
+C {symbols/lv_nmos.sym} 4000 300 0 0 {name=MPD model=sg13_lv_nmos spiceprefix=X w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {devices/lab_pin.sym} 4020 270 0 1 {name=l139 lab=DIS}
+C {devices/lab_pin.sym} 4020 330 0 1 {name=l140 lab=VSS}
+C {devices/lab_pin.sym} 3980 300 0 0 {name=l141 lab=VDD}
+C {devices/lab_pin.sym} 4020 300 0 1 {name=l142 lab=VSS}
+T {DIS high diverts IBIAS, starves the driver and grounds the rail; MPD is the weak pull-down} 3600 380 0 0 0.2 0.2 {}
