@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main clean
+.PHONY: all netlist test main design clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -34,3 +34,14 @@ test: netlist
 # the main benches at the typical corner, with their figures
 main: netlist
 	@for bench in main dc sparams; do signoff sim signoff/combined_pa.toml $$bench --corner tt; done
+
+# design runs, recorded in runs/ (failures too)
+design: netlist
+	$(PYTHON) design/stage_y22.py
+	$(PYTHON) design/loadpull.py
+	$(PYTHON) design/dividers.py
+	mkdir -p build/design && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/
+	cd build/design && PDK=ihp-sg13g2 ngspice -b ../../design/feed_lead.sp > feed_lead.log
+	! grep -i error build/design/feed_lead.log
+	design/run_corners.sh design/reference_corners.sp build/design/reference_corners.raw
+	design/run_corners.sh design/detector_law.sp build/design/detector_law.raw
