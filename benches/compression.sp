@@ -33,7 +33,7 @@ xdut RFIN RFOUT VCC VDD 0 DISA DISB VDET VREF combined_pa
 
 .control
 save v(env) v(src) v(rfin) v(rfout) v(vcc_src) i(vcc) v(vdd_src) i(vdd) v(xdut.xcore.outa) v(xdut.xcore.outb)
-tran 2p 820n
+tran 4p 820n
 wrdata compression.dat v(env) v(src) v(rfin) v(rfout) v(vcc_src) i(vcc) v(vdd_src) i(vdd) v(xdut.xcore.outa) v(xdut.xcore.outb)
 .endc
 .end

@@ -1,0 +1,75 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and the fix now in the design.
+
+Stage and bias
+--------------
+
+Double-integrator bias loop
+   With the replica collector left at high impedance, that node and the rail capacitor were two
+   integrators and the loop had no phase margin. A plain resistor on the node would have stolen
+   IBIAS. A series R-C (2 kohm, 2 pF) on the replica collector keeps the DC current exact and is
+   resistive near crossover, which gives 56 to 74 degrees in the stage fixture.
+
+Too much stage gain, K below 1
+   Small ballast (1.75 ohm), 250 ohm feedback and small base resistors gave 20 dB of gain, an input of
+   6 - j11 ohm and K of about 0.53 at 11 to 16 GHz, because the base capacitance and transit phase make
+   plain shunt feedback conditionally stable. 104 ohm base resistors per device, 3.5 ohm ballast,
+   351 ohm feedback and a 16 ohm plus 9.6 pF shunt on IN gave K of at least 1.02 at every corner.
+
+Shunt feedback alone cannot set both port resistances
+   The input and output resistance equations between 12 and 18 ohm ports ask for a negative
+   transconductance. A larger ballast lowers Gm and a lossy shunt sets the input. The input is still
+   about 9 ohm rather than 12.
+
+Array current low after the ballast change
+   The replica runs at 0.2 mA a unit against 0.625 mA a unit in the array, so a larger array ballast
+   lowered the array current (37 mA, then 45.8 mA). The replica ballast was raised to 441 ohm, which
+   gives 46.7 to 50.2 mA over the corners with an ideal IBIAS.
+
+``ac list`` is no ngspice sweep
+   The first stage Y22 run stopped with "Missing DEC, OCT, or LIN". It now sweeps ``ac lin`` and
+   picks the three frequencies.
+
+Passives
+--------
+
+Coil self-resonance at 32.3 GHz
+   The shunt capacitor was sized for the nominal inductance, but the loss branch lowers the
+   inductance at high frequency. The capacitor went from 28.1 to 32.2 fF nH and the loss resistor was
+   refitted, which puts the resonance at 30.0 GHz.
+
+Combiner loss with a small decoupling
+   With 8 pF of undamped decoupling VCC sat at 2.2 ohm at 5.2 GHz. The even-mode choke currents flow
+   through it, so the chokes' effective Q halved and the combiner lost 0.24 dB more. 20 pF undamped
+   plus six 20 pF cmim each with 12 ohm of rsil bring VCC to 1.2 ohm and damp the lead resonance.
+
+Splitter DC block ate the arm-end capacitance
+   A 10 pF block left only 26 fF of shunt capacitance at the arm end, nothing to retune against a
+   capacitive stage input. A 20 pF block leaves 0.34 pF.
+
+Lead resonance hidden by grounded collectors
+   With the collectors grounded the chokes short VCC at low frequency. The feed run leaves them open,
+   as a class-A collector nearly is.
+
+Coil cells not found by the sign-off
+   The dividers and the feed call the ``coil`` subcircuit, which the sign-off looks for among the
+   cells. The coil model is listed as a cell of the configuration rather than only included.
+
+Reference and detector
+----------------------
+
+Start-up released too early
+   The first start-up device let go at a base voltage of about 0.3 V, before the bipolars conduct,
+   and the reference sat at 54 uA. It now senses the PTAT current (a PMOS copy against a 1 uA
+   pull-down) and injects into the base node while that current is absent.
+
+Reference loop oscillated
+   The core has two high-impedance nodes. With only gate capacitance it relaxed with a 2.7 us period.
+   Miller capacitors of 1 to 4 pF alone still oscillated, and 10 pF to VDD was stable but slow to
+   start. 2 pF with 22 kohm in series is stable at all five corners (7.9 kohm still rang at fast_hot).
+
+Detector settling band below its ripple
+   The hold ripple (4 uA into 0.3 pF at 5.2 GHz, about 2.6 mV peak to peak) crossed a 2 mV band on
+   every cycle. The detector settling is measured against a 5 mV band.

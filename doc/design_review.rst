@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, with nothing simulated.
+A second reading added the supply-lead case (S1). Each finding below has its failing case, the fix
+that is in the design, and the run that covers it. "Exists" says whether that run is in the project
+now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - R1
+     - serious
+     - A class-A collector is nearly a current source, so RFOUT would see 4 to 10 ohm through the
+       combiner and S22 would sit near -3 dB.
+     - Collector-to-base rppd and cmim feedback in ``pa_stage`` (351 ohm, 2 pF) sets the stage's
+       parallel output resistance to 36 to 51 ohm.
+     - ``design/stage_y22.sp`` (exists, the parallel form 1/Re(Y22) is recorded, and the series form
+       Re(1/Y22) of 7 to 11 ohm with it); ``sparams`` row s22 at every corner (exists).
+   * - R2
+     - serious
+     - The arm loss is 0.7 to 0.9 dB and a coil with only its RF resistance drops up to 174 mV of
+       DC, so P1dB at slow_hot falls to 11 to 12.3 dBm with a 28 ohm load.
+     - 50 mA a stage, Z2 of 18 ohm set at slow_hot, coil model with 0.5 ohm per nH of DC
+       resistance, chokes of 1.1 nH.
+     - Transient load-pull at slow_hot (exists, run with the ideal placeholder coil: 12.5 dBm at
+       15 to 18 ohm); ``compression`` prints the collector DC voltage and least collector voltage at
+       the P1dB step (exists, collector to ground rather than Vce).
+   * - R3
+     - serious
+     - A constant-gm reference moves the stage current by 0.57 to 1.8 times over the corners.
+     - PTAT plus CTAT reference in rppd, self-biased with start-up.
+     - ``design/reference_corners.sp`` (exists, IA within -8.9 to +11.1% of typical); ``dc`` prints
+       the VCC current at every corner (exists); ``main`` prints the supply currents (exists, not
+       yet split by stage).
+   * - R4
+     - serious
+     - Past P1dB at the fast corners the avalanche current reverses the array's base current and a
+       source-only driver turns off, so the current runs away.
+     - Standing NMOS sink of about 250 uA on the base rail.
+     - ``compression`` holds 5 dB past P1dB for 100 ns and prints the drift of the supply current
+       (exists); the least driver current is not printed yet.
+   * - R5
+     - serious
+     - Divider, choke and block losses of up to 2.2 dB at wcs caps with a 2.3 dB lower
+       transconductance give 8.0 to 8.9 dB of gain at slow_hot.
+     - Stage gain set by the feedback ratio.
+     - ``sparams`` and ``main`` at slow_hot (exist); divider-only .sp at wcs caps
+       (``design/dividers.sp``, exists). The stage gain still spreads 12.7 to 15.7 dB over the
+       corners, against a plan of under 1 dB.
+   * - R6
+     - moderate
+     - With 40 units the peak current per unit passes ikf at the fast corners.
+     - 80 units (eight npn13G2 with Nx = 10).
+     - Peak collector current of each array device at the P1dB step in ``compression`` (not yet).
+   * - R7
+     - moderate
+     - Staircase steps shorter than the thermal and rail time constants make P1dB depend on the
+       step length.
+     - 20 pF rail decoupling as the dominant pole, 30 ns steps with the last 10 ns measured.
+     - ``bias_loop`` at every corner (exists); a run with steps twice as long (not yet).
+   * - R8
+     - moderate
+     - Separate collector pins are joined at DC through the chokes, arms and isolation resistor, so
+       a pin's current does not identify its half.
+     - One VCC pin, chokes in ``collector_feed``.
+     - ``dc`` prints the VCC current with each half disabled (exists).
+   * - R9
+     - moderate
+     - 25 fF into the detector base reverse-biases its junction by up to 2.4 V past P1dB.
+     - Capacitive divider of about 0.4 at the detector base.
+     - ``design/detector_law.sp`` prints the least base-emitter voltage at +17 dBm (exists, -0.91
+       to -1.02 V); the same figure in ``compression`` (not yet).
+   * - R10
+     - moderate
+     - In simulation the replica never shares the array's temperature, which adds 10 to 15% to the
+       array current.
+     - Ballast sized for the offset that the simulated netlist shows.
+     - ``dc`` printing the array current against N times the replica current (not yet).
+   * - S1
+     - serious
+     - With an ideal supply in every bench the VCC decoupling is never tested. On the chip a lead
+       of 0.5 nH makes each choke look like 2.1 nH without decoupling, and with 20 pF the lead
+       resonates at 1.6 GHz, inside the band where K must exceed 1.
+     - Every bench feeds VCC and VDD through a lead of 0.5 nH and 0.1 ohm. The feed has 20 pF of
+       undamped and 120 pF of damped (2 ohm) decoupling, which puts the lead resonance at 0.71 GHz
+       with a 3.2 ohm peak.
+     - Every bench (exists); ``design/feed_lead.sp`` sweeps the lead from 0.5 to 5 nH (exists).

@@ -1,0 +1,96 @@
+# Combined 5.2 GHz WLAN power amplifier on IHP SG13G2
+
+This is a 5.2 GHz transmit power amplifier for a dual-band WLAN front end, hard IP on IHP SG13G2.
+Two class-A npn13G2 common-emitter stages sit between an impedance-transforming Wilkinson splitter
+and combiner, each with its own bias and disable pin so a tester can screen either half with DC and
+one CW tone, and an envelope detector reports the output level.
+
+```
+        VDD                                   VCC
+         |                                     |
+   pa_reference --IA--> pa_stage A (DISA) --+  collector_feed (two chokes, decoupling)
+         |     --IB--> pa_stage B (DISB) --+--+--> wilkinson_combine --+--> RFOUT (50 ohm)
+         |                                 |                          |
+RFIN --> wilkinson_split --> IN A, IN B    |                  pa_detector --> VDET, VREF
+(50 ohm)                                  (OUT A, OUT B)
+```
+
+Each divider is designed for the transistor ports rather than for 50 ohm. Its arms are lumped C-L-C
+pi sections standing in for quarter-wave lines of Z0 = sqrt(2 Z1 Z2), with an isolation resistor of
+2 Z2, so no separate matching network is needed. The splitter goes from 50 ohm to the 12 ohm stage
+inputs and the combiner from the 18 ohm collector load back to 50 ohm. Coils are a lumped model with
+Q = 15 at 5.2 GHz and stay outside the drawn core.
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells with estimated wire loads) at the
+typical corner, from one `signoff sim signoff/combined_pa.toml BENCH --corner tt` run of each bench.
+The other corners and the sign-off's verdict are in the CI log, and the rows still open are in
+`signoff/pending`.
+
+| Figure | Bench | Value at tt | Limit |
+|---|---|---|---|
+| Gain at 5.2 GHz, -10 dBm in | main | 11.4 dB | at least 9 dB |
+| Small-signal gain, 5.15 to 5.35 GHz | sparams | 11.4 dB | at least 9 dB |
+| S11, 5.15 to 5.35 GHz | sparams | -15.9 dB | at most -10 dB |
+| S22, 5.15 to 5.35 GHz | sparams | -7.9 dB | at most -6 dB |
+| Least K and greatest \|delta\|, 1 to 20 GHz | stability | 1.94, 0.980 | above 1, below 1 |
+| DC power | dc | 120 mW | at most 170 mW |
+| Output drop with one branch disabled, 0 dBm in | testmode | 5.46 dB | 6 +- 1.5 dB |
+| Detector drop with one branch disabled | testmode | 52% | at least 30% |
+| Start-up after a 1 us supply ramp | startup | 0.12 us | at most 5 us |
+| Base-loop phase margin | bias_loop | 63 deg | at least 45 deg |
+
+P1dB and PAE come from the `compression` bench, whose figures are in the CI log. The load-pull of
+one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic, ideal choke) gave 12.5 dBm at
+15 to 18 ohm, short of the 13 dBm that the whole amplifier must deliver there.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| RFIN | input | 50 ohm RF input, DC blocked |
+| RFOUT | output | 50 ohm RF output, DC blocked |
+| VCC | supply | collector supply of both stages, 1.14 to 1.26 V |
+| VDD | supply | bias, reference and detector supply, 1.14 to 1.26 V |
+| VSS | ground | |
+| DISA, DISB | input | disable stage A or B when high (CMOS levels on VDD), pulled low inside |
+| VDET, VREF | output | detector output and its replica; the level is VDET minus VREF |
+
+The benches feed VCC and VDD through a lead of 0.5 nH and 0.1 ohm, and the supply lead must stay at
+or below that. The feed run (`runs/feed_lead.txt`) shows the decoupling keeps VCC near 1.2 ohm across
+the band for leads up to 5 nH, with a damped lead resonance of 3.2 ohm at 0.71 GHz for 0.5 nH, but
+only 0.5 nH has been through the stability bench.
+
+## Commands
+
+The main job prints the main benches at the typical corner:
+
+    make main
+
+The tests, which CI runs (`.ci/run`) after installing what they use:
+
+    make test
+
+`make test` builds the netlists, runs the project's own tests with pytest, then `signoff run` on
+every configuration in `signoff/`. The design runs that sized the first cut are `make design`, and
+their results are in `runs/`.
+
+## Sign-off
+
+`signoff` is the sign-off tool this project needs (installed on the machines, `signoff help`). A
+configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN
+means every failing item is on the pending list in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, one block a schematic, and the project's MOS and coil symbols |
+| `spice/` | the coil model and the top level `combined_pa` |
+| `benches/` | ngspice testbenches and their Python post scripts |
+| `pa/` | measurement code (numpy, scikit-rf) |
+| `design/` | design runs that size the blocks; results in `runs/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
+| `tests/` | tests of the measurement code and the coil model |
