@@ -13,7 +13,7 @@ Vdisa DISA 0 0
 Vdisb DISB 0 0
 
 * Envelope in units of the 0 dBm amplitude: -16, -13, -10, -7, -4, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 4.5, 5, 5.5, 6, 6.5, 7 dBm,
-* 30 ns a step with 1 ns ramps, then 9.5 dBm held for 100 ns to drive 5 dB past P1dB.
+* 30 ns a step with 1 ns ramps, then 9.5 dBm held for 60 ns to drive 5 dB past P1dB.
 Venv env 0 pwl(
 + 0n 0.000000 1n 0.158489 30n 0.158489 31n 0.223872 60n 0.223872 61n 0.316228
 + 90n 0.316228 91n 0.446684 120n 0.446684 121n 0.630957 150n 0.630957 151n 0.794328
@@ -23,7 +23,7 @@ Venv env 0 pwl(
 + 450n 1.333521 451n 1.412538 480n 1.412538 481n 1.496236 510n 1.496236 511n 1.584893
 + 540n 1.584893 541n 1.678804 570n 1.678804 571n 1.778279 600n 1.778279 601n 1.883649
 + 630n 1.883649 631n 1.995262 660n 1.995262 661n 2.113489 690n 2.113489 691n 2.238721
-+ 720n 2.238721 721n 2.985383 820n 2.985383
++ 720n 2.238721 721n 2.985383 780n 2.985383
 + )
 Brf src 0 v={vsrc_0dbm}*v(env)*sin(2*pi*fin*time)
 Rsource src RFIN 50
@@ -33,7 +33,7 @@ xdut RFIN RFOUT VCC VDD 0 DISA DISB VDET VREF combined_pa
 
 .control
 save v(env) v(src) v(rfin) v(rfout) v(vcc_src) i(vcc) v(vdd_src) i(vdd) v(xdut.xcore.outa) v(xdut.xcore.outb)
-tran 4p 820n
+tran 5p 780n
 wrdata compression.dat v(env) v(src) v(rfin) v(rfout) v(vcc_src) i(vcc) v(vdd_src) i(vdd) v(xdut.xcore.outa) v(xdut.xcore.outb)
 .endc
 .end

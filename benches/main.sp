@@ -20,9 +20,22 @@ Rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD 0 DISA DISB VDET VREF combined_pa
 
+* Collector current of each array device and of each replica, for the bias over corners and the
+* mirror ratio that the simulated netlist shows (design review, R3 and R10).
 .control
-save v(src) v(rfin) v(rfout) i(vcc) i(vdd) v(xdut.xcore.outa) v(xdut.xcore.outb)
+let devices = 8
+set stages = ( a b )
+set currents = ( )
+foreach stage $stages
+  let k = 1
+  while k <= devices
+    set currents = ( $currents @q.xdut.xcore.xstage{$stage}.xq{$&k}.qnpn13g2[ic] )
+    let k = k + 1
+  end
+  set currents = ( $currents @q.xdut.xcore.xstage{$stage}.xqr.qnpn13g2[ic] )
+end
+save v(src) v(rfin) v(rfout) i(vcc) i(vdd) $currents
 tran 2p 12n
-wrdata main.dat v(src) v(rfin) v(rfout) i(vcc) i(vdd)
+wrdata main.dat v(src) v(rfin) v(rfout) i(vcc) i(vdd) $currents
 .endc
 .end

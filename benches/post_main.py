@@ -1,4 +1,4 @@
-"""Gain of the main bench and the supply currents while it amplifies."""
+"""Gain of the main bench, and the supply and collector currents while it amplifies."""
 
 import os
 import sys
@@ -8,11 +8,21 @@ from pa.measure import available_power, dbm, load_power, main, mean_over, phasor
 
 FREQUENCY = 5.2e9
 WINDOW = (10e-9, 12e-9)
+DEVICES = 8
+STAGES = ("a", "b")
+# wrdata order of main.sp: each stage's eight array devices, then its replica
+CURRENTS = [f"ic_{stage}{k}" for stage in STAGES for k in [*range(1, DEVICES + 1), "r"]]
 
 
 def measure(folder):
-    data = read_wrdata(os.path.join(folder, "main.dat"), ["src", "rfin", "rfout", "icc", "idd"])
+    data = read_wrdata(os.path.join(folder, "main.dat"), ["src", "rfin", "rfout", "icc", "idd", *CURRENTS])
     time = data["x"]
+    figures = []
+    for stage in STAGES:
+        array = sum(mean_over(time, data[f"ic_{stage}{k}"], *WINDOW) for k in range(1, DEVICES + 1))
+        replica = mean_over(time, data[f"ic_{stage}r"], *WINDOW)
+        figures += [(f"ic_{stage}_ma", 1e3 * array), (f"replica_{stage}_ua", 1e6 * replica),
+                    (f"mirror_ratio_{stage}", array / replica)]
     source = phasor(time, data["src"], FREQUENCY, *WINDOW)
     output = phasor(time, data["rfout"], FREQUENCY, *WINDOW)
     gain = dbm(load_power(output)) - dbm(available_power(source))
@@ -21,6 +31,7 @@ def measure(folder):
         ("pout_dbm", dbm(load_power(output))),
         ("icc_ma", -1e3 * mean_over(time, data["icc"], *WINDOW)),
         ("idd_ma", -1e3 * mean_over(time, data["idd"], *WINDOW)),
+        *figures,
     ]
 
 

@@ -73,3 +73,19 @@ Reference loop oscillated
 Detector settling band below its ripple
    The hold ripple (4 uA into 0.3 pF at 5.2 GHz, about 2.6 mV peak to peak) crossed a 2 mV band on
    every cycle. The detector settling is measured against a 5 mV band.
+
+Whole amplifier
+---------------
+
+Operating point found only by gmin stepping
+   Every bench's first Newton step is singular at the replica collector of each stage (IBIAS): with
+   all nodes at zero the reference mirror, the replica and the rail driver are all off, so the node
+   has no conductance. ngspice then steps gmin and converges; no bench sets a node. The start-up
+   bench ramps the supplies from zero and shows the loop comes up on its own in 0.12 us at tt. The
+   resistor model warns of current density above its jmax (100 A/um, the model default) on the
+   emitter ballasts, only during those first iterations, before the operating point is reached.
+
+Stale pending row
+   The model's EVM row is a stretch row, which the sign-off does not count as failing while its bench
+   is missing, so listing it as open made the whole run fail. It is no longer on the list; the model
+   itself still is.

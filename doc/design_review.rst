@@ -37,8 +37,8 @@ now.
      - A constant-gm reference moves the stage current by 0.57 to 1.8 times over the corners.
      - PTAT plus CTAT reference in rppd, self-biased with start-up.
      - ``design/reference_corners.sp`` (exists, IA within -8.9 to +11.1% of typical); ``dc`` prints
-       the VCC current at every corner (exists); ``main`` prints the supply currents (exists, not
-       yet split by stage).
+       the VCC current at every corner (exists); ``main`` prints each stage's collector current at
+       every corner (exists).
    * - R4
      - serious
      - Past P1dB at the fast corners the avalanche current reverses the array's base current and a
@@ -82,7 +82,9 @@ now.
      - In simulation the replica never shares the array's temperature, which adds 10 to 15% to the
        array current.
      - Ballast sized for the offset that the simulated netlist shows.
-     - ``dc`` printing the array current against N times the replica current (not yet).
+     - ``main`` prints each stage's array current, its replica current and their ratio at every
+       corner (exists; 243.7 at tt, schematic). The ratio the mirror would give at equal
+       temperatures, to compare it with, is not run yet.
    * - S1
      - serious
      - With an ideal supply in every bench the VCC decoupling is never tested. On the chip a lead
@@ -91,4 +93,6 @@ now.
      - Every bench feeds VCC and VDD through a lead of 0.5 nH and 0.1 ohm. The feed has 20 pF of
        undamped and 120 pF of damped (2 ohm) decoupling, which puts the lead resonance at 0.71 GHz
        with a 3.2 ohm peak.
-     - Every bench (exists); ``design/feed_lead.sp`` sweeps the lead from 0.5 to 5 nH (exists).
+     - Every bench (exists); ``design/feed_lead.sp`` sweeps the lead from 0.5 to 5 nH (exists);
+       ``tests/test_benches.py`` fails if a bench drives VCC or VDD other than through the lead
+       (exists).

@@ -35,15 +35,18 @@ The other corners and the sign-off's verdict are in the CI log, and the rows sti
 | S11, 5.15 to 5.35 GHz | sparams | -15.9 dB | at most -10 dB |
 | S22, 5.15 to 5.35 GHz | sparams | -7.9 dB | at most -6 dB |
 | Least K and greatest \|delta\|, 1 to 20 GHz | stability | 1.94, 0.980 | above 1, below 1 |
+| Output P1dB, 5.2 GHz | compression | 15.6 dBm | at least 13 dBm |
+| PAE at P1dB | compression | 26.2% | at least 12% |
 | DC power | dc | 120 mW | at most 170 mW |
+| Collector current of each stage, -10 dBm in | main | 49.2 mA | (plan: 50 mA) |
 | Output drop with one branch disabled, 0 dBm in | testmode | 5.46 dB | 6 +- 1.5 dB |
 | Detector drop with one branch disabled | testmode | 52% | at least 30% |
 | Start-up after a 1 us supply ramp | startup | 0.12 us | at most 5 us |
 | Base-loop phase margin | bias_loop | 63 deg | at least 45 deg |
 
-P1dB and PAE come from the `compression` bench, whose figures are in the CI log. The load-pull of
-one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic, ideal choke) gave 12.5 dBm at
-15 to 18 ohm, short of the 13 dBm that the whole amplifier must deliver there.
+The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic, ideal choke) gave
+12.5 dBm at 15 to 18 ohm; the whole amplifier's P1dB at slow_hot is the `compression` bench's figure
+at that corner, in the CI log.
 
 ## Pins
 
