@@ -31,9 +31,16 @@ Rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD 0 DISA DISB VDET VREF combined_pa
 
+* Emitter of every array device, for the least collector-emitter voltage at P1dB (design review, R2)
 .control
-save v(env) v(src) v(rfin) v(rfout) v(vcc_src) i(vcc) v(vdd_src) i(vdd) v(xdut.xcore.outa) v(xdut.xcore.outb)
+set emitters = ( )
+foreach stage a b
+  foreach k 1 2 3 4 5 6 7 8
+    set emitters = ( $emitters v(xdut.xcore.xstage{$stage}.e{$k}) )
+  end
+end
+save v(env) v(src) v(rfin) v(rfout) v(vcc_src) i(vcc) v(vdd_src) i(vdd) v(xdut.xcore.outa) v(xdut.xcore.outb) $emitters
 tran 5p 780n
-wrdata compression.dat v(env) v(src) v(rfin) v(rfout) v(vcc_src) i(vcc) v(vdd_src) i(vdd) v(xdut.xcore.outa) v(xdut.xcore.outb)
+wrdata compression.dat v(env) v(src) v(rfin) v(rfout) v(vcc_src) i(vcc) v(vdd_src) i(vdd) v(xdut.xcore.outa) v(xdut.xcore.outb) $emitters
 .endc
 .end

@@ -12,7 +12,9 @@ from pa.measure import (MeasureError, available_power, dbm, delivered_power, loa
 FREQUENCY = 5.2e9
 MEASURED = 10e-9
 LEAST_STEP = 20e-9
-NAMES = ["env", "src", "rfin", "rfout", "vcc", "icc", "vdd", "idd", "outa", "outb"]
+DEVICES = 8
+EMITTERS = [f"e{stage}{k}" for stage in "ab" for k in range(1, DEVICES + 1)]
+NAMES = ["env", "src", "rfin", "rfout", "vcc", "icc", "vdd", "idd", "outa", "outb", *EMITTERS]
 
 
 def steps(data):
@@ -51,6 +53,8 @@ def measure(folder):
     chosen = (time >= window[0]) & (time <= window[1])
     collector_dc = min(mean_over(time, data["outa"], *window), mean_over(time, data["outb"], *window))
     collector_least = float(min(data["outa"][chosen].min(), data["outb"][chosen].min()))
+    vce_least = float(min((data[f"out{stage}"][chosen] - data[f"e{stage}{k}"][chosen]).min()
+                          for stage in "ab" for k in range(1, DEVICES + 1)))
 
     # Supply current drift over the held overdrive step
     start, stop = table[-1, 4], table[-1, 5]
@@ -65,6 +69,7 @@ def measure(folder):
         ("p1db_input_dbm", p1db_in),
         ("collector_dc_v", collector_dc),
         ("collector_least_v", collector_least),
+        ("vce_least_v", vce_least),
         ("overdrive_icc_drift_pct", drift),
     ]
 

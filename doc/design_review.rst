@@ -30,8 +30,9 @@ now.
      - 50 mA a stage, Z2 of 18 ohm set at slow_hot, coil model with 0.5 ohm per nH of DC
        resistance, chokes of 1.1 nH.
      - Transient load-pull at slow_hot (exists, run with the ideal placeholder coil: 12.5 dBm at
-       15 to 18 ohm); ``compression`` prints the collector DC voltage and least collector voltage at
-       the P1dB step (exists, collector to ground rather than Vce).
+       15 to 18 ohm); ``compression`` prints the collector DC voltage, the least collector voltage
+       and the least collector-emitter voltage of the sixteen array devices at the P1dB step, at
+       every corner (exists).
    * - R3
      - serious
      - A constant-gm reference moves the stage current by 0.57 to 1.8 times over the corners.
