@@ -45,3 +45,4 @@ design: netlist
 	! grep -i error build/design/feed_lead.log
 	design/run_corners.sh design/reference_corners.sp build/design/reference_corners.raw
 	design/run_corners.sh design/detector_law.sp build/design/detector_law.raw
+	$(PYTHON) design/step_length.py

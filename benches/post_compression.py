@@ -11,10 +11,13 @@ from pa.measure import (MeasureError, available_power, dbm, delivered_power, loa
 
 FREQUENCY = 5.2e9
 MEASURED = 10e-9
-LEAST_STEP = 20e-9
+LEAST_STEP = 15e-9
 DEVICES = 8
 EMITTERS = [f"e{stage}{k}" for stage in "ab" for k in range(1, DEVICES + 1)]
-NAMES = ["env", "src", "rfin", "rfout", "vcc", "icc", "vdd", "idd", "outa", "outb", *EMITTERS]
+COLLECTORS = [f"ic{stage}{k}" for stage in "ab" for k in range(1, DEVICES + 1)]
+UNITS = 10  # emitter units of each array device (Nx = 10)
+NAMES = ["env", "src", "rfin", "rfout", "vcc", "icc", "vdd", "idd", "outa", "outb", *EMITTERS, *COLLECTORS,
+         "det_base", "vdet"]
 
 
 def steps(data):
@@ -55,6 +58,11 @@ def measure(folder):
     collector_least = float(min(data["outa"][chosen].min(), data["outb"][chosen].min()))
     vce_least = float(min((data[f"out{stage}"][chosen] - data[f"e{stage}{k}"][chosen]).min()
                           for stage in "ab" for k in range(1, DEVICES + 1)))
+    peak_unit = float(max(data[name][chosen].max() for name in COLLECTORS)) / UNITS
+
+    # Detector junction stress at the top step
+    top = (time >= table[-1, 5] - MEASURED) & (time <= table[-1, 5])
+    detector_vbe_least = float((data["det_base"][top] - data["vdet"][top]).min())
 
     # Supply current drift over the held overdrive step
     start, stop = table[-1, 4], table[-1, 5]
@@ -70,6 +78,8 @@ def measure(folder):
         ("collector_dc_v", collector_dc),
         ("collector_least_v", collector_least),
         ("vce_least_v", vce_least),
+        ("peak_ic_per_unit_ma", 1e3 * peak_unit),
+        ("detector_vbe_least_v", detector_vbe_least),
         ("overdrive_icc_drift_pct", drift),
     ]
 

@@ -45,8 +45,9 @@ now.
      - Past P1dB at the fast corners the avalanche current reverses the array's base current and a
        source-only driver turns off, so the current runs away.
      - Standing NMOS sink of about 250 uA on the base rail.
-     - ``compression`` holds 5 dB past P1dB for 100 ns and prints the drift of the supply current
-       (exists); the least driver current is not printed yet.
+     - ``compression`` holds 11 dBm, 5 dB past the greatest input P1dB of the corners, for 100 ns
+       and prints the drift of the supply current at every corner (exists; -0.28% at fast_cold,
+       -0.47% at tt, -0.94% at slow_cold, schematic); the least driver current is not printed yet.
    * - R5
      - serious
      - Divider, choke and block losses of up to 2.2 dB at wcs caps with a 2.3 dB lower
@@ -59,13 +60,18 @@ now.
      - moderate
      - With 40 units the peak current per unit passes ikf at the fast corners.
      - 80 units (eight npn13G2 with Nx = 10).
-     - Peak collector current of each array device at the P1dB step in ``compression`` (not yet).
+     - ``compression`` prints the peak collector current per emitter unit of the sixteen array
+       devices at the P1dB step, at every corner (exists; 1.48 mA at fast_cold against an ikf of
+       2.25 mA, schematic).
    * - R7
      - moderate
      - Staircase steps shorter than the thermal and rail time constants make P1dB depend on the
        step length.
-     - 20 pF rail decoupling as the dominant pole, 30 ns steps with the last 10 ns measured.
-     - ``bias_loop`` at every corner (exists); a run with steps twice as long (not yet).
+     - 20 pF rail decoupling as the dominant pole; 20 ns coarse and 25 ns fine steps with the last
+       10 ns measured.
+     - ``bias_loop`` at every corner (exists); ``design/step_length.py`` reruns ``compression``
+       with every step twice as long at slow_hot and fast_hot (exists, ``runs/step_length.txt``:
+       P1dB moves by +0.005 and +0.002 dB, schematic).
    * - R8
      - moderate
      - Separate collector pins are joined at DC through the chokes, arms and isolation resistor, so
@@ -77,7 +83,8 @@ now.
      - 25 fF into the detector base reverse-biases its junction by up to 2.4 V past P1dB.
      - Capacitive divider of about 0.4 at the detector base.
      - ``design/detector_law.sp`` prints the least base-emitter voltage at +17 dBm (exists, -0.91
-       to -1.02 V); the same figure in ``compression`` (not yet).
+       to -1.02 V); ``compression`` prints it at its top step, 11 dBm in, at every corner (exists;
+       -1.20 V at fast_cold, schematic).
    * - R10
      - moderate
      - In simulation the replica never shares the array's temperature, which adds 10 to 15% to the

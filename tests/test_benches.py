@@ -5,6 +5,8 @@ must reach the VCC and VDD pins through the ``supply_lead`` of benches/supply.in
 pin table states. This reads the bench decks as text; it runs no simulation.
 """
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,3 +55,10 @@ def test_lead_values_match_the_pin_table():
     assert re.search(r"lead_r\s*=\s*0\.1\b", text), "the lead resistance is not 0.1 ohm"
     readme = (ROOT / "README.md").read_text()
     assert "0.5 nH" in readme, "the pin table does not state the lead bound"
+
+
+def test_staircase_matches_its_generator():
+    made = subprocess.run([sys.executable, str(ROOT / "benches" / "staircase.py")], check=True,
+                          capture_output=True, text=True).stdout
+    assert (ROOT / "benches" / "staircase.inc").read_text() == made, \
+        "benches/staircase.inc differs from what benches/staircase.py writes"

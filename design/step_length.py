@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Runs the compression bench with its steps as written and twice as long, at slow_hot and fast_hot.
+
+The staircase's steps must outlast the thermal and rail time constants, or P1dB depends on the step
+length, with opposite signs at slow and fast corners (design review, R7). Both staircases come from
+benches/staircase.py; the overdrive step keeps its length. The four runs go in parallel, one thread
+each, and the figures and their differences are written to runs/step_length.txt. A failed run
+fails the script.
+"""
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORK = os.path.join(ROOT, "build", "design_step_length")
+RESULT = os.path.join(ROOT, "runs", "step_length.txt")
+CELLS = ["pa_reference", "wilkinson_split", "pa_stage", "collector_feed", "wilkinson_combine",
+         "pa_detector"]
+# name: MOS, HBT, resistor and capacitor corners, supply (V), temperature (C)
+CORNERS = {
+    "slow_hot": ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs", 1.14, 85),
+    "fast_hot": ("mos_ff", "hbt_bcs", "res_bcs", "cap_bcs", 1.26, 85),
+}
+STRETCHES = {"as_written": 1, "twice_as_long": 2}
+FIGURES = ["p1db_dbm", "pae_pct", "gain_small_signal_db"]
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def deck(corner, stretch_file):
+    mos, hbt, res, cap, vdd, temp = CORNERS[corner]
+    with open(os.path.join(ROOT, "signoff", "combined_pa.toml"), "rb") as handle:
+        options = tomllib.load(handle)["spice"]["options"]
+    lines = [f"* compression bench at {corner}, staircase {os.path.basename(stretch_file)}",
+             f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}",
+             f".lib cornerCAP.lib {cap}", f".param vdd={vdd}", f".temp {temp}", f".options {options}",
+             *[f".include {ROOT}/build/xschem/{cell}.spice" for cell in CELLS],
+             f".include {ROOT}/spice/coil.spice"]
+    for line in open(os.path.join(ROOT, "benches", "compression.sp")).read().splitlines()[1:]:
+        if line.startswith(".include benches/staircase.inc"):
+            line = f".include {stretch_file}"
+        elif line.startswith(".include "):
+            line = f".include {ROOT}/{line.split()[1]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    staircase = load(os.path.join(ROOT, "benches", "staircase.py"), "staircase")
+    post = load(os.path.join(ROOT, "benches", "post_compression.py"), "post_compression")
+    shutil.rmtree(WORK, ignore_errors=True)
+    runs = {}
+    for corner in CORNERS:
+        for variant, stretch in STRETCHES.items():
+            folder = os.path.join(WORK, corner, variant)
+            os.makedirs(folder)
+            shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
+                        folder)
+            stretch_file = os.path.join(folder, "staircase.inc")
+            with open(stretch_file, "w") as handle:
+                handle.write(staircase.deck_text(stretch))
+            with open(os.path.join(folder, "run.sp"), "w") as handle:
+                handle.write(deck(corner, stretch_file))
+            log = open(os.path.join(folder, "run.log"), "w")
+            env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+            runs[corner, variant] = (folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                                                   stdout=log, stderr=subprocess.STDOUT, env=env))
+    lines = ["# compression bench, staircase as written against every step twice as long (schematic)",
+             "# made by design/step_length.py; each run's deck and log are in build/design_step_length"]
+    failed = False
+    figures = {}
+    for (corner, variant), (folder, log, process) in runs.items():
+        status = process.wait()
+        log.close()
+        text = open(os.path.join(folder, "run.log")).read()
+        if status != 0 or "error" in text.lower():
+            lines.append(f"{corner} {variant}: ngspice failed (exit {status}), see {folder}/run.log")
+            failed = True
+            continue
+        try:
+            figures[corner, variant] = dict(post.measure(folder))
+        except post.MeasureError as error:
+            lines.append(f"{corner} {variant}: measurement failed: {error}")
+            failed = True
+    for corner in CORNERS:
+        for variant in STRETCHES:
+            if (corner, variant) in figures:
+                values = " ".join(f"{name}={figures[corner, variant][name]:.3f}" for name in FIGURES)
+                lines.append(f"{corner} {variant}: {values}")
+        if all((corner, variant) in figures for variant in STRETCHES):
+            short, long = figures[corner, "as_written"], figures[corner, "twice_as_long"]
+            difference = long["p1db_dbm"] - short["p1db_dbm"]
+            verdict = "within" if abs(difference) <= 0.2 else "outside"
+            lines.append(f"{corner} P1dB difference (twice as long minus as written) = {difference:+.3f} dB, "
+                         f"{verdict} the plan's 0.2 dB")
+    os.makedirs(os.path.dirname(RESULT), exist_ok=True)
+    with open(RESULT, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
