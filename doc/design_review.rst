@@ -39,7 +39,7 @@ now.
      - PTAT plus CTAT reference in rppd, self-biased with start-up.
      - ``design/reference_corners.sp`` (exists, IA within -8.9 to +11.1% of typical); ``dc`` prints
        the VCC current at every corner (exists); ``main`` prints each stage's collector current at
-       every corner (exists).
+       every corner (exists; 44.8 to 53.9 mA against 49.2 mA at tt, schematic).
    * - R4
      - serious
      - Past P1dB at the fast corners the avalanche current reverses the array's base current and a

@@ -25,9 +25,9 @@ Q = 15 at 5.2 GHz and stay outside the drawn core.
 
 Every figure below comes from the schematic (xschem leaf cells with estimated wire loads); nothing
 is drawn or extracted yet. "At tt" is one `signoff sim signoff/combined_pa.toml BENCH --corner tt`
-run of each bench. "Worst corner" is from one `signoff run signoff/combined_pa.toml` over the five
+run of each bench (compression and the stage current: the CI run below). "Worst corner" is from one `signoff run signoff/combined_pa.toml` over the five
 corners (and eight mismatch samples at tt for the test mode), run by `.ci/run` on a clean clone on
-2026-12-22, which ended SIGNOFF OPEN with only the behavioural model's row open. The rows still open
+2026-12-22 (11.5 minutes), which ended SIGNOFF OPEN with only the behavioural model's row open. The rows still open
 are in `signoff/pending`.
 
 | Figure | Bench | At tt | Worst corner | Limit |
@@ -38,10 +38,10 @@ are in `signoff/pending`.
 | S22, 5.15 to 5.35 GHz | sparams | -7.9 dB | -7.3 dB, fast_hot | at most -6 dB |
 | Least K, 1 to 20 GHz, each branch state | stability | 1.94 | 1.80, fast_cold | above 1 |
 | Greatest \|delta\|, 1 to 20 GHz | stability | 0.980 | 0.981, slow_hot | below 1 |
-| Output P1dB, 5.2 GHz | compression | 15.6 dBm | 14.4 dBm, slow_hot | at least 13 dBm |
-| PAE at P1dB | compression | 26.2% | 22.1%, slow_hot | at least 12% |
+| Output P1dB, 5.2 GHz | compression | 15.7 dBm | 14.5 dBm, slow_hot | at least 13 dBm |
+| PAE at P1dB | compression | 26.3% | 22.3%, slow_hot | at least 12% |
 | DC power | dc | 120 mW | (typical only) | at most 170 mW |
-| Collector current of each stage, -10 dBm in | main | 49.2 mA | | (plan: 50 mA) |
+| Collector current of each stage, -10 dBm in | main | 49.2 mA | 44.8 to 53.9 mA over the corners | (plan: 50 mA, within 12%) |
 | Output drop with one branch disabled, 0 dBm in | testmode | 5.46 dB | 4.98 dB, fast_cold | 4.5 to 7.5 dB |
 | The same under mismatch, 8 samples | testmode | | 5.38 dB, sample 3 | 4.5 to 7.5 dB |
 | Detector drop with one branch disabled | testmode | 52% | 47.6%, fast_cold | at least 30% |
@@ -49,7 +49,7 @@ are in `signoff/pending`.
 | Base-loop phase margin | bias_loop | 63 deg | 55.5 deg, fast_cold | at least 45 deg |
 
 The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic, ideal choke) gave
-12.5 dBm at 15 to 18 ohm; with the coil model and both stages the whole amplifier reaches 14.4 dBm
+12.5 dBm at 15 to 18 ohm; with the coil model and both stages the whole amplifier reaches 14.5 dBm
 there. The gain at slow_hot has 0.8 to 0.9 dB of margin, the least of any row.
 
 ## Pins
