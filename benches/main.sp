@@ -23,14 +23,10 @@ xdut RFIN RFOUT VCC VDD 0 DISA DISB VDET VREF combined_pa
 * Collector current of each array device and of each replica, for the bias over corners and the
 * mirror ratio that the simulated netlist shows (design review, R3 and R10).
 .control
-let devices = 8
-set stages = ( a b )
 set currents = ( )
-foreach stage $stages
-  let k = 1
-  while k <= devices
-    set currents = ( $currents @q.xdut.xcore.xstage{$stage}.xq{$&k}.qnpn13g2[ic] )
-    let k = k + 1
+foreach stage a b
+  foreach k 1 2 3 4 5 6 7 8
+    set currents = ( $currents @q.xdut.xcore.xstage{$stage}.xq{$k}.qnpn13g2[ic] )
   end
   set currents = ( $currents @q.xdut.xcore.xstage{$stage}.xqr.qnpn13g2[ic] )
 end

@@ -11,7 +11,7 @@ from pa.measure import (MeasureError, available_power, dbm, delivered_power, loa
 
 FREQUENCY = 5.2e9
 MEASURED = 10e-9
-LEAST_STEP = 15e-9
+LEAST_STEP = 15e-9  # below the 19 ns plateau of the shortest step that benches/staircase.py writes
 DEVICES = 8
 EMITTERS = [f"e{stage}{k}" for stage in "ab" for k in range(1, DEVICES + 1)]
 COLLECTORS = [f"ic{stage}{k}" for stage in "ab" for k in range(1, DEVICES + 1)]

@@ -19,11 +19,7 @@ WORK = os.path.join(ROOT, "build", "design_step_length")
 RESULT = os.path.join(ROOT, "runs", "step_length.txt")
 CELLS = ["pa_reference", "wilkinson_split", "pa_stage", "collector_feed", "wilkinson_combine",
          "pa_detector"]
-# name: MOS, HBT, resistor and capacitor corners, supply (V), temperature (C)
-CORNERS = {
-    "slow_hot": ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs", 1.14, 85),
-    "fast_hot": ("mos_ff", "hbt_bcs", "res_bcs", "cap_bcs", 1.26, 85),
-}
+CORNERS = ["slow_hot", "fast_hot"]
 STRETCHES = {"as_written": 1, "twice_as_long": 2}
 FIGURES = ["p1db_dbm", "pae_pct", "gain_small_signal_db"]
 
@@ -35,13 +31,19 @@ def load(path, name):
     return module
 
 
+def toml(name):
+    with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
+        return tomllib.load(handle)
+
+
 def deck(corner, stretch_file):
-    mos, hbt, res, cap, vdd, temp = CORNERS[corner]
-    with open(os.path.join(ROOT, "signoff", "combined_pa.toml"), "rb") as handle:
-        options = tomllib.load(handle)["spice"]["options"]
+    """The bench deck at one of the specification's corners, with the configuration's options."""
+    row = next(row for row in toml("combined_pa.limits.toml")["corner"] if row["name"] == corner)
+    options = toml("combined_pa.toml")["spice"]["options"]
     lines = [f"* compression bench at {corner}, staircase {os.path.basename(stretch_file)}",
-             f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}",
-             f".lib cornerCAP.lib {cap}", f".param vdd={vdd}", f".temp {temp}", f".options {options}",
+             f".lib cornerMOSlv.lib mos_{row['process']}", f".lib cornerHBT.lib hbt_{row.get('hbt', 'typ')}",
+             f".lib cornerRES.lib res_{row.get('res', 'typ')}", f".lib cornerCAP.lib cap_{row.get('cap', 'typ')}",
+             f".param vdd={row['vdd']}", f".temp {row['temp']}", f".options {options}",
              *[f".include {ROOT}/build/xschem/{cell}.spice" for cell in CELLS],
              f".include {ROOT}/spice/coil.spice"]
     for line in open(os.path.join(ROOT, "benches", "compression.sp")).read().splitlines()[1:]:

@@ -93,11 +93,13 @@ Stale pending row
 Compression bench over its time budget
    With a 2 ps step limit one ``compression`` run took 13.7 CPU-minutes, against 8. Raising the
    limit to 4, 5 and 6 ps moved P1dB at tt by no more than 0.02 dB but saved little past 4 ps: the
-   step count is then set by ngspice's truncation-error control (about 169 000 accepted and 55 000
-   rejected time points for 700 ns at fast_cold, at reltol 1e-4). Adding the 100 ns overdrive at
-   11 dBm brought fast_cold to 8.1 to 9.4 minutes. The staircase is now written by
+   step count is then set by ngspice's truncation-error control (``rusage`` of ngspice runs of the
+   700 ns fast_cold deck, schematic: about 169 000 accepted and 55 000 rejected time points at
+   reltol 1e-4). Adding the 100 ns overdrive at 11 dBm brought fast_cold to 8.1 to 9.4 minutes
+   (``signoff sim`` runs). The staircase is now written by
    ``benches/staircase.py``: 20 ns coarse steps, 25 ns fine steps from -1 to 6.5 dBm (the corners'
    input P1dB lies between 4.9 and 6.0 dBm), and the 100 ns overdrive, 580 ns in all.
    ``design/step_length.py`` compares it with steps twice as long at slow_hot and fast_hot
    (``runs/step_length.txt``). A looser reltol (1e-3) or trtol (20) halved or cut a third of the
-   time but moved P1dB by 0.08 and 0.05 dB, so the tolerances stay as they are.
+   time but moved P1dB at fast_cold by 0.08 and 0.05 dB in the same runs, so the tolerances stay
+   as they are.
