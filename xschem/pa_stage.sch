@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/rsil.sym} 20 120 0 0 {name=RE1 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l5 lab=E1}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l6 lab=VSS}
-C {sg13g2_pr/rppd.sym} -60 -160 0 0 {name=RF1 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -60 -160 0 0 {name=RF1 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -60 -190 0 0 {name=l7 lab=BFEED}
 C {devices/lab_pin.sym} -60 -130 0 0 {name=l8 lab=B1}
 C {sg13g2_pr/rppd.sym} -120 -160 0 0 {name=RB1 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 220 0 0 1 {name=l14 lab=VSS}
 C {sg13g2_pr/rsil.sym} 220 120 0 0 {name=RE2 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 220 90 0 0 {name=l15 lab=E2}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/rppd.sym} 140 -160 0 0 {name=RF2 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -160 0 0 {name=RF2 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 140 -190 0 0 {name=l17 lab=BFEED}
 C {devices/lab_pin.sym} 140 -130 0 0 {name=l18 lab=B2}
 C {sg13g2_pr/rppd.sym} 80 -160 0 0 {name=RB2 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 420 0 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/rsil.sym} 420 120 0 0 {name=RE3 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l25 lab=E3}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/rppd.sym} 340 -160 0 0 {name=RF3 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 -160 0 0 {name=RF3 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 340 -190 0 0 {name=l27 lab=BFEED}
 C {devices/lab_pin.sym} 340 -130 0 0 {name=l28 lab=B3}
 C {sg13g2_pr/rppd.sym} 280 -160 0 0 {name=RB3 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l34 lab=VSS}
 C {sg13g2_pr/rsil.sym} 620 120 0 0 {name=RE4 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 620 90 0 0 {name=l35 lab=E4}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/rppd.sym} 540 -160 0 0 {name=RF4 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 540 -160 0 0 {name=RF4 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 540 -190 0 0 {name=l37 lab=BFEED}
 C {devices/lab_pin.sym} 540 -130 0 0 {name=l38 lab=B4}
 C {sg13g2_pr/rppd.sym} 480 -160 0 0 {name=RB4 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 820 0 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/rsil.sym} 820 120 0 0 {name=RE5 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 820 90 0 0 {name=l45 lab=E5}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/rppd.sym} 740 -160 0 0 {name=RF5 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 740 -160 0 0 {name=RF5 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 740 -190 0 0 {name=l47 lab=BFEED}
 C {devices/lab_pin.sym} 740 -130 0 0 {name=l48 lab=B5}
 C {sg13g2_pr/rppd.sym} 680 -160 0 0 {name=RB5 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1020 0 0 1 {name=l54 lab=VSS}
 C {sg13g2_pr/rsil.sym} 1020 120 0 0 {name=RE6 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1020 90 0 0 {name=l55 lab=E6}
 C {devices/lab_pin.sym} 1020 150 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/rppd.sym} 940 -160 0 0 {name=RF6 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 940 -160 0 0 {name=RF6 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 940 -190 0 0 {name=l57 lab=BFEED}
 C {devices/lab_pin.sym} 940 -130 0 0 {name=l58 lab=B6}
 C {sg13g2_pr/rppd.sym} 880 -160 0 0 {name=RB6 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1220 0 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/rsil.sym} 1220 120 0 0 {name=RE7 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l65 lab=E7}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1140 -160 0 0 {name=RF7 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 -160 0 0 {name=RF7 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1140 -190 0 0 {name=l67 lab=BFEED}
 C {devices/lab_pin.sym} 1140 -130 0 0 {name=l68 lab=B7}
 C {sg13g2_pr/rppd.sym} 1080 -160 0 0 {name=RB7 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -118,14 +118,14 @@ C {devices/lab_pin.sym} 1420 0 0 1 {name=l74 lab=VSS}
 C {sg13g2_pr/rsil.sym} 1420 120 0 0 {name=RE8 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1420 90 0 0 {name=l75 lab=E8}
 C {devices/lab_pin.sym} 1420 150 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1340 -160 0 0 {name=RF8 w=1u l=5.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1340 -160 0 0 {name=RF8 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1340 -190 0 0 {name=l77 lab=BFEED}
 C {devices/lab_pin.sym} 1340 -130 0 0 {name=l78 lab=B8}
 C {sg13g2_pr/rppd.sym} 1280 -160 0 0 {name=RB8 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 -190 0 0 {name=l79 lab=IN}
 C {devices/lab_pin.sym} 1280 -130 0 0 {name=l80 lab=B8}
 T {eight Nx=10 devices, 80 units: fast_hot peak under 0.8 ikf; 3.5 ohm rsil ballast each} 0 180 0 0 0.2 0.2 {}
-T {1508 ohm feeds isolate the rail at RF; 104 ohm series base resistors for stability} 0 -240 0 0 0.2 0.2 {}
+T {300 ohm feeds keep BVcer near 2.8 V; the 6 nH rail choke outside isolates them at RF. 111 ohm series base resistors} 0 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=RFB w=2u l=2.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 270 0 0 {name=l81 lab=OUT}
 C {devices/lab_pin.sym} -300 330 0 0 {name=l82 lab=FB}
@@ -133,13 +133,6 @@ C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=CFB model=cap_cmim w=36.5u l=36.5u
 C {devices/lab_pin.sym} -200 270 0 0 {name=l83 lab=FB}
 C {devices/lab_pin.sym} -200 330 0 0 {name=l84 lab=IN}
 T {351 ohm feedback sets the output resistance and the gain; 2.0 pF DC block} -340 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -500 300 0 0 {name=RSTAB w=20u l=1.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -500 270 0 0 {name=l85 lab=IN}
-C {devices/lab_pin.sym} -500 330 0 0 {name=l86 lab=STAB}
-C {sg13g2_pr/cap_cmim.sym} -500 420 0 0 {name=CSTAB model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -500 390 0 0 {name=l87 lab=STAB}
-C {devices/lab_pin.sym} -500 450 0 0 {name=l88 lab=VSS}
-T {16 ohm shunt R-C on IN: K above 1 from 1 GHz up} -700 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 300 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l89 lab=IBIAS}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l90 lab=BR}
@@ -148,7 +141,7 @@ C {devices/lab_pin.sym} 1820 300 0 1 {name=l92 lab=VSS}
 C {sg13g2_pr/rsil.sym} 1820 420 0 0 {name=RR w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1820 390 0 0 {name=l93 lab=ER}
 C {devices/lab_pin.sym} 1820 450 0 0 {name=l94 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=RFR w=0.5u l=90u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=RFR w=0.5u l=17.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 170 0 0 {name=l95 lab=BFEED}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l96 lab=BR}
 T {replica: one Nx=1 unit at IBIAS; its ballast also covers the density and self-heating offset to the array} 1860 300 0 0 0.2 0.2 {}
@@ -157,17 +150,17 @@ C {devices/lab_pin.sym} 2120 270 0 1 {name=l97 lab=PG}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l99 lab=IBIAS}
 C {devices/lab_pin.sym} 2120 300 0 1 {name=l100 lab=VSS}
-C {symbols/lv_pmos.sym} 2300 100 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=15u l=0.3u ng=4 as=5.1p ad=5.1p ps=32.7u pd=32.7u}
+C {symbols/lv_pmos.sym} 2300 100 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=75u l=0.3u ng=20 as=25.5p ad=25.5p ps=163.6u pd=163.6u}
 C {devices/lab_pin.sym} 2320 70 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 2320 130 0 1 {name=l102 lab=PG}
 C {devices/lab_pin.sym} 2280 100 0 0 {name=l103 lab=PG}
 C {devices/lab_pin.sym} 2320 100 0 1 {name=l104 lab=VDD}
-C {symbols/lv_pmos.sym} 2500 100 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=60u l=0.3u ng=16 as=20.4p ad=20.4p ps=131u pd=131u}
+C {symbols/lv_pmos.sym} 2500 100 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=300u l=0.3u ng=80 as=102p ad=102p ps=654.4u pd=654.4u}
 C {devices/lab_pin.sym} 2520 70 0 1 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 2520 130 0 1 {name=l106 lab=BDRIVE}
+C {devices/lab_pin.sym} 2520 130 0 1 {name=l106 lab=DRV}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l107 lab=PG}
 C {devices/lab_pin.sym} 2520 100 0 1 {name=l108 lab=VDD}
-T {MP2 at four times MP1 keeps under 0.2 V of drop at slow_cold} 2300 20 0 0 0.2 0.2 {}
+T {MP2 at four times MP1, wide enough to source the 1.5 mA sink and the base current with 0.2 V at slow_cold} 2300 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=RZ w=1u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 470 0 0 {name=l109 lab=IBIAS}
 C {devices/lab_pin.sym} 2100 530 0 0 {name=l110 lab=ZC}
@@ -183,25 +176,25 @@ C {devices/lab_pin.sym} 2720 270 0 1 {name=l115 lab=SB}
 C {devices/lab_pin.sym} 2720 330 0 1 {name=l116 lab=VSS}
 C {devices/lab_pin.sym} 2680 300 0 0 {name=l117 lab=SB}
 C {devices/lab_pin.sym} 2720 300 0 1 {name=l118 lab=VSS}
-C {symbols/lv_nmos.sym} 2900 300 0 0 {name=MSK model=sg13_lv_nmos spiceprefix=X w=10u l=1u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u}
+C {symbols/lv_nmos.sym} 2900 300 0 0 {name=MSK model=sg13_lv_nmos spiceprefix=X w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u}
 C {devices/lab_pin.sym} 2920 270 0 1 {name=l119 lab=BDRIVE}
 C {devices/lab_pin.sym} 2920 330 0 1 {name=l120 lab=VSS}
 C {devices/lab_pin.sym} 2880 300 0 0 {name=l121 lab=SB}
 C {devices/lab_pin.sym} 2920 300 0 1 {name=l122 lab=VSS}
-T {standing sink keeps MP2 sourcing when avalanche reverses the base current} 2700 380 0 0 0.2 0.2 {}
+T {standing sink of 1.45 to 2.06 mA over the corners, about twice the reversed base current at the top step of fast_hot} 2700 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3100 300 0 0 {name=CR1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3100 270 0 0 {name=l123 lab=BFEED}
+C {devices/lab_pin.sym} 3100 270 0 0 {name=l123 lab=BDRIVE}
 C {devices/lab_pin.sym} 3100 330 0 0 {name=l124 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3200 300 0 0 {name=CR2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 270 0 0 {name=l125 lab=BFEED}
+C {devices/lab_pin.sym} 3200 270 0 0 {name=l125 lab=BDRIVE}
 C {devices/lab_pin.sym} 3200 330 0 0 {name=l126 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3300 300 0 0 {name=CR3 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3300 270 0 0 {name=l127 lab=BFEED}
+C {devices/lab_pin.sym} 3300 270 0 0 {name=l127 lab=BDRIVE}
 C {devices/lab_pin.sym} 3300 330 0 0 {name=l128 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3400 300 0 0 {name=CR4 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 270 0 0 {name=l129 lab=BFEED}
+C {devices/lab_pin.sym} 3400 270 0 0 {name=l129 lab=BDRIVE}
 C {devices/lab_pin.sym} 3400 330 0 0 {name=l130 lab=VSS}
-T {20 pF rail decoupling: dominant pole of the base loop} 3100 360 0 0 0.2 0.2 {}
+T {20 pF on BDRIVE: dominant pole of the base loop, off the bases at RF behind the rail choke} 3100 360 0 0 0.2 0.2 {}
 C {symbols/lv_nmos.sym} 3600 300 0 0 {name=MD1 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 3620 270 0 1 {name=l131 lab=IBIAS}
 C {devices/lab_pin.sym} 3620 330 0 1 {name=l132 lab=VSS}
@@ -218,3 +211,7 @@ C {devices/lab_pin.sym} 4020 330 0 1 {name=l140 lab=VSS}
 C {devices/lab_pin.sym} 3980 300 0 0 {name=l141 lab=VDD}
 C {devices/lab_pin.sym} 4020 300 0 1 {name=l142 lab=VSS}
 T {DIS high diverts IBIAS, starves the driver and grounds the rail; MPD is the weak pull-down} 3600 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2600 200 0 0 {name=RSNS w=4u l=2u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2600 170 0 0 {name=l143 lab=DRV}
+C {devices/lab_pin.sym} 2600 230 0 0 {name=l144 lab=BDRIVE}
+T {5.7 ohm sense in the driver output: its drop gives the driver current from labelled nets after extraction} 2640 200 0 0 0.2 0.2 {}
