@@ -1,6 +1,7 @@
 * main: 5.2 GHz tone at -10 dBm available, both branches on, 50 ohm in and out
 .include spice/combined_pa.spice
 .include benches/supply.inc
+.include spice/ground_return.spice
 .param fin=5.2e9 pavs_dbm=-10
 .param vsrc_peak={2*sqrt(2*50*1e-3*pwr(10, pavs_dbm/10))}
 
@@ -9,6 +10,7 @@ Vcc vcc_src 0 {vdd}
 xleadcc vcc_src VCC supply_lead
 Vdd vdd_src 0 {vdd}
 xleaddd vdd_src VDD supply_lead
+xground VSS 0 ground_lead
 Vdisa DISA 0 0
 Vdisb DISB 0 0
 
@@ -18,7 +20,7 @@ Brf src 0 v={vsrc_peak}*v(env)*sin(2*pi*fin*time)
 Rsource src RFIN 50
 Rload RFOUT 0 50
 
-xdut RFIN RFOUT VCC VDD 0 DISA DISB VDET VREF combined_pa
+xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF combined_pa
 
 * Collector current of each array device and of each replica, for the bias over corners and the
 * mirror ratio that the simulated netlist shows (design review, R3 and R10).

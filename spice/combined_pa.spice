@@ -4,8 +4,10 @@
 .subckt combined_pa_core RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB
 xreference VDD VSS IA IB IDET pa_reference
 xsplit RFIN_W INA INB VSS wilkinson_split
-xstagea INA_W OUTA VDD VSS IA DISA BDRIVEA BFEEDA pa_stage
-xstageb INB_W OUTB VDD VSS IB DISB BDRIVEB BFEEDB pa_stage
+xstagea INA_W OUTA VDD GNDA IA DISA BDRIVEA BFEEDA pa_stage
+xstageb INB_W OUTB VDD GNDB IB DISB BDRIVEB BFEEDB pa_stage
+xstrapa GNDA VSS emitter_strap
+xstrapb GNDB VSS emitter_strap
 xfeed VCC OUTA OUTB VSS collector_feed
 xcombine OUTA_W OUTB_W RFOUT_W VSS wilkinson_combine
 xdetector RFOUT VDD VSS IDET VDET VREF pa_detector
@@ -30,5 +32,9 @@ Cw_rfout RFOUT VSS 15f
 .ends combined_pa_core
 
 .subckt combined_pa RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF
-xcore RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BRAILA BRAILA BRAILB BRAILB combined_pa_core
+xcore RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB combined_pa_core
+
+* Base rail chokes: the rail capacitor sits on BDRIVE, and 6 nH keeps it off the bases at RF
+xraila BDRIVEA BFEEDA coil l=6n
+xrailb BDRIVEB BFEEDB coil l=6n
 .ends combined_pa

@@ -1,8 +1,10 @@
-"""Every bench feeds the supplies through the stated lead (design review, case S1).
+"""Every bench feeds the supplies through the stated leads and returns VSS through the ground lead.
 
 With an ideal source on VCC the decoupling of the collector feed is never exercised, so each bench
-must reach the VCC and VDD pins through the ``supply_lead`` of benches/supply.inc, whose values the
-pin table states. This reads the bench decks as text; it runs no simulation.
+must reach the VCC and VDD pins through the ``supply_lead`` of benches/supply.inc. With VSS tied to
+the bench ground the emitter return is ideal, so each bench must reach VSS through the
+``ground_lead`` of spice/ground_return.spice. The pin table states both. This reads the bench decks
+as text; it runs no simulation.
 """
 import re
 import subprocess
@@ -27,10 +29,41 @@ def _instances(text):
     return [ln.split() for ln in lines]
 
 
+AMPLIFIERS = ("combined_pa", "combined_pa_core")
+
+
+def _subckt_instances(words, name):
+    """Instances of a subcircuit, each without its parameters."""
+    found = []
+    for w in words:
+        if w[0].lower().startswith("x"):
+            nodes = [word for word in w if "=" not in word]
+            if nodes[-1] == name:
+                found.append(nodes)
+    return found
+
+
+def _device_under_test(deck, words):
+    """Supply and ground pins of the one amplifier or stage in the deck."""
+    amplifiers = [w for name in AMPLIFIERS for w in _subckt_instances(words, name)]
+    stages = _subckt_instances(words, "pa_stage")
+    assert len(amplifiers) + len(stages) == 1, f"{deck.name}: expected one amplifier or one stage"
+    if amplifiers:
+        pins = amplifiers[0]
+        return {"supplies": [pins[3], pins[4]], "ground": pins[5], "strapped": False}
+
+    # A stage: VDD on its own pin, VCC through its collector choke, VSS through its strap
+    pins = stages[0]
+    chokes = [w for w in _subckt_instances(words, "coil") if pins[2] in w[1:3]]
+    assert len(chokes) == 1, f"{deck.name}: the stage's collector has no choke"
+    vcc = chokes[0][1] if chokes[0][2] == pins[2] else chokes[0][2]
+    return {"supplies": [vcc, pins[3]], "ground": pins[4], "strapped": True}
+
+
 def test_benches_exist():
     names = {p.stem for p in BENCHES}
     for bench in ("main", "dc", "sparams", "stability", "compression", "testmode", "startup",
-                  "bias_loop"):
+                  "bias_loop", "stage"):
         assert bench in names, f"bench {bench} is missing"
 
 
@@ -39,14 +72,33 @@ def test_every_supply_pin_goes_through_the_lead():
         words = _instances(deck.read_text())
         assert any(w[0].lower() == ".include" and w[1].endswith("supply.inc") for w in words), \
             f"{deck.name} does not include the supply lead"
-        dut = [w for w in words if w[0].lower().startswith("x") and w[-1] in ("combined_pa", "combined_pa_core")]
-        assert len(dut) == 1, f"{deck.name}: expected one instance of the amplifier"
-        vcc, vdd = dut[0][3], dut[0][4]
-        leads = {w[2] for w in words if w[0].lower().startswith("x") and w[-1] == "supply_lead"}
-        for pin in (vcc, vdd):
+        dut = _device_under_test(deck, words)
+        leads = {w[2] for w in _subckt_instances(words, "supply_lead")}
+        for pin in dut["supplies"]:
             assert pin in leads, f"{deck.name}: supply pin {pin} is not fed through supply_lead"
             direct = [w for w in words if w[0].lower().startswith("v") and pin in w[1:3]]
             assert not direct, f"{deck.name}: a source drives {pin} directly"
+
+
+def test_every_ground_pin_goes_through_the_lead():
+    for deck in BENCHES:
+        words = _instances(deck.read_text())
+        assert any(w[0].lower() == ".include" and w[1].endswith("ground_return.spice") for w in words), \
+            f"{deck.name} does not include the ground return"
+        dut = _device_under_test(deck, words)
+        ground = dut["ground"]
+        assert ground != "0", f"{deck.name}: the VSS pin is tied to the bench ground directly"
+        if dut["strapped"]:
+            straps = [w for w in _subckt_instances(words, "emitter_strap") if w[1] == ground]
+            assert len(straps) == 1, f"{deck.name}: the stage's VSS pin {ground} has no emitter strap"
+            ground = straps[0][2]
+            assert ground != "0", f"{deck.name}: the emitter strap ends on the bench ground directly"
+        leads = [w for w in _subckt_instances(words, "ground_lead") if w[1] == ground]
+        assert len(leads) == 1, f"{deck.name}: VSS node {ground} does not return through ground_lead"
+        assert leads[0][2] == "0", f"{deck.name}: the ground lead does not end on the bench ground"
+        direct = [w for w in words if w[0][0].lower() in "vrlc" and ground in w[1:3]
+                  and "0" in w[1:3]]
+        assert not direct, f"{deck.name}: an element ties {ground} to the bench ground"
 
 
 def test_lead_values_match_the_pin_table():
@@ -55,6 +107,14 @@ def test_lead_values_match_the_pin_table():
     assert re.search(r"lead_r\s*=\s*0\.1\b", text), "the lead resistance is not 0.1 ohm"
     readme = (ROOT / "README.md").read_text()
     assert "0.5 nH" in readme, "the pin table does not state the lead bound"
+
+
+def test_ground_return_matches_the_pin_table():
+    text = (ROOT / "spice" / "ground_return.spice").read_text()
+    assert re.search(r"ground_l\s*=\s*50p\b", text), "the ground lead inductance is not 50 pH"
+    assert re.search(r"ground_r\s*=\s*0\.02\b", text), "the ground lead resistance is not 0.02 ohm"
+    readme = (ROOT / "README.md").read_text()
+    assert "50 pH" in readme, "the pin table does not state the ground lead bound"
 
 
 def test_staircase_matches_its_generator():

@@ -1,0 +1,43 @@
+* stage: one branch from the splitter's 12 ohm port into the combiner's 18 ohm port, small-signal gain at 5.2 GHz
+.include benches/supply.inc
+.include spice/ground_return.spice
+.include build/xschem/pa_reference.spice
+
+* supplies and ground through their leads
+Vcc vcc_src 0 {vdd}
+xleadcc vcc_src VCC supply_lead
+Vdd vdd_src 0 {vdd}
+xleaddd vdd_src VDD supply_lead
+xground VSS 0 ground_lead
+Vdis DIS 0 0
+
+* Bias from a copy of the amplifier's reference, so the stage current follows the corners as it
+* does in the amplifier. Its other two outputs are parked at VDD.
+xreference VDD VSS IBIAS VDD VDD pa_reference
+
+* branch as in the top level: strap, rail choke and collector choke
+xdut IN OUT VDD GND IBIAS DIS BDRIVE BFEED pa_stage
+xstrap GND VSS emitter_strap
+xrail BDRIVE BFEED coil l=6n
+xchoke VCC OUT coil l=1.1n
+
+* Resistive ports with the dividers' DC blocks taken as ideal (1 nF, 0.03 ohm at 5.2 GHz)
+Vsource source 0 dc 0 ac 1
+Rsource source port_in 12
+Cblock_in port_in IN 1n
+Cblock_out OUT port_out 1n
+Rload port_out 0 18
+
+.control
+set num_threads=1
+save v(port_out) i(vcc)
+op
+print -i(vcc)
+ac lin 5 5.15e9 5.35e9
+
+* transducer gain, 12 ohm source into 18 ohm load
+let gain = db(v(port_out)) + 10*log10(4*12/18)
+meas ac gain_db find gain at=5.2e9
+meas ac gain_low_db min gain
+.endc
+.end

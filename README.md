@@ -60,12 +60,14 @@ there. The gain at slow_hot has 0.8 to 0.9 dB of margin, the least of any row.
 | RFOUT | output | 50 ohm RF output, DC blocked |
 | VCC | supply | collector supply of both stages, 1.14 to 1.26 V |
 | VDD | supply | bias, reference and detector supply, 1.14 to 1.26 V |
-| VSS | ground | |
+| VSS | ground | ground of every block, returned to the board through a lead of at most 50 pH and 0.02 ohm |
 | DISA, DISB | input | disable stage A or B when high (CMOS levels on VDD), pulled low inside |
 | VDET, VREF | output | detector output and its replica; the level is VDET minus VREF |
 
 The benches feed VCC and VDD through a lead of 0.5 nH and 0.1 ohm, and the supply lead must stay at
-or below that. The feed run (`runs/feed_lead.txt`) shows the decoupling keeps VCC near 1.2 ohm across
+or below that. VSS returns through a ground lead of 50 pH and 0.02 ohm (about ten down-bonds in
+parallel), and the ground connection must stay at or below that, because the emitter current of
+both stages returns through it and its inductance degenerates the stages. The feed run (`runs/feed_lead.txt`) shows the decoupling keeps VCC near 1.2 ohm across
 the band for leads up to 5 nH, with a damped lead resonance of 3.2 ohm at 0.71 GHz for 0.5 nH, but
 only 0.5 nH has been through the stability bench.
 
