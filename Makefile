@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design clean
+.PHONY: all netlist test main design strap_sweep stability_sweep clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -46,3 +46,13 @@ design: netlist
 	design/run_corners.sh design/reference_corners.sp build/design/reference_corners.raw
 	design/run_corners.sh design/detector_law.sp build/design/detector_law.raw
 	$(PYTHON) design/step_length.py
+	$(PYTHON) design/strap_sweep.py
+	$(PYTHON) design/stability_sweep.py
+
+# least in-band gain at slow_hot against the emitter strap, 0 to 100 pH
+strap_sweep: netlist
+	$(PYTHON) design/strap_sweep.py
+
+# K from 1 to 20 GHz at the fast corners, with and without the splitter's stabiliser
+stability_sweep: netlist
+	$(PYTHON) design/stability_sweep.py

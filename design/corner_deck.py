@@ -1,0 +1,71 @@
+"""Bench decks at one of the specification's corners, run with ngspice outside signoff."""
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = ["pa_reference", "wilkinson_split", "pa_stage", "collector_feed", "wilkinson_combine",
+         "pa_detector"]
+
+
+def _toml(name):
+    with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def deck(bench, corner, folder, netlists=None, params=None):
+    """Text of benches/BENCH.sp at the corner, with the leaf cells from build/xschem.
+
+    netlists maps a cell to replacement netlist text, and params maps a .param of an included
+    file to a new value; both are written into the run's folder.
+    """
+    row = next(row for row in _toml("combined_pa.limits.toml")["corner"] if row["name"] == corner)
+    options = _toml("combined_pa.toml")["spice"]["options"]
+    lines = [f"* {bench} bench at {corner}",
+             f".lib cornerMOSlv.lib mos_{row['process']}", f".lib cornerHBT.lib hbt_{row.get('hbt', 'typ')}",
+             f".lib cornerRES.lib res_{row.get('res', 'typ')}", f".lib cornerCAP.lib cap_{row.get('cap', 'typ')}",
+             f".param vdd={row['vdd']}", f".temp {row['temp']}", f".options {options}"]
+    for cell in CELLS:
+        path = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
+        if netlists and cell in netlists:
+            path = os.path.join(folder, f"{cell}.spice")
+            with open(path, "w") as handle:
+                handle.write(netlists[cell])
+        lines.append(f".include {path}")
+    lines.append(f".include {ROOT}/spice/coil.spice")
+
+    for line in open(os.path.join(ROOT, "benches", f"{bench}.sp")).read().splitlines()[1:]:
+        if line.startswith(".include "):
+            source = os.path.join(ROOT, line.split()[1])
+            text = open(source).read()
+            for name, value in (params or {}).items():
+                text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text)
+                if count and not text.endswith("\n"):
+                    text += "\n"
+            local = os.path.join(folder, os.path.basename(source))
+            with open(local, "w") as handle:
+                handle.write(text)
+            line = f".include {local}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(bench, corner, folder, netlists=None, params=None):
+    """Runs the deck in folder; returns an error message, or None when ngspice ran cleanly."""
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    start_up = open(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")).read()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(start_up + "\nset num_threads=1\n")
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck(bench, corner, folder, netlists, params))
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=env).returncode
+    text = open(os.path.join(folder, "run.log")).read()
+    if status != 0 or "error" in text.lower():
+        return f"ngspice failed (exit {status}), see {folder}/run.log"
+    return None
