@@ -16,8 +16,11 @@ DEVICES = 8
 EMITTERS = [f"e{stage}{k}" for stage in "ab" for k in range(1, DEVICES + 1)]
 COLLECTORS = [f"ic{stage}{k}" for stage in "ab" for k in range(1, DEVICES + 1)]
 UNITS = 10  # emitter units of each array device (Nx = 10)
+RAIL = [f"{name}{stage}" for stage in "ab" for name in ("drv", "bdrive", "wind")]
 NAMES = ["env", "src", "rfin", "rfout", "vcc", "icc", "vdd", "idd", "outa", "outb", *EMITTERS, *COLLECTORS,
-         "det_base", "vdet"]
+         "det_base", "vdet", *RAIL, "sense_current"]
+SENSE_VOLTS = 0.1   # across the bench's copy of the driver's sense resistor
+RAIL_CHOKE_OHMS = 3.0  # DC resistance of the 6 nH rail choke in the coil model (0.5 ohm per nH)
 
 
 def steps(data):
@@ -37,6 +40,37 @@ def steps(data):
     if len(rows) < 3:
         raise MeasureError(f"{len(rows)} drive steps found in the envelope, too few")
     return np.array(rows)
+
+
+def period_average(time, signal, start, stop):
+    """Waveform averaged over a sliding window of one RF period, on a 10 ps grid in [start, stop]."""
+    period = 1 / FREQUENCY
+    grid = np.arange(start, stop, 10e-12)
+    cumulative = np.concatenate([[0], np.cumsum(np.diff(time) * 0.5 * (signal[1:] + signal[:-1]))])
+    later = np.interp(grid + period / 2, time, cumulative)
+    earlier = np.interp(grid - period / 2, time, cumulative)
+    return (later - earlier) / period
+
+
+def rail_figures(data, window, prefix):
+    """Peak collector-emitter voltage, net base current and least driver current of each stage."""
+    time = data["x"]
+    chosen = (time >= window[0]) & (time <= window[1])
+    sense_ohms = SENSE_VOLTS / abs(float(np.median(data["sense_current"])))
+    figures = []
+    vce_peak = max(float((data[f"out{stage}"][chosen] - data[f"e{stage}{k}"][chosen]).max())
+                   for stage in "ab" for k in range(1, DEVICES + 1))
+    figures.append((f"vce_peak_{prefix}_v", vce_peak))
+    for stage in "ab":
+        base = mean_over(time, (data[f"bdrive{stage}"] - data[f"wind{stage}"]) / RAIL_CHOKE_OHMS, *window)
+        driver = period_average(time, (data[f"drv{stage}"] - data[f"bdrive{stage}"]) / sense_ohms, *window)
+        figures += [(f"base_current_{prefix}_{stage}_ma", 1e3 * base),
+                    (f"driver_least_{prefix}_{stage}_ma", 1e3 * float(driver.min()))]
+    return figures
+
+
+def stage_current(data, stage, start, stop):
+    return sum(mean_over(data["x"], data[f"ic{stage}{k}"], start, stop) for k in range(1, DEVICES + 1))
 
 
 def measure(folder):
@@ -64,11 +98,19 @@ def measure(folder):
     top = (time >= table[-1, 5] - MEASURED) & (time <= table[-1, 5])
     detector_vbe_least = float((data["det_base"][top] - data["vdet"][top]).min())
 
-    # Supply current drift over the held overdrive step
+    # Supply and stage current drift over the held overdrive step
     start, stop = table[-1, 4], table[-1, 5]
     first = mean_over(time, data["icc"], start + 5e-9, start + 15e-9)
     last = mean_over(time, data["icc"], stop - 10e-9, stop)
     drift = 100 * (last - first) / first
+    stage_drift = []
+    for stage in "ab":
+        first = stage_current(data, stage, start + 5e-9, start + 15e-9)
+        last = stage_current(data, stage, stop - 10e-9, stop)
+        stage_drift.append((f"overdrive_stage_{stage}_drift_pct", 100 * (last - first) / first))
+
+    # Base rail at the P1dB step and over the whole held overdrive step
+    rail = rail_figures(data, window, "p1db") + rail_figures(data, (start, stop), "top")
 
     return [
         ("p1db_dbm", p1db_out),
@@ -81,6 +123,8 @@ def measure(folder):
         ("peak_ic_per_unit_ma", 1e3 * peak_unit),
         ("detector_vbe_least_v", detector_vbe_least),
         ("overdrive_icc_drift_pct", drift),
+        *stage_drift,
+        *rail,
     ]
 
 

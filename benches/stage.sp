@@ -1,4 +1,4 @@
-* stage: one branch from the splitter's 12 ohm port into the combiner's 18 ohm port, small-signal gain at 5.2 GHz
+* stage: one branch from the splitter's 25 ohm port into the combiner's 18 ohm port, small-signal gain at 5.2 GHz
 .include benches/supply.inc
 .include spice/ground_return.spice
 .include build/xschem/pa_reference.spice
@@ -21,9 +21,11 @@ xstrap GND VSS emitter_strap
 xrail BDRIVE BFEED coil l=6n
 xchoke VCC OUT coil l=1.1n
 
-* Resistive ports with the dividers' DC blocks taken as ideal (1 nF, 0.03 ohm at 5.2 GHz)
+* Resistive ports at the real parts that the dividers present at 5.2 GHz, typical corner (splitter
+* 25 ohm with its stabiliser, combiner 18 ohm). The load leaves out the combiner's shunt capacitor
+* that tunes out the choke. The dividers' DC blocks are taken as ideal (1 nF, 0.03 ohm at 5.2 GHz).
 Vsource source 0 dc 0 ac 1
-Rsource source port_in 12
+Rsource source port_in 25
 Cblock_in port_in IN 1n
 Cblock_out OUT port_out 1n
 Rload port_out 0 18
@@ -32,11 +34,12 @@ Rload port_out 0 18
 set num_threads=1
 save v(port_out) i(vcc)
 op
-print -i(vcc)
+let stage_current_ma = -1e3*i(vcc)
+print stage_current_ma
 ac lin 5 5.15e9 5.35e9
 
-* transducer gain, 12 ohm source into 18 ohm load
-let gain = db(v(port_out)) + 10*log10(4*12/18)
+* transducer gain, 25 ohm source into 18 ohm load
+let gain = db(v(port_out)) + 10*log10(4*25/18)
 meas ac gain_db find gain at=5.2e9
 meas ac gain_low_db min gain
 .endc
