@@ -1,25 +1,29 @@
 #!/usr/bin/env python3
-"""Start-up settling time after the supply ramp of the startup bench."""
+"""Start-up settling time after each supply ramp of the startup bench."""
 import math
 import os
 import sys
 
-RAMP_END_S = 1e-6
+# record file and ramp length of each supply ramp, in the order the bench runs them
+RAMPS = (("startup_slow.dat", 1e-6), ("startup_fast.dat", 10e-9))
+COLUMNS = ("v(bfeeda)", "v(bfeedb)", "i(vcc)")
 RAIL_TOL_V = 2e-3
 CURRENT_TOL = 0.02
 FINAL_WINDOW = 0.1
-COLUMNS = ("v(bfeeda)", "v(bfeedb)", "i(vcc)")
 
-# a rail below this, or a supply current below this, means the bias never came up
+# The dc bench draws 90 to 108 mA from VCC over the corners and crossings (98.7 mA at tt), so a
+# final current outside 80 to 120 mA is a wrong bias state, such as a stalled reference or a stage
+# that never turned on, even when it is steady.
+ICC_MIN_A = 80e-3
+ICC_MAX_A = 120e-3
 MIN_RAIL_V = 0.3
-MIN_CURRENT_A = 1e-3
 
 
 class MeasurementError(Exception):
     pass
 
 
-def read_record(path):
+def read_record(path, ramp_end):
     """Return (time, {name: values}) from a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path} is missing")
@@ -47,26 +51,41 @@ def read_record(path):
     time = [row[0] for row in rows]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasurementError(f"{path}: time is not increasing")
-    if time[-1] < RAMP_END_S * 2:
+    if time[-1] < ramp_end * 2:
         raise MeasurementError(f"{path} ends at {time[-1]:.3g} s, before the signals can settle")
     signals = {name: [row[header.index(name)] for row in rows] for name in COLUMNS}
     return time, signals
 
 
-def settle_time(time, signals):
-    """Seconds from the end of the ramp until every signal stays within its tolerance of its final value."""
+def final_values(time, signals):
+    """Mean of each signal over the last tenth of the record, and the index where that tenth starts."""
     start_final = time[-1] - FINAL_WINDOW * (time[-1] - time[0])
     final_index = next(k for k, t in enumerate(time) if t >= start_final)
+    finals = {name: sum(values[final_index:]) / len(values[final_index:]) for name, values in signals.items()}
+    return finals, final_index
+
+
+def check_bias(finals):
+    """Refuse a final state that is steady but not the amplifier's bias."""
+    supply_current = -finals["i(vcc)"]
+    if not ICC_MIN_A <= supply_current <= ICC_MAX_A:
+        raise MeasurementError(f"VCC current ends at {supply_current * 1e3:.4g} mA, outside "
+                               f"{ICC_MIN_A * 1e3:.0f} to {ICC_MAX_A * 1e3:.0f} mA: wrong bias state")
+    for name, value in finals.items():
+        if name.startswith("v(") and value < MIN_RAIL_V:
+            raise MeasurementError(f"{name} ends at {value:.3g} V: the bias did not start")
+    return supply_current
+
+
+def settle_time(time, signals, ramp_end):
+    """Seconds from the end of the ramp until every signal stays within its tolerance of its final value."""
+    finals, final_index = final_values(time, signals)
+    check_bias(finals)
 
     last_outside = -1
     for name, values in signals.items():
-        tail = values[final_index:]
-        final = sum(tail) / len(tail)
+        final = finals[name]
         tolerance = CURRENT_TOL * abs(final) if name.startswith("i(") else RAIL_TOL_V
-        if name.startswith("i(") and abs(final) < MIN_CURRENT_A:
-            raise MeasurementError(f"{name} ends at {final:.3g} A: the amplifier did not start")
-        if name.startswith("v(") and final < MIN_RAIL_V:
-            raise MeasurementError(f"{name} ends at {final:.3g} V: the bias did not start")
         outside = [k for k, value in enumerate(values) if abs(value - final) > tolerance]
         if outside and outside[-1] >= final_index:
             raise MeasurementError(f"{name} never settles within {tolerance:.3g} of {final:.6g}")
@@ -74,19 +93,30 @@ def settle_time(time, signals):
             last_outside = max(last_outside, outside[-1])
 
     settled_at = time[last_outside + 1] if last_outside >= 0 else time[0]
-    return max(0.0, settled_at - RAMP_END_S)
+    return max(0.0, settled_at - ramp_end)
+
+
+def measure(folder):
+    """(settle seconds, final VCC current) of every ramp, in the bench's order."""
+    results = []
+    for name, ramp_end in RAMPS:
+        time, signals = read_record(os.path.join(folder, name), ramp_end)
+        finals, _ = final_values(time, signals)
+        results.append((settle_time(time, signals, ramp_end), check_bias(finals)))
+    return results
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "startup.dat")
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        time, signals = read_record(path)
-        seconds = settle_time(time, signals)
+        results = measure(folder)
     except MeasurementError as error:
         print(f"post_startup: {error}", file=sys.stderr)
         return 1
-    print(f"settle_us = {seconds * 1e6:.4g}")
+    for (name, _), (seconds, current) in zip(RAMPS, results):
+        label = name.removeprefix("startup_").removesuffix(".dat")
+        print(f"icc_{label}_ramp_ma = {current * 1e3:.5g}")
+        print(f"settle_us = {seconds * 1e6:.4g}")
     return 0
 
 

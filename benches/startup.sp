@@ -1,11 +1,12 @@
-* startup: VDD and VCC ramped from 0 to vdd in 1 us, both branches on, no RF
+* startup: VDD and VCC ramped from 0 to vdd in 1 us, then in 10 ns, both branches on, no RF
 .include spice/combined_pa.spice
 .include benches/supply.inc
+.param ramp=1u
 
 * supplies through their leads
-Vcc vcc_src 0 pwl(0 0 1u {vdd})
+Vcc vcc_src 0 pwl(0 0 {ramp} {vdd})
 xleadcc vcc_src VCC supply_lead
-Vdd vdd_src 0 pwl(0 0 1u {vdd})
+Vdd vdd_src 0 pwl(0 0 {ramp} {vdd})
 xleaddd vdd_src VDD supply_lead
 Vdisa DISA 0 0
 Vdisb DISB 0 0
@@ -18,9 +19,15 @@ xdut RFIN RFOUT VCC VDD 0 DISA DISB VDET VREF BFEEDA BFEEDA BFEEDB BFEEDB combin
 
 .control
 save v(bfeeda) v(bfeedb) i(vcc)
-tran 1n 8u 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(bfeeda) v(bfeedb) i(vcc)
+tran 1n 8u 0 5n
+wrdata startup_slow.dat v(bfeeda) v(bfeedb) i(vcc)
+
+* The fast ramp stops 8 us after its end as well, so both records judge the same 5 us.
+alterparam ramp=10n
+reset
+tran 1n 8.01u 0 5n
+wrdata startup_fast.dat v(bfeeda) v(bfeedb) i(vcc)
 .endc
 .end
