@@ -12,12 +12,12 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=4.47e-6 l=4.47e-6
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=DB}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l4 lab=VSS}
 T {30 fF, divider near 0.4 with the base} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn_isothermal.sym} 600 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=DB}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=VDET}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VSS}
-T {rectifying follower} 640 40 0 0 0.2 0.2 {}
+T {rectifying follower. Self-heating off: about 3 uW, 0.04 K at tt} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l9 lab=VB}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l10 lab=DB}
@@ -39,7 +39,7 @@ T {replica of the coupling capacitor} 40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C5 model=cap_cmim w=4.47e-6 l=4.47e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 220 0 1 {name=l19 lab=RB}
 C {devices/lab_pin.sym} 300 280 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 250 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn_isothermal.sym} 600 250 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 220 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l22 lab=RB}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l23 lab=VREF}
@@ -78,12 +78,12 @@ C {devices/lab_pin.sym} 880 500 0 0 {name=l46 lab=PB}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l47 lab=VB}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l48 lab=VDD}
 T {weak inversion, needs 0.15 V at slow_cold} 940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 500 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn_isothermal.sym} 1200 500 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l49 lab=VB}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l50 lab=VB}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l51 lab=EB}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l52 lab=VSS}
-T {bias diode matched to the followers} 1240 540 0 0 0.2 0.2 {}
+T {bias diode matched to the followers, self-heating off like them} 1240 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=R3 w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 470 0 1 {name=l53 lab=EB}
 C {devices/lab_pin.sym} 1500 530 0 1 {name=l54 lab=VSS}

@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {symbols/npn_isothermal.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=PTAT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=BASE}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {unit device, 7 uA} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+T {unit device, 7 uA. Self-heating off: about 5 uW, 0.05 K at tt} 40 40 0 0 0.2 0.2 {}
+C {symbols/npn_isothermal.sym} 300 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=CTAT}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=BASE}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=EMIT}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
-T {area ratio 8 sets the delta-Vbe} 340 40 0 0 0.2 0.2 {}
+T {area ratio 8 sets the delta-Vbe. Self-heating off: about 4 uW, under 0.01 K} 340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=1e-6 l=30.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l9 lab=EMIT}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l10 lab=VSS}
