@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design clean
+.PHONY: all netlist test main design crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -46,3 +46,7 @@ design: netlist
 	design/run_corners.sh design/reference_corners.sp build/design/reference_corners.raw
 	design/run_corners.sh design/detector_law.sp build/design/detector_law.raw
 	$(PYTHON) design/step_length.py
+
+# benches at the crossings of the specification's ranges, outside CI, recorded in runs/crossings.txt
+crossings: netlist
+	$(PYTHON) design/crossings.py
