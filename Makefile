@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep clean
+.PHONY: all netlist test main design strap_sweep stability_sweep crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -56,3 +56,7 @@ strap_sweep: netlist
 # K from 1 to 20 GHz at the fast corners, with and without the splitter's stabiliser
 stability_sweep: netlist
 	$(PYTHON) design/stability_sweep.py
+
+# benches at the crossings of the specification's ranges, outside CI, recorded in runs/crossings.txt
+crossings: netlist
+	$(PYTHON) design/crossings.py
