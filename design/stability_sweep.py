@@ -54,7 +54,7 @@ def one(job):
 def main():
     jobs = [(corner, variant, netlists) for corner in CORNERS
             for variant, netlists in (("without", {"wilkinson_split": without_stabiliser()}), ("with", None))]
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(one, jobs))
     lines = ["# stability bench from 1 to 20 GHz, with and without the splitter's stabiliser (schematic)",
              "# made by design/stability_sweep.py; strap and ground lead as in spice/ground_return.spice",

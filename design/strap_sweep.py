@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Least in-band gain of the amplifier at slow_hot against the emitter strap inductance.
 
-Runs the sparams bench with strap_l of spice/ground_return.spice set from 0 to 100 pH, three runs
+Runs the sparams bench with strap_l of spice/ground_return.spice set from 0 to 100 pH, two runs
 at a time, and writes the figures to runs/strap_sweep.txt. A failed run fails the script.
 """
 import os
@@ -28,7 +28,7 @@ def one(strap):
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(one, STRAPS_PH))
     lines = [f"# sparams bench at {CORNER} against the emitter strap inductance of both stages (schematic)",
              "# made by design/strap_sweep.py; strap resistance and ground lead as in spice/ground_return.spice",

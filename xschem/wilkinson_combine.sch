@@ -24,8 +24,12 @@ C {devices/lab_pin.sym} -400 30 0 0 {name=l10 lab=INB}
 T {37 ohm, twice the 18 ohm port. 24 um wide because it takes half a stage's power when the other stage is off.} -370 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C3 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l11 lab=SUM}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l12 lab=DAMP}
 T {1.25 pF: both arms' output shunt C} 230 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 100 0 0 {name=R2 w=32e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 70 0 0 {name=l15 lab=DAMP}
+C {devices/lab_pin.sym} 200 130 0 0 {name=l16 lab=VSS}
+T {0.5 ohm under C3 makes RFOUT lossy near 20 GHz, where C3 shorts it, and lifts K there from 1.09 to 1.22 at fast_cold for 0.3 dB in band} 230 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l13 lab=SUM}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l14 lab=OUT}
