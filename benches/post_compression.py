@@ -43,9 +43,11 @@ def steps(data):
 
 
 def period_average(time, signal, start, stop):
-    """Waveform averaged over a sliding window of one RF period, on a 10 ps grid in [start, stop]."""
+    """Waveform averaged over a sliding window of one RF period, on a 10 ps grid inside [start, stop]."""
     period = 1 / FREQUENCY
-    grid = np.arange(start, stop, 10e-12)
+    grid = np.arange(start + period / 2, stop - period / 2, 10e-12)
+    if len(grid) < 2:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is shorter than one RF period")
     cumulative = np.concatenate([[0], np.cumsum(np.diff(time) * 0.5 * (signal[1:] + signal[:-1]))])
     later = np.interp(grid + period / 2, time, cumulative)
     earlier = np.interp(grid - period / 2, time, cumulative)
@@ -66,6 +68,19 @@ def rail_figures(data, window, prefix):
         driver = period_average(time, (data[f"drv{stage}"] - data[f"bdrive{stage}"]) / sense_ohms, *window)
         figures += [(f"base_current_{prefix}_{stage}_ma", 1e3 * base),
                     (f"driver_least_{prefix}_{stage}_ma", 1e3 * float(driver.min()))]
+    return figures
+
+
+def rail_drift(data, table):
+    """Largest change of each base rail across the measured window of a step, over every step."""
+    figures = []
+    for stage in "ab":
+        drifts = []
+        for stop in table[:, 5]:
+            rail = period_average(data["x"], data[f"bdrive{stage}"], stop - MEASURED, stop)
+            drifts.append(float(rail[-1] - rail[0]))
+        worst = max(drifts, key=abs)
+        figures.append((f"rail_drift_{stage}_mv", 1e3 * worst))
     return figures
 
 
@@ -110,7 +125,7 @@ def measure(folder):
         stage_drift.append((f"overdrive_stage_{stage}_drift_pct", 100 * (last - first) / first))
 
     # Base rail at the P1dB step and over the whole held overdrive step
-    rail = rail_figures(data, window, "p1db") + rail_figures(data, (start, stop), "top")
+    rail = rail_figures(data, window, "p1db") + rail_figures(data, (start, stop), "top") + rail_drift(data, table)
 
     return [
         ("p1db_dbm", p1db_out),
