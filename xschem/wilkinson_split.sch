@@ -26,10 +26,10 @@ T {0.2 pF: pi end C less the stage's 0.88 pF input, which the stabiliser's coil 
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C3 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l9 lab=ARMB}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l10 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=24e-6 l=3.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=24e-6 l=10.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l11 lab=ARMA}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l12 lab=ARMB}
-T {44 ohm, twice the 22 ohm stage port} 430 -10 0 0 0.2 0.2 {}
+T {120 ohm rather than twice the 22 ohm port: a disabled stage reflects, so 2 Z2 let the other branch gain 1 to 2 dB and the test-mode drop fell to 3.7 dB at fast_cold} 430 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C4 model=cap_cmim w=115.4e-6 l=115.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l13 lab=ARMA}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l14 lab=OUTA}
