@@ -3,8 +3,8 @@
 
 The staircase's steps must outlast the thermal and rail time constants, or P1dB depends on the step
 length, with opposite signs at slow and fast corners (design review, R7). Both staircases come from
-benches/staircase.py; the overdrive step keeps its length. The four runs go in parallel, one thread
-each, and the figures and their differences are written to runs/step_length.txt. A failed run
+benches/staircase.py; the overdrive step keeps its length. The four runs go two at a time, one
+thread each, and the figures and their differences are written to runs/step_length.txt. A failed run
 fails the script.
 """
 import importlib.util
@@ -13,6 +13,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "design_step_length")
@@ -21,7 +22,8 @@ CELLS = ["pa_reference", "wilkinson_split", "pa_stage", "collector_feed", "wilki
          "pa_detector"]
 CORNERS = ["slow_hot", "fast_hot"]
 STRETCHES = {"as_written": 1, "twice_as_long": 2}
-FIGURES = ["p1db_dbm", "pae_pct", "gain_small_signal_db"]
+FIGURES = ["p1db_dbm", "pae_pct", "gain_small_signal_db", "rail_drift_a_mv"]
+PARALLEL = 2
 
 
 def load(path, name):
@@ -59,9 +61,10 @@ def main():
     staircase = load(os.path.join(ROOT, "benches", "staircase.py"), "staircase")
     post = load(os.path.join(ROOT, "benches", "post_compression.py"), "post_compression")
     shutil.rmtree(WORK, ignore_errors=True)
-    runs = {}
+    jobs = []
     for corner in CORNERS:
-        for variant, stretch in STRETCHES.items():
+        # longer runs first, so the two slots finish close together
+        for variant, stretch in sorted(STRETCHES.items(), key=lambda item: -item[1]):
             folder = os.path.join(WORK, corner, variant)
             os.makedirs(folder)
             shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
@@ -71,17 +74,26 @@ def main():
                 handle.write(staircase.deck_text(stretch))
             with open(os.path.join(folder, "run.sp"), "w") as handle:
                 handle.write(deck(corner, stretch_file))
-            log = open(os.path.join(folder, "run.log"), "w")
-            env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-            runs[corner, variant] = (folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                                                   stdout=log, stderr=subprocess.STDOUT, env=env))
+            jobs.append((corner, variant, folder))
+
+    # two ngspice runs at a time, each on one thread
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+    def simulate(folder):
+        with open(os.path.join(folder, "run.log"), "w") as log:
+            return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                  env=env).returncode
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        results = pool.map(simulate, [folder for _, _, folder in jobs])
+        statuses = {(corner, variant): status for (corner, variant, _), status in zip(jobs, results)}
+
     lines = ["# compression bench, staircase as written against every step twice as long (schematic)",
              "# made by design/step_length.py; each run's deck and log are in build/design_step_length"]
     failed = False
     figures = {}
-    for (corner, variant), (folder, log, process) in runs.items():
-        status = process.wait()
-        log.close()
+    for corner, variant, folder in jobs:
+        status = statuses[corner, variant]
         text = open(os.path.join(folder, "run.log")).read()
         if status != 0 or "error" in text.lower():
             lines.append(f"{corner} {variant}: ngspice failed (exit {status}), see {folder}/run.log")

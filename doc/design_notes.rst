@@ -9,14 +9,17 @@ Stage and bias
 Double-integrator bias loop
    With the replica collector left at high impedance, that node and the rail capacitor were two
    integrators and the loop had no phase margin. A plain resistor on the node would have stolen
-   IBIAS. A series R-C (2 kohm, 2 pF) on the replica collector keeps the DC current exact and is
+   IBIAS. A series R-C (2.05 kohm, 2 pF) on the replica collector keeps the DC current exact and is
    resistive near crossover, which gives 56 to 74 degrees in the stage fixture.
 
 Too much stage gain, K below 1
    Small ballast (1.75 ohm), 250 ohm feedback and small base resistors gave 20 dB of gain, an input of
    6 - j11 ohm and K of about 0.53 at 11 to 16 GHz, because the base capacitance and transit phase make
-   plain shunt feedback conditionally stable. 104 ohm base resistors per device, 3.5 ohm ballast,
-   351 ohm feedback and a 16 ohm plus 9.6 pF shunt on IN gave K of at least 1.02 at every corner.
+   plain shunt feedback conditionally stable. 111 ohm base resistors per device (rppd 10 x 4 um),
+   8.0 ohm ballast (rsil 2 x 1 um), 384 ohm feedback (rppd 2 x 2.7 um) and a 19 ohm plus 9.6 pF
+   shunt on IN brought K above 1 at every corner. The shunt has since left the stage (see "Broadband
+   input shunt" below). Resistor values in these notes include the contacts and are at tt
+   (``runs/resistor_values.txt``).
 
 Shunt feedback alone cannot set both port resistances
    The input and output resistance equations between 12 and 18 ohm ports ask for a negative
@@ -25,8 +28,8 @@ Shunt feedback alone cannot set both port resistances
 
 Array current low after the ballast change
    The replica runs at 0.2 mA a unit against 0.625 mA a unit in the array, so a larger array ballast
-   lowered the array current (37 mA, then 45.8 mA). The replica ballast was raised to 441 ohm, which
-   gives 46.7 to 50.2 mA over the corners with an ideal IBIAS.
+   lowered the array current (37 mA, then 45.8 mA). The replica ballast was raised to 441 ohm (rsil
+   1 x 63 um), which gave 46.7 to 50.2 mA over the corners with an ideal IBIAS.
 
 ``ac list`` is no ngspice sweep
    The first stage Y22 run stopped with "Missing DEC, OCT, or LIN". It now sweeps ``ac lin`` and
@@ -43,7 +46,7 @@ Coil self-resonance at 32.3 GHz
 Combiner loss with a small decoupling
    With 8 pF of undamped decoupling VCC sat at 2.2 ohm at 5.2 GHz. The even-mode choke currents flow
    through it, so the chokes' effective Q halved and the combiner lost 0.24 dB more. 20 pF undamped
-   plus six 20 pF cmim each with 12 ohm of rsil bring VCC to 1.2 ohm and damp the lead resonance.
+   plus six 20 pF cmim each with 12.1 ohm of rsil bring VCC to 1.2 ohm and damp the lead resonance.
 
 Splitter DC block ate the arm-end capacitance
    A 10 pF block left only 26 fF of shunt capacitance at the arm end, nothing to retune against a
@@ -56,6 +59,66 @@ Lead resonance hidden by grounded collectors
 Coil cells not found by the sign-off
    The dividers and the feed call the ``coil`` subcircuit, which the sign-off looks for among the
    cells. The coil model is listed as a cell of the configuration rather than only included.
+
+Dividers and ground return
+--------------------------
+
+Broadband input shunt
+   The first cut's 19 ohm plus 9.6 pF shunt on each stage input was resistive from 0.9 GHz up, so
+   it cost about 3 dB of gain for a K of 2.1. We took it out of ``pa_stage`` and put a series R-L-C
+   at each splitter output instead (19 ohm rppd, 3.3 nH, 1.92 pF, resonant at 2.0 GHz). Without any
+   stabiliser K falls to 1.012 at 2.0 GHz (fast_cold, both stages on), and with it the least K is
+   1.145 at 1.8 GHz (``runs/stability_sweep.txt``). Single runs at fast_cold with 12 and 25 ohm,
+   2.2 and 2.5 nH, and a resonance moved to 1.7 GHz gave 1.06 to 1.16, so none reached the 1.2 we
+   aimed for. K stays above the specification's bound at every corner.
+
+K near 20 GHz
+   With the input shunt gone K fell to 1.09 at 20 GHz at fast_cold. There the combiner's 1.25 pF
+   output capacitor (C3) shorts RFOUT and S22 reaches 0.97, while S21 and S12 are both about -14 dB
+   through the passive paths. A 0.5 ohm rsil (32 x 1 um) in series with C3 makes that short lossy
+   and lifts K at 20 GHz to 1.20 at fast_cold and 1.33 at fast_hot. It costs 0.37 dB in band: the
+   least gain at slow_hot with 20 pH straps went from 12.50 to 12.13 dB (``runs/strap_sweep.txt``
+   before and after the change).
+
+Test-mode drop with a reflecting disabled stage
+   With isolation resistors of 2 Z2 the drop with one stage disabled was 4.39 dB at tt and 3.73 dB
+   at fast_cold, against 4.5 to 7.5 dB, and the small-signal S21 showed the same. A disabled stage
+   no longer has the input shunt, so both its input and its collector reflect strongly, and the
+   dividers' 17 to 20 dB of isolation lets that wave reach the active stage. The active stage's
+   input rose by 0.5 dB and its collector swing by 1.3 dB (AC run at fast_cold), so it delivered
+   more than half its share. The ground lead was not the cause (3.67 dB with no lead at all). A
+   larger isolation resistor keeps the two arms apart when one port reflects, and sweeps of both
+   resistors put the drop near 6 dB with 120 ohm in the splitter and 60 ohm in the combiner. The
+   splitter's resistor spreads the drop less over the corners than the combiner's. Both are still
+   rppd 24 um wide. Both-on figures do not change, since no current flows in either resistor when
+   the stages are equal.
+
+Operating point: temperature limiting received NaN
+   Most bench logs carry ngspice's "temperature limiting function received NaN" before the
+   operating point converges through gmin stepping. The line comes from the npn13G2 self-heating
+   node. One npn13G2 with Nx = 10, fed through 300 ohm from a fixed 0.85 V with an 8 ohm emitter
+   resistor, already prints it at 85 C (not at 27 C or -20 C), so it is the kit model's first
+   Newton step from the initial junction guess rather than a fault of one of our devices. A nodeset
+   on the device's base, emitter or thermal node cures the single device but not the stage, and
+   ``noopiter``, ``rshunt``, a larger ``itl1`` and source stepping alone did not help. Self-heating
+   off in the array and the replica removes it, but the array's own heating is part of the design
+   (ballast, mirror offset, P1dB), so we keep it on. The operating point converges directly, without
+   the transient fallback, in every run. This stays open.
+
+Base rail still moving in the measured windows
+   With the rail capacitor on BDRIVE, the 6 nH rail choke and 300 ohm feeds, the rail moves by 1.4
+   to 2.5 mV across a measured 10 ns window at every corner, against the 0.5 mV the review asked
+   for, and over the 100 ns top step the stage current falls by up to 11.3% (fast_cold). The rail
+   settles with a tail of roughly 20 ns, far slower than the 1 ns loop pole or the 5.5 ns thermal
+   time of an array device, and we have not found its cause yet. The driver keeps sourcing 1.5 mA
+   or more throughout, so this is not the rail charge-up of a source-only driver. This stays open.
+
+Start-up after a 10 ns ramp at fast_cold
+   After the 10 ns supply ramp at fast_cold the amplifier settles at 8 mA of VCC current instead of
+   106 mA, and the start-up bench fails there. The reference core sits with its PTAT gate near
+   0.84 V and its start-up device still conducting. Its base node wanders between 0.52 and 0.78 V
+   (a 3 us run of the same deck), and BFEED wanders near 0.81 V to the end of the 8 us record. The
+   1 us ramp starts normally at the same corner. This stays open.
 
 Reference and detector
 ----------------------

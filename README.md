@@ -16,10 +16,11 @@ RFIN --> wilkinson_split --> IN A, IN B    |                  pa_detector --> VD
 ```
 
 Each divider is designed for the transistor ports rather than for 50 ohm. Its arms are lumped C-L-C
-pi sections standing in for quarter-wave lines of Z0 = sqrt(2 Z1 Z2), with an isolation resistor of
-2 Z2, so no separate matching network is needed. The splitter goes from 50 ohm to the 12 ohm stage
-inputs and the combiner from the 18 ohm collector load back to 50 ohm. Coils are a lumped model with
-Q = 15 at 5.2 GHz and stay outside the drawn core.
+pi sections standing in for quarter-wave lines of Z0 = sqrt(2 Z1 Z2), so no separate matching network
+is needed. The splitter goes from 50 ohm to the stage inputs (about 22 ohm) and the combiner from the
+18 ohm collector load back to 50 ohm. The isolation resistors are larger than 2 Z2 (120 ohm in the
+splitter, 60 ohm in the combiner), because a disabled stage reflects and the test-mode drop must stay
+near 6 dB. Coils are a lumped model with Q = 15 at 5.2 GHz and stay outside the drawn core.
 
 ## Results
 
