@@ -68,9 +68,9 @@ Broadband input shunt
    it cost about 3 dB of gain for a K of 2.1. We took it out of ``pa_stage`` and put a series R-L-C
    at each splitter output instead (19 ohm rppd, 3.3 nH, 1.92 pF, resonant at 2.0 GHz). Without any
    stabiliser K falls to 1.012 at 2.0 GHz (fast_cold, both stages on), and with it the least K is
-   1.145 at 1.8 GHz (``runs/stability_sweep.txt``). Single runs at fast_cold with 12 and 25 ohm,
-   2.2 and 2.5 nH, and a resonance moved to 1.7 GHz gave 1.06 to 1.16, so none reached the 1.2 we
-   aimed for. K stays above the specification's bound at every corner.
+   1.145 at 1.8 GHz (``runs/stability_sweep.txt``). Single runs at fast_cold with an ideal 12 or
+   25 ohm, with 2.2 or 2.5 nH, and with the resonance moved to 1.7 GHz gave 1.06 to 1.16, so none
+   reached the 1.2 we aimed for. K stays above the specification's bound at every corner.
 
 K near 20 GHz
    With the input shunt gone K fell to 1.09 at 20 GHz at fast_cold. There the combiner's 1.25 pF
@@ -86,12 +86,12 @@ Test-mode drop with a reflecting disabled stage
    no longer has the input shunt, so both its input and its collector reflect strongly, and the
    dividers' 17 to 20 dB of isolation lets that wave reach the active stage. The active stage's
    input rose by 0.5 dB and its collector swing by 1.3 dB (AC run at fast_cold), so it delivered
-   more than half its share. The ground lead was not the cause (3.67 dB with no lead at all). A
-   larger isolation resistor keeps the two arms apart when one port reflects, and sweeps of both
-   resistors put the drop near 6 dB with 120 ohm in the splitter and 60 ohm in the combiner. The
-   splitter's resistor spreads the drop less over the corners than the combiner's. Both are still
-   rppd 24 um wide. Both-on figures do not change, since no current flows in either resistor when
-   the stages are equal.
+   more than half its share. The ground lead was not the cause (a small-signal drop of 3.67 dB at
+   fast_cold with no lead at all). A larger isolation resistor keeps the two arms apart when one
+   port reflects, and sweeps of both resistors put the drop near 6 dB with 120 ohm in the splitter
+   and 60 ohm in the combiner. The splitter's resistor spreads the drop less over the corners than
+   the combiner's. Both are still rppd 24 um wide. Both-on figures do not change, since no current
+   flows in either resistor when the stages are equal.
 
 Operating point: temperature limiting received NaN
    Most bench logs carry ngspice's "temperature limiting function received NaN" before the
@@ -102,16 +102,17 @@ Operating point: temperature limiting received NaN
    on the device's base, emitter or thermal node cures the single device but not the stage, and
    ``noopiter``, ``rshunt``, a larger ``itl1`` and source stepping alone did not help. Self-heating
    off in the array and the replica removes it, but the array's own heating is part of the design
-   (ballast, mirror offset, P1dB), so we keep it on. The operating point converges directly, without
-   the transient fallback, in every run. This stays open.
+   (ballast, mirror offset, P1dB), so we keep it on. In every run the operating point is found by
+   gmin stepping, never by the transient fallback. This stays open.
 
 Base rail still moving in the measured windows
    With the rail capacitor on BDRIVE, the 6 nH rail choke and 300 ohm feeds, the rail moves by 1.4
-   to 2.5 mV across a measured 10 ns window at every corner, against the 0.5 mV the review asked
-   for, and over the 100 ns top step the stage current falls by up to 11.3% (fast_cold). The rail
-   settles with a tail of roughly 20 ns, far slower than the 1 ns loop pole or the 5.5 ns thermal
-   time of an array device, and we have not found its cause yet. The driver keeps sourcing 1.5 mA
-   or more throughout, so this is not the rail charge-up of a source-only driver. This stays open.
+   to 2.5 mV across a measured 10 ns window at every corner (6.7 mV in the top step at fast_hot),
+   against the 0.5 mV the review asked for, and over the 100 ns top step the stage current falls by
+   up to 11.3% (fast_cold). The rail settles with a tail of roughly 20 ns, far slower than the bias
+   loop (crossover 58 to 221 MHz) or the 5.5 ns thermal time of an array device, and we have not
+   found its cause yet. The driver keeps sourcing 1.5 mA or more throughout, so this is not the rail
+   charge-up of a source-only driver. This stays open.
 
 Start-up after a 10 ns ramp at fast_cold
    After the 10 ns supply ramp at fast_cold the amplifier settles at 8 mA of VCC current instead of

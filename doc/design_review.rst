@@ -19,7 +19,7 @@ now.
      - serious
      - A class-A collector is nearly a current source, so RFOUT would see 4 to 10 ohm through the
        combiner and S22 would sit near -3 dB.
-     - Collector-to-base rppd and cmim feedback in ``pa_stage`` (351 ohm, 2 pF) sets the stage's
+     - Collector-to-base rppd and cmim feedback in ``pa_stage`` (384 ohm, 2 pF) sets the stage's
        parallel output resistance to 36 to 51 ohm.
      - ``design/stage_y22.sp`` (exists, the parallel form 1/Re(Y22) is recorded, and the series form
        Re(1/Y22) of 7 to 11 ohm with it); ``sparams`` row s22 at every corner (exists).
@@ -39,30 +39,32 @@ now.
      - PTAT plus CTAT reference in rppd, self-biased with start-up.
      - ``design/reference_corners.sp`` (exists, IA within -8.9 to +11.1% of typical); ``dc`` prints
        the VCC current at every corner (exists); ``main`` prints each stage's collector current at
-       every corner (exists; 44.8 to 53.9 mA against 49.2 mA at tt, schematic).
+       every corner (exists; 45.8 mA at slow_hot and 53.0 mA at fast_cold against 49.1 mA at tt,
+       schematic).
    * - R4
      - serious
      - Past P1dB at the fast corners the avalanche current reverses the array's base current and a
        source-only driver turns off, so the current runs away.
-     - Standing NMOS sink of about 250 uA on the base rail.
+     - Standing NMOS sink on the base rail, now 1.45 to 2.06 mA (V8).
      - ``compression`` holds 11 dBm, 5 dB past the greatest input P1dB of the corners, for 100 ns
-       and prints the drift of the supply current at every corner (exists; -0.28% at fast_cold,
-       -0.47% at tt, -0.94% at slow_cold, schematic); the least driver current is not printed yet.
+       and prints the drift of the supply and stage currents and the least driver current at every
+       corner (exists; the table under the review of the first cut). The stage current falls by
+       11.3% at fast_cold, past the 10% this row allows.
    * - R5
      - serious
      - Divider, choke and block losses of up to 2.2 dB at wcs caps with a 2.3 dB lower
        transconductance give 8.0 to 8.9 dB of gain at slow_hot.
      - Stage gain set by the feedback ratio.
      - ``sparams`` and ``main`` at slow_hot (exist); divider-only .sp at wcs caps
-       (``design/dividers.sp``, exists). The stage gain still spreads 12.7 to 15.7 dB over the
-       corners, against a plan of under 1 dB.
+       (``design/dividers.sp``, exists). The stage gain (``stage`` bench) still spreads 16.4 to
+       19.3 dB over the corners, against a plan of under 1 dB.
    * - R6
      - moderate
      - With 40 units the peak current per unit passes ikf at the fast corners.
      - 80 units (eight npn13G2 with Nx = 10).
      - ``compression`` prints the peak collector current per emitter unit of the sixteen array
-       devices at the P1dB step, at every corner (exists; 1.48 mA at fast_cold against an ikf of
-       2.25 mA, schematic).
+       devices at the P1dB step, at every corner (exists; 1.43 mA at fast_cold and 1.39 mA at
+       fast_hot against an ikf of 2.25 mA, schematic).
    * - R7
      - moderate
      - Staircase steps shorter than the thermal and rail time constants make P1dB depend on the
@@ -84,14 +86,14 @@ now.
      - Capacitive divider of about 0.4 at the detector base.
      - ``design/detector_law.sp`` prints the least base-emitter voltage at +17 dBm (exists, -0.91
        to -1.02 V); ``compression`` prints it at its top step, 11 dBm in, at every corner (exists;
-       -1.20 V at fast_cold, schematic).
+       -1.17 V at fast_cold and -1.24 V at fast_hot, schematic).
    * - R10
      - moderate
      - In simulation the replica never shares the array's temperature, which adds 10 to 15% to the
        array current.
      - Ballast sized for the offset that the simulated netlist shows.
      - ``main`` prints each stage's array current, its replica current and their ratio at every
-       corner (exists; 243.7 at tt, schematic). The ratio the mirror would give at equal
+       corner (exists; 247.3 at tt, schematic). The ratio the mirror would give at equal
        temperatures, to compare it with, is not run yet.
    * - S1
      - serious
@@ -104,3 +106,144 @@ now.
      - Every bench (exists); ``design/feed_lead.sp`` sweeps the lead from 0.5 to 5 nH (exists);
        ``tests/test_benches.py`` fails if a bench drives VCC or VDD other than through the lead
        (exists).
+
+Review of the first cut
+-----------------------
+
+The first cut was read again as netlists and benches, with a few single-corner runs, and the revised
+plan by hand calculation only. The rows below are the findings on the stage, the dividers and the
+ground return. Figures come from the schematic (estimated wire loads, nothing drawn yet), from
+``signoff sim signoff/combined_pa.toml BENCH --corner NAME`` or ``signoff sim signoff/pa_stage.toml
+stage --corner NAME`` unless a file under ``runs/`` is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - V1
+     - serious
+     - The emitters returned to an ideal VSS. 25 pH between the ballast bottoms and VSS in each stage
+       took the slow_hot in-band gain from 9.81 to 8.69 dB, and a capacitance-only extraction will
+       not show it.
+     - Each stage returns to VSS through a stated strap (``strap_l`` 20 pH, ``strap_r`` 0.05 ohm,
+       about 150 um of stacked top metal) and the die through a ground lead (``ground_l`` 50 pH,
+       ``ground_r`` 0.02 ohm), both in ``spice/ground_return.spice``. The top level and the stage
+       bench use the same include, and the drawn strap values will replace the estimate. The pin
+       table bounds the ground connection.
+     - ``runs/strap_sweep.txt`` (slow_hot: 12.73 dB with no strap, 12.13 dB at 20 pH, 9.91 dB at
+       100 pH); every bench of both configurations returns through the lead, which
+       ``tests/test_benches.py`` checks.
+   * - V2
+     - serious
+     - The 19 ohm plus 9.6 pF input shunt loaded the stage above 0.9 GHz. Opening it raised the
+       slow_hot gain from 9.81 to 12.98 dB, while K was 2.12 with it.
+     - Shunt taken out of ``pa_stage``. A frequency-selective stabiliser sits in
+       ``wilkinson_split`` (V10) and the splitter is recentred for the stage's input.
+     - ``sparams`` at every corner (least gain 12.13 dB at slow_hot, S11 -14.9 dB and S22 -10.8 dB
+       at fast_cold); ``stability`` at every corner; ``runs/stability_sweep.txt``.
+   * - V4
+     - moderate
+     - With 1.57 kohm per base, BVcer is near 2.2 V at 27 C and 1.9 V at a 95 C junction, while
+       the collector peaks at 1.96 to 2.34 V at P1dB and 2.20 to 2.74 V at the top step. Nothing
+       printed it.
+     - 300 ohm base feeds (V7). ``compression`` prints the peak collector-emitter voltage at the
+       P1dB step and at the top step, the net base current of each array and the least driver
+       current.
+     - ``compression`` at every corner, see the table below.
+   * - V7
+     - serious
+     - Eight 300 ohm feeds to a rail that is an RF ground put 37.5 ohm across the bases and cost
+       1.4 to 1.9 dB.
+     - The 20 pF rail capacitor sits on BDRIVE, and a 6 nH coil joins BDRIVE to BFEED in the top
+       level and in the stage bench.
+     - ``sparams`` at slow_hot (12.13 dB); ``bias_loop`` with the coil (phase margin 70.7 deg at
+       tt, 75.7 deg at slow_hot, 55.8 deg at fast_cold).
+   * - V8
+     - serious
+     - The PMOS driver only sources, and the 250 uA sink was a quarter of the 1.1 mA a stage that
+       the base current reverses by at a 2.7 V peak and a 95 C junction. The rail then charges up
+       and raises the bias.
+     - Standing sink MSK of 1.45 to 2.06 mA over the corners, with the driver MP2 widened to
+       source it as well as the base current. A 5.7 ohm rsil (RSNS) in the driver output lets a
+       bench read the driver current from labelled nets.
+     - ``compression`` prints the least driver current and the stage current drift over the held
+       top step at every corner, see the table below.
+   * - V9
+     - serious
+     - The worst-case gain budget was 9.25 dB before any strap, and 8.15 dB with 25 pH. A stage
+       bench without the strap reads 1.1 dB high.
+     - Budget lines for the strap, the stabiliser and the extracted capacitance. The stage row
+       ``stage_gain`` (at least 11.5 dB) is judged with the strap and the ground lead in the stage
+       bench.
+     - ``stage`` at every corner: 16.40 dB at slow_hot to 19.27 dB at fast_cold. ``sparams`` at
+       every corner. Both are on the schematic until the stage is drawn.
+   * - V10
+     - serious
+     - An R-C network can't load 3 to 4 GHz while sparing 5.2 GHz, and ``pa_stage`` holds no coil.
+     - A series R-L-C shunt (19 ohm rppd, 3.3 nH, 1.92 pF, resonant at 2.0 GHz) at each output of
+       ``wilkinson_split``. Its band comes from the K sweep without it, where K fell to 1.012 at
+       2.0 GHz (fast_cold, both stages on). A 0.5 ohm rsil under the combiner's output capacitor
+       adds loss near 20 GHz.
+     - ``stability`` at every corner; ``runs/stability_sweep.txt``. K stays above the
+       specification's bound, but the least K is 1.145 (fast_cold, 1.8 GHz), short of the 1.2 we
+       aimed for.
+
+The ``compression`` figures behind V4 and V8 are below, from the schematic. The P1dB step is the
+step nearest the input P1dB, and the top step is the 100 ns hold at 11 dBm in. Base current is the
+net current that each rail choke carries into its stage's bases (positive into the bases), and the
+driver current is averaged over one RF period. Both stages read the same at the nominal corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Peak collector-emitter voltage at P1dB, top step (V)
+     - 2.20, 2.68
+     - 2.06, 2.52
+     - 2.01, 2.40
+     - 2.37, 2.95
+     - 2.35, 2.87
+   * - Net base current at P1dB, top step (mA)
+     - 0.08, 0.60
+     - 0.09, 0.66
+     - 0.19, 1.19
+     - 0.03, 0.21
+     - 0.05, 0.53
+   * - Least driver current at P1dB, top step (mA)
+     - 1.82, 1.70
+     - 1.52, 1.52
+     - 1.52, 1.76
+     - 2.26, 1.71
+     - 2.09, 1.89
+   * - Stage current drift over the top step (%)
+     - -4.3
+     - -3.2
+     - +1.3
+     - -11.3
+     - -5.1
+   * - Largest rail drift in a measured window (mV)
+     - -2.17
+     - -2.24
+     - -1.44
+     - -2.52
+     - +6.73
+
+The driver sources current at every step of every corner, and no corner reverses the net base
+current. Two review criteria are not met. The stage current falls by 11.3% over the held top step
+at fast_cold, against the 10% that R4 allows (it falls, so it is not the runaway R4 guards against).
+The rail still moves by 1.4 to 6.7 mV across a 10 ns measured window, against the 0.5 mV of R7.
+At four corners the largest move is in the first fine step, right after the last 3 dB step, and the
+fine steps near P1dB move by 0.2 to 1.5 mV. At fast_hot the rail still rises by 6.7 mV in the last
+10 ns of the top step. ``runs/step_length.txt`` compares the staircase with one whose steps are
+twice as long.
