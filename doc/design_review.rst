@@ -73,7 +73,8 @@ now.
        10 ns measured.
      - ``bias_loop`` at every corner (exists); ``design/step_length.py`` reruns ``compression``
        with every step twice as long at slow_hot and fast_hot (exists, ``runs/step_length.txt``:
-       P1dB moves by +0.005 and +0.002 dB, schematic).
+       P1dB moves by -0.003 and -0.012 dB, schematic). The rail drift in a measured window is not
+       met, see the review of the first cut.
    * - R8
      - moderate
      - Separate collector pins are joined at DC through the chokes, arms and isolation resistor, so
@@ -135,7 +136,7 @@ stage --corner NAME`` unless a file under ``runs/`` is named.
        ``ground_r`` 0.02 ohm), both in ``spice/ground_return.spice``. The top level and the stage
        bench use the same include, and the drawn strap values will replace the estimate. The pin
        table bounds the ground connection.
-     - ``runs/strap_sweep.txt`` (slow_hot: 12.73 dB with no strap, 12.13 dB at 20 pH, 9.91 dB at
+     - ``runs/strap_sweep.txt`` (slow_hot: 12.72 dB with no strap, 12.13 dB at 20 pH, 9.91 dB at
        100 pH); every bench of both configurations returns through the lead, which
        ``tests/test_benches.py`` checks.
    * - V2
@@ -245,5 +246,6 @@ at fast_cold, against the 10% that R4 allows (it falls, so it is not the runaway
 The rail still moves by 1.4 to 6.7 mV across a 10 ns measured window, against the 0.5 mV of R7.
 At four corners the largest move is in the first fine step, right after the last 3 dB step, and the
 fine steps near P1dB move by 0.2 to 1.5 mV. At fast_hot the rail still rises by 6.7 mV in the last
-10 ns of the top step. ``runs/step_length.txt`` compares the staircase with one whose steps are
-twice as long.
+10 ns of the top step. With every step but the top one twice as long (``runs/step_length.txt``)
+P1dB moves by -0.003 dB at slow_hot and -0.012 dB at fast_hot, and the largest drift at slow_hot
+falls to 0.49 mV, so the steps are long enough for P1dB but not for the rail criterion.
