@@ -102,8 +102,10 @@ Operating point: temperature limiting received NaN
    on the device's base, emitter or thermal node cures the single device but not the stage, and
    ``noopiter``, ``rshunt``, a larger ``itl1`` and source stepping alone did not help. Self-heating
    off in the array and the replica removes it, but the array's own heating is part of the design
-   (ballast, mirror offset, P1dB), so we keep it on. In every run the operating point is found by
-   gmin stepping, never by the transient fallback. This stays open.
+   (ballast, mirror offset, P1dB), so we keep it on. The operating point is then found by gmin
+   stepping, except in ``sparams`` and ``stability`` at slow_cold, where gmin and source stepping
+   both fail and ngspice falls back to a transient operating point. That fallback stays with the
+   stage's self-heating off, so its cause is elsewhere. Both stay open.
 
 Base rail still moving in the measured windows
    With the rail capacitor on BDRIVE, the 6 nH rail choke and 300 ohm feeds, the rail moves by 1.4
@@ -112,7 +114,8 @@ Base rail still moving in the measured windows
    up to 11.3% (fast_cold). The rail settles with a tail of roughly 20 ns, far slower than the bias
    loop (crossover 58 to 221 MHz) or the 5.5 ns thermal time of an array device, and we have not
    found its cause yet. The driver keeps sourcing 1.5 mA or more throughout, so this is not the rail
-   charge-up of a source-only driver. This stays open.
+   charge-up of a source-only driver. Steps twice as long move P1dB by 0.012 dB at most
+   (``runs/step_length.txt``), so P1dB is settled even where the rail is not. This stays open.
 
 Start-up after a 10 ns ramp at fast_cold
    After the 10 ns supply ramp at fast_cold the amplifier settles at 8 mA of VCC current instead of

@@ -146,7 +146,8 @@ stage --corner NAME`` unless a file under ``runs/`` is named.
      - Shunt taken out of ``pa_stage``. A frequency-selective stabiliser sits in
        ``wilkinson_split`` (V10) and the splitter is recentred for the stage's input.
      - ``sparams`` at every corner (least gain 12.13 dB at slow_hot, S11 -14.9 dB and S22 -10.8 dB
-       at fast_cold); ``stability`` at every corner; ``runs/stability_sweep.txt``.
+       at fast_cold); ``stability`` at every corner (least K 1.145 at fast_cold);
+       ``runs/stability_sweep.txt``.
    * - V4
      - moderate
      - With 1.57 kohm per base, BVcer is near 2.2 V at 27 C and 1.9 V at a 95 C junction, while
