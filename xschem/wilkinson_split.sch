@@ -11,7 +11,7 @@ T {0.8 pF: both arms' input shunt C, set with the stage's input and the ground l
 C {sg13g2_pr/rsil.sym} -200 100 0 0 {name=R2 w=20e-6 l=10e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 70 0 0 {name=l17 lab=DAMP}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l18 lab=VSS}
-T {4 ohm under C1 damps the ground lead's input-to-output path, so K stays above 1.1 up to 20 GHz} -170 90 0 0 0.2 0.2 {}
+T {4 ohm under C1 damps the ground lead's input-to-output path at high frequency} -170 90 0 0 0.2 0.2 {}
 C {symbols/coil.sym} 0 -200 0 0 {name=L1 spiceprefix=X L=1.6n}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l3 lab=IN}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l4 lab=ARMA}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 900 -170 0 0 {name=l22 lab=STA2}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=CSA model=cap_cmim w=35.8e-6 l=35.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=l23 lab=STA2}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=l24 lab=VSS}
-T {stabiliser: 19 ohm, 3.3 nH and 1.92 pF resonate at 2.0 GHz, where K without it falls to 0.98 at fast_cold; about 0.15 dB at 5.2 GHz} 800 -130 0 0 0.2 0.2 {}
+T {stabiliser: 19 ohm, 3.3 nH and 1.92 pF resonate at 2.0 GHz, where K without it falls to 1.01 at fast_cold; about 0.15 dB at 5.2 GHz} 800 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=RSB w=20e-6 l=1.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l25 lab=OUTB}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l26 lab=STB1}
