@@ -16,8 +16,8 @@ Vdis DIS 0 0
 xreference VDD VSS IBIAS VDD VDD pa_reference
 
 * branch as in the top level: strap, rail choke and collector choke
-xdut IN OUT VDD GND IBIAS DIS BDRIVE BFEED pa_stage
-xstrap GND VSS emitter_strap
+xdut IN OUT VDD STRAP IBIAS DIS BDRIVE BFEED pa_stage
+xstrap STRAP VSS emitter_strap
 xrail BDRIVE BFEED coil l=6n
 xchoke VCC OUT coil l=1.1n
 
