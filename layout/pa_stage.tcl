@@ -1,0 +1,470 @@
+# pa_stage layout, run by `make layout`
+
+# Device sizes (w and l in um, MOS w per finger)
+array set size {
+    npn_nx          10
+    ballast_w       2      ballast_l       1
+    feed_w          1      feed_l          5.8
+    base_w          10     base_l          4
+    replica_ballast_w 1    replica_ballast_l 63
+    replica_feed_w  0.5    replica_feed_l  90
+    feedback_w      2      feedback_l      2.7
+    feedback_cap    36.5
+    zero_w          1      zero_l          7.7
+    zero_cap        36.5
+    sink_bias_w     0.5    sink_bias_l     23
+    rail_cap        58
+}
+set rail_cap_net BFEED
+
+# name type finger_w l nf strip_nets gate body
+set mos_devices {
+    MD1 nmos 2    0.13 1  {IBIAS VSS}                          DIS   VSS
+    MN1 nmos 2.5  0.5  4  {VSS PG VSS PG VSS}                  IBIAS VSS
+    MP  pmos 3.75 0.3  20 {VDD BDRIVE VDD BDRIVE VDD PG VDD BDRIVE VDD BDRIVE VDD BDRIVE VDD BDRIVE VDD PG VDD BDRIVE VDD BDRIVE VDD} PG VDD
+    MSB nmos 2    1    1  {SB VSS}                             SB    VSS
+    MSK nmos 2    1    5  {VSS BDRIVE VSS BDRIVE VSS BDRIVE}   SB    VSS
+    MD2 nmos 2    0.13 2  {VSS BDRIVE VSS}                     DIS   VSS
+    MPD nmos 0.3  10   1  {DIS VSS}                            VDD   VSS
+}
+
+# Strap geometry: the collector tree on TopMetal2 above the row, the
+# emitter return tree on TopMetal1 below it, both binary trees fed from the
+# middle so every device sees the same path.  Per branch (um):
+#   level   length  width  devices  collector TM2 (11 mohm/sq)  emitter TM1 (18 mohm/sq)
+#   finger     7.5      4        1      21 mohm                    see below
+#   level 3   15 + 12   4/6      2
+#   level 2   30 + 14   6/10     4
+#   level 1   66 + 16   10/14    8
+# The figures are summed in doc and in the strap include; inductance is
+# taken as 1 pH per um of drawn length for a wide strap over the substrate.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build $root/build/layout
+set cells $build/cells
+file mkdir $cells
+set pdk $::env(PDK_ROOT)/ihp-sg13g2
+set ::env(KLAYOUT_PATH) $pdk/libs.tech/klayout
+
+# Cell export
+# A cell is exported again only when its parameters change.
+proc export {name pcell params} {
+    global root cells
+    set stamp $cells/$name.params
+    set old ""
+    if {[file exists $stamp] && [file exists $cells/$name.gds]} {
+        set channel [open $stamp]
+        set old [read -nonewline $channel]
+        close $channel
+    }
+    if {$old ne "$pcell $params"} {
+        exec klayout -zz -r $root/layout/cells.py -rd name=$name -rd pcell=$pcell \
+            -rd params=$params -rd out=$cells/$name.gds
+        set channel [open $stamp w]
+        puts $channel "$pcell $params"
+        close $channel
+    }
+    gds read $cells/$name.gds
+}
+
+gds readonly true
+gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+export npn_array npn13G2 Nx=$size(npn_nx)
+export ballast rsil w=$size(ballast_w)u,l=$size(ballast_l)u
+export feed rppd w=$size(feed_w)u,l=$size(feed_l)u
+export base rppd w=$size(base_w)u,l=$size(base_l)u
+export replica_ballast rsil w=$size(replica_ballast_w)u,l=$size(replica_ballast_l)u
+export replica_feed rppd w=$size(replica_feed_w)u,l=$size(replica_feed_l)u
+export feedback rppd w=$size(feedback_w)u,l=$size(feedback_l)u
+export feedback_cap cmim w=$size(feedback_cap)u,l=$size(feedback_cap)u
+export zero rppd w=$size(zero_w)u,l=$size(zero_l)u
+export zero_cap cmim w=$size(zero_cap)u,l=$size(zero_cap)u
+export sink_bias rppd w=$size(sink_bias_w)u,l=$size(sink_bias_l)u
+export rail_cap cmim w=$size(rail_cap)u,l=$size(rail_cap)u
+export substrate ptap1 w=3u,l=3u
+export cut1 cut1 {}
+export cut2 cut2 {}
+
+load pa_stage -force
+box 0 0 0 0
+
+# Drawing helpers
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc place {cell name x y} {
+    box $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+}
+
+set cut_count 0
+proc cut {which x y {vertical 0}} {
+    global cut_count
+    incr cut_count
+    box $x $y $x $y
+    if {$vertical} {
+        getcell $which 90 child 0 0 parent $x $y
+    } else {
+        getcell $which child 0 0 parent $x $y
+    }
+    identify ${which}_$cut_count
+}
+
+# Via region from metal level `from` to `to`.  The metals are grown past the
+# region, since Magic draws the cuts with only 5 nm of border and TopMetal1
+# needs 0.42 um round TopVia1.
+proc vias {from to x1 y1 x2 y2} {
+    for {set level $from} {$level <= $to} {incr level} {
+        set grow 0.06
+        if {$level == 6 && $from <= 5} {set grow 0.45}
+        rect metal$level [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc pin {name layer x y} {
+    box $x $y $x $y
+    label $name c $layer
+}
+
+# Array row
+set pitch 30.0
+set gap 12.0
+set centres {}
+for {set k 3} {$k >= 0} {incr k -1} {lappend centres [expr {-($gap / 2 + $pitch / 2 + $k * $pitch)}]}
+for {set k 0} {$k <= 3} {incr k} {lappend centres [expr {$gap / 2 + $pitch / 2 + $k * $pitch}]}
+
+set ballast_y [expr {-6.0 - $size(ballast_l)}]
+set base_y [expr {-7.0 - $size(base_l)}]
+set feed_y [expr {-6.43 - $size(feed_l)}]
+set in_bus_y -12.0
+set feed_bus_y -14.1
+
+set i 0
+foreach cx $centres {
+    incr i
+    place npn_array Q$i [expr {$cx - 8.325}] 0
+
+    # collector up to TopMetal2
+    for {set x [expr {$cx - 9.0}]} {$x <= $cx + 9.0} {set x [expr {$x + 0.6}]} {
+        cut cut1 $x 1.24
+        cut cut2 $x 1.24
+    }
+    rect metal2 [expr {$cx - 9.25}] 1.02 [expr {$cx + 9.25}] 1.46
+    rect metal3 [expr {$cx - 9.25}] 1.02 [expr {$cx + 9.25}] 6.6
+    vias 3 7 [expr {$cx - 9.0}] 2.0 [expr {$cx + 9.0}] 6.5
+
+    # emitter down to its ballast
+    place ballast RE$i [expr {$cx - $size(ballast_w) / 2.0}] $ballast_y
+    set pad_bottom [expr {$ballast_y + $size(ballast_l) + 0.07}]
+    rect metal1 [expr {$cx - 0.98}] $pad_bottom [expr {$cx + 0.98}] -4.6
+    rect metal2 [expr {$cx - 1.0}] -6.0 [expr {$cx + 1.0}] -0.785
+    vias 1 2 [expr {$cx - 0.85}] -5.5 [expr {$cx + 0.85}] -4.75
+    pin E$i metal2 $cx -3.0
+
+    # ballast foot up to TopMetal1
+    rect metal1 [expr {$cx - 0.98}] [expr {$ballast_y - 2.5}] [expr {$cx + 0.98}] [expr {$ballast_y - 0.07}]
+    vias 1 6 [expr {$cx - 0.85}] [expr {$ballast_y - 2.4}] [expr {$cx + 0.85}] [expr {$ballast_y - 0.55}]
+
+    # base to its two resistors
+    rect metal1 [expr {$cx - 10.6}] -1.26 [expr {$cx - 9.2}] -1.02
+    rect metal1 [expr {$cx - 10.6}] [expr {$base_y + $size(base_l) + 0.13}] [expr {$cx - 10.1}] -1.02
+    rect metal1 [expr {$cx - 10.8}] -5.2 [expr {$cx - 10.0}] -4.2
+    vias 1 3 [expr {$cx - 10.75}] -5.15 [expr {$cx - 10.05}] -4.25
+    pin B$i metal1 [expr {$cx - 10.35}] -2.5
+    place base RB$i [expr {$cx - 12.2}] $base_y
+    place feed RF$i [expr {$cx + 3.0}] $feed_y
+    set feed_left [expr {$cx + 3.02}]
+    set feed_right [expr {$cx + 3.0 + $size(feed_w) - 0.02}]
+    rect metal1 $feed_left [expr {$feed_y + $size(feed_l) + 0.13}] $feed_right -4.2
+    vias 1 3 [expr {$feed_left + 0.05}] -5.15 [expr {$feed_right - 0.05}] -4.25
+    rect metal3 [expr {$cx - 10.8}] -5.0 $feed_right -4.4
+
+    # base resistor foot to the IN bus
+    set base_left [expr {$cx - 12.18}]
+    set base_right [expr {$cx - 12.2 + $size(base_w) - 0.02}]
+    rect metal1 $base_left [expr {$in_bus_y - 0.6}] $base_right [expr {$base_y - 0.13}]
+    vias 1 4 [expr {$base_left + 0.2}] [expr {$in_bus_y - 0.45}] [expr {$base_right - 0.2}] [expr {$in_bus_y + 0.45}]
+
+    # feed resistor foot to the BFEED bus
+    rect metal1 $feed_left [expr {$feed_bus_y - 0.6}] $feed_right [expr {$feed_y - 0.13}]
+    vias 1 3 [expr {$feed_left + 0.05}] [expr {$feed_bus_y - 0.45}] [expr {$feed_right - 0.05}] [expr {$feed_bus_y + 0.45}]
+}
+
+set row_left [expr {[lindex $centres 0] - 14.0}]
+set row_right [expr {[lindex $centres end] + 16.0}]
+hwire metal4 [expr {$row_left - 20.0}] [expr {$row_right - 6.0}] $in_bus_y 1.4
+hwire metal3 $row_left [expr {$row_right + 3.0}] $feed_bus_y 1.4
+
+# Replica at the centre of the row
+place npn13G2 QR 0 0
+foreach x {-0.6 0 0.6} {cut cut1 $x 1.13}
+rect metal2 -0.925 1.01 0.925 1.25
+rect metal2 -0.4 1.01 0.4 8.2
+vias 2 3 -0.35 7.25 0.35 8.15
+set ibias_y 7.7
+hwire metal3 -0.4 138.6 $ibias_y 1.0
+
+set replica_ballast_y [expr {-6.0 - $size(replica_ballast_l)}]
+place replica_ballast RR [expr {-$size(replica_ballast_w) / 2.0}] $replica_ballast_y
+rect metal1 -0.48 [expr {$replica_ballast_y + $size(replica_ballast_l) + 0.07}] 0.48 -4.6
+rect metal2 -0.5 -5.6 0.5 -0.785
+vias 1 2 -0.4 -5.5 0.4 -4.75
+pin ER metal2 0 -3.0
+rect metal1 -1.0 [expr {$replica_ballast_y - 2.6}] 1.0 [expr {$replica_ballast_y - 0.07}]
+vias 1 6 -0.85 [expr {$replica_ballast_y - 2.45}] 0.85 [expr {$replica_ballast_y - 0.6}]
+
+set replica_feed_x [expr {-6.0 - $size(replica_feed_w) / 2.0}]
+set replica_feed_y [expr {-2.43 - $size(replica_feed_l)}]
+place replica_feed RFR $replica_feed_x $replica_feed_y
+rect metal1 [expr {$replica_feed_x + 0.02}] -1.26 0.0 -1.02
+rect metal1 [expr {$replica_feed_x + 0.02}] -2.3 [expr {$replica_feed_x + $size(replica_feed_w) - 0.02}] -1.02
+pin BR metal1 -3.0 -1.14
+rect metal1 [expr {$replica_feed_x - 0.25}] [expr {$replica_feed_y - 2.0}] [expr {$replica_feed_x + 0.75}] [expr {$replica_feed_y - 0.13}]
+vias 1 2 [expr {$replica_feed_x - 0.2}] [expr {$replica_feed_y - 1.9}] [expr {$replica_feed_x + 0.7}] [expr {$replica_feed_y - 0.9}]
+rect metal2 [expr {$replica_feed_x - 0.2}] [expr {$replica_feed_y - 1.9}] [expr {$replica_feed_x + 0.7}] [expr {$feed_bus_y + 0.5}]
+vias 2 3 [expr {$replica_feed_x - 0.2}] [expr {$feed_bus_y - 0.5}] [expr {$replica_feed_x + 0.7}] [expr {$feed_bus_y + 0.5}]
+
+# Collector tree on TopMetal2
+proc tree {layer sign pad_edge widths levels} {
+    global centres
+    lassign $widths w_finger w_level3 w_level2 w_level1
+    lassign $levels y3 y2 y1 y0
+    foreach cx $centres {
+        vwire $layer $cx $pad_edge [expr {$y3 + $sign * $w_finger / 2.0}] $w_finger
+    }
+    foreach side {-1 1} {
+        set c0 [expr {$side * [lindex $centres 4]}]
+        set c1 [expr {$side * [lindex $centres 5]}]
+        set c2 [expr {$side * [lindex $centres 6]}]
+        set c3 [expr {$side * [lindex $centres 7]}]
+        set m01 [expr {($c0 + $c1) / 2.0}]
+        set m23 [expr {($c2 + $c3) / 2.0}]
+        set m03 [expr {($m01 + $m23) / 2.0}]
+        hwire $layer [expr {$c0 - $side * $w_finger / 2.0}] [expr {$c1 + $side * $w_finger / 2.0}] $y3 $w_level3
+        hwire $layer [expr {$c2 - $side * $w_finger / 2.0}] [expr {$c3 + $side * $w_finger / 2.0}] $y3 $w_level3
+        vwire $layer $m01 $y3 $y2 $w_level2
+        vwire $layer $m23 $y3 $y2 $w_level2
+        hwire $layer [expr {$m01 - $side * $w_level2 / 2.0}] [expr {$m23 + $side * $w_level2 / 2.0}] $y2 $w_level2
+        vwire $layer $m03 $y2 $y1 $w_level1
+    }
+    set m03 [expr {([lindex $centres 4] + [lindex $centres 7]) / 2.0}]
+    hwire $layer [expr {-$m03 - $w_level1 / 2.0}] [expr {$m03 + $w_level1 / 2.0}] $y1 $w_level1
+    vwire $layer 0 $y1 $y0 14.0
+}
+
+tree metal7 1 6.0 {4 4 6 10} {14 26 40 62}
+pin OUT metal7 0 58
+
+# Emitter return tree on TopMetal1, VSS at its middle
+set foot_edge [expr {$ballast_y - 2.0}]
+tree metal6 -1 $foot_edge {3 4 6 10} {-22 -34 -48 -80}
+pin VSS metal6 0 -66
+place substrate TAP -1.5 -79.5
+vias 1 6 -1.1 -79.1 1.1 -76.9
+
+# Feedback pair at the left end
+set feedback_cap_x [expr {$row_left - 52.0}]
+place feedback_cap CFB $feedback_cap_x -30.0
+set cap_right [expr {$feedback_cap_x + $size(feedback_cap)}]
+rect metal5 $cap_right [expr {$in_bus_y - 1.2}] [expr {$cap_right + 8.0}] [expr {$in_bus_y + 1.2}]
+vias 4 5 [expr {$cap_right + 3.0}] [expr {$in_bus_y - 0.6}] [expr {$cap_right + 7.0}] [expr {$in_bus_y + 0.6}]
+pin IN metal4 [expr {$row_left - 10.0}] $in_bus_y
+
+set feedback_x [expr {$row_left - 10.0}]
+set feedback_y 9.0
+place feedback RFB $feedback_x $feedback_y
+set fb_left [expr {$feedback_x + 0.02}]
+set fb_right [expr {$feedback_x + $size(feedback_w) - 0.02}]
+rect metal1 $fb_left 6.2 $fb_right [expr {$feedback_y - 0.13}]
+vias 1 6 [expr {$fb_left + 0.13}] 6.4 [expr {$fb_right - 0.13}] 8.3
+rect metal6 [expr {$cap_right - 3.0}] 5.0 [expr {$fb_right + 0.5}] 8.75
+pin FB metal6 [expr {$cap_right + 1.0}] 6.9
+set fb_top [expr {$feedback_y + $size(feedback_l) + 0.13}]
+rect metal1 [expr {$feedback_x - 1.2}] $fb_top [expr {$feedback_x + $size(feedback_w) + 1.2}] [expr {$fb_top + 4.6}]
+vias 1 7 [expr {$feedback_x - 1.05}] [expr {$fb_top + 0.3}] [expr {$feedback_x + $size(feedback_w) + 1.05}] [expr {$fb_top + 4.45}]
+vwire metal7 [expr {$feedback_x + $size(feedback_w) / 2.0}] [expr {$fb_top + 0.3}] 62.0 4.0
+hwire metal7 [expr {$feedback_x - 1.0}] 0 60.0 4.0
+
+# Bias block tracks on Metal4
+set bias_x 150.0
+set bias_row_y -15.0
+array set track {VSS -19.5 VDD -22.0 PG -23.8 IBIAS -25.6 BDRIVE -27.4 SB -29.2 DIS -31.0 ZC -32.8 BFEED -34.6}
+set track_left [expr {$row_right - 2.0}]
+set track_right 300.0
+foreach net [array names track] {
+    set width 1.0
+    if {$net eq "VSS"} {set width 2.6}
+    hwire metal4 $track_left $track_right $track($net) $width
+}
+foreach net {VDD DIS BDRIVE BFEED IBIAS} {
+    pin $net metal4 [expr {$track_right - 1.0}] $track($net)
+}
+
+# drop from a metal level to a track
+proc drop {level x y_from net} {
+    global track
+    set y $track($net)
+    vwire metal$level $x $y_from [expr {$y - 0.6}] 0.7
+    vias $level 4 [expr {$x - 0.35}] [expr {$y - 0.45}] [expr {$x + 0.35}] [expr {$y + 0.45}]
+}
+
+# array nets into the tracks
+drop 3 [expr {$row_right + 1.0}] $feed_bus_y BFEED
+drop 3 138.2 $ibias_y IBIAS
+rect metal6 66.0 -50.0 136.0 -46.0
+rect metal6 133.0 -50.0 136.0 -18.2
+vias 4 6 133.2 -20.6 135.8 -18.4
+
+# MOS devices from Magic's generator, wired on Metal2 and Metal3
+proc mos {name type finger_w l nf strip_nets gate body x y} {
+    set pitch [expr {$l + 0.38}]
+    box $x $y $x $y
+    magic::gencell sg13g2::sg13_lv_$type $name w $finger_w l $l nf $nf m 1 guard 1 \
+        full_metal 1 conn_gates 1 topc 1 botc 1 viagate 0 viasrc 0 viadrn 0
+    set ring_left [expr {$x - 0.08}]
+    set last_strip [expr {$x + 0.36 + $nf * $pitch}]
+    set ring_right [expr {$last_strip + 0.74}]
+    set strip_top [expr {$y + 0.52 + $finger_w}]
+
+    # gate bar widened for its cuts
+    set bar_left [expr {$x + 0.51}]
+    set bar_right [expr {$last_strip + 0.15}]
+    if {$finger_w < 0.5} {
+        set gate_x [expr {($x + 0.66 + $last_strip) / 2.0}]
+        rect metal1 [expr {$gate_x - 0.5}] [expr {$y + 0.26}] [expr {$gate_x + 0.5}] [expr {$y + 0.47}]
+        cut cut1 $gate_x [expr {$y + 0.365}]
+        cut cut2 $gate_x [expr {$y + 0.365}]
+        set up_y [expr {$y + 0.59 + $finger_w + 1.3}]
+        vwire metal3 $gate_x [expr {$y + 0.26}] [expr {$up_y + 0.35}] 0.29
+        hwire metal3 [expr {$ring_left - 2.75}] $gate_x $up_y 0.7
+        drop 3 [expr {$ring_left - 2.4}] $up_y $gate
+    } else {
+        rect metal1 $bar_left [expr {$y + 0.26}] $bar_right [expr {$y + 0.47}]
+        for {set k 0} {$k < $nf} {incr k} {
+            cut cut1 [expr {$x + 0.70 + $k * $pitch + $l / 2.0}] [expr {$y + 0.365}]
+        }
+        rect metal2 [expr {$ring_left - 3.95}] [expr {$y + 0.265}] [expr {$x + 0.70 + ($nf - 1) * $pitch + $l / 2.0 + 0.145}] [expr {$y + 0.465}]
+        drop 2 [expr {$ring_left - 3.6}] [expr {$y + 0.465}] $gate
+    }
+
+    # strips up to Metal2 and into one Metal3 band per net
+    set nets {}
+    foreach net $strip_nets {if {$net ni $nets} {lappend nets $net}}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$x + 0.51 + $k * $pitch}]
+        if {$finger_w < 0.5} {
+            set sy [expr {$y + 0.74}]
+            cut cut1 $sx $sy
+            cut cut2 $sx $sy
+            set outward [expr {$k == 0 ? -0.7 : 0.7}]
+            rect metal2 [expr {$sx - 0.145}] [expr {$sy - 0.105}] [expr {$sx + 0.145 + $outward}] [expr {$sy + 0.105}]
+        } else {
+            rect metal2 [expr {$sx - 0.1}] [expr {$y + 0.70}] [expr {$sx + 0.1}] $strip_top
+            for {set cy [expr {$y + 0.85}]} {$cy <= $strip_top - 0.15} {set cy [expr {$cy + 0.5}]} {
+                cut cut1 $sx $cy 1
+            }
+            set band [lsearch $nets [lindex $strip_nets $k]]
+            cut cut2 $sx [expr {$y + 0.85 + 0.6 * $band}] 1
+        }
+    }
+    if {$finger_w < 0.5} {
+        set sy [expr {$y + 0.74}]
+        hwire metal3 [expr {$ring_left - 1.55}] [expr {$x + 0.51}] $sy 0.3
+        drop 3 [expr {$ring_left - 1.2}] [expr {$sy + 0.15}] [lindex $strip_nets 0]
+        hwire metal3 [expr {$x + 0.51 + $pitch}] [expr {$ring_right + 1.55}] $sy 0.3
+        drop 3 [expr {$ring_right + 1.2}] [expr {$sy + 0.15}] [lindex $strip_nets 1]
+    } else {
+        set band 0
+        foreach net $nets {
+            set by [expr {$y + 0.85 + 0.6 * $band}]
+            set first [expr {$x + 0.51 + [lsearch $strip_nets $net] * $pitch}]
+            set last [expr {$x + 0.51 + [lindex [lsearch -all $strip_nets $net] end] * $pitch}]
+            switch $band {
+                0 {set drop_x [expr {$ring_left - 1.2}]}
+                1 {set drop_x [expr {$ring_right + 1.2}]}
+                2 {set drop_x [expr {$ring_left - 2.4}]}
+            }
+            hwire metal3 [expr {min($first - 0.145, $drop_x - 0.35)}] [expr {max($last + 0.145, $drop_x + 0.35)}] $by 0.3
+            drop 3 $drop_x [expr {$by + 0.15}] $net
+            incr band
+        }
+    }
+
+    # body ring
+    set body_x [expr {($ring_left + $ring_right) / 2.0}]
+    vwire metal1 $body_x [expr {$y + 0.08}] [expr {$y - 1.0}] 1.0
+    drop 1 $body_x [expr {$y - 0.9}] $body
+    return $ring_right
+}
+
+set x $bias_x
+foreach {name type finger_w l nf strip_nets gate body} $mos_devices {
+    set right [mos $name $type $finger_w $l $nf $strip_nets $gate $body $x $bias_row_y]
+    set x [expr {$right + 8.0}]
+}
+
+# Bias resistors, feet on the tracks and heads dropped beside them
+proc resistor {cell name w l x y foot_net head_net} {
+    place $cell $name $x $y
+    set left [expr {$x + 0.02}]
+    set right [expr {$x + $w - 0.02}]
+    set centre [expr {$x + $w / 2.0}]
+    vwire metal1 $centre [expr {$y - 0.13}] [expr {$y - 1.2}] 1.0
+    drop 1 $centre [expr {$y - 1.1}] $foot_net
+    set head [expr {$y + $l + 0.13}]
+    rect metal1 [expr {$centre - 0.5}] $head [expr {$centre + 0.5}] [expr {$head + 1.2}]
+    vias 1 3 [expr {$centre - 0.35}] [expr {$head + 0.35}] [expr {$centre + 0.35}] [expr {$head + 1.05}]
+    hwire metal3 [expr {$centre - 0.35}] [expr {$x + $w + 2.0}] [expr {$head + 0.7}] 0.7
+    drop 3 [expr {$x + $w + 1.65}] [expr {$head + 0.7}] $head_net
+}
+resistor zero RZ $size(zero_w) $size(zero_l) [expr {$x + 1.0}] $bias_row_y IBIAS ZC
+set x [expr {$x + $size(zero_w) + 6.0}]
+resistor sink_bias RSB $size(sink_bias_w) $size(sink_bias_l) [expr {$x + 1.0}] $bias_row_y VDD SB
+set bias_right [expr {$x + 6.0}]
+
+# Capacitors under the tracks: bottom plates on one Metal5 sheet to VSS
+proc cap_top {x y net} {
+    global track
+    rect metal6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$track($net) + 1.0}]
+    vias 4 6 [expr {$x - 0.9}] [expr {$track($net) - 0.8}] [expr {$x + 0.9}] [expr {$track($net) + 0.8}]
+}
+
+set cap_top_y -42.0
+set cap_x $bias_x
+set rail_span [expr {$size(rail_cap) + 1.2}]
+set k 0
+foreach name {CR1 CR2 CR3 CR4} {
+    set cx [expr {$cap_x + ($k % 2) * ($rail_span + 1.0)}]
+    set cy [expr {$cap_top_y - $size(rail_cap) - ($k / 2) * ($rail_span + 1.0)}]
+    place rail_cap $name $cx $cy
+    incr k
+}
+set sheet_right [expr {$cap_x + 2 * $rail_span + 1.0 - 0.6}]
+rect metal5 [expr {$cap_x - 0.6}] [expr {$cap_top_y - 2 * $rail_span - 1.0 + 0.6}] $sheet_right [expr {$cap_top_y + 0.6}]
+rect metal6 [expr {$cap_x + $size(rail_cap) - 0.5}] [expr {$cap_top_y - 2 * $rail_span}] [expr {$cap_x + $rail_span + 1.5}] [expr {$cap_top_y - 1.0}]
+rect metal6 [expr {$cap_x + 2.0}] [expr {$cap_top_y - $size(rail_cap) - 3.0}] [expr {$cap_x + 2 * $rail_span - 2.0}] [expr {$cap_top_y - $size(rail_cap) + 1.0}]
+cap_top [expr {$cap_x + 10.0}] [expr {$cap_top_y - 1.0}] $rail_cap_net
+
+place zero_cap CZ [expr {$sheet_right + 3.0}] [expr {$cap_top_y - $size(zero_cap)}]
+rect metal5 $sheet_right [expr {$cap_top_y - 10.0}] [expr {$sheet_right + 3.0}] [expr {$cap_top_y - 5.0}]
+cap_top [expr {$sheet_right + 12.0}] [expr {$cap_top_y - 1.0}] ZC
+vwire metal5 [expr {$cap_x + 40.0}] [expr {$cap_top_y}] [expr {$track(VSS) - 1.0}] 2.0
+vias 4 5 [expr {$cap_x + 39.2}] [expr {$track(VSS) - 1.0}] [expr {$cap_x + 40.8}] [expr {$track(VSS) + 1.0}]
+
+gds write $build/pa_stage.gds
+puts "pa_stage written, [llength $centres] array devices, $cut_count cuts"
+quit -noprompt
