@@ -33,8 +33,12 @@ else:
     top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
     top.flatten(True)
 
-    # The PCells' text layer carries notes such as sub!, which would name nets.
-    top.shapes(layout.layer(63, 0)).clear()
+    # Drop global names such as sub!, which would name nets.  The other notes
+    # stay, since the DRC deck knows an npn13G2 by its text.
+    for index in layout.layer_indexes():
+        for shape in list(top.shapes(index).each(pya.Shapes.STexts)):
+            if shape.text_string.endswith("!"):
+                top.shapes(index).erase(shape)
 
 layout.cleanup()
 layout.write(out)

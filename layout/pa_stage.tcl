@@ -4,28 +4,30 @@
 array set size {
     npn_nx          10
     ballast_w       2      ballast_l       1
-    feed_w          1      feed_l          5.8
+    feed_w          2      feed_l          2.05
     base_w          10     base_l          4
     replica_ballast_w 1    replica_ballast_l 63
-    replica_feed_w  0.5    replica_feed_l  90
+    replica_feed_w  0.5    replica_feed_l  17.4
     feedback_w      2      feedback_l      2.7
     feedback_cap    36.5
     zero_w          1      zero_l          7.7
     zero_cap        36.5
     sink_bias_w     0.5    sink_bias_l     23
+    sense_w         4      sense_l         2
     rail_cap        58
 }
-set rail_cap_net BFEED
+set rail_cap_net BDRIVE
 
-# name type finger_w l nf strip_nets gate body
+# name type finger_w l nf strip_pattern gate body; the strips take the
+# pattern in turn, so MP holds MP1 (PG) interdigitated with MP2 (DRV)
 set mos_devices {
-    MD1 nmos 2    0.13 1  {IBIAS VSS}                          DIS   VSS
-    MN1 nmos 2.5  0.5  4  {VSS PG VSS PG VSS}                  IBIAS VSS
-    MP  pmos 3.75 0.3  20 {VDD BDRIVE VDD BDRIVE VDD PG VDD BDRIVE VDD BDRIVE VDD BDRIVE VDD BDRIVE VDD PG VDD BDRIVE VDD BDRIVE VDD} PG VDD
-    MSB nmos 2    1    1  {SB VSS}                             SB    VSS
-    MSK nmos 2    1    5  {VSS BDRIVE VSS BDRIVE VSS BDRIVE}   SB    VSS
-    MD2 nmos 2    0.13 2  {VSS BDRIVE VSS}                     DIS   VSS
-    MPD nmos 0.3  10   1  {DIS VSS}                            VDD   VSS
+    MD1 nmos 2    0.13 1   {IBIAS VSS}  DIS   VSS
+    MN1 nmos 2.5  0.5  4   {VSS PG}     IBIAS VSS
+    MP  pmos 3.75 0.3  100 {VDD DRV VDD DRV VDD PG VDD DRV VDD DRV} PG VDD
+    MSB nmos 2    1    1   {SB VSS}     SB    VSS
+    MSK nmos 2    1    35  {VSS BDRIVE} SB    VSS
+    MD2 nmos 2    0.13 2   {VSS BDRIVE} DIS   VSS
+    MPD nmos 0.3  10   1   {DIS VSS}    VDD   VSS
 }
 
 # Strap geometry: the collector tree on TopMetal2 above the row, the
@@ -80,6 +82,7 @@ export feedback_cap cmim w=$size(feedback_cap)u,l=$size(feedback_cap)u
 export zero rppd w=$size(zero_w)u,l=$size(zero_l)u
 export zero_cap cmim w=$size(zero_cap)u,l=$size(zero_cap)u
 export sink_bias rppd w=$size(sink_bias_w)u,l=$size(sink_bias_l)u
+export sense rsil w=$size(sense_w)u,l=$size(sense_l)u
 export rail_cap cmim w=$size(rail_cap)u,l=$size(rail_cap)u
 export substrate ptap1 w=3u,l=3u
 export cut1 cut1 {}
@@ -282,7 +285,7 @@ place feedback_cap CFB $feedback_cap_x -30.0
 set cap_right [expr {$feedback_cap_x + $size(feedback_cap)}]
 rect metal5 $cap_right [expr {$in_bus_y - 1.2}] [expr {$cap_right + 8.0}] [expr {$in_bus_y + 1.2}]
 vias 4 5 [expr {$cap_right + 3.0}] [expr {$in_bus_y - 0.6}] [expr {$cap_right + 7.0}] [expr {$in_bus_y + 0.6}]
-pin IN metal4 [expr {$row_left - 10.0}] $in_bus_y
+pin IN metal4 [expr {$row_left - 2.0}] $in_bus_y
 
 set feedback_x [expr {$row_left - 10.0}]
 set feedback_y 9.0
@@ -302,15 +305,15 @@ hwire metal7 [expr {$feedback_x - 1.0}] 0 60.0 4.0
 # Bias block tracks on Metal4
 set bias_x 150.0
 set bias_row_y -15.0
-array set track {VSS -19.5 VDD -22.0 PG -23.8 IBIAS -25.6 BDRIVE -27.4 SB -29.2 DIS -31.0 ZC -32.8 BFEED -34.6}
+array set track {VSS -19.5 VDD -22.0 PG -23.8 IBIAS -25.6 BDRIVE -27.4 SB -29.2 DIS -31.0 ZC -32.8 DRV -34.6}
 set track_left [expr {$row_right - 2.0}]
-set track_right 300.0
+set track_right 400.0
 foreach net [array names track] {
     set width 1.0
     if {$net eq "VSS"} {set width 2.6}
     hwire metal4 $track_left $track_right $track($net) $width
 }
-foreach net {VDD DIS BDRIVE BFEED IBIAS} {
+foreach net {VDD DIS BDRIVE IBIAS DRV} {
     pin $net metal4 [expr {$track_right - 1.0}] $track($net)
 }
 
@@ -323,15 +326,19 @@ proc drop {level x y_from net} {
 }
 
 # array nets into the tracks
-drop 3 [expr {$row_right + 1.0}] $feed_bus_y BFEED
+pin BFEED metal3 [expr {$row_right + 1.0}] $feed_bus_y
 drop 3 138.2 $ibias_y IBIAS
 rect metal6 66.0 -50.0 136.0 -46.0
 rect metal6 133.0 -50.0 136.0 -18.2
 vias 4 6 133.2 -20.6 135.8 -18.4
 
 # MOS devices from Magic's generator, wired on Metal2 and Metal3
-proc mos {name type finger_w l nf strip_nets gate body x y} {
+proc mos {name type finger_w l nf pattern gate body x y} {
     set pitch [expr {$l + 0.38}]
+    set strip_nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strip_nets [lindex $pattern [expr {$k % [llength $pattern]}]]
+    }
     box $x $y $x $y
     magic::gencell sg13g2::sg13_lv_$type $name w $finger_w l $l nf $nf m 1 guard 1 \
         full_metal 1 conn_gates 1 topc 1 botc 1 viagate 0 viasrc 0 viadrn 0
@@ -412,8 +419,8 @@ proc mos {name type finger_w l nf strip_nets gate body x y} {
 }
 
 set x $bias_x
-foreach {name type finger_w l nf strip_nets gate body} $mos_devices {
-    set right [mos $name $type $finger_w $l $nf $strip_nets $gate $body $x $bias_row_y]
+foreach {name type finger_w l nf pattern gate body} $mos_devices {
+    set right [mos $name $type $finger_w $l $nf $pattern $gate $body $x $bias_row_y]
     set x [expr {$right + 8.0}]
 }
 
@@ -434,7 +441,9 @@ proc resistor {cell name w l x y foot_net head_net} {
 resistor zero RZ $size(zero_w) $size(zero_l) [expr {$x + 1.0}] $bias_row_y IBIAS ZC
 set x [expr {$x + $size(zero_w) + 6.0}]
 resistor sink_bias RSB $size(sink_bias_w) $size(sink_bias_l) [expr {$x + 1.0}] $bias_row_y VDD SB
-set bias_right [expr {$x + 6.0}]
+set x [expr {$x + $size(sink_bias_w) + 6.0}]
+resistor sense RSNS $size(sense_w) $size(sense_l) [expr {$x + 1.0}] $bias_row_y DRV BDRIVE
+set bias_right [expr {$x + $size(sense_w) + 6.0}]
 
 # Capacitors under the tracks: bottom plates on one Metal5 sheet to VSS
 proc cap_top {x y net} {
@@ -466,5 +475,5 @@ vwire metal5 [expr {$cap_x + 40.0}] [expr {$cap_top_y}] [expr {$track(VSS) - 1.0
 vias 4 5 [expr {$cap_x + 39.2}] [expr {$track(VSS) - 1.0}] [expr {$cap_x + 40.8}] [expr {$track(VSS) + 1.0}]
 
 gds write $build/pa_stage.gds
-puts "pa_stage written, [llength $centres] array devices, $cut_count cuts"
+puts "pa_stage written, $cut_count cuts, bias block ends at $bias_right"
 quit -noprompt
