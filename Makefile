@@ -46,3 +46,21 @@ design: netlist
 	design/run_corners.sh design/reference_corners.sp build/design/reference_corners.raw
 	design/run_corners.sh design/detector_law.sp build/design/detector_law.raw
 	$(PYTHON) design/step_length.py
+
+# layout of pa_stage (one GDS, never committed) and its picture
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-picture
+layout: build/layout/pa_stage.gds
+
+build/layout/pa_stage.gds: layout/pa_stage.tcl layout/cells.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/pa_stage.tcl > magic.log 2>&1 < /dev/null
+	@! grep -i 'error' build/layout/magic.log || exit 1
+	@test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+
+layout-picture: doc/pa_stage_layout.png
+
+doc/pa_stage_layout.png: build/layout/pa_stage.gds layout/render.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py -rd gds=$< -rd out=$@ -rd width=1200 -rd height=600

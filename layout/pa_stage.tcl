@@ -355,16 +355,18 @@ proc mos {name type finger_w l nf pattern gate body x y} {
         rect metal1 [expr {$gate_x - 0.5}] [expr {$y + 0.26}] [expr {$gate_x + 0.5}] [expr {$y + 0.47}]
         cut cut1 $gate_x [expr {$y + 0.365}]
         cut cut2 $gate_x [expr {$y + 0.365}]
+        rect metal2 [expr {$gate_x - 0.4}] [expr {$y + 0.26}] [expr {$gate_x + 0.4}] [expr {$y + 0.47}]
         set up_y [expr {$y + 0.59 + $finger_w + 1.3}]
         vwire metal3 $gate_x [expr {$y + 0.26}] [expr {$up_y + 0.35}] 0.29
         hwire metal3 [expr {$ring_left - 2.75}] $gate_x $up_y 0.7
         drop 3 [expr {$ring_left - 2.4}] $up_y $gate
     } else {
         rect metal1 $bar_left [expr {$y + 0.26}] $bar_right [expr {$y + 0.47}]
+        rect metal1 $bar_left [expr {$y + 0.71 + $finger_w}] $bar_right [expr {$y + 0.92 + $finger_w}]
         for {set k 0} {$k < $nf} {incr k} {
             cut cut1 [expr {$x + 0.70 + $k * $pitch + $l / 2.0}] [expr {$y + 0.365}]
         }
-        rect metal2 [expr {$ring_left - 3.95}] [expr {$y + 0.265}] [expr {$x + 0.70 + ($nf - 1) * $pitch + $l / 2.0 + 0.145}] [expr {$y + 0.465}]
+        rect metal2 [expr {$ring_left - 3.95}] [expr {$y + 0.26}] [expr {$x + 0.70 + ($nf - 1) * $pitch + $l / 2.0 + 0.145}] [expr {$y + 0.47}]
         drop 2 [expr {$ring_left - 3.6}] [expr {$y + 0.465}] $gate
     }
 
@@ -378,9 +380,11 @@ proc mos {name type finger_w l nf pattern gate body x y} {
             cut cut1 $sx $sy
             cut cut2 $sx $sy
             set outward [expr {$k == 0 ? -0.7 : 0.7}]
+            set inward [expr {$k == 0 ? 0.45 : -0.45}]
+            rect metal1 [expr {$sx - 0.25 * ($k == 0 ? 1 : -1)}] [expr {$sy - 0.105}] [expr {$sx + $inward}] [expr {$sy + 0.105}]
             rect metal2 [expr {$sx - 0.145}] [expr {$sy - 0.105}] [expr {$sx + 0.145 + $outward}] [expr {$sy + 0.105}]
         } else {
-            rect metal2 [expr {$sx - 0.1}] [expr {$y + 0.70}] [expr {$sx + 0.1}] $strip_top
+            rect metal2 [expr {$sx - 0.105}] [expr {$y + 0.70}] [expr {$sx + 0.105}] $strip_top
             for {set cy [expr {$y + 0.85}]} {$cy <= $strip_top - 0.15} {set cy [expr {$cy + 0.5}]} {
                 cut cut1 $sx $cy 1
             }
