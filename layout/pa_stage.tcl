@@ -144,7 +144,7 @@ proc pin {name layer x y} {
 }
 
 # Array row
-set pitch 30.0
+set pitch 26.0
 set gap 12.0
 set centres {}
 for {set k 3} {$k >= 0} {incr k -1} {lappend centres [expr {-($gap / 2 + $pitch / 2 + $k * $pitch)}]}
@@ -219,7 +219,8 @@ rect metal2 -0.925 1.01 0.925 1.25
 rect metal2 -0.4 1.01 0.4 8.2
 vias 2 3 -0.35 7.25 0.35 8.15
 set ibias_y 7.7
-hwire metal3 -0.4 138.6 $ibias_y 1.0
+set ibias_x [expr {$row_right + 26.5}]
+hwire metal3 -0.4 [expr {$ibias_x + 0.35}] $ibias_y 1.0
 
 set replica_ballast_y [expr {-6.0 - $size(replica_ballast_l)}]
 place replica_ballast RR [expr {-$size(replica_ballast_w) / 2.0}] $replica_ballast_y
@@ -269,13 +270,13 @@ proc tree {layer sign pad_edge widths levels} {
     vwire $layer 0 $y1 $y0 14.0
 }
 
-tree metal7 1 6.0 {4 4 6 10} {14 26 40 62}
-pin OUT metal7 0 58
+tree metal7 1 6.0 {4 4 6 10} {10.8 18.0 28.2 42.0}
+pin OUT metal7 0 38.0
 
 # Emitter return tree on TopMetal1, VSS at its middle
 set foot_edge [expr {$ballast_y - 2.0}]
-tree metal6 -1 $foot_edge {3 4 6 10} {-22 -34 -48 -80}
-pin VSS metal6 0 -66
+tree metal6 -1 $foot_edge {3 4 6 10} {-13.8 -20.6 -30.4 -80}
+pin VSS metal6 0 -30.4
 place substrate TAP -1.5 -79.5
 vias 1 6 -1.1 -79.1 1.1 -76.9
 
@@ -299,15 +300,15 @@ pin FB metal6 [expr {$cap_right + 1.0}] 6.9
 set fb_top [expr {$feedback_y + $size(feedback_l) + 0.13}]
 rect metal1 [expr {$feedback_x - 1.2}] $fb_top [expr {$feedback_x + $size(feedback_w) + 1.2}] [expr {$fb_top + 4.6}]
 vias 1 7 [expr {$feedback_x - 1.05}] [expr {$fb_top + 0.3}] [expr {$feedback_x + $size(feedback_w) + 1.05}] [expr {$fb_top + 4.45}]
-vwire metal7 [expr {$feedback_x + $size(feedback_w) / 2.0}] [expr {$fb_top + 0.3}] 62.0 4.0
-hwire metal7 [expr {$feedback_x - 1.0}] 0 60.0 4.0
+vwire metal7 [expr {$feedback_x + $size(feedback_w) / 2.0}] [expr {$fb_top + 0.3}] 42.0 4.0
+hwire metal7 [expr {$feedback_x - 1.0}] 0 40.0 4.0
 
 # Bias block tracks on Metal4
-set bias_x 150.0
+set bias_x [expr {$row_right + 35.0}]
 set bias_row_y -15.0
 array set track {VSS -19.5 VDD -22.0 PG -23.8 IBIAS -25.6 BDRIVE -27.4 SB -29.2 DIS -31.0 ZC -32.8 DRV -34.6}
 set track_left [expr {$row_right - 2.0}]
-set track_right 400.0
+set track_right [expr {$bias_x + 230.0}]
 foreach net [array names track] {
     set width 1.0
     if {$net eq "VSS"} {set width 2.6}
@@ -327,10 +328,7 @@ proc drop {level x y_from net} {
 
 # array nets into the tracks
 pin BFEED metal3 [expr {$row_right + 1.0}] $feed_bus_y
-drop 3 138.2 $ibias_y IBIAS
-rect metal6 66.0 -50.0 136.0 -46.0
-rect metal6 133.0 -50.0 136.0 -18.2
-vias 4 6 133.2 -20.6 135.8 -18.4
+drop 3 $ibias_x $ibias_y IBIAS
 
 # MOS devices from Magic's generator, wired on Metal2 and Metal3
 proc mos {name type finger_w l nf pattern gate body x y} {
@@ -449,34 +447,41 @@ set x [expr {$x + $size(sink_bias_w) + 6.0}]
 resistor sense RSNS $size(sense_w) $size(sense_l) [expr {$x + 1.0}] $bias_row_y DRV BDRIVE
 set bias_right [expr {$x + $size(sense_w) + 6.0}]
 
-# Capacitors under the tracks: bottom plates on one Metal5 sheet to VSS
-proc cap_top {x y net} {
-    global track
-    rect metal6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$track($net) + 1.0}]
-    vias 4 6 [expr {$x - 0.9}] [expr {$track($net) - 0.8}] [expr {$x + 0.9}] [expr {$track($net) + 0.8}]
-}
-
-set cap_top_y -42.0
-set cap_x $bias_x
+# Rail capacitors under the emitter tree, two each side of its trunk.
+# Their bottom plates form one Metal5 sheet tied to the trunk; the top plates
+# join on a TopMetal1 bar below them, which runs on to BDRIVE.
+set rail_top -38.0
 set rail_span [expr {$size(rail_cap) + 1.2}]
-set k 0
-foreach name {CR1 CR2 CR3 CR4} {
-    set cx [expr {$cap_x + ($k % 2) * ($rail_span + 1.0)}]
-    set cy [expr {$cap_top_y - $size(rail_cap) - ($k / 2) * ($rail_span + 1.0)}]
-    place rail_cap $name $cx $cy
-    incr k
+set rail_bottom [expr {$rail_top - $size(rail_cap)}]
+set rail_x [list [expr {-9.6 - $size(rail_cap) - $rail_span - 1.0}] [expr {-9.6 - $size(rail_cap)}] 9.6 [expr {9.6 + $rail_span + 1.0}]]
+foreach name {CR1 CR2 CR3 CR4} x $rail_x {
+    place rail_cap $name $x $rail_bottom
+    rect metal6 [expr {$x + 20.0}] [expr {$rail_bottom - 3.5}] [expr {$x + $size(rail_cap) - 20.0}] [expr {$rail_bottom + 1.0}]
 }
-set sheet_right [expr {$cap_x + 2 * $rail_span + 1.0 - 0.6}]
-rect metal5 [expr {$cap_x - 0.6}] [expr {$cap_top_y - 2 * $rail_span - 1.0 + 0.6}] $sheet_right [expr {$cap_top_y + 0.6}]
-rect metal6 [expr {$cap_x + $size(rail_cap) - 0.5}] [expr {$cap_top_y - 2 * $rail_span}] [expr {$cap_x + $rail_span + 1.5}] [expr {$cap_top_y - 1.0}]
-rect metal6 [expr {$cap_x + 2.0}] [expr {$cap_top_y - $size(rail_cap) - 3.0}] [expr {$cap_x + 2 * $rail_span - 2.0}] [expr {$cap_top_y - $size(rail_cap) + 1.0}]
-cap_top [expr {$cap_x + 10.0}] [expr {$cap_top_y - 1.0}] $rail_cap_net
+set sheet_left [expr {[lindex $rail_x 0] - 0.6}]
+set sheet_right [expr {[lindex $rail_x 3] + $size(rail_cap) + 0.6}]
+rect metal5 $sheet_left [expr {$rail_bottom - 0.6}] $sheet_right [expr {$rail_top + 0.6}]
+vias 5 6 -5.0 -62.0 5.0 -56.0
 
-place zero_cap CZ [expr {$sheet_right + 3.0}] [expr {$cap_top_y - $size(zero_cap)}]
-rect metal5 $sheet_right [expr {$cap_top_y - 10.0}] [expr {$sheet_right + 3.0}] [expr {$cap_top_y - 5.0}]
-cap_top [expr {$sheet_right + 12.0}] [expr {$cap_top_y - 1.0}] ZC
-vwire metal5 [expr {$cap_x + 40.0}] [expr {$cap_top_y}] [expr {$track(VSS) - 1.0}] 2.0
-vias 4 5 [expr {$cap_x + 39.2}] [expr {$track(VSS) - 1.0}] [expr {$cap_x + 40.8}] [expr {$track(VSS) + 1.0}]
+set rail_bar_y [expr {$rail_bottom - 4.5}]
+set rail_riser_x [expr {$sheet_right + 4.0}]
+hwire metal6 [expr {[lindex $rail_x 0] + 20.0}] [expr {$rail_riser_x + 1.5}] $rail_bar_y 3.0
+vwire metal6 $rail_riser_x $rail_bar_y [expr {$track($rail_cap_net) + 1.0}] 3.0
+vias 4 6 [expr {$rail_riser_x - 1.0}] [expr {$track($rail_cap_net) - 0.8}] [expr {$rail_riser_x + 1.0}] [expr {$track($rail_cap_net) + 0.8}]
+
+# Metal5 from the sheet to the bias VSS track
+set vss_riser_x [expr {$rail_riser_x + 4.0}]
+rect metal5 [expr {$sheet_right - 1.0}] [expr {$rail_top - 3.0}] [expr {$vss_riser_x + 1.0}] [expr {$rail_top - 1.0}]
+vwire metal5 $vss_riser_x [expr {$track(DRV) - 19.0}] [expr {$track(VSS) + 1.0}] 2.0
+vias 4 5 [expr {$vss_riser_x - 0.8}] [expr {$track(VSS) - 1.0}] [expr {$vss_riser_x + 0.8}] [expr {$track(VSS) + 1.0}]
+
+# Compensation capacitor under the tracks
+set zero_x [expr {$bias_x + 5.0}]
+set zero_top [expr {$track(DRV) - 7.0}]
+place zero_cap CZ $zero_x [expr {$zero_top - $size(zero_cap)}]
+rect metal5 [expr {$vss_riser_x - 1.0}] [expr {$track(DRV) - 19.0}] [expr {$zero_x + 1.0}] [expr {$track(DRV) - 15.0}]
+rect metal6 [expr {$zero_x + 10.0}] [expr {$zero_top - 1.0}] [expr {$zero_x + 12.0}] [expr {$track(ZC) + 1.0}]
+vias 4 6 [expr {$zero_x + 10.1}] [expr {$track(ZC) - 0.8}] [expr {$zero_x + 11.9}] [expr {$track(ZC) + 0.8}]
 
 gds write $build/pa_stage.gds
 puts "pa_stage written, $cut_count cuts, bias block ends at $bias_right"
