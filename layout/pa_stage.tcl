@@ -105,9 +105,9 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-proc place {cell name x y} {
+proc place {cell name x y {orient 0}} {
     box $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
+    getcell $cell $orient child 0 0 parent $x $y
     identify $name
 }
 
@@ -143,104 +143,96 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
-# Array row
-set pitch 26.0
-set gap 12.0
+# Array row.  Each npn is turned a quarter so its emitter fingers run up
+# its column: the collector stack covers the device, the ballast hangs below
+# and the base resistors sit above.
+set pitch 11.0
+set gap 10.0
 set centres {}
 for {set k 3} {$k >= 0} {incr k -1} {lappend centres [expr {-($gap / 2 + $pitch / 2 + $k * $pitch)}]}
 for {set k 0} {$k <= 3} {incr k} {lappend centres [expr {$gap / 2 + $pitch / 2 + $k * $pitch}]}
 
 set ballast_y [expr {-6.0 - $size(ballast_l)}]
-set base_y [expr {-7.0 - $size(base_l)}]
-set feed_y [expr {-6.43 - $size(feed_l)}]
-set in_bus_y -12.0
-set feed_bus_y -14.1
+set top_y 21.0
+set feed_y [expr {$top_y + 0.61}]
+set in_bus_y [expr {$top_y + 5.0}]
+set feed_bus_y [expr {$top_y + 8.0}]
+set ibias_y [expr {$top_y + 12.0}]
 
 set i 0
 foreach cx $centres {
     incr i
-    place npn_array Q$i [expr {$cx - 8.325}] 0
+    place npn_array Q$i $cx 0 270
 
-    # collector up to TopMetal2
-    for {set x [expr {$cx - 9.0}]} {$x <= $cx + 9.0} {set x [expr {$x + 0.6}]} {
-        cut cut1 $x 1.24
-        cut cut2 $x 1.24
+    # collector strip up to a TopMetal2 pad over the device
+    for {set y 0.0} {$y <= 16.8} {set y [expr {$y + 0.6}]} {
+        cut cut1 [expr {$cx - 1.24}] $y
+        cut cut2 [expr {$cx - 1.24}] $y
     }
-    rect metal2 [expr {$cx - 9.25}] 1.02 [expr {$cx + 9.25}] 1.46
-    rect metal3 [expr {$cx - 9.25}] 1.02 [expr {$cx + 9.25}] 6.6
-    vias 3 7 [expr {$cx - 9.0}] 2.0 [expr {$cx + 9.0}] 6.5
+    rect metal2 [expr {$cx - 1.46}] -0.925 [expr {$cx - 1.02}] 17.575
+    rect metal3 [expr {$cx - 3.3}] -0.9 [expr {$cx + 3.1}] 17.5
+    vias 3 7 [expr {$cx - 3.0}] -0.5 [expr {$cx + 2.8}] 17.0
 
     # emitter down to its ballast
     place ballast RE$i [expr {$cx - $size(ballast_w) / 2.0}] $ballast_y
     set pad_bottom [expr {$ballast_y + $size(ballast_l) + 0.07}]
     rect metal1 [expr {$cx - 0.98}] $pad_bottom [expr {$cx + 0.98}] -4.6
-    rect metal2 [expr {$cx - 1.0}] -6.0 [expr {$cx + 1.0}] -0.785
-    vias 1 2 [expr {$cx - 0.85}] -5.5 [expr {$cx + 0.85}] -4.75
+    rect metal2 [expr {$cx - 0.77}] -6.0 [expr {$cx + 0.785}] -0.925
+    vias 1 2 [expr {$cx - 0.65}] -5.5 [expr {$cx + 0.65}] -4.75
     pin E$i metal2 $cx -3.0
 
     # ballast foot up to TopMetal1
     rect metal1 [expr {$cx - 0.98}] [expr {$ballast_y - 2.5}] [expr {$cx + 0.98}] [expr {$ballast_y - 0.07}]
     vias 1 6 [expr {$cx - 0.85}] [expr {$ballast_y - 2.4}] [expr {$cx + 0.85}] [expr {$ballast_y - 0.55}]
 
-    # base to its two resistors
-    rect metal1 [expr {$cx - 10.6}] -1.26 [expr {$cx - 9.2}] -1.02
-    rect metal1 [expr {$cx - 10.6}] [expr {$base_y + $size(base_l) + 0.13}] [expr {$cx - 10.1}] -1.02
-    rect metal1 [expr {$cx - 10.8}] -5.2 [expr {$cx - 10.0}] -4.2
-    vias 1 3 [expr {$cx - 10.75}] -5.15 [expr {$cx - 10.05}] -4.25
-    pin B$i metal1 [expr {$cx - 10.35}] -2.5
-    place base RB$i [expr {$cx - 12.2}] $base_y
-    place feed RF$i [expr {$cx + 3.0}] $feed_y
-    set feed_left [expr {$cx + 3.02}]
-    set feed_right [expr {$cx + 3.0 + $size(feed_w) - 0.02}]
-    rect metal1 $feed_left [expr {$feed_y + $size(feed_l) + 0.13}] $feed_right -4.2
-    vias 1 3 [expr {$feed_left + 0.05}] -5.15 [expr {$feed_right - 0.05}] -4.25
-    rect metal3 [expr {$cx - 10.8}] -5.0 $feed_right -4.4
+    # base strip up to its two resistors
+    place feed RF$i [expr {$cx - 2.4}] $feed_y
+    place base RB$i [expr {$cx + 5.0}] $top_y 270
+    rect metal1 [expr {$cx + 1.02}] 17.5 [expr {$cx + 1.26}] [expr {$top_y - 0.3}]
+    rect metal1 [expr {$cx - 2.38}] [expr {$top_y - 0.9}] [expr {$cx + 1.26}] [expr {$top_y - 0.3}]
+    rect metal1 [expr {$cx + 0.57}] [expr {$top_y - 0.9}] [expr {$cx + 0.87}] [expr {$top_y + 0.5}]
+    rect metal1 [expr {$cx - 2.38}] [expr {$top_y - 0.9}] [expr {$cx - 0.42}] [expr {$feed_y - 0.13}]
+    pin B$i metal1 [expr {$cx + 1.14}] 19.0
 
-    # base resistor foot to the IN bus
-    set base_left [expr {$cx - 12.18}]
-    set base_right [expr {$cx - 12.2 + $size(base_w) - 0.02}]
-    rect metal1 $base_left [expr {$in_bus_y - 0.6}] $base_right [expr {$base_y - 0.13}]
-    vias 1 4 [expr {$base_left + 0.2}] [expr {$in_bus_y - 0.45}] [expr {$base_right - 0.2}] [expr {$in_bus_y + 0.45}]
-
-    # feed resistor foot to the BFEED bus
-    rect metal1 $feed_left [expr {$feed_bus_y - 0.6}] $feed_right [expr {$feed_y - 0.13}]
-    vias 1 3 [expr {$feed_left + 0.05}] [expr {$feed_bus_y - 0.45}] [expr {$feed_right - 0.05}] [expr {$feed_bus_y + 0.45}]
+    # base resistor to the IN bus, feed resistor to the BFEED bus
+    rect metal1 [expr {$cx + 5.13}] [expr {$in_bus_y - 0.75}] [expr {$cx + 6.6}] [expr {$in_bus_y + 0.75}]
+    vias 1 4 [expr {$cx + 5.7}] [expr {$in_bus_y - 0.6}] [expr {$cx + 6.5}] [expr {$in_bus_y + 0.6}]
+    rect metal1 [expr {$cx - 2.38}] [expr {$feed_y + $size(feed_l) + 0.13}] [expr {$cx - 0.42}] [expr {$feed_bus_y + 0.6}]
+    vias 1 3 [expr {$cx - 2.3}] [expr {$feed_bus_y - 0.5}] [expr {$cx - 0.5}] [expr {$feed_bus_y + 0.5}]
 }
 
-set row_left [expr {[lindex $centres 0] - 14.0}]
-set row_right [expr {[lindex $centres end] + 16.0}]
-hwire metal4 [expr {$row_left - 20.0}] [expr {$row_right - 6.0}] $in_bus_y 1.4
+set row_left [expr {[lindex $centres 0] - 8.0}]
+set row_right [expr {[lindex $centres end] + 8.0}]
 hwire metal3 $row_left [expr {$row_right + 3.0}] $feed_bus_y 1.4
 
-# Replica at the centre of the row
-place npn13G2 QR 0 0
-foreach x {-0.6 0 0.6} {cut cut1 $x 1.13}
-rect metal2 -0.925 1.01 0.925 1.25
-rect metal2 -0.4 1.01 0.4 8.2
-vias 2 3 -0.35 7.25 0.35 8.15
-set ibias_y 7.7
-set ibias_x [expr {$row_right + 26.5}]
-hwire metal3 -0.4 [expr {$ibias_x + 0.35}] $ibias_y 1.0
+# Replica at the centre of the row, turned like the array
+place npn13G2 QR 0 0 270
+foreach y {-0.5 0.1} {cut cut1 -1.13 $y 1}
+rect metal2 -1.25 -0.925 -1.01 0.925
+rect metal2 -1.6 0.6 -1.0 [expr {$ibias_y + 0.5}]
+vias 2 3 -1.6 [expr {$ibias_y - 0.45}] -1.0 [expr {$ibias_y + 0.45}]
+set ibias_x [expr {$row_right + 10.0}]
+hwire metal3 -1.6 [expr {$ibias_x + 0.35}] $ibias_y 1.0
 
 set replica_ballast_y [expr {-6.0 - $size(replica_ballast_l)}]
 place replica_ballast RR [expr {-$size(replica_ballast_w) / 2.0}] $replica_ballast_y
 rect metal1 -0.48 [expr {$replica_ballast_y + $size(replica_ballast_l) + 0.07}] 0.48 -4.6
-rect metal2 -0.5 -5.6 0.5 -0.785
+rect metal2 -0.77 -5.6 0.785 -0.925
 vias 1 2 -0.4 -5.5 0.4 -4.75
 pin ER metal2 0 -3.0
 rect metal1 -1.0 [expr {$replica_ballast_y - 2.6}] 1.0 [expr {$replica_ballast_y - 0.07}]
 vias 1 6 -0.85 [expr {$replica_ballast_y - 2.45}] 0.85 [expr {$replica_ballast_y - 0.6}]
 
-set replica_feed_x [expr {-6.0 - $size(replica_feed_w) / 2.0}]
-set replica_feed_y [expr {-2.43 - $size(replica_feed_l)}]
+set replica_feed_x 4.2
+set replica_feed_y 4.5
 place replica_feed RFR $replica_feed_x $replica_feed_y
-rect metal1 [expr {$replica_feed_x + 0.02}] -1.26 0.0 -1.02
-rect metal1 [expr {$replica_feed_x + 0.02}] -2.3 [expr {$replica_feed_x + $size(replica_feed_w) - 0.02}] -1.02
-pin BR metal1 -3.0 -1.14
-rect metal1 [expr {$replica_feed_x - 0.25}] [expr {$replica_feed_y - 2.0}] [expr {$replica_feed_x + 0.75}] [expr {$replica_feed_y - 0.13}]
-vias 1 2 [expr {$replica_feed_x - 0.2}] [expr {$replica_feed_y - 1.9}] [expr {$replica_feed_x + 0.7}] [expr {$replica_feed_y - 0.9}]
-rect metal2 [expr {$replica_feed_x - 0.2}] [expr {$replica_feed_y - 1.9}] [expr {$replica_feed_x + 0.7}] [expr {$feed_bus_y + 0.5}]
-vias 2 3 [expr {$replica_feed_x - 0.2}] [expr {$feed_bus_y - 0.5}] [expr {$replica_feed_x + 0.7}] [expr {$feed_bus_y + 0.5}]
+set replica_feed_right [expr {$replica_feed_x + $size(replica_feed_w) - 0.02}]
+rect metal1 1.02 0.9 1.26 [expr {$replica_feed_y - 0.13}]
+rect metal1 1.02 [expr {$replica_feed_y - 0.7}] $replica_feed_right [expr {$replica_feed_y - 0.13}]
+pin BR metal1 1.14 1.5
+rect metal1 [expr {$replica_feed_x + 0.02}] [expr {$replica_feed_y + $size(replica_feed_l) + 0.13}] $replica_feed_right [expr {$feed_bus_y + 0.6}]
+rect metal1 [expr {$replica_feed_x - 0.2}] [expr {$feed_bus_y - 0.6}] [expr {$replica_feed_x + 0.7}] [expr {$feed_bus_y + 0.6}]
+vias 1 3 [expr {$replica_feed_x - 0.15}] [expr {$feed_bus_y - 0.5}] [expr {$replica_feed_x + 0.65}] [expr {$feed_bus_y + 0.5}]
 
 # Collector tree on TopMetal2
 proc tree {layer sign pad_edge widths levels} {
@@ -270,8 +262,8 @@ proc tree {layer sign pad_edge widths levels} {
     vwire $layer 0 $y1 $y0 14.0
 }
 
-tree metal7 1 6.0 {4 4 6 10} {10.8 18.0 28.2 42.0}
-pin OUT metal7 0 38.0
+tree metal7 1 16.5 {4 4 6 10} {21.2 28.2 38.2 52.0}
+pin OUT metal7 0 50.0
 
 # Emitter return tree on TopMetal1, VSS at its middle
 set foot_edge [expr {$ballast_y - 2.0}]
@@ -281,33 +273,34 @@ place substrate TAP -1.5 -79.5
 vias 1 6 -1.1 -79.1 1.1 -76.9
 
 # Feedback pair at the left end
-set feedback_cap_x [expr {$row_left - 52.0}]
-place feedback_cap CFB $feedback_cap_x -30.0
+set feedback_cap_x [expr {$row_left - 45.0}]
+place feedback_cap CFB $feedback_cap_x 0.0
 set cap_right [expr {$feedback_cap_x + $size(feedback_cap)}]
 rect metal5 $cap_right [expr {$in_bus_y - 1.2}] [expr {$cap_right + 8.0}] [expr {$in_bus_y + 1.2}]
 vias 4 5 [expr {$cap_right + 3.0}] [expr {$in_bus_y - 0.6}] [expr {$cap_right + 7.0}] [expr {$in_bus_y + 0.6}]
+hwire metal4 [expr {$cap_right + 2.5}] [expr {$row_right - 2.0}] $in_bus_y 1.4
 pin IN metal4 [expr {$row_left - 2.0}] $in_bus_y
 
-set feedback_x [expr {$row_left - 10.0}]
-set feedback_y 9.0
+set feedback_x [expr {$cap_right + 3.0}]
+set feedback_y [expr {$size(feedback_cap) + 0.5}]
 place feedback RFB $feedback_x $feedback_y
 set fb_left [expr {$feedback_x + 0.02}]
 set fb_right [expr {$feedback_x + $size(feedback_w) - 0.02}]
-rect metal1 $fb_left 6.2 $fb_right [expr {$feedback_y - 0.13}]
-vias 1 6 [expr {$fb_left + 0.13}] 6.4 [expr {$fb_right - 0.13}] 8.3
-rect metal6 [expr {$cap_right - 3.0}] 5.0 [expr {$fb_right + 0.5}] 8.75
-pin FB metal6 [expr {$cap_right + 1.0}] 6.9
+rect metal1 $fb_left [expr {$feedback_y - 2.4}] $fb_right [expr {$feedback_y - 0.13}]
+vias 1 6 [expr {$fb_left + 0.13}] [expr {$feedback_y - 2.2}] [expr {$fb_right - 0.13}] [expr {$feedback_y - 0.5}]
+rect metal6 [expr {$cap_right - 3.0}] [expr {$feedback_y - 4.0}] [expr {$fb_right + 0.45}] [expr {$feedback_y - 0.05}]
+pin FB metal6 [expr {$cap_right + 1.0}] [expr {$feedback_y - 2.0}]
 set fb_top [expr {$feedback_y + $size(feedback_l) + 0.13}]
 rect metal1 [expr {$feedback_x - 1.2}] $fb_top [expr {$feedback_x + $size(feedback_w) + 1.2}] [expr {$fb_top + 4.6}]
 vias 1 7 [expr {$feedback_x - 1.05}] [expr {$fb_top + 0.3}] [expr {$feedback_x + $size(feedback_w) + 1.05}] [expr {$fb_top + 4.45}]
-vwire metal7 [expr {$feedback_x + $size(feedback_w) / 2.0}] [expr {$fb_top + 0.3}] 42.0 4.0
-hwire metal7 [expr {$feedback_x - 1.0}] 0 40.0 4.0
+vwire metal7 [expr {$feedback_x + $size(feedback_w) / 2.0}] [expr {$fb_top + 0.3}] 52.0 4.0
+hwire metal7 [expr {$feedback_x - 1.0}] 0 50.0 4.0
 
 # Bias block tracks on Metal4
-set bias_x [expr {$row_right + 35.0}]
+set bias_x [expr {$row_right + 40.0}]
 set bias_row_y -15.0
 array set track {VSS -19.5 VDD -22.0 PG -23.8 IBIAS -25.6 BDRIVE -27.4 SB -29.2 DIS -31.0 ZC -32.8 DRV -34.6}
-set track_left [expr {$row_right - 2.0}]
+set track_left [expr {$row_right + 5.0}]
 set track_right [expr {$bias_x + 230.0}]
 foreach net [array names track] {
     set width 1.0
@@ -327,7 +320,7 @@ proc drop {level x y_from net} {
 }
 
 # array nets into the tracks
-pin BFEED metal3 [expr {$row_right + 1.0}] $feed_bus_y
+pin BFEED metal3 [expr {$row_right + 2.0}] $feed_bus_y
 drop 3 $ibias_x $ibias_y IBIAS
 
 # MOS devices from Magic's generator, wired on Metal2 and Metal3
@@ -447,25 +440,25 @@ set x [expr {$x + $size(sink_bias_w) + 6.0}]
 resistor sense RSNS $size(sense_w) $size(sense_l) [expr {$x + 1.0}] $bias_row_y DRV BDRIVE
 set bias_right [expr {$x + $size(sense_w) + 6.0}]
 
-# Rail capacitors under the emitter tree, two each side of its trunk.
-# Their bottom plates form one Metal5 sheet tied to the trunk; the top plates
-# join on a TopMetal1 bar below them, which runs on to BDRIVE.
+# Rail capacitors two by two under the emitter tree, either side of its
+# trunk.  Their bottom plates form one Metal5 sheet tied to the trunk; the top
+# plates join on a TopMetal1 bar between the two rows, which runs on to BDRIVE.
 set rail_top -38.0
 set rail_span [expr {$size(rail_cap) + 1.2}]
-set rail_bottom [expr {$rail_top - $size(rail_cap)}]
-set rail_x [list [expr {-9.6 - $size(rail_cap) - $rail_span - 1.0}] [expr {-9.6 - $size(rail_cap)}] 9.6 [expr {9.6 + $rail_span + 1.0}]]
-foreach name {CR1 CR2 CR3 CR4} x $rail_x {
-    place rail_cap $name $x $rail_bottom
-    rect metal6 [expr {$x + 20.0}] [expr {$rail_bottom - 3.5}] [expr {$x + $size(rail_cap) - 20.0}] [expr {$rail_bottom + 1.0}]
+set rail_left [expr {-9.6 - $size(rail_cap)}]
+set rail_bottom [expr {$rail_top - 2 * $size(rail_cap) - 2.2}]
+foreach name {CR1 CR2 CR3 CR4} x [list $rail_left 9.6 $rail_left 9.6] \
+        y [list [expr {$rail_top - $size(rail_cap)}] [expr {$rail_top - $size(rail_cap)}] $rail_bottom $rail_bottom] {
+    place rail_cap $name $x $y
 }
-set sheet_left [expr {[lindex $rail_x 0] - 0.6}]
-set sheet_right [expr {[lindex $rail_x 3] + $size(rail_cap) + 0.6}]
+set sheet_left [expr {$rail_left - 0.6}]
+set sheet_right [expr {9.6 + $size(rail_cap) + 0.6}]
 rect metal5 $sheet_left [expr {$rail_bottom - 0.6}] $sheet_right [expr {$rail_top + 0.6}]
 vias 5 6 -5.0 -62.0 5.0 -56.0
 
-set rail_bar_y [expr {$rail_bottom - 4.5}]
+set rail_bar_y [expr {$rail_top - $size(rail_cap) - 1.1}]
 set rail_riser_x [expr {$sheet_right + 4.0}]
-hwire metal6 [expr {[lindex $rail_x 0] + 20.0}] [expr {$rail_riser_x + 1.5}] $rail_bar_y 3.0
+hwire metal6 [expr {$rail_left + 10.0}] [expr {$rail_riser_x + 1.5}] $rail_bar_y 2.8
 vwire metal6 $rail_riser_x $rail_bar_y [expr {$track($rail_cap_net) + 1.0}] 3.0
 vias 4 6 [expr {$rail_riser_x - 1.0}] [expr {$track($rail_cap_net) - 0.8}] [expr {$rail_riser_x + 1.0}] [expr {$track($rail_cap_net) + 0.8}]
 
