@@ -30,17 +30,6 @@ set mos_devices {
     MPD nmos 0.3  10   1   {DIS VSS}    VDD   VSS
 }
 
-# Strap geometry: the collector tree on TopMetal2 above the row, the
-# emitter return tree on TopMetal1 below it, both binary trees fed from the
-# middle so every device sees the same path.  Per branch (um):
-#   level   length  width  devices  collector TM2 (11 mohm/sq)  emitter TM1 (18 mohm/sq)
-#   finger     7.5      4        1      21 mohm                    see below
-#   level 3   15 + 12   4/6      2
-#   level 2   30 + 14   6/10     4
-#   level 1   66 + 16   10/14    8
-# The figures are summed in doc and in the strap include; inductance is
-# taken as 1 pH per um of drawn length for a wide strap over the substrate.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build $root/build/layout
 set cells $build/cells
@@ -234,10 +223,51 @@ rect metal1 [expr {$replica_feed_x + 0.02}] [expr {$replica_feed_y + $size(repli
 rect metal1 [expr {$replica_feed_x - 0.2}] [expr {$feed_bus_y - 0.6}] [expr {$replica_feed_x + 0.7}] [expr {$feed_bus_y + 0.6}]
 vias 1 3 [expr {$replica_feed_x - 0.15}] [expr {$feed_bus_y - 0.5}] [expr {$replica_feed_x + 0.65}] [expr {$feed_bus_y + 0.5}]
 
+# Straps.  The collector tree on TopMetal2 above the row and the emitter
+# return tree on TopMetal1 below it are binary trees fed from the middle, so
+# every device sees the same path.  One branch at each level (um):
+#
+#   level                collector (TM2)         emitter return (TM1)     branches
+#                        length      width       length      width
+#   finger and level 3   4.1 + 5.5   4           4.0 + 5.5   3, 4         8
+#   riser and level 2    7.0 + 11    6           6.8 + 11    6            4
+#   riser and level 1    10 + 27     10          9.8 + 27    10           2
+#
+# Seen from OUT or from VSS, the branches of a level are in parallel:
+#   R = sheet resistance x sum over levels of (squares of one branch / branches)
+#   L = 1 pH/um x sum over levels of (length of one branch / branches)
+# With 11 mohm/sq for TopMetal2 and 18 mohm/sq for TopMetal1 the collector
+# strap is 32 mohm and 24 pH, the emitter return 53 mohm and 24 pH.  Each
+# device's own path is about 65 um long.  Via stacks and the pads over the
+# devices are not counted.  The script prints the same sums when it runs.
+proc strap {name sheet edge widths levels} {
+    global centres
+    lassign $widths w_finger w_level3 w_level2 w_level1
+    lassign $levels y3 y2 y1
+    set half3 [expr {([lindex $centres 5] - [lindex $centres 4]) / 2.0}]
+    set half2 [expr {(([lindex $centres 6] + [lindex $centres 7]) - ([lindex $centres 4] + [lindex $centres 5])) / 4.0}]
+    set half1 [expr {([lindex $centres 4] + [lindex $centres 7]) / 2.0}]
+    set branches [list \
+        [list [expr {abs($y3 - $edge)}] $w_finger 8] [list $half3 $w_level3 8] \
+        [list [expr {abs($y2 - $y3)}] $w_level2 4] [list $half2 $w_level2 4] \
+        [list [expr {abs($y1 - $y2)}] $w_level1 2] [list $half1 $w_level1 2]]
+    set squares 0.0
+    set length 0.0
+    set path 0.0
+    foreach branch $branches {
+        lassign $branch piece width count
+        set squares [expr {$squares + $piece / $width / $count}]
+        set length [expr {$length + $piece / $count}]
+        set path [expr {$path + $piece}]
+    }
+    puts [format "%s strap: %.1f mohm, %.1f pH, %.1f um a device" $name \
+        [expr {$squares * $sheet}] $length $path]
+}
+
 # Collector tree on TopMetal2
 proc tree {layer sign pad_edge widths levels} {
     global centres
-    lassign $widths w_finger w_level3 w_level2 w_level1
+    lassign $widths w_finger w_level3 w_level2 w_level1 w_trunk
     lassign $levels y3 y2 y1 y0
     foreach cx $centres {
         vwire $layer $cx $pad_edge [expr {$y3 + $sign * $w_finger / 2.0}] $w_finger
@@ -259,16 +289,18 @@ proc tree {layer sign pad_edge widths levels} {
     }
     set m03 [expr {([lindex $centres 4] + [lindex $centres 7]) / 2.0}]
     hwire $layer [expr {-$m03 - $w_level1 / 2.0}] [expr {$m03 + $w_level1 / 2.0}] $y1 $w_level1
-    vwire $layer 0 $y1 $y0 14.0
+    vwire $layer 0 $y1 $y0 $w_trunk
 }
 
-tree metal7 1 16.5 {4 4 6 10} {21.2 28.2 38.2 52.0}
-pin OUT metal7 0 50.0
+tree metal7 1 16.5 {4 4 6 10 4} {21.2 28.2 38.2 52.0}
+pin OUT metal7 0 38.2
+strap collector 11.0 17.06 {4 4 6 10} {21.2 28.2 38.2}
 
 # Emitter return tree on TopMetal1, VSS at its middle
 set foot_edge [expr {$ballast_y - 2.0}]
-tree metal6 -1 $foot_edge {3 4 6 10} {-13.8 -20.6 -30.4 -80}
+tree metal6 -1 $foot_edge {3 4 6 10 14} {-13.8 -20.6 -30.4 -80}
 pin VSS metal6 0 -30.4
+strap emitter 18.0 [expr {$ballast_y - 2.85}] {3 4 6 10} {-13.8 -20.6 -30.4}
 place substrate TAP -1.5 -79.5
 vias 1 6 -1.1 -79.1 1.1 -76.9
 
