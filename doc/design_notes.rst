@@ -103,3 +103,32 @@ Compression bench over its time budget
    (``runs/step_length.txt``). A looser reltol (1e-3) or trtol (20) halved or cut a third of the
    time but moved P1dB at fast_cold by 0.08 and 0.05 dB in the same runs, so the tolerances stay
    as they are.
+
+Layout
+------
+
+The npn13G2 cells failed the DRC deck once their texts were gone
+   The PCell export first stripped every text from the kit's cells, to keep the ptap's ``sub!``
+   from naming a net. The DRC deck then reported CntB.h1 on all 240 collector and base contact
+   bars and nSDB.e on every emitter finger, because it recognises an npn13G2 by its text. The
+   export now drops only names that end in ``!``.
+
+Magic's via areas enclose their cuts by 5 nm
+   Magic draws a via cut 5 nm inside the via area, which is short of the 10 nm metal enclosure and
+   the 50 nm end caps the deck wants, and its cuts sit on a fixed grid, so a via area under about
+   0.6 um may hold no cut at all. Every via area now has its metals grown round it (TopMetal1 by
+   0.45 um for TopVia1) and is at least 0.7 um a side. Thin pads (the collector strips, the MOS
+   strips and gate bars) take single cuts from a small exported cell instead.
+
+Metal2 notches and small areas in the bias devices
+   The generator's Metal2 strips were replaced by our own, 0.2 um wide under 0.21 um cut pads, and
+   each 5 nm step gave M2.b. The strips are now as wide as the pads. The 0.3 um finger of MPD and
+   the top gate bar of MD1 were under the Metal1 area rule (M1.d), and MPD's gate cut under the
+   Metal2 one (M2.d); each got a small patch of its own metal.
+
+Emitter strap inductance of the first row
+   With the devices lying along the row at a 30 um pitch, the emitter tree reached 118 um a device
+   and its lumped inductance was about 44 pH, against the 25 pH that already costs 1.1 dB of
+   slow_hot gain. Turning every device a quarter, with the collector stack over the device and
+   the base resistors above it, brought the pitch to 11 um and the strap to 24 pH (the script
+   prints the sum when it runs).
