@@ -127,7 +127,7 @@ Metal2 notches and small areas in the bias devices
    Metal2 one (M2.d); each got a small patch of its own metal.
 
 Emitter strap inductance of the first row
-   With the devices lying along the row at a 30 um pitch, the emitter tree reached 118 um a device
+   With the devices lying along the row at a 26 um pitch, the emitter tree reached 118 um a device
    and its lumped inductance was about 44 pH, against the 25 pH that already costs 1.1 dB of
    slow_hot gain. Turning every device a quarter, with the collector stack over the device and
    the base resistors above it, brought the pitch to 11 um and the strap to 24 pH (the script

@@ -198,10 +198,10 @@ hwire metal3 $row_left [expr {$row_right + 3.0}] $feed_bus_y 1.4
 place npn13G2 QR 0 0 270
 foreach y {-0.5 0.1} {cut cut1 -1.13 $y 1}
 rect metal2 -1.25 -0.925 -1.01 0.925
-rect metal2 -1.6 0.6 -1.0 [expr {$ibias_y + 0.5}]
-vias 2 3 -1.6 [expr {$ibias_y - 0.45}] -1.0 [expr {$ibias_y + 0.45}]
+rect metal2 -1.7 0.6 -1.0 [expr {$ibias_y + 0.5}]
+vias 2 3 -1.7 [expr {$ibias_y - 0.45}] -1.0 [expr {$ibias_y + 0.45}]
 set ibias_x [expr {$row_right + 10.0}]
-hwire metal3 -1.6 [expr {$ibias_x + 0.35}] $ibias_y 1.0
+hwire metal3 -1.7 [expr {$ibias_x + 0.35}] $ibias_y 1.0
 
 set replica_ballast_y [expr {-6.0 - $size(replica_ballast_l)}]
 place replica_ballast RR [expr {-$size(replica_ballast_w) / 2.0}] $replica_ballast_y
