@@ -165,14 +165,19 @@ foreach cx $centres {
     # emitter down to its ballast
     place ballast RE$i [expr {$cx - $size(ballast_w) / 2.0}] $ballast_y
     set pad_bottom [expr {$ballast_y + $size(ballast_l) + 0.07}]
-    rect metal1 [expr {$cx - 0.98}] $pad_bottom [expr {$cx + 0.98}] -4.6
+    rect metal1 [expr {$cx - 0.98}] $pad_bottom [expr {$cx + 0.98}] -5.5
+    rect metal1 [expr {$cx - 1.5}] -5.6 [expr {$cx + 1.5}] -3.7
     rect metal2 [expr {$cx - 0.77}] -6.0 [expr {$cx + 0.785}] -0.925
-    vias 1 2 [expr {$cx - 0.65}] -5.5 [expr {$cx + 0.65}] -4.75
+    rect metal2 [expr {$cx - 1.5}] -5.6 [expr {$cx + 1.5}] -3.7
+    vias 1 2 [expr {$cx - 1.3}] -5.45 [expr {$cx + 1.3}] -3.85
     pin E$i metal2 $cx -3.0
 
     # ballast foot up to TopMetal1
-    rect metal1 [expr {$cx - 0.98}] [expr {$ballast_y - 2.5}] [expr {$cx + 0.98}] [expr {$ballast_y - 0.07}]
-    vias 1 6 [expr {$cx - 0.85}] [expr {$ballast_y - 2.4}] [expr {$cx + 0.85}] [expr {$ballast_y - 0.55}]
+    # Each Via1 to Via4 cut is about 9 ohm, so the foot and head arrays are
+    # made as large as the column allows to keep them well under the ballast.
+    rect metal1 [expr {$cx - 0.98}] [expr {$ballast_y - 0.6}] [expr {$cx + 0.98}] [expr {$ballast_y - 0.07}]
+    rect metal1 [expr {$cx - 1.8}] [expr {$ballast_y - 5.7}] [expr {$cx + 1.8}] [expr {$ballast_y - 0.55}]
+    vias 1 6 [expr {$cx - 1.6}] [expr {$ballast_y - 5.5}] [expr {$cx + 1.6}] [expr {$ballast_y - 0.7}]
 
     # base strip up to its two resistors
     place feed RF$i [expr {$cx - 2.4}] $feed_y
@@ -300,7 +305,7 @@ strap collector 11.0 17.06 {4 4 6 10} {21.2 28.2 38.2}
 set foot_edge [expr {$ballast_y - 2.0}]
 tree metal6 -1 $foot_edge {3 4 6 10 14} {-13.8 -20.6 -30.4 -80}
 pin VSS metal6 0 -30.4
-strap emitter 18.0 [expr {$ballast_y - 2.85}] {3 4 6 10} {-13.8 -20.6 -30.4}
+strap emitter 18.0 [expr {$ballast_y - 3.1}] {3 4 6 10} {-13.8 -20.6 -30.4}
 place substrate TAP -1.5 -79.5
 vias 1 6 -1.1 -79.1 1.1 -76.9
 
@@ -339,7 +344,7 @@ foreach net [array names track] {
     if {$net eq "VSS"} {set width 2.6}
     hwire metal4 $track_left $track_right $track($net) $width
 }
-foreach net {VDD DIS BDRIVE IBIAS DRV} {
+foreach net {VDD DIS BDRIVE IBIAS DRV PG SB ZC} {
     pin $net metal4 [expr {$track_right - 1.0}] $track($net)
 }
 
