@@ -23,7 +23,7 @@ clean:
 	rm -rf build
 
 # the test command: the project's own tests, then the sign-off of every configuration
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

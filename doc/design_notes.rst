@@ -132,3 +132,12 @@ Emitter strap inductance of the first row
    slow_hot gain. Turning every device a quarter, with the collector stack over the device and
    the base resistors above it, brought the pitch to 11 um and the strap to 24 pH (the script
    prints the sum when it runs).
+
+Emitter via arrays as large as the ballast
+   The first emitter hookup had 6 Via1 cuts at the ballast head and 16 cuts a level (4 TopVia1)
+   at the foot. At the kit's typical 9 ohm a Via1 to Via4 cut that is about 4.3 ohm a device,
+   more than the 3.5 ohm rsil ballast, and the head cuts ran at 1 mA each against the kit's DC
+   rating of 0.4 mA a cut. The head now holds 18 cuts and the foot 70 cuts a level with 20
+   TopVia1, about 1.1 ohm a device, and the eight in parallel are counted in ``strap_r``. With
+   the first arrays the stage would lose another 0.3 dB at slow_hot (``runs/stage_extracted.txt``,
+   extracted layout).

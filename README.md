@@ -23,8 +23,8 @@ Q = 15 at 5.2 GHz and stay outside the drawn core.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with estimated wire loads); nothing
-is drawn or extracted yet. "At tt" is one `signoff sim signoff/combined_pa.toml BENCH --corner tt`
+Every figure below comes from the schematic (xschem leaf cells with estimated wire loads); the drawn
+stage is not in these benches yet. "At tt" is one `signoff sim signoff/combined_pa.toml BENCH --corner tt`
 run of each bench (compression and the stage current: the CI run below). "Worst corner" is from one `signoff run signoff/combined_pa.toml` over the five
 corners (and eight mismatch samples at tt for the test mode), run by `.ci/run` on a clean clone on
 2026-12-22 (11.5 minutes), which ended SIGNOFF OPEN with only the behavioural model's row open. The rows still open
@@ -51,6 +51,41 @@ are in `signoff/pending`.
 The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic, ideal choke) gave
 12.5 dBm at 15 to 18 ohm; with the coil model and both stages the whole amplifier reaches 14.5 dBm
 there. The gain at slow_hot has 0.8 to 0.9 dB of margin, the least of any row.
+
+## Drawn stage
+
+`pa_stage` is drawn by `layout/pa_stage.tcl`, one Magic script that places the kit's cells and
+KLayout PCells and draws every wire by coordinates. `make layout` writes `build/layout/pa_stage.gds`.
+The eight Nx = 10 devices stand in a row at an 11 um pitch, turned a quarter so that the emitter
+fingers run up each column, with the replica at the centre. The collector tree on TopMetal2 and the
+emitter return tree on TopMetal1 are binary trees fed from the middle (OUT and VSS), so every device
+sees the same strap. The rail capacitors sit two by two under the emitter tree and the bias devices at
+the right-hand end.
+
+![pa_stage layout, drawn (make layout-picture)](doc/pa_stage_layout.png)
+
+| Check | Command | Result |
+|---|---|---|
+| DRC | `signoff run signoff/pa_stage.toml --only drc -j 2` | no errors |
+| LVS | `signoff run signoff/pa_stage.toml --only lvs` | matched |
+| Open ballast fault | `signoff run signoff/pa_stage.toml --only faults` | caught by lvs |
+| stage_gain, extracted, worst corner | `signoff sim signoff/pa_stage.toml stage --corner slow_hot` | 15.47 dB, but see below |
+
+The stage bench names the stage's ground node GND, which ngspice reads as node 0, so its emitter
+current bypasses the strap and the ground lead. With the node renamed the least figure is 12.06 dB at
+slow_hot (`runs/stage_extracted.txt`), against at least 11.5 dB.
+
+Extraction gives capacitance only, so the drawn straps come back as elements in
+`spice/ground_return.spice`, worked out from the drawn squares, the via counts and 1 pH per um of
+branch length:
+
+| Strap | Metal | Resistance | Inductance |
+|---|---|---|---|
+| Emitter return (`emitter_strap`) | TopMetal1 tree and the emitter via arrays | 0.19 ohm | 24 pH |
+| Collector (`collector_strap`) | TopMetal2 tree and the collector via stacks | 0.13 ohm | 24 pH |
+
+The top level does not use `collector_strap` yet. In the stage bench it costs at most 0.02 dB and
+drops 6 mV of collector headroom at 50 mA.
 
 ## Pins
 
@@ -96,7 +131,8 @@ means every failing item is on the pending list in `signoff/pending`, which CI p
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic, and the project's MOS and coil symbols |
-| `spice/` | the coil model and the top level `combined_pa` |
+| `layout/` | the Magic script that draws `pa_stage`, its PCell export and the picture renderer |
+| `spice/` | the coil model, the top level `combined_pa` and the ground return |
 | `benches/` | ngspice testbenches and their Python post scripts |
 | `pa/` | measurement code (numpy, scikit-rf) |
 | `design/` | design runs that size the blocks; results in `runs/` |
