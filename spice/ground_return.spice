@@ -1,4 +1,4 @@
-* Ground return of the amplifier: emitter strap of each stage and the ground lead of the package
+* Ground return of the amplifier: emitter and collector straps of each stage, and the package ground lead
 
 * Emitter strap of one stage, from its VSS pin back to the ballast feet. The extracted netlist is
 * capacitance only, so the drawn tree comes back here. Sheet resistance and via resistance are the
