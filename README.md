@@ -72,8 +72,8 @@ the right-hand end.
 | stage_gain, extracted, worst corner | `signoff sim signoff/pa_stage.toml stage --corner slow_hot` | 15.47 dB, but see below |
 
 The stage bench names the stage's ground node GND, which ngspice reads as node 0, so its emitter
-current bypasses the strap and the ground lead. With the node renamed the least figure is 12.06 dB at
-slow_hot (`runs/stage_extracted.txt`), against at least 11.5 dB.
+current bypasses the strap and the ground lead. With the node renamed the figure is 12.06 dB at
+slow_hot, its worst corner (`runs/stage_extracted.txt`), against at least 11.5 dB.
 
 Extraction gives capacitance only, so the drawn straps come back as elements in
 `spice/ground_return.spice`, worked out from the drawn squares, the via counts and 1 pH per um of
@@ -84,8 +84,9 @@ branch length:
 | Emitter return (`emitter_strap`) | TopMetal1 tree and the emitter via arrays | 0.19 ohm | 24 pH |
 | Collector (`collector_strap`) | TopMetal2 tree and the collector via stacks | 0.13 ohm | 24 pH |
 
-The top level does not use `collector_strap` yet. In the stage bench it costs at most 0.02 dB and
-drops 6 mV of collector headroom at 50 mA.
+At 130 mA peak no branch of either tree carries more than 6.5 mA/um, against the kit's DC ratings of
+15 mA/um for TopMetal1 and 16 mA/um for TopMetal2. The top level does not use `collector_strap` yet.
+In the stage bench it costs at most 0.02 dB, and it drops 6 mV of collector headroom at 50 mA.
 
 ## Pins
 
