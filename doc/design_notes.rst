@@ -141,3 +141,12 @@ Emitter via arrays as large as the ballast
    TopVia1, about 1.1 ohm a device, and the eight in parallel are counted in ``strap_r``. With
    the first arrays the stage would lose another 0.3 dB at slow_hot (``runs/stage_extracted.txt``,
    extracted layout).
+
+Extracted stage five times slower in transients
+   Every drawn MOS finger is its own instance in the extracted netlist, so the 100 PMOS and 35
+   sink fingers of 2 to 3.75 um made 144 instances, and a 10 ns slice of the compression deck took
+   15.3 s against 2.3 s on the schematic. The full ``compression`` run at tt did not finish in
+   its 30 minutes. The mirror is now drawn as 20 fingers of 18.75 um (still four PG fingers
+   among sixteen DRV ones, centred) and the sink as 7 fingers of 10 um. That brought the slice
+   to 7.2 s and cut the cell area from 87 400 to 68 600 um2. Most of the rest comes from the
+   coupling capacitors and the floating resistor-body nets of the extraction.
