@@ -147,6 +147,8 @@ Extracted stage five times slower in transients
    sink fingers of 2 to 3.75 um made 144 instances, and a 10 ns slice of the compression deck took
    15.3 s against 2.3 s on the schematic. The full ``compression`` run at tt did not finish in
    its 30 minutes. The mirror is now drawn as 20 fingers of 18.75 um (still four PG fingers
-   among sixteen DRV ones, centred) and the sink as 7 fingers of 10 um. That brought the slice
-   to 7.2 s and cut the cell area from 87 400 to 68 600 um2. Most of the rest comes from the
-   coupling capacitors and the floating resistor-body nets of the extraction.
+   among sixteen DRV ones, centred), which brought the slice to 8.8 s (3.0 s on the schematic in
+   the same session). The sink was tried as 7 fingers of 10 um too, but its reference MSB is one
+   2 um finger and the wider fingers raised the VDD current in ``main`` at tt from 5.13 to
+   5.99 mA, so MSK keeps 35 fingers of 2 um. Most of the remaining time goes to the coupling
+   capacitors and the floating resistor-body nets of the extraction.

@@ -20,14 +20,15 @@ set rail_cap_net BDRIVE
 
 # name type finger_w l nf strip_pattern gate body; the strips take the
 # pattern in turn, so MP holds MP1 (PG) interdigitated with MP2 (DRV).
-# Fingers are drawn wide because each one is its own instance in the
-# extracted netlist, and 135 narrow ones made the transients five times slower.
+# The mirror is drawn in wide fingers because each finger is its own instance
+# in the extracted netlist, and 100 narrow ones nearly doubled the transient
+# time. MSK keeps the 2 um finger of MSB, or the sink ratio moves.
 set mos_devices {
     MD1 nmos 2     0.13 1   {IBIAS VSS}  DIS   VSS
     MN1 nmos 2.5   0.5  4   {VSS PG}     IBIAS VSS
     MP  pmos 18.75 0.3  20  {VDD DRV VDD DRV VDD PG VDD DRV VDD DRV} PG VDD
     MSB nmos 2     1    1   {SB VSS}     SB    VSS
-    MSK nmos 10    1    7   {VSS BDRIVE} SB    VSS
+    MSK nmos 2     1    35  {VSS BDRIVE} SB    VSS
     MD2 nmos 2     0.13 2   {VSS BDRIVE} DIS   VSS
     MPD nmos 0.3   10   1   {DIS VSS}    VDD   VSS
 }
@@ -340,7 +341,7 @@ set bias_x [expr {$row_right + 40.0}]
 set bias_row_y -15.0
 array set track {VSS -19.5 VDD -22.0 PG -23.8 IBIAS -25.6 BDRIVE -27.4 SB -29.2 DIS -31.0 ZC -32.8 DRV -34.6}
 set track_left [expr {$row_right + 5.0}]
-set track_right [expr {$bias_x + 140.0}]
+set track_right [expr {$bias_x + 175.0}]
 foreach net [array names track] {
     set width 1.0
     if {$net eq "VSS"} {set width 2.6}
@@ -515,9 +516,10 @@ rect metal5 [expr {$vss_riser_x - 1.0}] [expr {$track(DRV) - 19.0}] [expr {$zero
 rect metal6 [expr {$zero_x + 10.0}] [expr {$zero_top - 1.0}] [expr {$zero_x + 12.0}] [expr {$track(ZC) + 1.0}]
 vias 4 6 [expr {$zero_x + 10.1}] [expr {$track(ZC) - 0.8}] [expr {$zero_x + 11.9}] [expr {$track(ZC) + 0.8}]
 
-gds write $build/pa_stage.gds
 if {$bias_right > $track_right} {
     error "bias block ends at $bias_right, past the tracks at $track_right"
 }
+
+gds write $build/pa_stage.gds
 puts "pa_stage written, $cut_count cuts, bias block ends at $bias_right"
 quit -noprompt

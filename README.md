@@ -69,10 +69,10 @@ the right-hand end.
 | DRC | `signoff run signoff/pa_stage.toml --only drc -j 2` | no errors |
 | LVS | `signoff run signoff/pa_stage.toml --only lvs` | matched |
 | Open ballast fault | `signoff run signoff/pa_stage.toml --only faults` | caught by lvs |
-| stage_gain, extracted, worst corner | `signoff sim signoff/pa_stage.toml stage --corner slow_hot` | 15.46 dB, but see below |
+| stage_gain, extracted, worst corner | `signoff sim signoff/pa_stage.toml stage --corner slow_hot` | 15.47 dB, but see below |
 
 The stage bench names the stage's ground node GND, which ngspice reads as node 0, so its emitter
-current bypasses the strap and the ground lead. With the node renamed the figure is 12.07 dB at
+current bypasses the strap and the ground lead. With the node renamed the figure is 12.08 dB at
 slow_hot, its worst corner (`runs/stage_extracted.txt`), against at least 11.5 dB.
 
 Extraction gives capacitance only, so the drawn straps come back as elements in
