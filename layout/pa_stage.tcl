@@ -1,0 +1,525 @@
+# pa_stage layout, run by `make layout`
+
+# Device sizes (w and l in um, MOS w per finger)
+array set size {
+    npn_nx          10
+    ballast_w       2      ballast_l       1
+    feed_w          2      feed_l          2.05
+    base_w          10     base_l          4
+    replica_ballast_w 1    replica_ballast_l 63
+    replica_feed_w  0.5    replica_feed_l  17.4
+    feedback_w      2      feedback_l      2.7
+    feedback_cap    36.5
+    zero_w          1      zero_l          7.7
+    zero_cap        36.5
+    sink_bias_w     0.5    sink_bias_l     23
+    sense_w         4      sense_l         2
+    rail_cap        58
+}
+set rail_cap_net BDRIVE
+
+# name type finger_w l nf strip_pattern gate body; the strips take the
+# pattern in turn, so MP holds MP1 (PG) interdigitated with MP2 (DRV).
+# The mirror is drawn in wide fingers because each finger is its own instance
+# in the extracted netlist, and 100 narrow ones nearly doubled the transient
+# time. MSK keeps the 2 um finger of MSB, or the sink ratio moves.
+set mos_devices {
+    MD1 nmos 2     0.13 1   {IBIAS VSS}  DIS   VSS
+    MN1 nmos 2.5   0.5  4   {VSS PG}     IBIAS VSS
+    MP  pmos 18.75 0.3  20  {VDD DRV VDD DRV VDD PG VDD DRV VDD DRV} PG VDD
+    MSB nmos 2     1    1   {SB VSS}     SB    VSS
+    MSK nmos 2     1    35  {VSS BDRIVE} SB    VSS
+    MD2 nmos 2     0.13 2   {VSS BDRIVE} DIS   VSS
+    MPD nmos 0.3   10   1   {DIS VSS}    VDD   VSS
+}
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build $root/build/layout
+set cells $build/cells
+file mkdir $cells
+set pdk $::env(PDK_ROOT)/ihp-sg13g2
+set ::env(KLAYOUT_PATH) $pdk/libs.tech/klayout
+
+# Cell export
+# A cell is exported again only when its parameters change.
+proc export {name pcell params} {
+    global root cells
+    set stamp $cells/$name.params
+    set old ""
+    if {[file exists $stamp] && [file exists $cells/$name.gds]} {
+        set channel [open $stamp]
+        set old [read -nonewline $channel]
+        close $channel
+    }
+    if {$old ne "$pcell $params"} {
+        exec klayout -zz -r $root/layout/cells.py -rd name=$name -rd pcell=$pcell \
+            -rd params=$params -rd out=$cells/$name.gds
+        set channel [open $stamp w]
+        puts $channel "$pcell $params"
+        close $channel
+    }
+    gds read $cells/$name.gds
+}
+
+gds readonly true
+gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+export npn_array npn13G2 Nx=$size(npn_nx)
+export ballast rsil w=$size(ballast_w)u,l=$size(ballast_l)u
+export feed rppd w=$size(feed_w)u,l=$size(feed_l)u
+export base rppd w=$size(base_w)u,l=$size(base_l)u
+export replica_ballast rsil w=$size(replica_ballast_w)u,l=$size(replica_ballast_l)u
+export replica_feed rppd w=$size(replica_feed_w)u,l=$size(replica_feed_l)u
+export feedback rppd w=$size(feedback_w)u,l=$size(feedback_l)u
+export feedback_cap cmim w=$size(feedback_cap)u,l=$size(feedback_cap)u
+export zero rppd w=$size(zero_w)u,l=$size(zero_l)u
+export zero_cap cmim w=$size(zero_cap)u,l=$size(zero_cap)u
+export sink_bias rppd w=$size(sink_bias_w)u,l=$size(sink_bias_l)u
+export sense rsil w=$size(sense_w)u,l=$size(sense_l)u
+export rail_cap cmim w=$size(rail_cap)u,l=$size(rail_cap)u
+export substrate ptap1 w=3u,l=3u
+export cut1 cut1 {}
+export cut2 cut2 {}
+
+load pa_stage -force
+box 0 0 0 0
+
+# Drawing helpers
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc place {cell name x y {orient 0}} {
+    box $x $y $x $y
+    getcell $cell $orient child 0 0 parent $x $y
+    identify $name
+}
+
+set cut_count 0
+proc cut {which x y {vertical 0}} {
+    global cut_count
+    incr cut_count
+    box $x $y $x $y
+    if {$vertical} {
+        getcell $which 90 child 0 0 parent $x $y
+    } else {
+        getcell $which child 0 0 parent $x $y
+    }
+    identify ${which}_$cut_count
+}
+
+# Via region from metal level `from` to `to`.  The metals are grown past the
+# region, since Magic draws the cuts with only 5 nm of border and TopMetal1
+# needs 0.42 um round TopVia1.
+proc vias {from to x1 y1 x2 y2} {
+    for {set level $from} {$level <= $to} {incr level} {
+        set grow 0.06
+        if {$level == 6 && $from <= 5} {set grow 0.45}
+        rect metal$level [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc pin {name layer x y} {
+    box $x $y $x $y
+    label $name c $layer
+}
+
+# Array row.  Each npn is turned a quarter so its emitter fingers run up
+# its column: the collector stack covers the device, the ballast hangs below
+# and the base resistors sit above.
+set pitch 11.0
+set gap 10.0
+set centres {}
+for {set k 3} {$k >= 0} {incr k -1} {lappend centres [expr {-($gap / 2 + $pitch / 2 + $k * $pitch)}]}
+for {set k 0} {$k <= 3} {incr k} {lappend centres [expr {$gap / 2 + $pitch / 2 + $k * $pitch}]}
+
+set ballast_y [expr {-6.0 - $size(ballast_l)}]
+set top_y 21.0
+set feed_y [expr {$top_y + 0.61}]
+set in_bus_y [expr {$top_y + 5.0}]
+set feed_bus_y [expr {$top_y + 8.0}]
+set ibias_y [expr {$top_y + 12.0}]
+
+set i 0
+foreach cx $centres {
+    incr i
+    place npn_array Q$i $cx 0 270
+
+    # collector strip up to a TopMetal2 pad over the device
+    for {set y 0.0} {$y <= 16.8} {set y [expr {$y + 0.6}]} {
+        cut cut1 [expr {$cx - 1.24}] $y
+        cut cut2 [expr {$cx - 1.24}] $y
+    }
+    rect metal2 [expr {$cx - 1.46}] -0.925 [expr {$cx - 1.02}] 17.575
+    rect metal3 [expr {$cx - 3.3}] -0.9 [expr {$cx + 3.1}] 17.5
+    vias 3 7 [expr {$cx - 3.0}] -0.5 [expr {$cx + 2.8}] 17.0
+
+    # emitter down to its ballast
+    place ballast RE$i [expr {$cx - $size(ballast_w) / 2.0}] $ballast_y
+    set pad_bottom [expr {$ballast_y + $size(ballast_l) + 0.07}]
+    rect metal1 [expr {$cx - 0.98}] $pad_bottom [expr {$cx + 0.98}] -5.5
+    rect metal1 [expr {$cx - 1.5}] -5.6 [expr {$cx + 1.5}] -3.7
+    rect metal2 [expr {$cx - 0.77}] -6.0 [expr {$cx + 0.785}] -0.925
+    rect metal2 [expr {$cx - 1.5}] -5.6 [expr {$cx + 1.5}] -3.7
+    vias 1 2 [expr {$cx - 1.3}] -5.45 [expr {$cx + 1.3}] -3.85
+    pin E$i metal2 $cx -3.0
+
+    # ballast foot up to TopMetal1
+    # Each Via1 to Via4 cut is about 9 ohm, so the foot and head arrays are
+    # made as large as the column allows to keep them well under the ballast.
+    rect metal1 [expr {$cx - 0.98}] [expr {$ballast_y - 0.6}] [expr {$cx + 0.98}] [expr {$ballast_y - 0.07}]
+    rect metal1 [expr {$cx - 1.8}] [expr {$ballast_y - 5.7}] [expr {$cx + 1.8}] [expr {$ballast_y - 0.55}]
+    vias 1 6 [expr {$cx - 1.6}] [expr {$ballast_y - 5.5}] [expr {$cx + 1.6}] [expr {$ballast_y - 0.7}]
+
+    # base strip up to its two resistors
+    place feed RF$i [expr {$cx - 2.4}] $feed_y
+    place base RB$i [expr {$cx + 5.0}] $top_y 270
+    rect metal1 [expr {$cx + 1.02}] 17.5 [expr {$cx + 1.26}] [expr {$top_y - 0.3}]
+    rect metal1 [expr {$cx - 2.38}] [expr {$top_y - 0.9}] [expr {$cx + 1.26}] [expr {$top_y - 0.3}]
+    rect metal1 [expr {$cx + 0.57}] [expr {$top_y - 0.9}] [expr {$cx + 0.87}] [expr {$top_y + 0.5}]
+    rect metal1 [expr {$cx - 2.38}] [expr {$top_y - 0.9}] [expr {$cx - 0.42}] [expr {$feed_y - 0.13}]
+    pin B$i metal1 [expr {$cx + 1.14}] 19.0
+
+    # base resistor to the IN bus, feed resistor to the BFEED bus
+    rect metal1 [expr {$cx + 5.13}] [expr {$in_bus_y - 0.75}] [expr {$cx + 6.6}] [expr {$in_bus_y + 0.75}]
+    vias 1 4 [expr {$cx + 5.7}] [expr {$in_bus_y - 0.6}] [expr {$cx + 6.5}] [expr {$in_bus_y + 0.6}]
+    rect metal1 [expr {$cx - 2.38}] [expr {$feed_y + $size(feed_l) + 0.13}] [expr {$cx - 0.42}] [expr {$feed_bus_y + 0.6}]
+    vias 1 3 [expr {$cx - 2.3}] [expr {$feed_bus_y - 0.5}] [expr {$cx - 0.5}] [expr {$feed_bus_y + 0.5}]
+}
+
+set row_left [expr {[lindex $centres 0] - 8.0}]
+set row_right [expr {[lindex $centres end] + 8.0}]
+hwire metal3 $row_left [expr {$row_right + 3.0}] $feed_bus_y 1.4
+
+# Replica at the centre of the row, turned like the array
+place npn13G2 QR 0 0 270
+foreach y {-0.5 0.1} {cut cut1 -1.13 $y 1}
+rect metal2 -1.25 -0.925 -1.01 0.925
+rect metal2 -1.7 0.6 -1.0 [expr {$ibias_y + 0.5}]
+vias 2 3 -1.7 [expr {$ibias_y - 0.45}] -1.0 [expr {$ibias_y + 0.45}]
+set ibias_x [expr {$row_right + 10.0}]
+hwire metal3 -1.7 [expr {$ibias_x + 0.35}] $ibias_y 1.0
+
+set replica_ballast_y [expr {-6.0 - $size(replica_ballast_l)}]
+place replica_ballast RR [expr {-$size(replica_ballast_w) / 2.0}] $replica_ballast_y
+rect metal1 -0.48 [expr {$replica_ballast_y + $size(replica_ballast_l) + 0.07}] 0.48 -4.6
+rect metal2 -0.77 -5.6 0.785 -0.925
+vias 1 2 -0.4 -5.5 0.4 -4.75
+pin ER metal2 0 -3.0
+rect metal1 -1.0 [expr {$replica_ballast_y - 2.6}] 1.0 [expr {$replica_ballast_y - 0.07}]
+vias 1 6 -0.85 [expr {$replica_ballast_y - 2.45}] 0.85 [expr {$replica_ballast_y - 0.6}]
+
+set replica_feed_x 4.2
+set replica_feed_y 4.5
+place replica_feed RFR $replica_feed_x $replica_feed_y
+set replica_feed_right [expr {$replica_feed_x + $size(replica_feed_w) - 0.02}]
+rect metal1 1.02 0.9 1.26 [expr {$replica_feed_y - 0.13}]
+rect metal1 1.02 [expr {$replica_feed_y - 0.7}] $replica_feed_right [expr {$replica_feed_y - 0.13}]
+pin BR metal1 1.14 1.5
+rect metal1 [expr {$replica_feed_x + 0.02}] [expr {$replica_feed_y + $size(replica_feed_l) + 0.13}] $replica_feed_right [expr {$feed_bus_y + 0.6}]
+rect metal1 [expr {$replica_feed_x - 0.2}] [expr {$feed_bus_y - 0.6}] [expr {$replica_feed_x + 0.7}] [expr {$feed_bus_y + 0.6}]
+vias 1 3 [expr {$replica_feed_x - 0.15}] [expr {$feed_bus_y - 0.5}] [expr {$replica_feed_x + 0.65}] [expr {$feed_bus_y + 0.5}]
+
+# Straps.  The collector tree on TopMetal2 above the row and the emitter
+# return tree on TopMetal1 below it are binary trees fed from the middle, so
+# every device sees the same path.  One branch at each level (um):
+#
+#   level                collector (TM2)         emitter return (TM1)     branches
+#                        length      width       length      width
+#   finger and level 3   4.1 + 5.5   4           4.0 + 5.5   3, 4         8
+#   riser and level 2    7.0 + 11    6           6.8 + 11    6            4
+#   riser and level 1    10 + 27     10          9.8 + 27    10           2
+#
+# Seen from OUT or from VSS, the branches of a level are in parallel:
+#   R = sheet resistance x sum over levels of (squares of one branch / branches)
+#   L = 1 pH/um x sum over levels of (length of one branch / branches)
+# With 11 mohm/sq for TopMetal2 and 18 mohm/sq for TopMetal1 the collector
+# strap is 32 mohm and 24 pH, the emitter return 53 mohm and 24 pH.  Each
+# device's own path is about 65 um long.  Via stacks and the pads over the
+# devices are not counted.  The script prints the same sums when it runs.
+proc strap {name sheet edge widths levels} {
+    global centres
+    lassign $widths w_finger w_level3 w_level2 w_level1
+    lassign $levels y3 y2 y1
+    set half3 [expr {([lindex $centres 5] - [lindex $centres 4]) / 2.0}]
+    set half2 [expr {(([lindex $centres 6] + [lindex $centres 7]) - ([lindex $centres 4] + [lindex $centres 5])) / 4.0}]
+    set half1 [expr {([lindex $centres 4] + [lindex $centres 7]) / 2.0}]
+    set branches [list \
+        [list [expr {abs($y3 - $edge)}] $w_finger 8] [list $half3 $w_level3 8] \
+        [list [expr {abs($y2 - $y3)}] $w_level2 4] [list $half2 $w_level2 4] \
+        [list [expr {abs($y1 - $y2)}] $w_level1 2] [list $half1 $w_level1 2]]
+    set squares 0.0
+    set length 0.0
+    set path 0.0
+    foreach branch $branches {
+        lassign $branch piece width count
+        set squares [expr {$squares + $piece / $width / $count}]
+        set length [expr {$length + $piece / $count}]
+        set path [expr {$path + $piece}]
+    }
+    puts [format "%s strap: %.1f mohm, %.1f pH, %.1f um a device" $name \
+        [expr {$squares * $sheet}] $length $path]
+}
+
+# Collector tree on TopMetal2
+proc tree {layer sign pad_edge widths levels} {
+    global centres
+    lassign $widths w_finger w_level3 w_level2 w_level1 w_trunk
+    lassign $levels y3 y2 y1 y0
+    foreach cx $centres {
+        vwire $layer $cx $pad_edge [expr {$y3 + $sign * $w_finger / 2.0}] $w_finger
+    }
+    foreach side {-1 1} {
+        set c0 [expr {$side * [lindex $centres 4]}]
+        set c1 [expr {$side * [lindex $centres 5]}]
+        set c2 [expr {$side * [lindex $centres 6]}]
+        set c3 [expr {$side * [lindex $centres 7]}]
+        set m01 [expr {($c0 + $c1) / 2.0}]
+        set m23 [expr {($c2 + $c3) / 2.0}]
+        set m03 [expr {($m01 + $m23) / 2.0}]
+        hwire $layer [expr {$c0 - $side * $w_finger / 2.0}] [expr {$c1 + $side * $w_finger / 2.0}] $y3 $w_level3
+        hwire $layer [expr {$c2 - $side * $w_finger / 2.0}] [expr {$c3 + $side * $w_finger / 2.0}] $y3 $w_level3
+        vwire $layer $m01 $y3 $y2 $w_level2
+        vwire $layer $m23 $y3 $y2 $w_level2
+        hwire $layer [expr {$m01 - $side * $w_level2 / 2.0}] [expr {$m23 + $side * $w_level2 / 2.0}] $y2 $w_level2
+        vwire $layer $m03 $y2 $y1 $w_level1
+    }
+    set m03 [expr {([lindex $centres 4] + [lindex $centres 7]) / 2.0}]
+    hwire $layer [expr {-$m03 - $w_level1 / 2.0}] [expr {$m03 + $w_level1 / 2.0}] $y1 $w_level1
+    vwire $layer 0 $y1 $y0 $w_trunk
+}
+
+tree metal7 1 16.5 {4 4 6 10 4} {21.2 28.2 38.2 52.0}
+pin OUT metal7 0 38.2
+strap collector 11.0 17.06 {4 4 6 10} {21.2 28.2 38.2}
+
+# Emitter return tree on TopMetal1, VSS at its middle
+set foot_edge [expr {$ballast_y - 2.0}]
+tree metal6 -1 $foot_edge {3 4 6 10 14} {-13.8 -20.6 -30.4 -80}
+pin VSS metal6 0 -30.4
+strap emitter 18.0 [expr {$ballast_y - 3.1}] {3 4 6 10} {-13.8 -20.6 -30.4}
+place substrate TAP -1.5 -79.5
+vias 1 6 -1.1 -79.1 1.1 -76.9
+
+# Feedback pair at the left end
+set feedback_cap_x [expr {$row_left - 45.0}]
+place feedback_cap CFB $feedback_cap_x 0.0
+set cap_right [expr {$feedback_cap_x + $size(feedback_cap)}]
+rect metal5 $cap_right [expr {$in_bus_y - 1.2}] [expr {$cap_right + 8.0}] [expr {$in_bus_y + 1.2}]
+vias 4 5 [expr {$cap_right + 3.0}] [expr {$in_bus_y - 0.6}] [expr {$cap_right + 7.0}] [expr {$in_bus_y + 0.6}]
+hwire metal4 [expr {$cap_right + 2.5}] [expr {$row_right - 2.0}] $in_bus_y 1.4
+pin IN metal4 [expr {$row_left - 2.0}] $in_bus_y
+
+set feedback_x [expr {$cap_right + 3.0}]
+set feedback_y [expr {$size(feedback_cap) + 0.5}]
+place feedback RFB $feedback_x $feedback_y
+set fb_left [expr {$feedback_x + 0.02}]
+set fb_right [expr {$feedback_x + $size(feedback_w) - 0.02}]
+rect metal1 $fb_left [expr {$feedback_y - 2.4}] $fb_right [expr {$feedback_y - 0.13}]
+vias 1 6 [expr {$fb_left + 0.13}] [expr {$feedback_y - 2.2}] [expr {$fb_right - 0.13}] [expr {$feedback_y - 0.5}]
+rect metal6 [expr {$cap_right - 3.0}] [expr {$feedback_y - 4.0}] [expr {$fb_right + 0.45}] [expr {$feedback_y - 0.05}]
+pin FB metal6 [expr {$cap_right + 1.0}] [expr {$feedback_y - 2.0}]
+set fb_top [expr {$feedback_y + $size(feedback_l) + 0.13}]
+rect metal1 [expr {$feedback_x - 1.2}] $fb_top [expr {$feedback_x + $size(feedback_w) + 1.2}] [expr {$fb_top + 4.6}]
+vias 1 7 [expr {$feedback_x - 1.05}] [expr {$fb_top + 0.3}] [expr {$feedback_x + $size(feedback_w) + 1.05}] [expr {$fb_top + 4.45}]
+vwire metal7 [expr {$feedback_x + $size(feedback_w) / 2.0}] [expr {$fb_top + 0.3}] 52.0 4.0
+hwire metal7 [expr {$feedback_x - 1.0}] 0 50.0 4.0
+
+# Bias block tracks on Metal4
+set bias_x [expr {$row_right + 40.0}]
+set bias_row_y -15.0
+array set track {VSS -19.5 VDD -22.0 PG -23.8 IBIAS -25.6 BDRIVE -27.4 SB -29.2 DIS -31.0 ZC -32.8 DRV -34.6}
+set track_left [expr {$row_right + 5.0}]
+set track_right [expr {$bias_x + 175.0}]
+foreach net [array names track] {
+    set width 1.0
+    if {$net eq "VSS"} {set width 2.6}
+    hwire metal4 $track_left $track_right $track($net) $width
+}
+foreach net {VDD DIS BDRIVE IBIAS DRV PG SB ZC} {
+    pin $net metal4 [expr {$track_right - 1.0}] $track($net)
+}
+
+# drop from a metal level to a track
+proc drop {level x y_from net} {
+    global track
+    set y $track($net)
+    vwire metal$level $x $y_from [expr {$y - 0.6}] 0.7
+    vias $level 4 [expr {$x - 0.35}] [expr {$y - 0.45}] [expr {$x + 0.35}] [expr {$y + 0.45}]
+}
+
+# array nets into the tracks
+pin BFEED metal3 [expr {$row_right + 2.0}] $feed_bus_y
+drop 3 $ibias_x $ibias_y IBIAS
+
+# MOS devices from Magic's generator, wired on Metal2 and Metal3
+proc mos {name type finger_w l nf pattern gate body x y} {
+    set pitch [expr {$l + 0.38}]
+    set strip_nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strip_nets [lindex $pattern [expr {$k % [llength $pattern]}]]
+    }
+    box $x $y $x $y
+    magic::gencell sg13g2::sg13_lv_$type $name w $finger_w l $l nf $nf m 1 guard 1 \
+        full_metal 1 conn_gates 1 topc 1 botc 1 viagate 0 viasrc 0 viadrn 0
+    set ring_left [expr {$x - 0.08}]
+    set last_strip [expr {$x + 0.36 + $nf * $pitch}]
+    set ring_right [expr {$last_strip + 0.74}]
+    set strip_top [expr {$y + 0.52 + $finger_w}]
+
+    # gate bar widened for its cuts
+    set bar_left [expr {$x + 0.51}]
+    set bar_right [expr {$last_strip + 0.15}]
+    if {$finger_w < 0.5} {
+        set gate_x [expr {($x + 0.66 + $last_strip) / 2.0}]
+        rect metal1 [expr {$gate_x - 0.5}] [expr {$y + 0.26}] [expr {$gate_x + 0.5}] [expr {$y + 0.47}]
+        cut cut1 $gate_x [expr {$y + 0.365}]
+        cut cut2 $gate_x [expr {$y + 0.365}]
+        rect metal2 [expr {$gate_x - 0.4}] [expr {$y + 0.26}] [expr {$gate_x + 0.4}] [expr {$y + 0.47}]
+        set up_y [expr {$y + 0.59 + $finger_w + 1.3}]
+        vwire metal3 $gate_x [expr {$y + 0.26}] [expr {$up_y + 0.35}] 0.29
+        hwire metal3 [expr {$ring_left - 2.75}] $gate_x $up_y 0.7
+        drop 3 [expr {$ring_left - 2.4}] $up_y $gate
+    } else {
+        rect metal1 $bar_left [expr {$y + 0.26}] $bar_right [expr {$y + 0.47}]
+        rect metal1 $bar_left [expr {$y + 0.71 + $finger_w}] $bar_right [expr {$y + 0.92 + $finger_w}]
+        for {set k 0} {$k < $nf} {incr k} {
+            cut cut1 [expr {$x + 0.70 + $k * $pitch + $l / 2.0}] [expr {$y + 0.365}]
+        }
+        rect metal2 [expr {$ring_left - 3.95}] [expr {$y + 0.26}] [expr {$x + 0.70 + ($nf - 1) * $pitch + $l / 2.0 + 0.145}] [expr {$y + 0.47}]
+        drop 2 [expr {$ring_left - 3.6}] [expr {$y + 0.465}] $gate
+    }
+
+    # strips up to Metal2 and into one Metal3 band per net
+    set nets {}
+    foreach net $strip_nets {if {$net ni $nets} {lappend nets $net}}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$x + 0.51 + $k * $pitch}]
+        if {$finger_w < 0.5} {
+            set sy [expr {$y + 0.74}]
+            cut cut1 $sx $sy
+            cut cut2 $sx $sy
+            set outward [expr {$k == 0 ? -0.7 : 0.7}]
+            set inward [expr {$k == 0 ? 0.45 : -0.45}]
+            rect metal1 [expr {$sx - 0.25 * ($k == 0 ? 1 : -1)}] [expr {$sy - 0.105}] [expr {$sx + $inward}] [expr {$sy + 0.105}]
+            rect metal2 [expr {$sx - 0.145}] [expr {$sy - 0.105}] [expr {$sx + 0.145 + $outward}] [expr {$sy + 0.105}]
+        } else {
+            rect metal2 [expr {$sx - 0.105}] [expr {$y + 0.70}] [expr {$sx + 0.105}] $strip_top
+            for {set cy [expr {$y + 0.85}]} {$cy <= $strip_top - 0.15} {set cy [expr {$cy + 0.5}]} {
+                cut cut1 $sx $cy 1
+            }
+            set band [lsearch $nets [lindex $strip_nets $k]]
+            cut cut2 $sx [expr {$y + 0.85 + 0.6 * $band}] 1
+        }
+    }
+    if {$finger_w < 0.5} {
+        set sy [expr {$y + 0.74}]
+        hwire metal3 [expr {$ring_left - 1.55}] [expr {$x + 0.51}] $sy 0.3
+        drop 3 [expr {$ring_left - 1.2}] [expr {$sy + 0.15}] [lindex $strip_nets 0]
+        hwire metal3 [expr {$x + 0.51 + $pitch}] [expr {$ring_right + 1.55}] $sy 0.3
+        drop 3 [expr {$ring_right + 1.2}] [expr {$sy + 0.15}] [lindex $strip_nets 1]
+    } else {
+        set band 0
+        foreach net $nets {
+            set by [expr {$y + 0.85 + 0.6 * $band}]
+            set first [expr {$x + 0.51 + [lsearch $strip_nets $net] * $pitch}]
+            set last [expr {$x + 0.51 + [lindex [lsearch -all $strip_nets $net] end] * $pitch}]
+            switch $band {
+                0 {set drop_x [expr {$ring_left - 1.2}]}
+                1 {set drop_x [expr {$ring_right + 1.2}]}
+                2 {set drop_x [expr {$ring_left - 2.4}]}
+            }
+            hwire metal3 [expr {min($first - 0.145, $drop_x - 0.35)}] [expr {max($last + 0.145, $drop_x + 0.35)}] $by 0.3
+            drop 3 $drop_x [expr {$by + 0.15}] $net
+            incr band
+        }
+    }
+
+    # body ring
+    set body_x [expr {($ring_left + $ring_right) / 2.0}]
+    vwire metal1 $body_x [expr {$y + 0.08}] [expr {$y - 1.0}] 1.0
+    drop 1 $body_x [expr {$y - 0.9}] $body
+    return $ring_right
+}
+
+set x $bias_x
+foreach {name type finger_w l nf pattern gate body} $mos_devices {
+    set right [mos $name $type $finger_w $l $nf $pattern $gate $body $x $bias_row_y]
+    set x [expr {$right + 8.0}]
+}
+
+# Bias resistors, feet on the tracks and heads dropped beside them
+proc resistor {cell name w l x y foot_net head_net} {
+    place $cell $name $x $y
+    set left [expr {$x + 0.02}]
+    set right [expr {$x + $w - 0.02}]
+    set centre [expr {$x + $w / 2.0}]
+    vwire metal1 $centre [expr {$y - 0.13}] [expr {$y - 1.2}] 1.0
+    drop 1 $centre [expr {$y - 1.1}] $foot_net
+    set head [expr {$y + $l + 0.13}]
+    rect metal1 [expr {$centre - 0.5}] $head [expr {$centre + 0.5}] [expr {$head + 1.2}]
+    vias 1 3 [expr {$centre - 0.35}] [expr {$head + 0.35}] [expr {$centre + 0.35}] [expr {$head + 1.05}]
+    hwire metal3 [expr {$centre - 0.35}] [expr {$x + $w + 2.0}] [expr {$head + 0.7}] 0.7
+    drop 3 [expr {$x + $w + 1.65}] [expr {$head + 0.7}] $head_net
+}
+resistor zero RZ $size(zero_w) $size(zero_l) [expr {$x + 1.0}] $bias_row_y IBIAS ZC
+set x [expr {$x + $size(zero_w) + 6.0}]
+resistor sink_bias RSB $size(sink_bias_w) $size(sink_bias_l) [expr {$x + 1.0}] $bias_row_y VDD SB
+set x [expr {$x + $size(sink_bias_w) + 6.0}]
+resistor sense RSNS $size(sense_w) $size(sense_l) [expr {$x + 1.0}] $bias_row_y DRV BDRIVE
+set bias_right [expr {$x + $size(sense_w) + 6.0}]
+
+# Rail capacitors two by two under the emitter tree, either side of its
+# trunk.  Their bottom plates form one Metal5 sheet tied to the trunk; the top
+# plates join on a TopMetal1 bar between the two rows, which runs on to BDRIVE.
+set rail_top -38.0
+set rail_span [expr {$size(rail_cap) + 1.2}]
+set rail_left [expr {-9.6 - $size(rail_cap)}]
+set rail_bottom [expr {$rail_top - 2 * $size(rail_cap) - 2.2}]
+foreach name {CR1 CR2 CR3 CR4} x [list $rail_left 9.6 $rail_left 9.6] \
+        y [list [expr {$rail_top - $size(rail_cap)}] [expr {$rail_top - $size(rail_cap)}] $rail_bottom $rail_bottom] {
+    place rail_cap $name $x $y
+}
+set sheet_left [expr {$rail_left - 0.6}]
+set sheet_right [expr {9.6 + $size(rail_cap) + 0.6}]
+rect metal5 $sheet_left [expr {$rail_bottom - 0.6}] $sheet_right [expr {$rail_top + 0.6}]
+vias 5 6 -5.0 -62.0 5.0 -56.0
+
+set rail_bar_y [expr {$rail_top - $size(rail_cap) - 1.1}]
+set rail_riser_x [expr {$sheet_right + 4.0}]
+hwire metal6 [expr {$rail_left + 10.0}] [expr {$rail_riser_x + 1.5}] $rail_bar_y 2.8
+vwire metal6 $rail_riser_x $rail_bar_y [expr {$track($rail_cap_net) + 1.0}] 3.0
+vias 4 6 [expr {$rail_riser_x - 1.0}] [expr {$track($rail_cap_net) - 0.8}] [expr {$rail_riser_x + 1.0}] [expr {$track($rail_cap_net) + 0.8}]
+
+# Metal5 from the sheet to the bias VSS track
+set vss_riser_x [expr {$rail_riser_x + 4.0}]
+rect metal5 [expr {$sheet_right - 1.0}] [expr {$rail_top - 3.0}] [expr {$vss_riser_x + 1.0}] [expr {$rail_top - 1.0}]
+vwire metal5 $vss_riser_x [expr {$track(DRV) - 19.0}] [expr {$track(VSS) + 1.0}] 2.0
+vias 4 5 [expr {$vss_riser_x - 0.8}] [expr {$track(VSS) - 1.0}] [expr {$vss_riser_x + 0.8}] [expr {$track(VSS) + 1.0}]
+
+# Compensation capacitor under the tracks
+set zero_x [expr {$bias_x + 5.0}]
+set zero_top [expr {$track(DRV) - 7.0}]
+place zero_cap CZ $zero_x [expr {$zero_top - $size(zero_cap)}]
+rect metal5 [expr {$vss_riser_x - 1.0}] [expr {$track(DRV) - 19.0}] [expr {$zero_x + 1.0}] [expr {$track(DRV) - 15.0}]
+rect metal6 [expr {$zero_x + 10.0}] [expr {$zero_top - 1.0}] [expr {$zero_x + 12.0}] [expr {$track(ZC) + 1.0}]
+vias 4 6 [expr {$zero_x + 10.1}] [expr {$track(ZC) - 0.8}] [expr {$zero_x + 11.9}] [expr {$track(ZC) + 0.8}]
+
+if {$bias_right > $track_right} {
+    error "bias block ends at $bias_right, past the tracks at $track_right"
+}
+
+gds write $build/pa_stage.gds
+puts "pa_stage written, $cut_count cuts, bias block ends at $bias_right"
+quit -noprompt
