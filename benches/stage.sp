@@ -16,8 +16,9 @@ Vdis DIS 0 0
 xreference VDD VSS IBIAS VDD VDD pa_reference
 
 * branch as in the top level: strap, rail choke and collector choke
-xdut IN OUT VDD STRAP IBIAS DIS BDRIVE BFEED pa_stage
+xdut IN COLLECTOR VDD STRAP IBIAS DIS BDRIVE BFEED pa_stage
 xstrap STRAP VSS emitter_strap
+xcollector COLLECTOR OUT collector_strap
 xrail BDRIVE BFEED coil l=6n
 xchoke VCC OUT coil l=1.1n
 

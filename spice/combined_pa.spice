@@ -4,10 +4,14 @@
 .subckt combined_pa_core RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB
 xreference VDD VSS IA IB IDET pa_reference
 xsplit RFIN_W INA INB VSS wilkinson_split
-xstagea INA_W OUTA VDD GNDA IA DISA BDRIVEA BFEEDA pa_stage
-xstageb INB_W OUTB VDD GNDB IB DISB BDRIVEB BFEEDB pa_stage
+xstagea INA_W COLA VDD GNDA IA DISA BDRIVEA BFEEDA pa_stage
+xstageb INB_W COLB VDD GNDB IB DISB BDRIVEB BFEEDB pa_stage
+
+* Drawn straps, which the capacitance-only extraction leaves out
 xstrapa GNDA VSS emitter_strap
 xstrapb GNDB VSS emitter_strap
+xcollectora COLA OUTA collector_strap
+xcollectorb COLB OUTB collector_strap
 xfeed VCC OUTA OUTB VSS collector_feed
 xcombine OUTA_W OUTB_W RFOUT_W VSS wilkinson_combine
 xdetector RFOUT VDD VSS IDET VDET VREF pa_detector
