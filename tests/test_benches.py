@@ -52,11 +52,15 @@ def _device_under_test(deck, words):
         pins = amplifiers[0]
         return {"supplies": [pins[3], pins[4]], "ground": pins[5], "strapped": False}
 
-    # A stage: VDD on its own pin, VCC through its collector choke, VSS through its strap
+    # A stage: VDD on its own pin, VCC through its collector strap and choke, VSS through its strap
     pins = stages[0]
-    chokes = [w for w in _subckt_instances(words, "coil") if pins[2] in w[1:3]]
+    collector = pins[2]
+    straps = [w for w in _subckt_instances(words, "collector_strap") if w[1] == collector]
+    if straps:
+        collector = straps[0][2]
+    chokes = [w for w in _subckt_instances(words, "coil") if collector in w[1:3]]
     assert len(chokes) == 1, f"{deck.name}: the stage's collector has no choke"
-    vcc = chokes[0][1] if chokes[0][2] == pins[2] else chokes[0][2]
+    vcc = chokes[0][1] if chokes[0][2] == collector else chokes[0][2]
     return {"supplies": [vcc, pins[3]], "ground": pins[4], "strapped": True}
 
 
