@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1340 -130 0 0 {name=l78 lab=B8}
 C {sg13g2_pr/rppd.sym} 1280 -160 0 0 {name=RB8 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 -190 0 0 {name=l79 lab=IN}
 C {devices/lab_pin.sym} 1280 -130 0 0 {name=l80 lab=B8}
-T {eight Nx=10 devices, 80 units: fast_hot peak under 0.8 ikf; 3.5 ohm rsil ballast each} 0 180 0 0 0.2 0.2 {}
+T {eight Nx=10 devices, 80 units: fast_hot peak under 0.8 ikf; 8.0 ohm rsil ballast each with its contacts} 0 180 0 0 0.2 0.2 {}
 T {300 ohm feeds keep BVcer near 2.8 V; the 6 nH rail choke outside isolates them at RF. 111 ohm series base resistors} 0 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=RFB w=2u l=2.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 270 0 0 {name=l81 lab=OUT}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} -300 330 0 0 {name=l82 lab=FB}
 C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=CFB model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 270 0 0 {name=l83 lab=FB}
 C {devices/lab_pin.sym} -200 330 0 0 {name=l84 lab=IN}
-T {351 ohm feedback sets the output resistance and the gain; 2.0 pF DC block} -340 360 0 0 0.2 0.2 {}
+T {384 ohm feedback (with contacts) sets the output resistance and the gain; 2.0 pF DC block} -340 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 300 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l89 lab=IBIAS}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l90 lab=BR}
@@ -150,12 +150,12 @@ C {devices/lab_pin.sym} 2120 270 0 1 {name=l97 lab=PG}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l99 lab=IBIAS}
 C {devices/lab_pin.sym} 2120 300 0 1 {name=l100 lab=VSS}
-C {symbols/lv_pmos.sym} 2300 100 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=75u l=0.3u ng=20 as=25.5p ad=25.5p ps=163.6u pd=163.6u}
+C {symbols/lv_pmos.sym} 2300 100 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=75u l=0.3u ng=4 as=14.25p ad=14.25p ps=76.5u pd=76.5u}
 C {devices/lab_pin.sym} 2320 70 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 2320 130 0 1 {name=l102 lab=PG}
 C {devices/lab_pin.sym} 2280 100 0 0 {name=l103 lab=PG}
 C {devices/lab_pin.sym} 2320 100 0 1 {name=l104 lab=VDD}
-C {symbols/lv_pmos.sym} 2500 100 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=300u l=0.3u ng=80 as=102p ad=102p ps=654.4u pd=654.4u}
+C {symbols/lv_pmos.sym} 2500 100 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=300u l=0.3u ng=16 as=57p ad=57p ps=306u pd=306u}
 C {devices/lab_pin.sym} 2520 70 0 1 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 2520 130 0 1 {name=l106 lab=DRV}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l107 lab=PG}
