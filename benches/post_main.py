@@ -4,12 +4,15 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from pa.measure import available_power, dbm, load_power, main, mean_over, phasor, read_wrdata
+from pa.measure import MeasureError, available_power, dbm, load_power, main, mean_over, phasor, read_wrdata
 
 FREQUENCY = 5.2e9
 WINDOW = (10e-9, 12e-9)
 DEVICES = 8
 STAGES = ("a", "b")
+# Each stage copies its replica current 250 times: 80 array units at 0.625 mA against one replica
+# unit at 0.2 mA. A printed ratio above 1 is the array running hotter than its replica.
+MIRROR_RATIO = 250
 # wrdata order of main.sp: each stage's eight array devices, then its replica
 CURRENTS = [f"ic_{stage}{k}" for stage in STAGES for k in [*range(1, DEVICES + 1), "r"]]
 
@@ -21,8 +24,10 @@ def measure(folder):
     for stage in STAGES:
         array = sum(mean_over(time, data[f"ic_{stage}{k}"], *WINDOW) for k in range(1, DEVICES + 1))
         replica = mean_over(time, data[f"ic_{stage}r"], *WINDOW)
+        if replica <= 0:
+            raise MeasureError(f"replica of stage {stage} carries no current")
         figures += [(f"ic_{stage}_ma", 1e3 * array), (f"replica_{stage}_ua", 1e6 * replica),
-                    (f"mirror_ratio_{stage}", array / replica)]
+                    (f"mirror_ratio_{stage}", array / (MIRROR_RATIO * replica))]
     source = phasor(time, data["src"], FREQUENCY, *WINDOW)
     output = phasor(time, data["rfout"], FREQUENCY, *WINDOW)
     gain = dbm(load_power(output)) - dbm(available_power(source))

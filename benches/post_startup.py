@@ -6,7 +6,7 @@ import sys
 
 # record file and ramp length of each supply ramp, in the order the bench runs them
 RAMPS = (("startup_slow.dat", 1e-6), ("startup_fast.dat", 10e-9))
-COLUMNS = ("v(bfeeda)", "v(bfeedb)", "i(vcc)")
+COLUMNS = ("v(xdut.bfeeda)", "v(xdut.bfeedb)", "i(vcc)")
 RAIL_TOL_V = 2e-3
 CURRENT_TOL = 0.02
 FINAL_WINDOW = 0.1

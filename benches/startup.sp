@@ -17,19 +17,22 @@ Vdisb DISB 0 0
 Rsource RFIN 0 50
 Rload RFOUT 0 50
 
-xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BFEEDA BFEEDA BFEEDB BFEEDB combined_pa_core
+xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF combined_pa
 
 .control
-save v(bfeeda) v(bfeedb) i(vcc)
+save v(xdut.bfeeda) v(xdut.bfeedb) i(vcc)
 set wr_singlescale
 set wr_vecnames
-tran 1n 8u 0 5n
-wrdata startup_slow.dat v(bfeeda) v(bfeedb) i(vcc)
+
+* Both supplies start at zero, so every node does too, and uic starts there. A DC solution would
+* begin with every npn13G2 junction at its critical voltage and needs gmin stepping at fast_hot.
+tran 1n 8u 0 5n uic
+wrdata startup_slow.dat v(xdut.bfeeda) v(xdut.bfeedb) i(vcc)
 
 * The fast ramp stops 8 us after its end as well, so both records judge the same 5 us.
 alterparam ramp=10n
 reset
-tran 1n 8.01u 0 5n
-wrdata startup_fast.dat v(bfeeda) v(bfeedb) i(vcc)
+tran 1n 8.01u 0 5n uic
+wrdata startup_fast.dat v(xdut.bfeeda) v(xdut.bfeedb) i(vcc)
 .endc
 .end

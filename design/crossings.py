@@ -12,10 +12,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "design/crossings.toml"
 RESULT = os.path.join(ROOT, "runs", "crossings.txt")
 # Runs of one bench share a folder under build/signoff, so a bench's corners run one after
-# another and only different benches run side by side.
-WORKERS = 3
+# another and only different benches run side by side, two at a time on a shared machine.
+WORKERS = 2
 
-SHORT_BENCHES = ["dc", "sparams", "stability", "startup", "bias_loop", "main", "testmode"]
+# longest first, so the two workers finish together
+SHORT_BENCHES = ["testmode", "main", "stability", "bias_loop", "sparams", "startup", "dc"]
 
 # P1dB is at risk only where fast bipolars meet the low supply
 COMPRESSION_CORNERS = ["fast_hot_low"]
@@ -52,7 +53,8 @@ def notices(bench, corner):
 
 def simulate(bench, corner):
     """One signoff sim. Returns (status, figures or reason, notices)."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    # A crossing is one nominal run: the mismatch samples belong to the typical corner.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
     figures = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.M)
@@ -64,7 +66,8 @@ def simulate(bench, corner):
     values = dict(pair.split("=", 1) for pair in re.findall(r"\w+=\S+?(?=,|$)", text))
     if not values or "ngspice" in text or "error" in text.lower():
         return "failed", text[:400], found
-    return "ran", text, found
+    rows = re.findall(r"^row .*$", output, re.M)
+    return "ran", "\n    ".join([text, *rows]), found
 
 
 def run_bench(bench, corners):
@@ -76,14 +79,16 @@ def main(argv):
     parser.add_argument("--corners", nargs="*", help="corner names, default every crossing")
     parser.add_argument("--benches", nargs="*", help="bench names, default the short benches")
     parser.add_argument("--output", default=RESULT)
+    parser.add_argument("--workers", type=int, default=WORKERS)
     arguments = parser.parse_args(argv)
 
     corners = arguments.corners or crossing_names()
-    plan = {bench: list(corners) for bench in arguments.benches or SHORT_BENCHES}
+    plan = {}
     if not arguments.benches and not arguments.corners:
         plan["compression"] = COMPRESSION_CORNERS
+    plan.update({bench: list(corners) for bench in arguments.benches or SHORT_BENCHES})
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         results = [row for rows in pool.map(lambda item: run_bench(*item), plan.items()) for row in rows]
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -95,7 +100,8 @@ def main(argv):
         f"# Benches of signoff/combined_pa.toml at the corners of {CONFIG}, schematic netlists,",
         f"# run by signoff sim on commit {commit}{' with uncommitted changes' if dirty else ''}.",
         "# Columns: bench, corner, status, log notices (none when the operating point converged",
-        "# directly), then the printed figures or the reason the run failed.",
+        "# directly), then the printed figures and signoff's verdict on each row, or the reason",
+        "# the run failed.",
         "",
     ]
     failures = 0

@@ -29,9 +29,10 @@ now.
        DC, so P1dB at slow_hot falls to 11 to 12.3 dBm with a 28 ohm load.
      - 50 mA a stage, Z2 of 18 ohm set at slow_hot, coil model with 0.5 ohm per nH of DC
        resistance, chokes of 1.1 nH.
-     - Transient load-pull at slow_hot (exists, run with the ideal placeholder coil: 12.5 dBm at
-       15 to 18 ohm); ``compression`` prints the collector DC voltage, the least collector voltage
-       and the least collector-emitter voltage of the sixteen array devices at the P1dB step, at
+     - Transient load-pull at slow_hot (exists, ``runs/loadpull_slow_hot.txt``, the stage fed
+       through the coil model's 1.1 nH choke: 12.5 dBm at 15 to 18 ohm, schematic);
+       ``compression`` prints the collector DC voltage, the least collector voltage and the least
+       collector-emitter voltage of the sixteen array devices at the P1dB step, at
        every corner (exists).
    * - R3
      - serious

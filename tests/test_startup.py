@@ -12,7 +12,7 @@ TAU = 0.2e-6
 
 def write_record(path, ramp_end, tau_a=TAU, tau_b=TAU, current=-0.1, stop=8e-6, step=5e-9):
     """A record whose rails approach 0.9 V exponentially after the ramp and whose current is steady."""
-    lines = [" ".join(["time", "v(bfeeda)", "v(bfeedb)", "i(vcc)"])]
+    lines = [" ".join(["time", *post_startup.COLUMNS])]
     count = int(round((ramp_end + stop) / step))
     for k in range(count + 1):
         t = k * step

@@ -1,0 +1,51 @@
+import math
+
+import numpy as np
+import pytest
+
+from pa.measure import MeasureError
+
+import post_main
+
+STEP = 1e-12
+STOP = 12e-9
+
+
+def write_main(folder, array_a, replica_a, array_b, replica_b):
+    """A main.dat with a 0.1 V tone in, 0.3 V out and steady collector currents."""
+    time = np.arange(0.0, STOP + STEP / 2, STEP)
+    tone = np.sin(2 * math.pi * post_main.FREQUENCY * time)
+    columns = [0.2 * tone, 0.1 * tone, 0.3 * tone, np.full_like(time, -0.1), np.full_like(time, -5e-3)]
+    for array, replica in ((array_a, replica_a), (array_b, replica_b)):
+        columns += [np.full_like(time, array / post_main.DEVICES)] * post_main.DEVICES
+        columns.append(np.full_like(time, replica))
+    table = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(folder / "main.dat", table)
+
+
+def figures(folder):
+    return dict(post_main.measure(str(folder)))
+
+
+def test_mirror_ratio_of_each_stage(tmp_path):
+    write_main(tmp_path, 53e-3, 200e-6, 47.5e-3, 200e-6)
+    result = figures(tmp_path)
+    assert result["mirror_ratio_a"] == pytest.approx(1.06, rel=1e-6)
+    assert result["mirror_ratio_b"] == pytest.approx(0.95, rel=1e-6)
+    assert result["ic_a_ma"] == pytest.approx(53.0, rel=1e-6)
+    assert result["replica_b_ua"] == pytest.approx(200.0, rel=1e-6)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(0.3 / 0.1), abs=0.01)
+
+
+def test_stages_are_not_swapped(tmp_path):
+    write_main(tmp_path, 47.5e-3, 200e-6, 53e-3, 200e-6)
+    result = figures(tmp_path)
+    assert result["mirror_ratio_a"] == pytest.approx(0.95, rel=1e-6)
+    assert result["mirror_ratio_b"] == pytest.approx(1.06, rel=1e-6)
+
+
+@pytest.mark.parametrize("replica", [0.0, -1e-6])
+def test_dead_replica_fails(tmp_path, replica):
+    write_main(tmp_path, 50e-3, 200e-6, 50e-3, replica)
+    with pytest.raises(MeasureError, match="stage b"):
+        post_main.measure(str(tmp_path))

@@ -48,9 +48,11 @@ are in `signoff/pending`.
 | Start-up after a 1 us supply ramp | startup | 0.12 us | 0.30 us, slow_cold | at most 5 us |
 | Base-loop phase margin | bias_loop | 63 deg | 55.5 deg, fast_cold | at least 45 deg |
 
-The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic, ideal choke) gave
-12.5 dBm at 15 to 18 ohm; with the coil model and both stages the whole amplifier reaches 14.5 dBm
-there. The gain at slow_hot has 0.8 to 0.9 dB of margin, the least of any row.
+The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic) fed the stage
+through the coil model's 1.1 nH choke from an ideal 200 uA bias and gave 12.5 dBm at 15 to 18 ohm.
+With both stages, the dividers and the reference, the whole amplifier reaches 14.5 dBm there. In the
+CI run above the least margin of any row is the output drop with one branch disabled at fast_cold
+(4.98 dB against at least 4.5 dB, so 0.48 dB). The gain at slow_hot comes next with 0.81 dB.
 
 ## Pins
 
