@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep crossings clean
+.PHONY: all netlist test main design strap_sweep stability_sweep mirror_offset crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -48,6 +48,7 @@ design: netlist
 	$(PYTHON) design/step_length.py
 	$(PYTHON) design/strap_sweep.py
 	$(PYTHON) design/stability_sweep.py
+	$(PYTHON) design/mirror_offset.py
 
 # least in-band gain at slow_hot against the emitter strap, 0 to 100 pH
 strap_sweep: netlist
@@ -56,6 +57,10 @@ strap_sweep: netlist
 # K from 1 to 20 GHz at the fast corners, with and without the splitter's stabiliser
 stability_sweep: netlist
 	$(PYTHON) design/stability_sweep.py
+
+# mirror ratio of each stage at the five corners, with and without self-heating in the array and replica
+mirror_offset: netlist
+	$(PYTHON) design/mirror_offset.py
 
 # benches at the crossings of the specification's ranges, outside CI, recorded in runs/crossings.txt
 crossings: netlist

@@ -6,6 +6,7 @@ array devices and the replica of pa_stage, and writes runs/mirror_offset.txt.
 """
 import os
 import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -36,9 +37,12 @@ def one(corner, netlists, label):
 
 def main():
     netlists = {"pa_stage": isothermal_stage()}
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=corner_deck.ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     lines = ["# main bench (schematic), array current over 250 times the replica current of each stage,",
              "# with self-heating as in the kit and with selft=0 on the array and the replica;",
-             "# made by design/mirror_offset.py. offset_pct is the first ratio over the second.",
+             f"# made by design/mirror_offset.py on commit {commit}. offset_pct is the first ratio over",
+             "# the second.",
              "corner      stage  ic_ma  ratio_selfheat  ratio_isothermal  offset_pct"]
     failed = False
     for corner in CORNERS:

@@ -28,6 +28,15 @@ Array current low after the ballast change
    lowered the array current (37 mA, then 45.8 mA). The replica ballast was raised to 441 ohm, which
    gives 46.7 to 50.2 mA over the corners with an ideal IBIAS.
 
+Array hotter than its replica
+   The kit keeps the thermal node of each npn13G2 inside its own instance, so in simulation the
+   replica never sees the array's temperature. ``main`` prints each stage's array current over 250
+   times its replica current, 250 being the design ratio (80 units at 0.625 mA against one unit at
+   0.2 mA). With self-heating off in the array and the replica that ratio falls by 6.7% at tt and by
+   4.6 to 9.4% over the five corners (``runs/mirror_offset.txt``, schematic), so the simulated array
+   runs about 6% above its mirrored current because it is hotter. The printed ratio stays between
+   0.96 and 1.02, since the replica ballast was sized on the self-heated netlist.
+
 ``ac list`` is no ngspice sweep
    The first stage Y22 run stopped with "Missing DEC, OCT, or LIN". It now sweeps ``ac lin`` and
    picks the three frequencies.
@@ -70,6 +79,20 @@ Reference loop oscillated
    Miller capacitors of 1 to 4 pF alone still oscillated, and 10 pF to VDD was stable but slow to
    start. 2 pF with 22 kohm in series is stable at all five corners (7.9 kohm still rang at fast_hot).
 
+Start-up injector too strong for a fast supply ramp
+   With both supplies ramped in 10 ns, the 1 um by 0.5 um injector drove the base node of the core
+   to about 0.81 V at fast_cold, far past its bias. The PTAT side then took the current, the CTAT
+   gate went to VDD and turned the base driver off, and the base fell until the injector fired
+   again. The core cycled with a 22 ns period and VCC drew about 9 mA
+   (``signoff sim signoff/combined_pa.toml startup --corner fast_cold``, and fast_wcs_cold in the
+   first crossings run). In start-up decks run outside signoff (not kept), an injector of W/L 0.15
+   left slow_cold stalled at 11 mA. The injector is now 0.5 um by 1 um, and the core starts after
+   both ramps at every corner and crossing.
+
+Start-up bench without the rail choke
+   The start-up bench joined BDRIVE to BFEED directly, so the 6 nH rail choke of the top level was
+   missing. It now runs the top level and reads the rails inside it.
+
 Detector settling band below its ripple
    The hold ripple (4 uA into 0.3 pF at 5.2 GHz, about 2.6 mV peak to peak) crossed a 2 mV band on
    every cycle. The detector settling is measured against a 5 mV band.
@@ -77,13 +100,22 @@ Detector settling band below its ripple
 Whole amplifier
 ---------------
 
-Operating point found only by gmin stepping
-   Every bench's first Newton step is singular at the replica collector of each stage (IBIAS): with
-   all nodes at zero the reference mirror, the replica and the rail driver are all off, so the node
-   has no conductance. ngspice then steps gmin and converges; no bench sets a node. The start-up
-   bench ramps the supplies from zero and shows the loop comes up on its own in 0.12 us at tt. The
-   resistor model warns of current density above its jmax (100 A/um, the model default) on the
-   emitter ballasts, only during those first iterations, before the operating point is reached.
+Operating point needs gmin stepping
+   ngspice starts its DC iteration with every npn13G2 junction at the model's critical voltage. That
+   puts milliamps into nodes that are high impedance by design, the replica collectors (IBIAS) and
+   the collector nodes of the reference core, so the first Newton step throws them far off. The
+   thermal node of an npn13G2 then receives NaN ("The temperature limiting function received NaN")
+   and ngspice converges by dynamic gmin stepping. The reference and detector devices dissipate a
+   few microwatts, so their self-heating is off (the ``npn_isothermal`` symbol sets ``selft=0``),
+   which cleared the cases where no method converged. The start-up bench begins with both supplies
+   at zero, which is an exact state, so its transients start with ``uic`` and its logs are clean at
+   the five corners (``signoff sim signoff/combined_pa.toml startup --corner NAME``). Every other
+   short bench still logs the NaN and gmin stepping at every corner and crossing we ran
+   (``runs/crossings.txt``). In decks run outside signoff (not kept), nodesets on the reference
+   core and the replica collectors gave a direct solution at tt and the cold corners only, and a
+   50 mV change in one hint undid it, so no bench uses them. This stays open. The resistor model also warns of current density above its
+   jmax on the emitter ballasts during those first iterations, before the operating point is
+   reached.
 
 Stale pending row
    The model's EVM row is a stretch row, which the sign-off does not count as failing while its bench

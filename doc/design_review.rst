@@ -91,9 +91,10 @@ now.
      - In simulation the replica never shares the array's temperature, which adds 10 to 15% to the
        array current.
      - Ballast sized for the offset that the simulated netlist shows.
-     - ``main`` prints each stage's array current, its replica current and their ratio at every
-       corner (exists; 243.7 at tt, schematic). The ratio the mirror would give at equal
-       temperatures, to compare it with, is not run yet.
+     - ``main`` prints each stage's array current, its replica current and the array current
+       over 250 times the replica current at every corner (exists; 0.990 at tt, 0.961 to 1.019
+       over the corners, schematic). ``runs/mirror_offset.txt`` gives the same ratio with
+       self-heating off (0.928 at tt), so self-heating adds 4.6 to 9.4%.
    * - S1
      - serious
      - With an ideal supply in every bench the VCC decoupling is never tested. On the chip a lead
@@ -105,3 +106,63 @@ now.
      - Every bench (exists); ``design/feed_lead.sp`` sweeps the lead from 0.5 to 5 nH (exists);
        ``tests/test_benches.py`` fails if a bench drives VCC or VDD other than through the lead
        (exists).
+
+First cut
+---------
+
+The first cut, with every row met on the schematic at the five corners, was read again as a designer
+reads netlists and benches, with a few single-corner runs, and the revised plan by hand calculation.
+The rows below are the findings on the bias, start-up, operating point and documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - V3
+     - serious
+     - Every bench but ``startup`` needed dynamic gmin stepping after "The temperature limiting
+       function received NaN". At slow_cold five benches fell through to the transient operating
+       point, and at ss, hbt wcs, res and cap bcs, 85 C and 1.14 V no method converged.
+     - Reference and detector devices without self-heating (a few microwatts each). ``startup``
+       starts from zero supplies with ``uic``. Not fixed for the other benches: ngspice starts
+       every npn13G2 at its critical junction voltage, and the replica and reference collectors
+       are high impedance (design notes, "Operating point needs gmin stepping").
+     - ``runs/crossings.txt`` lists the log notices of every short bench at every crossing;
+       ``startup`` logs none at the five corners (``signoff sim``, schematic);
+       ``runs/operating_point.txt`` holds the short benches at tt, slow_cold, fast_cold and
+       slow_bcs_hot.
+   * - V5
+     - moderate
+     - The start-up bench judged settling against each signal's own final value, so a reference
+       stuck at 54 uA would pass.
+     - The final VCC current must lie in an absolute window of 80 to 120 mA, and a 10 ns supply
+       ramp runs after the 1 us one. The fast ramp found the reference cycling at fast_cold, which
+       a weaker start-up injector mends (design notes).
+     - ``startup`` at the five corners, 0.26 to 0.59 us after the later ramp (``signoff sim``,
+       schematic), and at the crossings (``runs/crossings.txt``); ``tests/test_startup.py`` fails
+       a steady 54 uA state.
+   * - V6
+     - low
+     - The README and these documents said the slow_hot gain had the least margin of any row, that
+       the load-pull used an ideal choke, and that the operating point came from a singular first
+       step at IBIAS.
+     - The least margin is the test-mode drop at fast_cold, 0.48 dB in the CI run of the README.
+       The load-pull fed the stage through the coil model's 1.1 nH choke
+       (``runs/loadpull_slow_hot.txt``). The operating-point note follows the logs of
+       ``runs/crossings.txt``. The README gives the self-heating offset and the crossings with
+       their runs.
+     - Read at the next review.
+   * - V11
+     - low
+     - The plan's self-heating figures had the wrong sign. The array heats more than its replica,
+       so the simulated array runs above its mirror ratio.
+     - Plan corrected. ``main`` prints each stage's array current over 250 times its replica
+       current as ``mirror_ratio_a`` and ``mirror_ratio_b``, which are no locked figures.
+     - ``main`` at the five corners, 0.961 to 1.019 (``signoff sim``, schematic);
+       ``runs/mirror_offset.txt``, where self-heating adds 6.7% at tt and 4.6 to 9.4% over the
+       corners.

@@ -54,6 +54,33 @@ With both stages, the dividers and the reference, the whole amplifier reaches 14
 CI run above the least margin of any row is the output drop with one branch disabled at fast_cold
 (4.98 dB against at least 4.5 dB, so 0.48 dB). The gain at slow_hot comes next with 0.81 dB.
 
+In simulation each stage's array runs hotter than its replica, because the kit keeps the thermal
+node of every npn13G2 inside its own instance. `main` prints the array current over 250 times the
+replica current (`mirror_ratio_a`, `mirror_ratio_b`), 250 being the design ratio of 80 units at
+0.625 mA against one unit at 0.2 mA. With self-heating off in the array and the replica the ratio
+is 6.7% lower at tt, and 4.6 to 9.4% lower over the five corners (`runs/mirror_offset.txt`,
+schematic), so the array runs about 6% above its mirrored current.
+
+## Crossings
+
+Outside CI the short benches run once at the crossings of the specification's ranges that no locked
+corner covers, and `compression` runs at fast_hot_low, where fast bipolars meet the low supply.
+`make crossings` writes every figure, signoff's verdict on each row and the log notices to
+`runs/crossings.txt`, with the commit it ran on.
+
+| Crossing | Process | HBT | Resistors and capacitors | Temperature | Supply |
+|---|---|---|---|---|---|
+| fast_hot_low | ff | bcs | bcs | 85 C | 1.14 V |
+| slow_bcs_cold | ss | wcs | bcs | -20 C | 1.14 V |
+| slow_bcs_hot | ss | wcs | bcs | 85 C | 1.14 V |
+| fast_wcs_cold | ff | bcs | wcs | -20 C | 1.26 V |
+| fast_wcs_hot | ff | bcs | wcs | 85 C | 1.26 V |
+
+The first run, on the circuit before the final stage sizes, met every row at every crossing except
+two. The output drop with one branch disabled fell to 3.79 to 3.95 dB at slow_bcs_cold,
+slow_bcs_hot and fast_hot_low, against at least 4.5 dB. The start-up reference cycled after the
+10 ns ramp at fast_wcs_cold, which the weaker injector in `pa_reference` mends.
+
 ## Pins
 
 | Pin | Direction | Description |
