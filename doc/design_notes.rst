@@ -110,8 +110,9 @@ Operating point needs gmin stepping
    which cleared the cases where no method converged. The start-up bench begins with both supplies
    at zero, which is an exact state, so its transients start with ``uic`` and its logs are clean at
    the five corners (``signoff sim signoff/combined_pa.toml startup --corner NAME``). Every other
-   short bench still logs the NaN and gmin stepping at every corner and crossing we ran
-   (``runs/crossings.txt``). In decks run outside signoff (not kept), nodesets on the reference
+   short bench still logs the NaN and gmin stepping at every corner and crossing we ran, and at
+   slow_cold ``dc``, ``sparams`` and ``stability`` fall through to source stepping and the
+   transient operating point (``runs/operating_point.txt``, ``runs/crossings.txt``). In decks run outside signoff (not kept), nodesets on the reference
    core and the replica collectors gave a direct solution at tt and the cold corners only, and a
    50 mV change in one hint undid it, so no bench uses them. This stays open. The resistor model also warns of current density above its
    jmax on the emitter ballasts during those first iterations, before the operating point is

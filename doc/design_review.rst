@@ -143,9 +143,9 @@ The rows below are the findings on the bias, start-up, operating point and docum
      - The final VCC current must lie in an absolute window of 80 to 120 mA, and a 10 ns supply
        ramp runs after the 1 us one. The fast ramp found the reference cycling at fast_cold, which
        a weaker start-up injector mends (design notes).
-     - ``startup`` at the five corners, 0.26 to 0.59 us after the later ramp (``signoff sim``,
-       schematic), and at the crossings (``runs/crossings.txt``); ``tests/test_startup.py`` fails
-       a steady 54 uA state.
+     - ``startup`` at the five corners, settled 0.26 to 0.59 us after the slower ramp
+       (``signoff sim``, schematic), and at the crossings (``runs/crossings.txt``);
+       ``tests/test_startup.py`` fails a steady 54 uA state.
    * - V6
      - low
      - The README and these documents said the slow_hot gain had the least margin of any row, that
