@@ -9,14 +9,17 @@ Stage and bias
 Double-integrator bias loop
    With the replica collector left at high impedance, that node and the rail capacitor were two
    integrators and the loop had no phase margin. A plain resistor on the node would have stolen
-   IBIAS. A series R-C (2 kohm, 2 pF) on the replica collector keeps the DC current exact and is
+   IBIAS. A series R-C (2.05 kohm, 2 pF) on the replica collector keeps the DC current exact and is
    resistive near crossover, which gives 56 to 74 degrees in the stage fixture.
 
 Too much stage gain, K below 1
    Small ballast (1.75 ohm), 250 ohm feedback and small base resistors gave 20 dB of gain, an input of
    6 - j11 ohm and K of about 0.53 at 11 to 16 GHz, because the base capacitance and transit phase make
-   plain shunt feedback conditionally stable. 104 ohm base resistors per device, 3.5 ohm ballast,
-   351 ohm feedback and a 16 ohm plus 9.6 pF shunt on IN gave K of at least 1.02 at every corner.
+   plain shunt feedback conditionally stable. 111 ohm base resistors per device (rppd 10 x 4 um),
+   8.0 ohm ballast (rsil 2 x 1 um), 384 ohm feedback (rppd 2 x 2.7 um) and a 19 ohm plus 9.6 pF
+   shunt on IN brought K above 1 at every corner. The shunt has since left the stage (see "Broadband
+   input shunt" below). Resistor values in these notes include the contacts and are at tt
+   (``runs/resistor_values.txt``).
 
 Shunt feedback alone cannot set both port resistances
    The input and output resistance equations between 12 and 18 ohm ports ask for a negative
@@ -25,8 +28,8 @@ Shunt feedback alone cannot set both port resistances
 
 Array current low after the ballast change
    The replica runs at 0.2 mA a unit against 0.625 mA a unit in the array, so a larger array ballast
-   lowered the array current (37 mA, then 45.8 mA). The replica ballast was raised to 441 ohm, which
-   gives 46.7 to 50.2 mA over the corners with an ideal IBIAS.
+   lowered the array current (37 mA, then 45.8 mA). The replica ballast was raised to 441 ohm (rsil
+   1 x 63 um), which gave 46.7 to 50.2 mA over the corners with an ideal IBIAS.
 
 Array hotter than its replica
    The kit keeps the thermal node of each npn13G2 inside its own instance, so in simulation the
@@ -52,7 +55,7 @@ Coil self-resonance at 32.3 GHz
 Combiner loss with a small decoupling
    With 8 pF of undamped decoupling VCC sat at 2.2 ohm at 5.2 GHz. The even-mode choke currents flow
    through it, so the chokes' effective Q halved and the combiner lost 0.24 dB more. 20 pF undamped
-   plus six 20 pF cmim each with 12 ohm of rsil bring VCC to 1.2 ohm and damp the lead resonance.
+   plus six 20 pF cmim each with 12.1 ohm of rsil bring VCC to 1.2 ohm and damp the lead resonance.
 
 Splitter DC block ate the arm-end capacitance
    A 10 pF block left only 26 fF of shunt capacitance at the arm end, nothing to retune against a
@@ -65,6 +68,48 @@ Lead resonance hidden by grounded collectors
 Coil cells not found by the sign-off
    The dividers and the feed call the ``coil`` subcircuit, which the sign-off looks for among the
    cells. The coil model is listed as a cell of the configuration rather than only included.
+
+Dividers and ground return
+--------------------------
+
+Broadband input shunt
+   The first cut's 19 ohm plus 9.6 pF shunt on each stage input was resistive from 0.9 GHz up, so
+   it cost about 3 dB of gain for a K of 2.1. We took it out of ``pa_stage`` and put a series R-L-C
+   at each splitter output instead (19 ohm rppd, 3.3 nH, 1.92 pF, resonant at 2.0 GHz). Without any
+   stabiliser K falls to 1.012 at 2.0 GHz (fast_cold, both stages on), and with it the least K is
+   1.145 at 1.8 GHz (``runs/stability_sweep.txt``). Single runs at fast_cold with an ideal 12 or
+   25 ohm, with 2.2 or 2.5 nH, and with the resonance moved to 1.7 GHz gave 1.06 to 1.16, so none
+   reached the 1.2 we aimed for. K stays above the specification's bound at every corner.
+
+K near 20 GHz
+   With the input shunt gone K fell to 1.09 at 20 GHz at fast_cold. There the combiner's 1.25 pF
+   output capacitor (C3) shorts RFOUT and S22 reaches 0.97, while S21 and S12 are both about -14 dB
+   through the passive paths. A 0.5 ohm rsil (32 x 1 um) in series with C3 makes that short lossy
+   and lifts K at 20 GHz to 1.20 at fast_cold and 1.33 at fast_hot. It costs 0.37 dB in band: the
+   least gain at slow_hot with 20 pH straps went from 12.50 to 12.13 dB (``runs/strap_sweep.txt``
+   before and after the change).
+
+Test-mode drop with a reflecting disabled stage
+   With isolation resistors of 2 Z2 the drop with one stage disabled was 4.39 dB at tt and 3.73 dB
+   at fast_cold, against 4.5 to 7.5 dB, and the small-signal S21 showed the same. A disabled stage
+   no longer has the input shunt, so both its input and its collector reflect strongly, and the
+   dividers' 17 to 20 dB of isolation lets that wave reach the active stage. The active stage's
+   input rose by 0.5 dB and its collector swing by 1.3 dB (AC run at fast_cold), so it delivered
+   more than half its share. The ground lead was not the cause (a small-signal drop of 3.67 dB at
+   fast_cold with no lead at all). A larger isolation resistor keeps the two arms apart when one
+   port reflects, and sweeps of both resistors put the drop near 6 dB with 120 ohm in the splitter
+   and 60 ohm in the combiner. The splitter's resistor spreads the drop less over the corners than
+   the combiner's. Both are still rppd 24 um wide. Both-on figures do not change, since no current
+   flows in either resistor when the stages are equal.
+
+Base rail still moving in the measured windows
+   With the rail capacitor on BDRIVE, the 6 nH rail choke and 300 ohm feeds, the rail moves by 1.4
+   to 2.5 mV across a measured 10 ns window at every corner (6.7 mV in the top step at fast_hot),
+   against the 0.5 mV the review asked for, and over the 100 ns top step the stage current falls by
+   up to 11.3% (fast_cold). The rail settles with a tail of roughly 20 ns, far slower than the bias
+   loop (crossover 58 to 221 MHz) or the 5.5 ns thermal time of an array device, and we have not
+   found its cause yet. The driver keeps sourcing 1.5 mA or more throughout, so this is not the rail
+   charge-up of a source-only driver. This stays open.
 
 Reference and detector
 ----------------------
@@ -101,22 +146,28 @@ Whole amplifier
 ---------------
 
 Operating point needs gmin stepping
-   ngspice starts its DC iteration with every npn13G2 junction at the model's critical voltage. That
-   puts milliamps into nodes that are high impedance by design, the replica collectors (IBIAS) and
-   the collector nodes of the reference core, so the first Newton step throws them far off. The
-   thermal node of an npn13G2 then receives NaN ("The temperature limiting function received NaN")
-   and ngspice converges by dynamic gmin stepping. The reference and detector devices dissipate a
-   few microwatts, so their self-heating is off (the ``npn_isothermal`` symbol sets ``selft=0``),
-   which cleared the cases where no method converged. The start-up bench begins with both supplies
-   at zero, which is an exact state, so its transients start with ``uic`` and its logs are clean at
-   the five corners (``signoff sim signoff/combined_pa.toml startup --corner NAME``). Every other
-   short bench still logs the NaN and gmin stepping at every corner and crossing we ran, and at
-   slow_cold ``dc``, ``sparams`` and ``stability`` fall through to source stepping and the
-   transient operating point (``runs/operating_point.txt``, ``runs/crossings.txt``). In decks run outside signoff (not kept), nodesets on the reference
-   core and the replica collectors gave a direct solution at tt and the cold corners only, and a
-   50 mV change in one hint undid it, so no bench uses them. This stays open. The resistor model also warns of current density above its
-   jmax on the emitter ballasts during those first iterations, before the operating point is
-   reached.
+   ngspice starts its DC iteration with every npn13G2 junction at the model's critical voltage.
+   From there the first Newton step sends the thermal node of an npn13G2 to NaN ("The temperature
+   limiting function received NaN") and ngspice converges by dynamic gmin stepping. One npn13G2
+   with Nx = 10, fed through 300 ohm from a fixed 0.85 V with an 8 ohm emitter resistor, already
+   prints it at 85 C (not at 27 C or -20 C), so it is the kit model's first step rather than a
+   fault of one of our devices. In the amplifier the same step also throws the nodes that are high
+   impedance by design far off, the replica collectors (IBIAS) and the collector nodes of the
+   reference core. The reference and detector devices dissipate a few microwatts, so their
+   self-heating is off (the ``npn_isothermal`` symbol sets ``selft=0``), which cleared the cases
+   where no method converged. The array's own heating is part of the design (ballast, mirror
+   offset, P1dB), so it stays on. The start-up bench begins with both supplies at zero, which is an
+   exact state, so its transients start with ``uic`` and its logs are clean at the five corners
+   (``signoff sim signoff/combined_pa.toml startup --corner NAME``). Every other short bench still
+   logs the NaN and gmin stepping at every corner and crossing we ran, and at slow_cold ``dc``,
+   ``sparams`` and ``stability`` fall through to source stepping and the transient operating point
+   (``runs/operating_point.txt``, ``runs/crossings.txt``). In decks run outside signoff (not kept),
+   nodesets on the reference core and the replica collectors gave a direct solution at tt and the
+   cold corners only, and a 50 mV change in one hint undid it. A nodeset on one device's base,
+   emitter or thermal node, ``noopiter``, ``rshunt``, a larger ``itl1``, more gmin steps and source
+   stepping alone did not help either, so no bench uses them. This stays open. The resistor model
+   also warns of current density above its jmax on the emitter ballasts during those first
+   iterations, before the operating point is reached.
 
 Stale pending row
    The model's EVM row is a stretch row, which the sign-off does not count as failing while its bench
