@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Mirror ratio of each stage with and without self-heating in the array and replica.
-
-Runs the main bench at the five corners twice, once as drawn and once with selft=0 on the eight
-array devices and the replica of pa_stage, and writes runs/mirror_offset.txt.
-"""
+"""Mirror ratio of each stage with and without self-heating in the array and replica."""
 import os
 import re
 import subprocess
