@@ -154,10 +154,12 @@ under ``runs/`` is named.
      - Every bench but ``startup`` needed dynamic gmin stepping after "The temperature limiting
        function received NaN". At slow_cold five benches fell through to the transient operating
        point, and at ss, hbt wcs, res and cap bcs, 85 C and 1.14 V no method converged.
-     - Reference and detector devices without self-heating (a few microwatts each). ``startup``
-       starts from zero supplies with ``uic``. Not fixed for the other benches: ngspice starts
-       every npn13G2 at its critical junction voltage, and the replica and reference collectors
-       are high impedance (design notes, "Operating point needs gmin stepping").
+     - Reference and detector devices without self-heating (a few microwatts each), so the
+       crossing converges again. It meets every row and is kept as the corner slow_bcs_hot.
+       ``startup`` starts from zero supplies with ``uic``. Not fixed for the other benches:
+       ngspice starts every npn13G2 at its critical junction voltage, and the replica and
+       reference collectors are high impedance (design notes, "Operating point needs gmin
+       stepping").
      - ``runs/crossings.txt`` lists the log notices of every short bench at every crossing;
        ``startup`` logs none at the five corners (``signoff sim``, schematic);
        ``runs/operating_point.txt`` holds the short benches at tt, slow_cold, fast_cold and

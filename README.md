@@ -77,10 +77,17 @@ corner covers, and `compression` runs at fast_hot_low, where fast bipolars meet 
 | fast_wcs_cold | ff | bcs | wcs | -20 C | 1.26 V |
 | fast_wcs_hot | ff | bcs | wcs | 85 C | 1.26 V |
 
-The first run, on the circuit before the final stage sizes, met every row at every crossing except
-two. The output drop with one branch disabled fell to 3.79 to 3.95 dB at slow_bcs_cold,
-slow_bcs_hot and fast_hot_low, against at least 4.5 dB. The start-up reference cycled after the
-10 ns ramp at fast_wcs_cold, which the weaker injector in `pa_reference` mends.
+slow_bcs_hot is kept as a corner of `signoff/combined_pa.toml`, so CI runs every bench there. As a
+crossing (`runs/crossings.txt` on commit f2e2dc1, and `compression` by `signoff sim`) it met every
+row, with a P1dB of 14.8 dBm and a test-mode drop of 5.01 dB. `make crossings` runs the other four.
+
+The recorded run met every row at every crossing. Its least test-mode drop is 5.01 dB
+(slow_bcs_cold), and the start-up settles within 1.36 us. Every bench but `startup` reached its
+operating point by gmin stepping after the thermal NaN, and at slow_bcs_cold `dc`, `sparams` and
+`stability` only by the transient fallback (design notes, "Operating point needs gmin stepping").
+An earlier run, before the isolation resistors were raised and the start-up injector was weakened
+(commit 043a465, not kept), missed the test-mode drop at three crossings (3.79 to 3.95 dB), and
+its reference cycled after the 10 ns ramp at fast_wcs_cold.
 
 ## Pins
 
