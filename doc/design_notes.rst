@@ -159,9 +159,11 @@ Operating point needs gmin stepping
    offset, P1dB), so it stays on. The start-up bench begins with both supplies at zero, which is an
    exact state, so its transients start with ``uic`` and its logs are clean at the five corners
    (``signoff sim signoff/combined_pa.toml startup --corner NAME``). Every other short bench still
-   logs the NaN and gmin stepping at every corner and crossing we ran, and at slow_cold and
-   slow_bcs_cold ``dc``, ``sparams`` and ``stability`` fall through to source stepping and the
-   transient operating point (``runs/operating_point.txt``, ``runs/crossings.txt``). In decks run outside signoff (not kept),
+   logs the NaN and gmin stepping at every corner and crossing we ran. Some fall through to source
+   stepping and the transient operating point, ``testmode`` at slow_cold and ``dc``, ``sparams``
+   and ``stability`` at slow_bcs_cold (``runs/operating_point.txt``, ``runs/crossings.txt``). Which
+   bench falls through moves with small circuit changes: before the final divider values it was
+   ``dc``, ``sparams`` and ``stability`` at slow_cold. In decks run outside signoff (not kept),
    nodesets on the reference core and the replica collectors gave a direct solution at tt and the
    cold corners only, and a 50 mV change in one hint undid it. A nodeset on one device's base,
    emitter or thermal node, ``noopiter``, ``rshunt``, a larger ``itl1``, more gmin steps and source
