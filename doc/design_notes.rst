@@ -109,7 +109,8 @@ Base rail still moving in the measured windows
    up to 11.3% (fast_cold). The rail settles with a tail of roughly 20 ns, far slower than the bias
    loop (crossover 58 to 221 MHz) or the 5.5 ns thermal time of an array device, and we have not
    found its cause yet. The driver keeps sourcing 1.5 mA or more throughout, so this is not the rail
-   charge-up of a source-only driver. This stays open.
+   charge-up of a source-only driver. Steps twice as long move P1dB by 0.012 dB at most
+   (``runs/step_length.txt``), so P1dB is settled even where the rail is not. This stays open.
 
 Reference and detector
 ----------------------
@@ -163,7 +164,8 @@ Operating point needs gmin stepping
    stepping and the transient operating point, ``testmode`` at slow_cold and ``dc``, ``sparams``
    and ``stability`` at slow_bcs_cold (``runs/operating_point.txt``, ``runs/crossings.txt``). Which
    bench falls through moves with small circuit changes: before the final divider values it was
-   ``dc``, ``sparams`` and ``stability`` at slow_cold. In decks run outside signoff (not kept),
+   ``dc``, ``sparams`` and ``stability`` at slow_cold. The fallback stays with the stage's
+   self-heating off, so its cause is not the thermal node alone. In decks run outside signoff (not kept),
    nodesets on the reference core and the replica collectors gave a direct solution at tt and the
    cold corners only, and a 50 mV change in one hint undid it. A nodeset on one device's base,
    emitter or thermal node, ``noopiter``, ``rshunt``, a larger ``itl1``, more gmin steps and source
