@@ -82,8 +82,8 @@ crossing (`runs/crossings.txt` on commit f2e2dc1, and `compression` by `signoff 
 row, with a P1dB of 14.8 dBm and a test-mode drop of 5.01 dB. `make crossings` runs the other four.
 
 The recorded run met every row at every crossing. Its least test-mode drop is 5.01 dB
-(slow_bcs_cold), and the start-up settles within 1.36 us. Every bench but `startup` reached its
-operating point by gmin stepping after the thermal NaN, and at slow_bcs_cold `dc`, `sparams` and
+(fast_hot_low and slow_bcs_cold), and the start-up settles within 1.36 us. Every bench but
+`startup` reached its operating point by gmin stepping after the thermal NaN, and at slow_bcs_cold `dc`, `sparams` and
 `stability` only by the transient fallback (design notes, "Operating point needs gmin stepping").
 An earlier run, before the isolation resistors were raised and the start-up injector was weakened
 (commit 043a465, not kept), missed the test-mode drop at three crossings (3.79 to 3.95 dB), and
