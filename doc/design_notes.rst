@@ -31,6 +31,15 @@ Array current low after the ballast change
    lowered the array current (37 mA, then 45.8 mA). The replica ballast was raised to 441 ohm (rsil
    1 x 63 um), which gave 46.7 to 50.2 mA over the corners with an ideal IBIAS.
 
+Array hotter than its replica
+   The kit keeps the thermal node of each npn13G2 inside its own instance, so in simulation the
+   replica never sees the array's temperature. ``main`` prints each stage's array current over 250
+   times its replica current, 250 being the design ratio (80 units at 0.625 mA against one unit at
+   0.2 mA). With self-heating off in the array and the replica that ratio falls by 6.7% at tt and by
+   4.6 to 9.4% over the five corners (``runs/mirror_offset.txt``, schematic), so the simulated array
+   runs about 6% above its mirrored current because it is hotter. The printed ratio stays between
+   0.96 and 1.02, since the replica ballast was sized on the self-heated netlist.
+
 ``ac list`` is no ngspice sweep
    The first stage Y22 run stopped with "Missing DEC, OCT, or LIN". It now sweeps ``ac lin`` and
    picks the three frequencies.
@@ -93,20 +102,6 @@ Test-mode drop with a reflecting disabled stage
    the combiner's. Both are still rppd 24 um wide. Both-on figures do not change, since no current
    flows in either resistor when the stages are equal.
 
-Operating point: temperature limiting received NaN
-   Most bench logs carry ngspice's "temperature limiting function received NaN" before the
-   operating point converges through gmin stepping. The line comes from the npn13G2 self-heating
-   node. One npn13G2 with Nx = 10, fed through 300 ohm from a fixed 0.85 V with an 8 ohm emitter
-   resistor, already prints it at 85 C (not at 27 C or -20 C), so it is the kit model's first
-   Newton step from the initial junction guess rather than a fault of one of our devices. A nodeset
-   on the device's base, emitter or thermal node cures the single device but not the stage, and
-   ``noopiter``, ``rshunt``, a larger ``itl1`` and source stepping alone did not help. Self-heating
-   off in the array and the replica removes it, but the array's own heating is part of the design
-   (ballast, mirror offset, P1dB), so we keep it on. The operating point is then found by gmin
-   stepping, except in ``sparams`` and ``stability`` at slow_cold, where gmin and source stepping
-   both fail and ngspice falls back to a transient operating point. That fallback stays with the
-   stage's self-heating off, so its cause is elsewhere. Both stay open.
-
 Base rail still moving in the measured windows
    With the rail capacitor on BDRIVE, the 6 nH rail choke and 300 ohm feeds, the rail moves by 1.4
    to 2.5 mV across a measured 10 ns window at every corner (6.7 mV in the top step at fast_hot),
@@ -116,13 +111,6 @@ Base rail still moving in the measured windows
    found its cause yet. The driver keeps sourcing 1.5 mA or more throughout, so this is not the rail
    charge-up of a source-only driver. Steps twice as long move P1dB by 0.012 dB at most
    (``runs/step_length.txt``), so P1dB is settled even where the rail is not. This stays open.
-
-Start-up after a 10 ns ramp at fast_cold
-   After the 10 ns supply ramp at fast_cold the amplifier settles at 8 mA of VCC current instead of
-   106 mA, and the start-up bench fails there. The reference core sits with its PTAT gate near
-   0.84 V and its start-up device still conducting. Its base node wanders between 0.52 and 0.78 V
-   (a 3 us run of the same deck), and BFEED wanders near 0.81 V to the end of the 8 us record. The
-   1 us ramp starts normally at the same corner. This stays open.
 
 Reference and detector
 ----------------------
@@ -137,6 +125,20 @@ Reference loop oscillated
    Miller capacitors of 1 to 4 pF alone still oscillated, and 10 pF to VDD was stable but slow to
    start. 2 pF with 22 kohm in series is stable at all five corners (7.9 kohm still rang at fast_hot).
 
+Start-up injector too strong for a fast supply ramp
+   With both supplies ramped in 10 ns, the 1 um by 0.5 um injector drove the base node of the core
+   to about 0.81 V at fast_cold, far past its bias. The PTAT side then took the current, the CTAT
+   gate went to VDD and turned the base driver off, and the base fell until the injector fired
+   again. The core cycled with a 22 ns period and VCC drew about 9 mA
+   (``signoff sim signoff/combined_pa.toml startup --corner fast_cold``, and fast_wcs_cold in the
+   first crossings run). In start-up decks run outside signoff (not kept), an injector of W/L 0.15
+   left slow_cold stalled at 11 mA. The injector is now 0.5 um by 1 um, and the core starts after
+   both ramps at every corner and crossing.
+
+Start-up bench without the rail choke
+   The start-up bench joined BDRIVE to BFEED directly, so the 6 nH rail choke of the top level was
+   missing. It now runs the top level and reads the rails inside it.
+
 Detector settling band below its ripple
    The hold ripple (4 uA into 0.3 pF at 5.2 GHz, about 2.6 mV peak to peak) crossed a 2 mV band on
    every cycle. The detector settling is measured against a 5 mV band.
@@ -144,13 +146,32 @@ Detector settling band below its ripple
 Whole amplifier
 ---------------
 
-Operating point found only by gmin stepping
-   Every bench's first Newton step is singular at the replica collector of each stage (IBIAS): with
-   all nodes at zero the reference mirror, the replica and the rail driver are all off, so the node
-   has no conductance. ngspice then steps gmin and converges; no bench sets a node. The start-up
-   bench ramps the supplies from zero and shows the loop comes up on its own in 0.12 us at tt. The
-   resistor model warns of current density above its jmax (100 A/um, the model default) on the
-   emitter ballasts, only during those first iterations, before the operating point is reached.
+Operating point needs gmin stepping
+   ngspice starts its DC iteration with every npn13G2 junction at the model's critical voltage.
+   From there the first Newton step sends the thermal node of an npn13G2 to NaN ("The temperature
+   limiting function received NaN") and ngspice converges by dynamic gmin stepping. One npn13G2
+   with Nx = 10, fed through 300 ohm from a fixed 0.85 V with an 8 ohm emitter resistor, already
+   prints it at 85 C (not at 27 C or -20 C), so it is the kit model's first step rather than a
+   fault of one of our devices. In the amplifier the same step also throws the nodes that are high
+   impedance by design far off, the replica collectors (IBIAS) and the collector nodes of the
+   reference core. The reference and detector devices dissipate a few microwatts, so their
+   self-heating is off (the ``npn_isothermal`` symbol sets ``selft=0``), which cleared the cases
+   where no method converged. The array's own heating is part of the design (ballast, mirror
+   offset, P1dB), so it stays on. The start-up bench begins with both supplies at zero, which is an
+   exact state, so its transients start with ``uic`` and its logs are clean at the five corners
+   (``signoff sim signoff/combined_pa.toml startup --corner NAME``). Every other short bench still
+   logs the NaN and gmin stepping at every corner and crossing we ran. Some fall through to source
+   stepping and the transient operating point, ``testmode`` at slow_cold and ``dc``, ``sparams``
+   and ``stability`` at slow_bcs_cold (``runs/operating_point.txt``, ``runs/crossings.txt``). Which
+   bench falls through moves with small circuit changes: before the final divider values it was
+   ``dc``, ``sparams`` and ``stability`` at slow_cold. The fallback stays with the stage's
+   self-heating off, so its cause is not the thermal node alone. In decks run outside signoff (not kept),
+   nodesets on the reference core and the replica collectors gave a direct solution at tt and the
+   cold corners only, and a 50 mV change in one hint undid it. A nodeset on one device's base,
+   emitter or thermal node, ``noopiter``, ``rshunt``, a larger ``itl1``, more gmin steps and source
+   stepping alone did not help either, so no bench uses them. This stays open. The resistor model
+   also warns of current density above its jmax on the emitter ballasts during those first
+   iterations, before the operating point is reached.
 
 Stale pending row
    The model's EVM row is a stretch row, which the sign-off does not count as failing while its bench

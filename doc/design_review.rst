@@ -29,9 +29,10 @@ now.
        DC, so P1dB at slow_hot falls to 11 to 12.3 dBm with a 28 ohm load.
      - 50 mA a stage, Z2 of 18 ohm set at slow_hot, coil model with 0.5 ohm per nH of DC
        resistance, chokes of 1.1 nH.
-     - Transient load-pull at slow_hot (exists, run with the ideal placeholder coil: 12.5 dBm at
-       15 to 18 ohm); ``compression`` prints the collector DC voltage, the least collector voltage
-       and the least collector-emitter voltage of the sixteen array devices at the P1dB step, at
+     - Transient load-pull at slow_hot (exists, ``runs/loadpull_slow_hot.txt``, the stage fed
+       through the coil model's 1.1 nH choke: 12.5 dBm at 15 to 18 ohm, schematic);
+       ``compression`` prints the collector DC voltage, the least collector voltage and the least
+       collector-emitter voltage of the sixteen array devices at the P1dB step, at
        every corner (exists).
    * - R3
      - serious
@@ -93,9 +94,10 @@ now.
      - In simulation the replica never shares the array's temperature, which adds 10 to 15% to the
        array current.
      - Ballast sized for the offset that the simulated netlist shows.
-     - ``main`` prints each stage's array current, its replica current and their ratio at every
-       corner (exists; 247.3 at tt, schematic). The ratio the mirror would give at equal
-       temperatures, to compare it with, is not run yet.
+     - ``main`` prints each stage's array current, its replica current and the array current
+       over 250 times the replica current at every corner (exists; 0.990 at tt, 0.961 to 1.019
+       over the corners, schematic). ``runs/mirror_offset.txt`` gives the same ratio with
+       self-heating off (0.928 at tt), so self-heating adds 4.6 to 9.4%.
    * - S1
      - serious
      - With an ideal supply in every bench the VCC decoupling is never tested. On the chip a lead
@@ -112,10 +114,11 @@ Review of the first cut
 -----------------------
 
 The first cut was read again as netlists and benches, with a few single-corner runs, and the revised
-plan by hand calculation only. The rows below are the findings on the stage, the dividers and the
-ground return. Figures come from the schematic (estimated wire loads, nothing drawn yet), from
-``signoff sim signoff/combined_pa.toml BENCH --corner NAME`` or ``signoff sim signoff/pa_stage.toml
-stage --corner NAME`` unless a file under ``runs/`` is named.
+plan by hand calculation only. The rows below are the findings on the stage, the dividers, the
+ground return, the bias start-up, the operating point and the documents. Figures come from the
+schematic (estimated wire loads, nothing drawn yet), from ``signoff sim signoff/combined_pa.toml
+BENCH --corner NAME`` or ``signoff sim signoff/pa_stage.toml stage --corner NAME`` unless a file
+under ``runs/`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +151,21 @@ stage --corner NAME`` unless a file under ``runs/`` is named.
      - ``sparams`` at every corner (least gain 12.13 dB at slow_hot, S11 -14.9 dB and S22 -10.8 dB
        at fast_cold); ``stability`` at every corner (least K 1.145 at fast_cold);
        ``runs/stability_sweep.txt``.
+   * - V3
+     - serious
+     - Every bench but ``startup`` needed dynamic gmin stepping after "The temperature limiting
+       function received NaN". At slow_cold five benches fell through to the transient operating
+       point, and at ss, hbt wcs, res and cap bcs, 85 C and 1.14 V no method converged.
+     - Reference and detector devices without self-heating (a few microwatts each), so the
+       crossing converges again. It meets every row and is kept as the corner slow_bcs_hot.
+       ``startup`` starts from zero supplies with ``uic``. Not fixed for the other benches:
+       ngspice starts every npn13G2 at its critical junction voltage, and the replica and
+       reference collectors are high impedance (design notes, "Operating point needs gmin
+       stepping").
+     - ``runs/crossings.txt`` lists the log notices of every short bench at every crossing;
+       ``startup`` logs none at the five corners (``signoff sim``, schematic);
+       ``runs/operating_point.txt`` holds the short benches at tt, slow_cold, fast_cold and
+       slow_bcs_hot.
    * - V4
      - moderate
      - With 1.57 kohm per base, BVcer is near 2.2 V at 27 C and 1.9 V at a 95 C junction, while
@@ -157,6 +175,27 @@ stage --corner NAME`` unless a file under ``runs/`` is named.
        P1dB step and at the top step, the net base current of each array and the least driver
        current.
      - ``compression`` at every corner, see the table below.
+   * - V5
+     - moderate
+     - The start-up bench judged settling against each signal's own final value, so a reference
+       stuck at 54 uA would pass.
+     - The final VCC current must lie in an absolute window of 80 to 120 mA, and a 10 ns supply
+       ramp runs after the 1 us one. The fast ramp found the reference cycling at fast_cold, which
+       a weaker start-up injector mends (design notes).
+     - ``startup`` at the five corners, settled 0.26 to 0.59 us after the slower ramp
+       (``signoff sim``, schematic), and at the crossings (``runs/crossings.txt``);
+       ``tests/test_startup.py`` fails a steady 54 uA state.
+   * - V6
+     - low
+     - The README and these documents said the slow_hot gain had the least margin of any row, that
+       the load-pull used an ideal choke, and that the operating point came from a singular first
+       step at IBIAS.
+     - The least margin is the test-mode drop at fast_cold, 0.48 dB in the CI run of the README.
+       The load-pull fed the stage through the coil model's 1.1 nH choke
+       (``runs/loadpull_slow_hot.txt``). The operating-point note follows the logs of
+       ``runs/crossings.txt``. The README gives the self-heating offset and the crossings with
+       their runs.
+     - Read at the next review.
    * - V7
      - serious
      - Eight 300 ohm feeds to a rail that is an RF ground put 37.5 ohm across the bases and cost
@@ -194,6 +233,15 @@ stage --corner NAME`` unless a file under ``runs/`` is named.
      - ``stability`` at every corner; ``runs/stability_sweep.txt``. K stays above the
        specification's bound, but the least K is 1.145 (fast_cold, 1.8 GHz), short of the 1.2 we
        aimed for.
+   * - V11
+     - low
+     - The plan's self-heating figures had the wrong sign. The array heats more than its replica,
+       so the simulated array runs above its mirror ratio.
+     - Plan corrected. ``main`` prints each stage's array current over 250 times its replica
+       current as ``mirror_ratio_a`` and ``mirror_ratio_b``, which are no locked figures.
+     - ``main`` at the five corners, 0.961 to 1.019 (``signoff sim``, schematic);
+       ``runs/mirror_offset.txt``, where self-heating adds 6.7% at tt and 4.6 to 9.4% over the
+       corners.
 
 The ``compression`` figures behind V4 and V8 are below, from the schematic. The P1dB step is the
 step nearest the input P1dB, and the top step is the 100 ns hold at 11 dBm in. Base current is the

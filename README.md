@@ -49,9 +49,46 @@ are in `signoff/pending`.
 | Start-up after a 1 us supply ramp | startup | 0.12 us | 0.30 us, slow_cold | at most 5 us |
 | Base-loop phase margin | bias_loop | 63 deg | 55.5 deg, fast_cold | at least 45 deg |
 
-The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic, ideal choke) gave
-12.5 dBm at 15 to 18 ohm; with the coil model and both stages the whole amplifier reaches 14.5 dBm
-there. The gain at slow_hot has 0.8 to 0.9 dB of margin, the least of any row.
+The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic) fed the stage
+through the coil model's 1.1 nH choke from an ideal 200 uA bias and gave 12.5 dBm at 15 to 18 ohm.
+With both stages, the dividers and the reference, the whole amplifier reaches 14.5 dBm there. In the
+CI run above the least margin of any row is the output drop with one branch disabled at fast_cold
+(4.98 dB against at least 4.5 dB, so 0.48 dB). The gain at slow_hot comes next with 0.81 dB.
+
+In simulation each stage's array runs hotter than its replica, because the kit keeps the thermal
+node of every npn13G2 inside its own instance. `main` prints the array current over 250 times the
+replica current (`mirror_ratio_a`, `mirror_ratio_b`), 250 being the design ratio of 80 units at
+0.625 mA against one unit at 0.2 mA. With self-heating off in the array and the replica the ratio
+is 6.7% lower at tt, and 4.6 to 9.4% lower over the five corners (`runs/mirror_offset.txt`,
+schematic), so the array runs about 6% above its mirrored current.
+
+## Crossings
+
+Outside CI the short benches run once at the crossings of the specification's ranges that no locked
+corner covers, and `compression` runs at fast_hot_low, where fast bipolars meet the low supply.
+`make crossings` writes every figure, signoff's verdict on each row and the log notices to
+`runs/crossings.txt`, with the commit it ran on.
+
+| Crossing | Process | HBT | Resistors and capacitors | Temperature | Supply |
+|---|---|---|---|---|---|
+| fast_hot_low | ff | bcs | bcs | 85 C | 1.14 V |
+| slow_bcs_cold | ss | wcs | bcs | -20 C | 1.14 V |
+| slow_bcs_hot | ss | wcs | bcs | 85 C | 1.14 V |
+| fast_wcs_cold | ff | bcs | wcs | -20 C | 1.26 V |
+| fast_wcs_hot | ff | bcs | wcs | 85 C | 1.26 V |
+
+slow_bcs_hot is kept as a corner of `signoff/combined_pa.toml`, so CI runs every bench there. As a
+crossing (`runs/crossings.txt` on commit f2e2dc1, and `compression` by `signoff sim`) it met every
+row, with a P1dB of 14.8 dBm and a test-mode drop of 5.01 dB. `make crossings` runs the other four.
+
+The recorded run met every row at every crossing. Its least test-mode drop is 5.01 dB
+(fast_hot_low and slow_bcs_cold), and the start-up settles within 1.36 us. Every bench but
+`startup` reached its operating point by gmin stepping after the thermal NaN, and at
+slow_bcs_cold `dc`, `sparams` and `stability` only by the transient fallback (design notes,
+"Operating point needs gmin stepping").
+An earlier run, before the isolation resistors were raised and the start-up injector was weakened
+(commit 043a465, not kept), missed the test-mode drop at three crossings (3.79 to 3.95 dB), and
+its reference cycled after the 10 ns ramp at fast_wcs_cold.
 
 ## Drawn stage
 
