@@ -206,7 +206,7 @@ Emitter via arrays as large as the ballast
    more than the 3.5 ohm rsil ballast, and the head cuts ran at 1 mA each against the kit's DC
    rating of 0.4 mA a cut. The head now holds 18 cuts and the foot 70 cuts a level with 20
    TopVia1, about 1.1 ohm a device, and the eight in parallel are counted in ``strap_r``. With
-   the first arrays the stage would lose another 0.3 dB at slow_hot (``runs/stage_extracted.txt``,
+   the first arrays the stage would lose another 0.24 dB at slow_hot (``runs/stage_extracted.txt``,
    extracted layout).
 
 Extracted stage five times slower in transients

@@ -70,11 +70,7 @@ the right-hand end.
 | DRC | `signoff run signoff/pa_stage.toml --only drc -j 2` | no errors |
 | LVS | `signoff run signoff/pa_stage.toml --only lvs` | matched |
 | Open ballast fault | `signoff run signoff/pa_stage.toml --only faults` | caught by lvs |
-| stage_gain, extracted, worst corner | `signoff sim signoff/pa_stage.toml stage --corner slow_hot` | 15.47 dB, but see below |
-
-The stage bench names the stage's ground node GND, which ngspice reads as node 0, so its emitter
-current bypasses the strap and the ground lead. With the node renamed the figure is 12.08 dB at
-slow_hot, its worst corner (`runs/stage_extracted.txt`), against at least 11.5 dB.
+| stage_gain, extracted, worst corner | `signoff sim signoff/pa_stage.toml stage --corner slow_hot` | 13.17 dB (`runs/stage_extracted.txt`) |
 
 Extraction gives capacitance only, so the drawn straps come back as elements in
 `spice/ground_return.spice`, worked out from the drawn squares, the via counts and 1 pH per um of
@@ -86,8 +82,9 @@ branch length:
 | Collector (`collector_strap`) | TopMetal2 tree and the collector via stacks | 0.13 ohm | 24 pH |
 
 At 130 mA peak no branch of either tree carries more than 6.5 mA/um, against the kit's DC ratings of
-15 mA/um for TopMetal1 and 16 mA/um for TopMetal2. The top level does not use `collector_strap` yet.
-In the stage bench it costs at most 0.02 dB, and it drops 6 mV of collector headroom at 50 mA.
+15 mA/um for TopMetal1 and 16 mA/um for TopMetal2. Both straps sit in the top level and in the stage
+bench. The collector strap's resistance costs about 0.04 dB of stage gain and 6 mV of collector
+headroom at 50 mA.
 
 ## Pins
 
