@@ -102,6 +102,17 @@ Test-mode drop with a reflecting disabled stage
    the combiner's. Both are still rppd 24 um wide. Both-on figures do not change, since no current
    flows in either resistor when the stages are equal.
 
+Splitter fault not caught by S11
+   The planned splitter fault sizes the arms for a 50 ohm stage input (2.16 nH with 0.43 pF at each
+   end, Z0 of 70.7 ohm), as a designer would who took the stage port for 50 ohm. The plan expected
+   the s11 row to catch it, from a 12 ohm stage port and arms of 34.6 ohm. The stage port is now
+   about 22 ohm and the arms are 52 ohm, so the fault moves Z0 by only 1.36 times. S11 rises from
+   -14.9 to -11.3 dB at fast_cold, its worst corner, and stays inside the -10 dB row at every
+   corner (``sparams`` on the schematic with ``tests/faults/splitter_50ohm.patch`` applied to a
+   copy, ``signoff sim`` at the five corners and at the five crossings, worst -11.6 dB at
+   slow_bcs_cold). We keep the fault as it is, a listed miss in ``signoff/pending``, rather than
+   make the fault larger than the slip it stands for.
+
 Base rail still moving in the measured windows
    With the rail capacitor on BDRIVE, the 6 nH rail choke and 300 ohm feeds, the rail moves by 1.4
    to 2.5 mV across a measured 10 ns window at every corner (6.7 mV in the top step at fast_hot),
