@@ -201,13 +201,14 @@ Compression bench over its time budget
    ``design/step_length.py`` compares it with steps twice as long at slow_hot and fast_hot
    (``runs/step_length.txt``). A looser reltol (1e-3) or trtol (20) halved or cut a third of the
    time but moved P1dB at fast_cold by 0.08 and 0.05 dB in the same runs, so the tolerances first
-   stayed as they were. On the extracted stage one run at tt took 25 CPU-minutes at reltol 1e-4,
-   and the fast corners would pass the sign-off's 30 minutes a run, so ``compression`` alone now
-   runs at ngspice's default reltol of 1e-3. That takes 10 CPU-minutes at tt and 11.5 at
-   fast_cold, and reads P1dB 0.21 dB and PAE 1.2 points lower at tt than 1e-4
-   (``runs/compression_tolerance.txt``, extracted layout). A coarser step limit saved almost
-   nothing, since the truncation-error control sets the steps. ``runs/step_length.txt`` was
-   recorded at 1e-4 on the schematic.
+   stayed as they were. On the extracted stage one run at tt takes 25 CPU-minutes at reltol 1e-4.
+   We tried ngspice's default reltol of 1e-3 for ``compression`` alone, which took 10 CPU-minutes
+   at tt and 11.5 at fast_cold and read P1dB 0.21 dB lower at tt (``runs/compression_tolerance.txt``,
+   extracted layout). In a CI run on a clean clone it then stopped at slow_bcs_hot with "Timestep
+   too small" in the reference's Q1, 18 ns into the 11 dBm step, so the bench went back to 1e-4 and
+   its runs get 50 minutes instead of the sign-off's 30. A coarser step limit saved almost
+   nothing, since the truncation-error control sets the steps. This bench now holds a CI run above
+   its 30-minute aim.
 
 Layout
 ------
