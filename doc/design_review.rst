@@ -134,11 +134,11 @@ under ``runs/`` is named.
      - The emitters returned to an ideal VSS. 25 pH between the ballast bottoms and VSS in each stage
        took the slow_hot in-band gain from 9.81 to 8.69 dB, and a capacitance-only extraction will
        not show it.
-     - Each stage returns to VSS through a stated strap (``strap_l`` 20 pH, ``strap_r`` 0.05 ohm,
-       about 150 um of stacked top metal) and the die through a ground lead (``ground_l`` 50 pH,
-       ``ground_r`` 0.02 ohm), both in ``spice/ground_return.spice``. The top level and the stage
-       bench use the same include, and the drawn strap values will replace the estimate. The pin
-       table bounds the ground connection.
+     - Each stage returns to VSS through a stated strap and the die through a ground lead
+       (``ground_l`` 50 pH, ``ground_r`` 0.02 ohm), both in ``spice/ground_return.spice``. The
+       strap values come from the drawing: 24 pH and 0.19 ohm for the emitter tree with its via
+       arrays, and a collector strap of 24 pH and 0.13 ohm in series with OUT. The top level and
+       the stage bench use the same include, and the pin table bounds the ground connection.
      - ``runs/strap_sweep.txt`` (slow_hot: 12.72 dB with no strap, 12.13 dB at 20 pH, 9.91 dB at
        100 pH); every bench of both configurations returns through the lead, which
        ``tests/test_benches.py`` checks.
@@ -221,8 +221,10 @@ under ``runs/`` is named.
      - Budget lines for the strap, the stabiliser and the extracted capacitance. The stage row
        ``stage_gain`` (at least 11.5 dB) is judged with the strap and the ground lead in the stage
        bench.
-     - ``stage`` at every corner: 16.40 dB at slow_hot to 19.27 dB at fast_cold. ``sparams`` at
-       every corner. Both are on the schematic until the stage is drawn.
+     - ``stage`` at every corner on the extracted stage: 13.17 dB at slow_hot to 15.00 dB at
+       fast_cold (``runs/stage_extracted.txt``). An earlier stage bench named the emitter node GND,
+       which ngspice takes as node 0, so it bypassed the strap and read 16.40 to 19.27 dB.
+       ``sparams`` at every corner with the extracted stage (CI run in the README).
    * - V10
      - serious
      - An R-C network can't load 3 to 4 GHz while sparing 5.2 GHz, and ``pa_stage`` holds no coil.
