@@ -24,36 +24,43 @@ near 6 dB. Coils are a lumped model with Q = 15 at 5.2 GHz and stay outside the 
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with estimated wire loads); the drawn
-stage is not in these benches yet. "At tt" is one `signoff sim signoff/combined_pa.toml BENCH --corner tt`
-run of each bench (compression and the stage current: the CI run below). "Worst corner" is from one `signoff run signoff/combined_pa.toml` over the five
-corners (and eight mismatch samples at tt for the test mode), run by `.ci/run` on a clean clone on
-2026-12-22 (11.5 minutes), which ended SIGNOFF OPEN with only the behavioural model's row open. The rows still open
-are in `signoff/pending`.
+Every amplifier figure below is from one `.ci/run` on a clean clone of commit 5b738bc (the CI run,
+2026-12-23, 36.3 minutes on 8 cores), which ended SIGNOFF OPEN
+for `combined_pa` and SIGNOFF PASS for `pa_stage`. In it `pa_stage` is the extracted layout
+(capacitance only, with the drawn straps as stated elements) and every other block is the
+schematic with estimated wire loads. "Worst corner" covers the five locked corners and the kept
+crossing slow_bcs_hot, and the mismatch rows are eight samples at tt. The rows and review criteria
+still open are in `signoff/pending`.
 
 | Figure | Bench | At tt | Worst corner | Limit |
 |---|---|---|---|---|
-| Gain at 5.2 GHz, -10 dBm in | main | 11.4 dB | 9.90 dB, slow_hot | at least 9 dB |
-| Small-signal gain, 5.15 to 5.35 GHz | sparams | 11.4 dB | 9.81 dB, slow_hot | at least 9 dB |
-| S11, 5.15 to 5.35 GHz | sparams | -15.9 dB | -11.2 dB, fast_hot | at most -10 dB |
-| S22, 5.15 to 5.35 GHz | sparams | -7.9 dB | -7.3 dB, fast_hot | at most -6 dB |
-| Least K, 1 to 20 GHz, each branch state | stability | 1.94 | 1.80, fast_cold | above 1 |
-| Greatest \|delta\|, 1 to 20 GHz | stability | 0.980 | 0.981, slow_hot | below 1 |
-| Output P1dB, 5.2 GHz | compression | 15.7 dBm | 14.5 dBm, slow_hot | at least 13 dBm |
-| PAE at P1dB | compression | 26.3% | 22.3%, slow_hot | at least 12% |
-| DC power | dc | 120 mW | (typical only) | at most 170 mW |
-| Collector current of each stage, -10 dBm in | main | 49.2 mA | 44.8 to 53.9 mA over the corners | (plan: 50 mA, within 12%) |
-| Output drop with one branch disabled, 0 dBm in | testmode | 5.46 dB | 4.98 dB, fast_cold | 4.5 to 7.5 dB |
-| The same under mismatch, 8 samples | testmode | | 5.38 dB, sample 3 | 4.5 to 7.5 dB |
-| Detector drop with one branch disabled | testmode | 52% | 47.6%, fast_cold | at least 30% |
-| Start-up after a 1 us supply ramp | startup | 0.12 us | 0.30 us, slow_cold | at most 5 us |
-| Base-loop phase margin | bias_loop | 63 deg | 55.5 deg, fast_cold | at least 45 deg |
+| Gain at 5.2 GHz, -10 dBm in | main | 13.18 dB | 11.72 dB, slow_hot | at least 9 dB |
+| Small-signal gain, 5.15 to 5.35 GHz | sparams | | 11.42 dB, slow_hot | at least 9 dB |
+| S11, 5.15 to 5.35 GHz | sparams | | -14.5 dB, slow_bcs_hot | at most -10 dB |
+| S22, 5.15 to 5.35 GHz | sparams | | -12.0 dB, fast_cold | at most -6 dB |
+| Least K, 1 to 20 GHz, each branch state | stability | | 1.174, fast_cold | above 1 |
+| Greatest \|delta\|, 1 to 20 GHz | stability | | 0.842, fast_cold | below 1 |
+| Output P1dB, 5.2 GHz | compression | 15.39 dBm | 14.14 dBm, slow_hot | at least 13 dBm |
+| PAE at P1dB | compression | 27.3% | 22.1%, slow_hot | at least 12% |
+| DC power | dc | 123.9 mW | (typical only) | at most 170 mW |
+| Collector current of each stage, -10 dBm in | main | 49.0 mA | 44.6 to 53.1 mA over the corners | (plan: 50 mA, within 12%) |
+| Output drop with one branch disabled, 0 dBm in | testmode | | 5.20 to 7.29 dB over the corners | 4.5 to 7.5 dB |
+| The same under mismatch, 8 samples | testmode | | 6.02 to 6.49 dB | 4.5 to 7.5 dB |
+| Detector drop with one branch disabled | testmode | | 48.1%, fast_cold | at least 30% |
+| Start-up after a 1 us or 10 ns supply ramp | startup | 0.36 us | 0.59 us, slow_cold | at most 5 us |
+| Base-loop phase margin | bias_loop | | 54.2 deg, fast_cold | at least 45 deg |
+| Stage gain, one branch alone (`pa_stage`) | stage | 14.17 dB | 13.17 dB, slow_hot | at least 11.5 dB |
+
+Blank "At tt" cells were not read from that run. The least margin of any row is the output drop with
+one branch disabled at slow_cold (0.21 dB below its upper bound). The stage-gain figures are from
+`runs/stage_extracted.txt` (extracted) and agree with the CI run's PASS. A `compression` run takes
+about 25 CPU-minutes on the extracted stage, so the whole CI run is over its 30-minute aim
+(design notes, "Compression bench over its time budget").
 
 The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic) fed the stage
 through the coil model's 1.1 nH choke from an ideal 200 uA bias and gave 12.5 dBm at 15 to 18 ohm.
-With both stages, the dividers and the reference, the whole amplifier reaches 14.5 dBm there. In the
-CI run above the least margin of any row is the output drop with one branch disabled at fast_cold
-(4.98 dB against at least 4.5 dB, so 0.48 dB). The gain at slow_hot comes next with 0.81 dB.
+With both stages, the dividers and the reference, the whole amplifier reaches 14.14 dBm there in
+the CI run above.
 
 In simulation each stage's array runs hotter than its replica, because the kit keeps the thermal
 node of every npn13G2 inside its own instance. `main` prints the array current over 250 times the
