@@ -69,3 +69,12 @@ def run(bench, corner, folder, netlists=None, params=None):
     if status != 0 or "error" in text.lower():
         return f"ngspice failed (exit {status}), see {folder}/run.log"
     return None
+
+
+def record(path, lines, failed):
+    """Writes a run record under runs/, prints it, and gives the exit status."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 1 if failed else 0

@@ -53,10 +53,7 @@ def main():
             ratio, reference = heated[f"mirror_ratio_{stage}"], flat[f"mirror_ratio_{stage}"]
             lines.append(f"{corner:11s} {stage:5s} {heated[f'ic_{stage}_ma']:6.2f} {ratio:15.4f} "
                          f"{reference:17.4f} {100 * (ratio / reference - 1):11.2f}")
-    with open(RESULT, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 1 if failed else 0
+    return corner_deck.record(RESULT, lines, failed)
 
 
 if __name__ == "__main__":

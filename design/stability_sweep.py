@@ -74,10 +74,7 @@ def main():
             lines.append("  GHz " + " ".join(f"{frequency[i] / 1e9:5.0f}" for i in marks))
             lines.append("  K   " + " ".join(f"{k[i]:5.2f}" for i in marks))
             lines.append("  S21 " + " ".join(f"{gain[i]:5.1f}" for i in marks))
-    with open(RESULT, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 1 if failed else 0
+    return corner_deck.record(RESULT, lines, failed)
 
 
 if __name__ == "__main__":

@@ -40,10 +40,7 @@ def main():
             failed = True
         else:
             lines.append(f"{strap:8d}  {figures['gain_db']:7.2f} {figures['s11_db']:7.2f} {figures['s22_db']:7.2f}")
-    with open(RESULT, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 1 if failed else 0
+    return corner_deck.record(RESULT, lines, failed)
 
 
 if __name__ == "__main__":
