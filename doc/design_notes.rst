@@ -102,6 +102,14 @@ Test-mode drop with a reflecting disabled stage
    the combiner's. Both are still rppd 24 um wide. Both-on figures do not change, since no current
    flows in either resistor when the stages are equal.
 
+Stage bench bypassed its own strap
+   The first ``stage`` bench named the stage's emitter node GND, which ngspice reads as node 0, so
+   the emitter current skipped both the strap and the ground lead, and the figure did not move
+   between ``strap_r`` of 0 and 1 ohm. It read 15.47 dB at slow_hot on the extracted stage, where
+   the corrected bench reads 13.17 dB (``runs/stage_extracted.txt``, extracted layout). The node is
+   now STRAP, and ``tests/test_benches.py`` follows the stage's VSS pin through ``emitter_strap``
+   to the ground lead and fails a VSS node of 0.
+
 Splitter fault not caught by S11
    The planned splitter fault sizes the arms for a 50 ohm stage input (2.16 nH with 0.43 pF at each
    end, Z0 of 70.7 ohm), as a designer would who took the stage port for 50 ohm. The plan expected

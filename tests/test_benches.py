@@ -30,6 +30,8 @@ def _instances(text):
 
 
 AMPLIFIERS = ("combined_pa", "combined_pa_core")
+# ngspice reads both names as the bench ground
+GROUND_NAMES = ("0", "gnd")
 
 
 def _subckt_instances(words, name):
@@ -91,12 +93,13 @@ def test_every_ground_pin_goes_through_the_lead():
             f"{deck.name} does not include the ground return"
         dut = _device_under_test(deck, words)
         ground = dut["ground"]
-        assert ground != "0", f"{deck.name}: the VSS pin is tied to the bench ground directly"
+        assert ground.lower() not in GROUND_NAMES, f"{deck.name}: the VSS pin is tied to the bench ground directly"
         if dut["strapped"]:
             straps = [w for w in _subckt_instances(words, "emitter_strap") if w[1] == ground]
             assert len(straps) == 1, f"{deck.name}: the stage's VSS pin {ground} has no emitter strap"
             ground = straps[0][2]
-            assert ground != "0", f"{deck.name}: the emitter strap ends on the bench ground directly"
+            assert ground.lower() not in GROUND_NAMES, \
+                f"{deck.name}: the emitter strap ends on the bench ground directly"
         leads = [w for w in _subckt_instances(words, "ground_lead") if w[1] == ground]
         assert len(leads) == 1, f"{deck.name}: VSS node {ground} does not return through ground_lead"
         assert leads[0][2] == "0", f"{deck.name}: the ground lead does not end on the bench ground"
@@ -126,3 +129,9 @@ def test_staircase_matches_its_generator():
                           capture_output=True, text=True).stdout
     assert (ROOT / "benches" / "staircase.inc").read_text() == made, \
         "benches/staircase.inc differs from what benches/staircase.py writes"
+
+
+def test_emitter_named_gnd_is_the_bench_ground():
+    deck = ROOT / "tests" / "cases" / "stage_emitter_on_gnd.sp"
+    dut = _device_under_test(deck, _instances(deck.read_text()))
+    assert dut["ground"].lower() in GROUND_NAMES
