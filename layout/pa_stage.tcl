@@ -12,26 +12,26 @@ array set size {
     feedback_cap    36.5
     zero_w          1      zero_l          7.7
     zero_cap        36.5
-    sink_bias_w     0.5    sink_bias_l     23
     sense_w         4      sense_l         2
     rail_cap        58
 }
+# RSB is wide because MSB carries a fifth of the sink
+array set size {sink_bias_w 3.5 sink_bias_l 24.4}
 set rail_cap_net BDRIVE
 
 # name type finger_w l nf strip_pattern gate body; the strips take the
 # pattern in turn, so MP holds MP1 (PG) interdigitated with MP2 (DRV).
-# The mirror is drawn in wide fingers because each finger is its own instance
-# in the extracted netlist, and 100 narrow ones nearly doubled the transient
-# time. MSK keeps the 2 um finger of MSB, or the sink ratio moves.
-set mos_devices {
-    MD1 nmos 2     0.13 1   {IBIAS VSS}  DIS   VSS
-    MN1 nmos 2.5   0.5  4   {VSS PG}     IBIAS VSS
-    MP  pmos 18.75 0.3  20  {VDD DRV VDD DRV VDD PG VDD DRV VDD DRV} PG VDD
-    MSB nmos 2     1    1   {SB VSS}     SB    VSS
-    MSK nmos 2     1    35  {VSS BDRIVE} SB    VSS
-    MD2 nmos 2     0.13 2   {VSS BDRIVE} DIS   VSS
-    MPD nmos 0.3   10   1   {DIS VSS}    VDD   VSS
-}
+# Every drawn finger is its own PSP103 instance after extraction, and those
+# instances set the transient time, so the fingers are few and wide.
+set mos_devices {}
+lappend mos_devices MD1 nmos 2    0.13 1  {IBIAS VSS}  DIS   VSS
+lappend mos_devices MN1 nmos 10   0.5  1  {VSS PG}     IBIAS VSS  ;# one finger of the full 10 um
+# two PG fingers centred among eight DRV ones, so the 1:4 mirror keeps a common centroid
+lappend mos_devices MP  pmos 37.5 0.3  10 {VDD DRV VDD DRV VDD PG VDD DRV VDD DRV} PG VDD
+lappend mos_devices MSB nmos 14   1    1  {SB VSS}     SB    VSS  ;# MSK's finger, so the 1:5 ratio holds
+lappend mos_devices MSK nmos 14   1    5  {VSS BDRIVE} SB    VSS  ;# 70 um in five fingers of MSB's width
+lappend mos_devices MD2 nmos 4    0.13 1  {VSS BDRIVE} DIS   VSS  ;# one finger of the full 4 um
+lappend mos_devices MPD nmos 0.3  10   1  {DIS VSS}    VDD   VSS
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build $root/build/layout

@@ -145,22 +145,25 @@ C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=RFR w=0.5u l=17.4u model=rppd body=VSS
 C {devices/lab_pin.sym} 1700 170 0 0 {name=l95 lab=BFEED}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l96 lab=BR}
 T {replica: one Nx=1 unit at IBIAS; its ballast also covers the density and self-heating offset to the array} 1860 300 0 0 0.2 0.2 {}
-C {symbols/lv_nmos.sym} 2100 300 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=10u l=0.5u ng=4 as=3.4p ad=3.4p ps=22.7u pd=22.7u}
+T {MN1 one 10 um finger} 2060 360 0 0 0.2 0.2 {}
+C {symbols/lv_nmos.sym} 2100 300 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l97 lab=PG}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l99 lab=IBIAS}
 C {devices/lab_pin.sym} 2120 300 0 1 {name=l100 lab=VSS}
-C {symbols/lv_pmos.sym} 2300 100 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=75u l=0.3u ng=4 as=14.25p ad=14.25p ps=76.5u pd=76.5u}
+C {symbols/lv_pmos.sym} 2300 100 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=75u l=0.3u ng=2 as=14.25p ad=14.25p ps=75.76u pd=75.76u}
 C {devices/lab_pin.sym} 2320 70 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 2320 130 0 1 {name=l102 lab=PG}
 C {devices/lab_pin.sym} 2280 100 0 0 {name=l103 lab=PG}
 C {devices/lab_pin.sym} 2320 100 0 1 {name=l104 lab=VDD}
-C {symbols/lv_pmos.sym} 2500 100 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=300u l=0.3u ng=16 as=57p ad=57p ps=306u pd=306u}
+C {symbols/lv_pmos.sym} 2500 100 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=300u l=0.3u ng=8 as=68.25p ad=57p ps=378.64u pd=303.04u}
 C {devices/lab_pin.sym} 2520 70 0 1 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 2520 130 0 1 {name=l106 lab=DRV}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l107 lab=PG}
 C {devices/lab_pin.sym} 2520 100 0 1 {name=l108 lab=VDD}
 T {MP2 at four times MP1, wide enough to source the 1.5 mA sink and the base current with 0.2 V at slow_cold} 2300 20 0 0 0.2 0.2 {}
+T {MP1 and MP2 drawn as 2 and 8 fingers of 37.5 um, the PG pair centred among the DRV fingers} 2300 -10 0 0 0.2 0.2 {}
+T {Every drawn MOS finger is its own instance after extraction, so the bias devices have few wide fingers} 2300 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=RZ w=1u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 470 0 0 {name=l109 lab=IBIAS}
 C {devices/lab_pin.sym} 2100 530 0 0 {name=l110 lab=ZC}
@@ -168,20 +171,22 @@ C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CZ model=cap_cmim w=36.5u l=36.5u 
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l111 lab=ZC}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l112 lab=VSS}
 T {R-C on the replica collector: integrator at DC, resistive near the crossover} 2140 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 100 0 0 {name=RSB w=0.5u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 100 0 0 {name=RSB w=3.5u l=24.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 70 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 2700 130 0 0 {name=l114 lab=SB}
-C {symbols/lv_nmos.sym} 2700 300 0 0 {name=MSB model=sg13_lv_nmos spiceprefix=X w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {symbols/lv_nmos.sym} 2700 300 0 0 {name=MSB model=sg13_lv_nmos spiceprefix=X w=14u l=1u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u}
 C {devices/lab_pin.sym} 2720 270 0 1 {name=l115 lab=SB}
 C {devices/lab_pin.sym} 2720 330 0 1 {name=l116 lab=VSS}
 C {devices/lab_pin.sym} 2680 300 0 0 {name=l117 lab=SB}
 C {devices/lab_pin.sym} 2720 300 0 1 {name=l118 lab=VSS}
-C {symbols/lv_nmos.sym} 2900 300 0 0 {name=MSK model=sg13_lv_nmos spiceprefix=X w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u}
+C {symbols/lv_nmos.sym} 2900 300 0 0 {name=MSK model=sg13_lv_nmos spiceprefix=X w=70u l=1u ng=5 as=15.4p ad=15.4p ps=86.2u pd=86.2u}
 C {devices/lab_pin.sym} 2920 270 0 1 {name=l119 lab=BDRIVE}
 C {devices/lab_pin.sym} 2920 330 0 1 {name=l120 lab=VSS}
 C {devices/lab_pin.sym} 2880 300 0 0 {name=l121 lab=SB}
 C {devices/lab_pin.sym} 2920 300 0 1 {name=l122 lab=VSS}
-T {standing sink of 1.45 to 2.06 mA over the corners, about twice the reversed base current at the top step of fast_hot} 2700 380 0 0 0.2 0.2 {}
+T {standing sink of 1.35 to 2.22 mA over the corners, about twice the reversed base current at the top step of fast_hot} 2700 380 0 0 0.2 0.2 {}
+T {MSK five fingers of MSB's 14 um, so the 1:5 ratio holds} 2700 410 0 0 0.2 0.2 {}
+T {RSB 3.5 um wide, since MSB carries a fifth of the sink} 2740 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3100 300 0 0 {name=CR1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3100 270 0 0 {name=l123 lab=BDRIVE}
 C {devices/lab_pin.sym} 3100 330 0 0 {name=l124 lab=VSS}
@@ -200,7 +205,7 @@ C {devices/lab_pin.sym} 3620 270 0 1 {name=l131 lab=IBIAS}
 C {devices/lab_pin.sym} 3620 330 0 1 {name=l132 lab=VSS}
 C {devices/lab_pin.sym} 3580 300 0 0 {name=l133 lab=DIS}
 C {devices/lab_pin.sym} 3620 300 0 1 {name=l134 lab=VSS}
-C {symbols/lv_nmos.sym} 3800 300 0 0 {name=MD2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u}
+C {symbols/lv_nmos.sym} 3800 300 0 0 {name=MD2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 3820 270 0 1 {name=l135 lab=BDRIVE}
 C {devices/lab_pin.sym} 3820 330 0 1 {name=l136 lab=VSS}
 C {devices/lab_pin.sym} 3780 300 0 0 {name=l137 lab=DIS}
@@ -211,6 +216,7 @@ C {devices/lab_pin.sym} 4020 330 0 1 {name=l140 lab=VSS}
 C {devices/lab_pin.sym} 3980 300 0 0 {name=l141 lab=VDD}
 C {devices/lab_pin.sym} 4020 300 0 1 {name=l142 lab=VSS}
 T {DIS high diverts IBIAS, starves the driver and grounds the rail; MPD is the weak pull-down} 3600 380 0 0 0.2 0.2 {}
+T {MD2 one 4 um finger} 3780 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2600 200 0 0 {name=RSNS w=4u l=2u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2600 170 0 0 {name=l143 lab=DRV}
 C {devices/lab_pin.sym} 2600 230 0 0 {name=l144 lab=BDRIVE}
