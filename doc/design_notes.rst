@@ -209,7 +209,8 @@ Compression bench over its time budget
    ``design/step_length.py`` compares it with steps twice as long at slow_hot and fast_hot
    (``runs/step_length.txt``). A looser reltol (1e-3) or trtol (20) halved or cut a third of the
    time but moved P1dB at fast_cold by 0.08 and 0.05 dB in the same runs, so the tolerances first
-   stayed as they were. On the extracted stage one run at tt takes 25 CPU-minutes at reltol 1e-4.
+   stayed as they were. On the extracted stage one run at tt took 25 CPU-minutes at reltol 1e-4
+   (17 since the bias devices were redrawn, see "Finger count set the simulation time").
    We tried ngspice's default reltol of 1e-3 for ``compression`` alone, which took 10 CPU-minutes
    at tt and 11.5 at fast_cold and read P1dB 0.21 dB lower at tt (``runs/compression_tolerance.txt``,
    extracted layout). In a CI run on a clean clone it then stopped at slow_bcs_hot with "Timestep
@@ -256,13 +257,28 @@ Emitter via arrays as large as the ballast
    the first arrays the stage would lose another 0.24 dB at slow_hot (``runs/stage_extracted.txt``,
    extracted layout).
 
-Extracted stage five times slower in transients
-   Every drawn MOS finger is its own instance in the extracted netlist, so the 100 PMOS and 35
-   sink fingers of 2 to 3.75 um made 144 instances, and a 10 ns slice of the compression deck took
-   15.3 s against 2.3 s on the schematic. The full ``compression`` run at tt did not finish in
-   its 30 minutes. The mirror is now drawn as 20 fingers of 18.75 um (still four PG fingers
-   among sixteen DRV ones, centred), which brought the slice to 8.8 s (3.0 s on the schematic in
-   the same session). The sink was tried as 7 fingers of 10 um too, but its reference MSB is one
-   2 um finger and the wider fingers raised the VDD current in ``main`` at tt from 5.13 to
-   5.99 mA, so MSK keeps 35 fingers of 2 um. Most of the remaining time goes to the coupling
-   capacitors and the floating resistor-body nets of the extraction.
+Finger count set the simulation time
+   Every drawn MOS finger is its own PSP103 instance in the extracted netlist. The first drawing
+   had 144 (100 PMOS and 35 sink fingers of 2 to 3.75 um), and a 10 ns slice of the compression
+   deck took 15.3 s against 2.3 s on the schematic. With the mirror in 20 fingers of 18.75 um the
+   stage had 64, and ``compression`` at tt still took about 25 CPU-minutes. The bias devices are
+   now drawn in few wide fingers, 20 instances in all: the mirror in 10 fingers of 37.5 um (two PG
+   fingers centred among eight DRV ones), MN1 and MD2 in one finger each, and MSK in five fingers
+   of 14 um. MSB has the same 14 um finger, so the sink ratio is 1:5 instead of 1:35, and RSB is
+   3.5 by 24.4 um to feed MSB its larger share. With RSB at 3.5 by 23 um (seven of the old
+   strips) the sink read 3.7 to 6.5% high, because a 14 um finger needs less gate voltage than a
+   2 um one at the same current density. The longer RSB holds the sink within -0.5 to +2.0% of
+   its old value at the five corners, and MSB's extra current adds about 1 mW of DC power. Side by
+   side on a loaded machine, ``compression`` at tt took 1021 CPU-seconds against 1627 for the
+   old drawing, with P1dB 0.008 dB lower (``runs/bias_fingers.txt``, extracted layout).
+
+   That is still over the 8 minutes we aim for. In the first 30 ns of the deck the extracted
+   stage spends about 10 s in matrix factoring against 2.6 s for the schematic, whose matrix has
+   about half the fill-in (3091 against 5793 non-zeroes) without the extraction's extra nodes and
+   coupling capacitors, so fewer fingers alone can't close the gap.
+
+   The wide fingers cost some loop margin. The bias loop's phase margin at fast_cold went from
+   54.2 to 52.2 degrees, and its DC gain at slow_hot from 42.5 to 39.5 dB. Putting back one
+   device group at a time showed that the single MN1 finger (1.1 degrees) and the wide sink
+   fingers (1.5 degrees) take the margin, while the wide mirror fingers give back 0.6 degrees but
+   take 4.3 dB of the slow_hot gain. The stage current moved by 0.25% or less at every corner.

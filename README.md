@@ -53,9 +53,11 @@ still open are in `signoff/pending`.
 
 Blank "At tt" cells were not read from that run. The least margin of any row is the output drop with
 one branch disabled at slow_cold (0.21 dB below its upper bound). The stage-gain figures are from
-`runs/stage_extracted.txt` (extracted) and agree with the CI run's PASS. A `compression` run takes
-about 25 CPU-minutes on the extracted stage, so the whole CI run is over its 30-minute aim
-(design notes, "Compression bench over its time budget").
+`runs/stage_extracted.txt` (extracted) and agree with the CI run's PASS. A `compression` run took
+about 25 CPU-minutes on the extracted stage in that run, so the whole CI run was over its 30-minute
+aim (design notes, "Compression bench over its time budget"). With the bias devices since redrawn
+in wide fingers it takes about 17 CPU-minutes at tt (`runs/bias_fingers.txt`), still over the
+8 we aim for.
 
 The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic) fed the stage
 through the coil model's 1.1 nH choke from an ideal 200 uA bias and gave 12.5 dBm at 15 to 18 ohm.
@@ -105,7 +107,9 @@ The eight Nx = 10 devices stand in a row at an 11 um pitch, turned a quarter so 
 fingers run up each column, with the replica at the centre. The collector tree on TopMetal2 and the
 emitter return tree on TopMetal1 are binary trees fed from the middle (OUT and VSS), so every device
 sees the same strap. The rail capacitors sit two by two under the emitter tree and the bias devices at
-the right-hand end.
+the right-hand end. Every drawn MOS finger becomes its own instance in the extracted netlist, so the
+bias devices are drawn in few wide fingers, 20 in all (design notes, "Finger count set the
+simulation time").
 
 ![pa_stage layout, drawn (make layout-picture)](doc/pa_stage_layout.png)
 
