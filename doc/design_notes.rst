@@ -89,6 +89,16 @@ K near 20 GHz
    least gain at slow_hot with 20 pH straps went from 12.50 to 12.13 dB (``runs/strap_sweep.txt``
    before and after the change).
 
+Damping moved to the output
+   With the stage extracted the least K was 1.174 at 20 GHz (fast_cold), where C3 and the 5 pF DC
+   block put about 8 ohm of reactance on RFOUT. The 0.5 ohm under C3 damped that short, but C3's
+   current at 5.2 GHz is about twice the output current, so each ohm there costs four times the
+   in-band loss of an ohm in series with the 50 ohm output, for the same damping at 20 GHz. We took
+   the resistor out from under C3 and put 1 ohm of rsil (32 x 3.2 um) in series with RFOUT. In single
+   runs of ``signoff sim`` on the extracted stage, before and after: least K at fast_cold 1.174 to
+   1.237, at fast_hot 1.266 to 1.295; in-band gain at slow_hot 11.42 to 11.72 dB. A 1 ohm resistor
+   under C3 (16 x 1 um) had reached K 1.224 but took the slow_hot gain down to 11.07 dB.
+
 Test-mode drop with a reflecting disabled stage
    With isolation resistors of 2 Z2 the drop with one stage disabled was 4.39 dB at tt and 3.73 dB
    at fast_cold, against 4.5 to 7.5 dB, and the small-signal S21 showed the same. A disabled stage
