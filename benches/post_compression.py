@@ -71,8 +71,8 @@ def rail_figures(data, window, prefix):
     return figures
 
 
-def rail_drift(data, table):
-    """Largest change of each base rail across the measured window of a step, over every step."""
+def rail_drift(data, table, name="rail_drift"):
+    """Largest change of each base rail across the measured window of a step, over the given steps."""
     figures = []
     for stage in "ab":
         drifts = []
@@ -80,7 +80,7 @@ def rail_drift(data, table):
             rail = period_average(data["x"], data[f"bdrive{stage}"], stop - MEASURED, stop)
             drifts.append(float(rail[-1] - rail[0]))
         worst = max(drifts, key=abs)
-        figures.append((f"rail_drift_{stage}_mv", 1e3 * worst))
+        figures.append((f"{name}_{stage}_mv", 1e3 * worst))
     return figures
 
 
@@ -124,8 +124,10 @@ def measure(folder):
         last = stage_current(data, stage, stop - 10e-9, stop)
         stage_drift.append((f"overdrive_stage_{stage}_drift_pct", 100 * (last - first) / first))
 
-    # Base rail at the P1dB step and over the whole held overdrive step
-    rail = rail_figures(data, window, "p1db") + rail_figures(data, (start, stop), "top") + rail_drift(data, table)
+    # Base rail at the P1dB step and over the held overdrive step. The staircase's windows set P1dB,
+    # so their drift is printed apart from the overdrive step's, which the stage drift above covers.
+    rail = (rail_figures(data, window, "p1db") + rail_figures(data, (start, stop), "top")
+            + rail_drift(data, table[:-1]) + rail_drift(data, table[-1:], "overdrive_rail_drift"))
 
     return [
         ("p1db_dbm", p1db_out),

@@ -76,3 +76,11 @@ def test_module_names_every_rail_column():
     for stage in "ab":
         for name in ("drv", "bdrive", "wind"):
             assert f"{name}{stage}" in post_compression.NAMES
+
+
+def test_rail_drift_takes_its_name():
+    time = uneven_time(60e-9)
+    figures = dict(rail_drift(rails(time, (0, -50e3), (0, 8e3), 30e-9), two_steps()[1:], "overdrive_rail_drift"))
+    span = MEASURED - PERIOD
+    assert set(figures) == {"overdrive_rail_drift_a_mv", "overdrive_rail_drift_b_mv"}
+    assert figures["overdrive_rail_drift_a_mv"] == pytest.approx(1e3 * -50e3 * span, rel=0.05)
