@@ -89,15 +89,17 @@ K near 20 GHz
    least gain at slow_hot with 20 pH straps went from 12.50 to 12.13 dB (``runs/strap_sweep.txt``
    before and after the change).
 
-Damping moved to the output
-   With the stage extracted the least K was 1.174 at 20 GHz (fast_cold), where C3 and the 5 pF DC
-   block put about 8 ohm of reactance on RFOUT. The 0.5 ohm under C3 damped that short, but C3's
-   current at 5.2 GHz is about twice the output current, so each ohm there costs four times the
-   in-band loss of an ohm in series with the 50 ohm output, for the same damping at 20 GHz. We took
-   the resistor out from under C3 and put 1 ohm of rsil (32 x 3.2 um) in series with RFOUT. In single
-   runs of ``signoff sim`` on the extracted stage, before and after: least K at fast_cold 1.174 to
-   1.237, at fast_hot 1.266 to 1.295; in-band gain at slow_hot 11.42 to 11.72 dB. A 1 ohm resistor
-   under C3 (16 x 1 um) had reached K 1.224 but took the slow_hot gain down to 11.07 dB.
+Damping at the input for K near 20 GHz
+   With the stage extracted the least K was 1.174 at 20 GHz (fast_cold). There S21 and S12 are both
+   about -14 dB through passive paths (C1, C3, the DC blocks and the shared ground lead), and the
+   ports are nearly lossless (S11 -1.5 dB, S22 -0.5 dB). A passive reciprocal path has K of 1 only
+   when it is lossless, so any loss on it raises K. We first moved the combiner's damping: the 0.5 ohm
+   came out from under C3 and 1 ohm went in series with RFOUT, which lifted the least K to 1.237 and
+   the slow_hot gain from 11.42 to 11.72 dB, but took the test-mode drop at slow_cold from 7.29 to
+   7.45 dB, 0.05 dB inside its bound. That was undone. A 2 ohm rsil (16 x 3.2 um) in series with
+   RFIN leaves the output alone and moves the drop at slow_cold only to 7.34 dB: the least K is 1.240 (fast_cold, both on) and the
+   slow_hot gain falls from 11.42 to 11.18 dB (single runs of ``signoff sim`` on the extracted stage,
+   every corner, before the MOS fingers were redrawn). 1 ohm gave K 1.202 and 11.31 dB.
 
 Test-mode drop with a reflecting disabled stage
    With isolation resistors of 2 Z2 the drop with one stage disabled was 4.39 dB at tt and 3.73 dB

@@ -230,10 +230,10 @@ under ``runs/`` is named.
      - An R-C network can't load 3 to 4 GHz while sparing 5.2 GHz, and ``pa_stage`` holds no coil.
      - A series R-L-C shunt (19 ohm rppd, 3.3 nH, 1.92 pF, resonant at 2.0 GHz) at each output of
        ``wilkinson_split``. Its band comes from the K sweep without it, where K fell to 1.012 at
-       2.0 GHz (fast_cold, both stages on). A 1 ohm rsil in series with RFOUT adds loss near
-       20 GHz, where the combiner's output capacitors short RFOUT.
+       2.0 GHz (fast_cold, both stages on). A 0.5 ohm rsil under the combiner's output
+       capacitor and 2 ohm in series with RFIN add loss near 20 GHz.
      - ``stability`` at every corner; ``runs/stability_sweep.txt``. With the stage extracted the
-       least K is 1.237 (fast_cold, 20 GHz), above the 1.2 we aimed for (CI run in the README).
+       least K is 1.240 (fast_cold, 20 GHz), above the 1.2 we aimed for (CI run in the README).
    * - V11
      - low
      - The plan's self-heating figures had the wrong sign. The array heats more than its replica,

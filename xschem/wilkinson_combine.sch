@@ -24,17 +24,17 @@ C {devices/lab_pin.sym} -400 30 0 0 {name=l10 lab=INB}
 T {60 ohm rather than twice the 18 ohm port, so the test-mode drop stays near 6 dB with a reflecting disabled stage. 24 um wide because it takes half a stage's power when the other stage is off.} -370 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C3 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l11 lab=SUM}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l12 lab=DAMP}
 T {1.25 pF: both arms' output shunt C} 230 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 100 0 0 {name=R2 w=32e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 70 0 0 {name=l15 lab=DAMP}
+C {devices/lab_pin.sym} 200 130 0 0 {name=l16 lab=VSS}
+T {0.5 ohm under C3 makes RFOUT lossy near 20 GHz, where C3 shorts it, and lifts K there from 1.09 to 1.22 at fast_cold for 0.3 dB in band} 230 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l13 lab=SUM}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l14 lab=DCB}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l14 lab=OUT}
 T {5 pF DC block: 6 ohm against 50 ohm, absorbed into C3} 430 -10 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=INA}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=INB}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=OUT}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=R3 w=32e-6 l=3.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l19 lab=DCB}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l20 lab=OUT}
-T {1 ohm in series with RFOUT damps the short that C3 and C4 put on RFOUT near 20 GHz, where K is least. In series with 50 ohm it costs about 0.1 dB in band, a quarter of what the same damping costs in C3's branch, whose current is twice the output current.} 630 -10 0 0 0.2 0.2 {}

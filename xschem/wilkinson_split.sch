@@ -56,7 +56,11 @@ C {devices/lab_pin.sym} 900 230 0 0 {name=l28 lab=STB2}
 C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CSB model=cap_cmim w=35.8e-6 l=35.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l29 lab=STB2}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l30 lab=VSS}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=IN}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=RFIN}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=OUTA}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=OUTB}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VSS}
+C {sg13g2_pr/rsil.sym} -400 -200 0 0 {name=R3 w=16e-6 l=3.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -400 -230 0 0 {name=l21 lab=RFIN}
+C {devices/lab_pin.sym} -400 -170 0 0 {name=l22 lab=IN}
+T {2 ohm in series with RFIN: loss near 20 GHz, where C1 and the arms leave the passive input-to-output path nearly lossless and K is least. At the 50 ohm input it costs about 0.2 dB of gain and nothing of the output power.} -370 -210 0 0 0.2 0.2 {}
