@@ -228,8 +228,16 @@ Compression bench over its time budget
    extracted layout). In a CI run on a clean clone it then stopped at slow_bcs_hot with "Timestep
    too small" in the reference's Q1, 18 ns into the 11 dBm step, so the bench went back to 1e-4 and
    its runs get 50 minutes instead of the sign-off's 30. A coarser step limit saved almost
-   nothing, since the truncation-error control sets the steps. This bench now holds a CI run above
-   its 30-minute aim.
+   nothing, since the truncation-error control sets the steps. With the bias devices redrawn the
+   matrix solution took about half the time of a step, and the extracted stage's coupling
+   capacitors nearly double the matrix fill-in, so every bench now runs with ngspice's KLU solver
+   (``klu`` in the configuration's options). On the same deck, first 30 ns at tt, KLU took 10.7 s
+   against 19.1 s for the default solver, with the same accepted time points. A whole ``compression``
+   run at tt then took 8.5 CPU-minutes against 17 (``signoff sim``, extracted stage), and its P1dB,
+   PAE and drifts moved by at most 0.003 in the last printed digit. ``main``, ``dc``, ``sparams``,
+   ``stability``, ``bias_loop`` and ``startup`` at tt printed the same figures with either solver
+   (``runs/klu_solver.txt``). KLU is not used for ``.noise``, which it breaks, and no bench
+   here runs a noise analysis.
 
 Layout
 ------
