@@ -233,8 +233,8 @@ Compression bench over its time budget
    capacitors nearly double the matrix fill-in, so every bench now runs with ngspice's KLU solver
    (``klu`` in the configuration's options). On the same deck, first 30 ns at tt, KLU took 10.7 s
    against 19.1 s for the default solver, with the same accepted time points. A whole ``compression``
-   run at tt then took 8.5 CPU-minutes against 17 (``signoff sim``, extracted stage), and its P1dB,
-   PAE and drifts moved by at most 0.003 in the last printed digit. ``main``, ``dc``, ``sparams``,
+   run at tt then took 8.5 CPU-minutes against 17 (``signoff sim``, extracted stage), and none of its
+   figures moved by more than 0.005 (P1dB 15.386 to 15.385 dBm). ``main``, ``dc``, ``sparams``,
    ``stability``, ``bias_loop`` and ``startup`` at tt printed the same figures with either solver
    (``runs/klu_solver.txt``). KLU is not used for ``.noise``, which it breaks, and no bench
    here runs a noise analysis.
