@@ -216,8 +216,9 @@ Compression bench over its time budget
    700 ns fast_cold deck, schematic: about 169 000 accepted and 55 000 rejected time points at
    reltol 1e-4). Adding the 100 ns overdrive at 11 dBm brought fast_cold to 8.1 to 9.4 minutes
    (``signoff sim`` runs). The staircase is now written by
-   ``benches/staircase.py``: 20 ns coarse steps, 25 ns fine steps from -1 to 6.5 dBm (the corners'
-   input P1dB lies between 4.9 and 6.0 dBm), and the 100 ns overdrive, 580 ns in all.
+   ``benches/staircase.py``: 20 ns coarse steps, 25 ns fine steps, and the 100 ns overdrive. The fine steps first ran from -1 to 6.5 dBm, for
+   input P1dB between 4.9 and 6.0 dBm on the first cut. On the extracted stage the corners' input
+   P1dB is 3.1 to 3.7 dBm (CI run of 5b738bc), so they now run from -3 to 5 dBm, 605 ns in all.
    ``design/step_length.py`` compares it with steps twice as long at slow_hot and fast_hot
    (``runs/step_length.txt``). A looser reltol (1e-3) or trtol (20) halved or cut a third of the
    time but moved P1dB at fast_cold by 0.08 and 0.05 dB in the same runs, so the tolerances first
