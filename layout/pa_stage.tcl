@@ -227,9 +227,12 @@ set replica_feed_right [expr {$replica_feed_x + $size(replica_feed_w) - 0.02}]
 rect metal1 1.02 0.9 1.26 [expr {$replica_feed_y - 0.13}]
 rect metal1 1.02 [expr {$replica_feed_y - 0.7}] $replica_feed_right [expr {$replica_feed_y - 0.13}]
 pin BR metal1 1.14 1.5
-rect metal1 [expr {$replica_feed_x + 0.02}] [expr {$replica_feed_y + $size(replica_feed_l) + 0.13}] $replica_feed_right [expr {$feed_bus_y + 0.6}]
-rect metal1 [expr {$replica_feed_x - 0.2}] [expr {$feed_bus_y - 0.6}] [expr {$replica_feed_x + 0.7}] [expr {$feed_bus_y + 0.6}]
-vias 1 3 [expr {$replica_feed_x - 0.15}] [expr {$feed_bus_y - 0.5}] [expr {$replica_feed_x + 0.65}] [expr {$feed_bus_y + 0.5}]
+
+# replica feed head up to Metal3, below the IN bus
+set replica_head [expr {$replica_feed_y + $size(replica_feed_l) + 0.13}]
+set replica_via_y [expr {$replica_head + 0.87}]
+rect metal1 [expr {$replica_feed_x + 0.02}] $replica_head $replica_feed_right $replica_via_y
+vias 1 3 [expr {$replica_feed_x - 0.15}] [expr {$replica_via_y - 0.4}] [expr {$replica_feed_x + 0.65}] [expr {$replica_via_y + 0.4}]
 
 # Straps.  The collector tree on TopMetal2 above the row and the emitter
 # return tree on TopMetal1 below it are binary trees fed from the middle, so
@@ -362,6 +365,18 @@ proc drop {level x y_from net} {
 # array nets into the tracks
 pin BFEED metal3 [expr {$row_right + 2.0}] $feed_bus_y
 drop 3 $ibias_x $ibias_y IBIAS
+
+# The replica feed hangs from BDRIVE, not from BFEED, which carries the bases'
+# RF.  Its Metal3 run goes down beside the replica and along the BDRIVE track's
+# height under the emitter tree, clear of the IN bus and the collector stacks.
+set replica_run_x 3.0
+set replica_run_w 0.5
+rect metal3 [expr {$replica_run_x - $replica_run_w / 2.0}] [expr {$replica_via_y - 0.46}] \
+    [expr {$replica_feed_x + 0.71}] [expr {$replica_via_y + 0.46}]
+vwire metal3 $replica_run_x [expr {$replica_via_y - 0.4}] [expr {$track(BDRIVE) - $replica_run_w / 2.0}] $replica_run_w
+set replica_drop_x [expr {$track_left + 1.0}]
+hwire metal3 [expr {$replica_run_x - $replica_run_w / 2.0}] [expr {$replica_drop_x + 0.4}] $track(BDRIVE) $replica_run_w
+vias 3 4 [expr {$replica_drop_x - 0.4}] [expr {$track(BDRIVE) - 0.35}] [expr {$replica_drop_x + 0.4}] [expr {$track(BDRIVE) + 0.35}]
 
 # MOS devices from Magic's generator, wired on Metal2 and Metal3
 proc mos {name type finger_w l nf pattern gate body x y} {
