@@ -104,8 +104,11 @@ its reference cycled after the 10 ns ramp at fast_wcs_cold.
 `pa_stage` is drawn by `layout/pa_stage.tcl`, one Magic script that places the kit's cells and
 KLayout PCells and draws every wire by coordinates. `make layout` writes `build/layout/pa_stage.gds`.
 The eight Nx = 10 devices stand in a row at an 11 um pitch, turned a quarter so that the emitter
-fingers run up each column, with the replica at the centre. The collector tree on TopMetal2 and the
-emitter return tree on TopMetal1 are binary trees fed from the middle (OUT and VSS), so every device
+fingers run up each column, with the replica at the centre. The array's feed resistors join on a
+Metal3 bus above the row (BFEED). The replica's feed resistor hangs from BDRIVE instead, through a
+Metal3 run that goes down beside the replica and under the emitter tree to the BDRIVE track, clear
+of the IN bus and the collector stacks. The collector tree on TopMetal2 and the emitter return tree
+on TopMetal1 are binary trees fed from the middle (OUT and VSS), so every device
 sees the same strap. The rail capacitors sit two by two under the emitter tree and the bias devices at
 the right-hand end. Every drawn MOS finger becomes its own instance in the extracted netlist, so the
 bias devices are drawn in few wide fingers, 20 in all (design notes, "Finger count set the
