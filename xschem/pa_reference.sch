@@ -9,57 +9,57 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=PTAT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=BASE}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {unit device, 7 uA. Self-heating off: about 5 uW, 0.05 K at tt} 40 40 0 0 0.2 0.2 {}
+T {unit device, 54 uA. Self-heating off: about 36 uW, 0.4 K at tt} 40 40 0 0 0.2 0.2 {}
 C {symbols/npn_isothermal.sym} 300 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=CTAT}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=BASE}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=EMIT}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
-T {area ratio 8 sets the delta-Vbe. Self-heating off: about 4 uW, under 0.01 K} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=1e-6 l=30.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {area ratio 8 sets the delta-Vbe. Self-heating off: about 38 uW, under 0.1 K} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=8e-6 l=32.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l9 lab=EMIT}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l10 lab=VSS}
-T {delta-Vbe over R1 gives 7 uA PTAT} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=0.5e-6 l=109e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {delta-Vbe over R1 (1.05 kohm) gives 54 uA PTAT} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=4e-6 l=113.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l11 lab=BASE}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l12 lab=VSS}
-T {Vbe over R2 gives 13 uA CTAT} 940 40 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1200 0 0 0 {name=M3 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u}
+T {Vbe over R2 (7.4 kohm) gives about 105 uA CTAT} 940 40 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 1200 0 0 0 {name=M3 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PTAT}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=PTAT}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
-C {symbols/lv_pmos.sym} 1500 0 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u}
+C {symbols/lv_pmos.sym} 1500 0 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l18 lab=PTAT}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l19 lab=CTAT}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l20 lab=VDD}
-C {symbols/lv_pmos.sym} 0 250 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u}
+C {symbols/lv_pmos.sym} 0 250 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=64u l=1u ng=32 as=11.56p ad=10.88p ps=79.56u pd=74.88u}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 lab=CTAT}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 lab=BASE}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l24 lab=VDD}
-T {drives the base node, 0.35 V of Vsd at slow_cold} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C1 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
+T {drives the base node, 0.32 V of Vsd at slow_cold} 40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C1 model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 220 0 1 {name=l25 lab=CTAT}
 C {devices/lab_pin.sym} 300 280 0 1 {name=l26 lab=ZERO}
-T {2 pF Miller capacitor across M5} 340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R3 w=1e-6 l=85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {8 pF Miller capacitor across M5} 340 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R3 w=1e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 220 0 1 {name=l27 lab=ZERO}
 C {devices/lab_pin.sym} 600 280 0 1 {name=l28 lab=BASE}
-T {22 kohm nulling resistor, since 3 kohm rang at fast_hot} 640 290 0 0 0.2 0.2 {}
+T {1.9 kohm nulling resistor: with C1 the core loop has 67 to 83 deg of phase margin at 21 to 41 MHz over the corners} 640 290 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 900 250 0 0 {name=M6 model=sg13_lv_pmos spiceprefix=X w=40u l=1u ng=20 as=7.48p ad=6.8p ps=51.48u pd=46.8u}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l30 lab=PTAT}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l31 lab=IA}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l32 lab=VDD}
-T {10x PTAT share} 940 290 0 0 0.2 0.2 {}
+T {1.25x PTAT share} 940 290 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=80u l=1u ng=40 as=14.28p ad=13.6p ps=98.28u pd=93.6u}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l34 lab=CTAT}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l35 lab=IA}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l36 lab=VDD}
-T {10x CTAT share} 1240 290 0 0 0.2 0.2 {}
+T {1.25x CTAT share} 1240 290 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1500 250 0 0 {name=M8 model=sg13_lv_pmos spiceprefix=X w=40u l=1u ng=20 as=7.48p ad=6.8p ps=51.48u pd=46.8u}
 C {devices/lab_pin.sym} 1520 220 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l38 lab=PTAT}
@@ -91,15 +91,59 @@ C {devices/lab_pin.sym} 1220 470 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l58 lab=PTAT}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l59 lab=KICK}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l60 lab=VDD}
-T {senses the PTAT current, 7 uA against 1 uA} 1240 540 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1500 500 0 0 {name=M14 model=sg13_lv_pmos spiceprefix=X w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {senses the PTAT current, 6 uA against 1 uA} 1240 540 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 1500 500 0 0 {name=M14 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l62 lab=KICK}
 C {devices/lab_pin.sym} 1520 530 0 1 {name=l63 lab=BASE}
 C {devices/lab_pin.sym} 1520 500 0 1 {name=l64 lab=VDD}
-T {start-up injection into the base node. W/L 0.5: at 2 the base overshot and the core cycled after a 10 ns ramp at fast_cold, at 0.15 slow_cold stalled} 1540 540 0 0 0.2 0.2 {}
+T {start-up injection into the base node, W/L 4 to match the core current. With a core at a quarter of this current, W/L 0.5 left the DC solution in the off state} 1540 540 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=IA}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=IB}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=IDET}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CD1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 770 0 0 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 0 830 0 0 {name=l71 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 150 800 0 0 {name=CD2 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 150 770 0 0 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 150 830 0 0 {name=l73 lab=VSS}
+T {VDD decoupling, 10 pF plain} 0 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 800 0 0 {name=CD3 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 770 0 0 {name=l80 lab=VDD}
+C {devices/lab_pin.sym} 450 830 0 0 {name=l81 lab=DAMP1}
+C {sg13g2_pr/rsil.sym} 450 920 0 0 {name=RD1 w=2e-6 l=5.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 450 950 0 0 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 450 890 0 0 {name=l100 lab=DAMP1}
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CD4 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 770 0 0 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 600 830 0 0 {name=l84 lab=DAMP2}
+C {sg13g2_pr/rsil.sym} 600 920 0 0 {name=RD2 w=2e-6 l=5.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 950 0 0 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 600 890 0 0 {name=l101 lab=DAMP2}
+C {sg13g2_pr/cap_cmim.sym} 750 800 0 0 {name=CD5 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 750 770 0 0 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 750 830 0 0 {name=l87 lab=DAMP3}
+C {sg13g2_pr/rsil.sym} 750 920 0 0 {name=RD3 w=2e-6 l=5.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 750 950 0 0 {name=l88 lab=VSS}
+C {devices/lab_pin.sym} 750 890 0 0 {name=l102 lab=DAMP3}
+C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=CD6 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 770 0 0 {name=l89 lab=VDD}
+C {devices/lab_pin.sym} 900 830 0 0 {name=l90 lab=DAMP4}
+C {sg13g2_pr/rsil.sym} 900 920 0 0 {name=RD4 w=2e-6 l=5.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 950 0 0 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 900 890 0 0 {name=l103 lab=DAMP4}
+C {sg13g2_pr/cap_cmim.sym} 1050 800 0 0 {name=CD7 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 770 0 0 {name=l92 lab=VDD}
+C {devices/lab_pin.sym} 1050 830 0 0 {name=l93 lab=DAMP5}
+C {sg13g2_pr/rsil.sym} 1050 920 0 0 {name=RD5 w=2e-6 l=5.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1050 950 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 1050 890 0 0 {name=l104 lab=DAMP5}
+C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CD8 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 770 0 0 {name=l95 lab=VDD}
+C {devices/lab_pin.sym} 1200 830 0 0 {name=l96 lab=DAMP6}
+C {sg13g2_pr/rsil.sym} 1200 920 0 0 {name=RD6 w=2e-6 l=5.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 950 0 0 {name=l97 lab=VSS}
+C {devices/lab_pin.sym} 1200 890 0 0 {name=l105 lab=DAMP6}
+T {30 pF behind 4 ohm of rsil damps the supply lead resonance near 1.3 GHz. Without the decoupling VDD carried up to 0.6 V p-p of RF at 11 dBm in, which the core rectified} 450 980 0 0 0.2 0.2 {}

@@ -165,10 +165,10 @@ T {MP2 at four times MP1, wide enough to source the 1.5 mA sink and the base cur
 C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=RZ w=1u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 470 0 0 {name=l109 lab=IBIAS}
 C {devices/lab_pin.sym} 2100 530 0 0 {name=l110 lab=ZC}
-C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CZ model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CZ model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l111 lab=ZC}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l112 lab=VSS}
-T {R-C on the replica collector: integrator at DC, resistive near the crossover} 2140 540 0 0 0.2 0.2 {}
+T {R-C on the replica collector: integrator at DC, resistive near the crossover. 1.0 pF with 2 kohm: the loop's slowest mode decays in about 2 ns, well inside the 15 ns each staircase step settles} 2140 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 100 0 0 {name=RSB w=0.5u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 70 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 2700 130 0 0 {name=l114 lab=SB}
