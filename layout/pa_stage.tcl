@@ -11,7 +11,7 @@ array set size {
     feedback_w      2      feedback_l      2.7
     feedback_cap    36.5
     zero_w          1      zero_l          7.7
-    zero_cap        36.5
+    zero_cap        26
     sense_w         4      sense_l         2
     rail_cap        58
 }
