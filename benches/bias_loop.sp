@@ -1,4 +1,4 @@
-* Base bias loop of stage A, double injection between BDRIVEA and its rail choke
+* Base bias loop of stage A, double injection between BDRIVEA and the replica feed that senses it
 .include spice/combined_pa.spice
 .include benches/supply.inc
 .include spice/ground_return.spice
@@ -15,13 +15,13 @@ Rin RFIN 0 50
 Rload RFOUT 0 50
 Vdisa DISA 0 0
 Vdisb DISB 0 0
-xcore RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB combined_pa_core
+xcore RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB PROBEA BDRIVEB combined_pa_core
 
-* base rail chokes as in combined_pa, the probe on the driver side of stage A's
-xraila PROBEA BFEEDA coil l=6n
+* base rail chokes as in combined_pa; the array stays on the driver and the probe opens the sense path
+xraila BDRIVEA BFEEDA coil l=6n
 xrailb BDRIVEB BFEEDB coil l=6n
 
-* loop probe: Vprobe carries the driver current into the rail side, Iprobe injects at PROBEA
+* loop probe: Vprobe carries the sense current from the driver side, Iprobe injects at PROBEA
 Vprobe BDRIVEA PROBEA dc 0 ac 0
 Iprobe 0 PROBEA dc 0 ac 0
 

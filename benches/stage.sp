@@ -16,7 +16,7 @@ Vdis DIS 0 0
 xreference VDD VSS IBIAS VDD VDD pa_reference
 
 * branch as in the top level: strap, rail choke and collector choke
-xdut IN COLLECTOR VDD STRAP IBIAS DIS BDRIVE BFEED pa_stage
+xdut IN COLLECTOR VDD STRAP IBIAS DIS BDRIVE BFEED BDRIVE pa_stage
 xstrap STRAP VSS emitter_strap
 xcollector COLLECTOR OUT collector_strap
 xrail BDRIVE BFEED coil l=6n

@@ -15,7 +15,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 200u
 Vdis dis 0 0
 xchoke vcc out coil l=1.1n
-xdut in out vdd 0 ibias dis rail rail pa_stage
+xdut in out vdd 0 ibias dis rail rail rail pa_stage
 
 * 12 ohm source with an amplitude staircase, DC blocked both sides
 Vamp amp 0 pwl(STAIRCASE)

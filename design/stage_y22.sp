@@ -14,7 +14,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 200u
 Vdis dis 0 0
 Lfeed vcc out 1u
-xdut in out vdd 0 ibias dis rail rail pa_stage
+xdut in out vdd 0 ibias dis rail rail rail pa_stage
 
 * 12 ohm on IN through a DC block, 1 A AC into OUT
 Cin in inr 100p

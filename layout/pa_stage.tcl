@@ -366,9 +366,11 @@ proc drop {level x y_from net} {
 pin BFEED metal3 [expr {$row_right + 2.0}] $feed_bus_y
 drop 3 $ibias_x $ibias_y IBIAS
 
-# The replica feed hangs from BDRIVE, not from BFEED, which carries the bases'
-# RF.  Its Metal3 run goes down beside the replica and along the BDRIVE track's
-# height under the emitter tree, clear of the IN bus and the collector stacks.
+# The replica feed comes out as its own port, BSENSE, which the level above
+# joins to BDRIVE (the loop bench breaks the loop there).  It must not hang
+# from BFEED, which carries the bases' RF.  Its Metal3 run goes down beside the
+# replica and along under the emitter tree to the BDRIVE track's end, clear of
+# the IN bus and the collector stacks, and stops there without a via.
 set replica_run_x 3.0
 set replica_run_w 0.5
 rect metal3 [expr {$replica_run_x - $replica_run_w / 2.0}] [expr {$replica_via_y - 0.46}] \
@@ -376,7 +378,7 @@ rect metal3 [expr {$replica_run_x - $replica_run_w / 2.0}] [expr {$replica_via_y
 vwire metal3 $replica_run_x [expr {$replica_via_y - 0.4}] [expr {$track(BDRIVE) - $replica_run_w / 2.0}] $replica_run_w
 set replica_drop_x [expr {$track_left + 1.0}]
 hwire metal3 [expr {$replica_run_x - $replica_run_w / 2.0}] [expr {$replica_drop_x + 0.4}] $track(BDRIVE) $replica_run_w
-vias 3 4 [expr {$replica_drop_x - 0.4}] [expr {$track(BDRIVE) - 0.35}] [expr {$replica_drop_x + 0.4}] [expr {$track(BDRIVE) + 0.35}]
+pin BSENSE metal3 $replica_drop_x $track(BDRIVE)
 
 # MOS devices from Magic's generator, wired on Metal2 and Metal3
 proc mos {name type finger_w l nf pattern gate body x y} {

@@ -1,11 +1,11 @@
 * Combined 5.2 GHz power amplifier, top level
 
-* Core with both base rails brought out, so the loop bench can open them
-.subckt combined_pa_core RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB
+* Core with both base rails and the replica feeds brought out, so the loop bench can open them
+.subckt combined_pa_core RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB BSENSEA BSENSEB
 xreference VDD VSS IA IB IDET pa_reference
 xsplit RFIN_W INA INB VSS wilkinson_split
-xstagea INA_W COLA VDD GNDA IA DISA BDRIVEA BFEEDA pa_stage
-xstageb INB_W COLB VDD GNDB IB DISB BDRIVEB BFEEDB pa_stage
+xstagea INA_W COLA VDD GNDA IA DISA BDRIVEA BFEEDA BSENSEA pa_stage
+xstageb INB_W COLB VDD GNDB IB DISB BDRIVEB BFEEDB BSENSEB pa_stage
 
 * Drawn straps, which the capacitance-only extraction leaves out
 xstrapa GNDA VSS emitter_strap
@@ -36,7 +36,8 @@ Cw_rfout RFOUT VSS 15f
 .ends combined_pa_core
 
 .subckt combined_pa RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF
-xcore RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB combined_pa_core
+* each replica feed senses its own driver output
+xcore RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB BDRIVEA BDRIVEB combined_pa_core
 
 * Base rail chokes: the rail capacitor sits on BDRIVE, and 6 nH keeps it off the bases at RF
 xraila BDRIVEA BFEEDA coil l=6n

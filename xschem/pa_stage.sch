@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=IBIAS}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=DIS}
 C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=BDRIVE}
 C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=BFEED}
+C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=BSENSE}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=B1}
@@ -142,10 +143,10 @@ C {sg13g2_pr/rsil.sym} 1820 420 0 0 {name=RR w=1u l=63u model=rsil body=VSS spic
 C {devices/lab_pin.sym} 1820 390 0 0 {name=l93 lab=ER}
 C {devices/lab_pin.sym} 1820 450 0 0 {name=l94 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=RFR w=0.5u l=17.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1700 170 0 0 {name=l95 lab=BDRIVE}
+C {devices/lab_pin.sym} 1700 170 0 0 {name=l95 lab=BSENSE}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l96 lab=BR}
 T {replica: one Nx=1 unit at IBIAS; its ballast also covers the density and self-heating offset to the array} 1860 300 0 0 0.2 0.2 {}
-T {RFR hangs from BDRIVE, the RF ground behind the rail capacitor: from BFEED it took the bases' RF through the feeds, rectified it and pulled the rail down} 1500 120 0 0 0.2 0.2 {}
+T {RFR hangs from BSENSE, which the top level joins to BDRIVE, the RF ground behind the rail capacitor. From BFEED it took the bases' RF through the feeds, rectified it and pulled the rail down. As a port of its own it lets the loop bench break the loop on the replica's side} 1500 120 0 0 0.2 0.2 {}
 T {MN1 one 10 um finger} 2060 360 0 0 0.2 0.2 {}
 C {symbols/lv_nmos.sym} 2100 300 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l97 lab=PG}

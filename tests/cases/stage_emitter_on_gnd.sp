@@ -6,7 +6,7 @@ xleadcc vcc_src VCC supply_lead
 Vdd vdd_src 0 1.2
 xleaddd vdd_src VDD supply_lead
 xground VSS 0 ground_lead
-xdut IN OUT VDD GND IBIAS DIS BDRIVE BFEED pa_stage
+xdut IN OUT VDD GND IBIAS DIS BDRIVE BFEED BDRIVE pa_stage
 xstrap GND VSS emitter_strap
 xchoke VCC OUT coil l=1.1n
 .end
