@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep resistor_values mirror_offset crossings clean
+.PHONY: all netlist test main design strap_sweep stability_sweep resistor_values mirror_offset crossings operating_point clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -37,6 +37,7 @@ main: netlist
 
 # design runs, recorded in runs/ (failures too)
 design: netlist
+	$(PYTHON) design/operating_point.py
 	$(PYTHON) design/stage_y22.py
 	$(PYTHON) design/loadpull.py
 	$(PYTHON) design/dividers.py
@@ -66,6 +67,10 @@ resistor_values: netlist
 # mirror ratio of each stage at the five corners, with and without self-heating in the array and replica
 mirror_offset: netlist
 	$(PYTHON) design/mirror_offset.py
+
+# the benches' starting guess, benches/operating_point.inc, from the slow_cold operating point
+operating_point: netlist
+	$(PYTHON) design/operating_point.py
 
 # benches at the crossings of the specification's ranges, outside CI, recorded in runs/crossings.txt
 crossings: netlist

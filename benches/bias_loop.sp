@@ -2,6 +2,8 @@
 .include spice/combined_pa.spice
 .include benches/supply.inc
 .include spice/ground_return.spice
+.param disa=0 disb=0
+.include benches/operating_point.inc
 
 * supplies through their leads
 Vcc vcc_src 0 {vdd}
@@ -13,9 +15,14 @@ xground VSS 0 ground_lead
 * RF ports terminated, both stages on
 Rin RFIN 0 50
 Rload RFOUT 0 50
-Vdisa DISA 0 0
-Vdisb DISB 0 0
+Vdisa DISA 0 {disa*vdd}
+Vdisb DISB 0 {disb*vdd}
+
+* The core sits one level down, as inside combined_pa, so the starting guess finds its nodes.
+.subckt loop_amplifier RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB
 xcore RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB combined_pa_core
+.ends loop_amplifier
+xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB loop_amplifier
 
 * base rail chokes as in combined_pa, the probe on the driver side of stage A's
 xraila PROBEA BFEEDA coil l=6n

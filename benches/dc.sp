@@ -3,6 +3,7 @@
 .include benches/supply.inc
 .include spice/ground_return.spice
 .param disa=0 disb=0
+.include benches/operating_point.inc
 
 Vcc vcc_src 0 {vdd}
 xleadcc vcc_src VCC supply_lead

@@ -4,6 +4,7 @@
 .include spice/ground_return.spice
 .param fin=5.2e9 pavs_dbm=0 disa=0 disb=0
 .param vsrc_peak={2*sqrt(2*50*1e-3*pwr(10, pavs_dbm/10))}
+.include benches/operating_point.inc
 
 Vcc vcc_src 0 {vdd}
 xleadcc vcc_src VCC supply_lead

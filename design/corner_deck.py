@@ -16,7 +16,8 @@ def _toml(name):
 
 
 def deck(bench, corner, folder, netlists=None, params=None):
-    """Text of benches/BENCH.sp at the corner, with the leaf cells from build/xschem.
+    """Text of benches/BENCH.sp, or of the deck at the path BENCH, at the corner, with the leaf cells
+    from build/xschem.
 
     netlists maps a cell to replacement netlist text, and params maps a .param of an included
     file to a new value; both are written into the run's folder.
@@ -36,7 +37,8 @@ def deck(bench, corner, folder, netlists=None, params=None):
         lines.append(f".include {path}")
     lines.append(f".include {ROOT}/spice/coil.spice")
 
-    for line in open(os.path.join(ROOT, "benches", f"{bench}.sp")).read().splitlines()[1:]:
+    deck_path = os.path.join(ROOT, bench) if bench.endswith(".sp") else os.path.join(ROOT, "benches", f"{bench}.sp")
+    for line in open(deck_path).read().splitlines()[1:]:
         if line.startswith(".include "):
             source = os.path.join(ROOT, line.split()[1])
             text = open(source).read()

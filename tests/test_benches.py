@@ -135,3 +135,16 @@ def test_emitter_named_gnd_is_the_bench_ground():
     deck = ROOT / "tests" / "cases" / "stage_emitter_on_gnd.sp"
     dut = _device_under_test(deck, _instances(deck.read_text()))
     assert dut["ground"].lower() in GROUND_NAMES
+
+
+def test_amplifier_benches_start_from_the_operating_point_guess():
+    # startup begins at zero supply with uic, and the stage bench has no amplifier around its stage
+    for deck in BENCHES:
+        if deck.stem in ("startup", "stage"):
+            continue
+        words = _instances(deck.read_text())
+        assert any(w[0].lower() == ".include" and w[1] == "benches/operating_point.inc" for w in words), \
+            f"{deck.name} does not include the starting guess"
+        params = " ".join(" ".join(w[1:]) for w in words if w[0].lower() == ".param")
+        for name in ("disa", "disb"):
+            assert re.search(rf"\b{name}\s*=", params), f"{deck.name} does not set {name}, which the guess reads"
