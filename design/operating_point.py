@@ -13,7 +13,7 @@ WORK = os.path.join(corner_deck.ROOT, "build", "design_operating_point")
 RESULT = os.path.join(corner_deck.ROOT, "benches", "operating_point.inc")
 STATES = ["both", "a_disabled", "b_disabled"]
 
-# Bipolar bases start this far above their slow_cold voltage (design notes, "Operating point needs
+# Bipolar bases start this far above their slow_cold voltage (design notes, "Operating point needed
 # gmin stepping").
 BASE_MARGIN = 0.040
 

@@ -165,32 +165,44 @@ Detector settling band below its ripple
 Whole amplifier
 ---------------
 
-Operating point needs gmin stepping
-   ngspice starts its DC iteration with every npn13G2 junction at the model's critical voltage.
-   From there the first Newton step sends the thermal node of an npn13G2 to NaN ("The temperature
-   limiting function received NaN") and ngspice converges by dynamic gmin stepping. One npn13G2
-   with Nx = 10, fed through 300 ohm from a fixed 0.85 V with an 8 ohm emitter resistor, already
-   prints it at 85 C (not at 27 C or -20 C), so it is the kit model's first step rather than a
-   fault of one of our devices. In the amplifier the same step also throws the nodes that are high
-   impedance by design far off, the replica collectors (IBIAS) and the collector nodes of the
-   reference core. The reference and detector devices dissipate a few microwatts, so their
-   self-heating is off (the ``npn_isothermal`` symbol sets ``selft=0``), which cleared the cases
-   where no method converged. The array's own heating is part of the design (ballast, mirror
-   offset, P1dB), so it stays on. The start-up bench begins with both supplies at zero, which is an
-   exact state, so its transients start with ``uic`` and its logs are clean at the five corners
-   (``signoff sim signoff/combined_pa.toml startup --corner NAME``). Every other short bench still
-   logs the NaN and gmin stepping at every corner and crossing we ran. Some fall through to source
-   stepping and the transient operating point, ``testmode`` at slow_cold and ``dc``, ``sparams``
-   and ``stability`` at slow_bcs_cold (``runs/operating_point.txt``, ``runs/crossings.txt``). Which
-   bench falls through moves with small circuit changes: before the final divider values it was
-   ``dc``, ``sparams`` and ``stability`` at slow_cold. The fallback stays with the stage's
-   self-heating off, so its cause is not the thermal node alone. In decks run outside signoff (not kept),
-   nodesets on the reference core and the replica collectors gave a direct solution at tt and the
-   cold corners only, and a 50 mV change in one hint undid it. A nodeset on one device's base,
-   emitter or thermal node, ``noopiter``, ``rshunt``, a larger ``itl1``, more gmin steps and source
-   stepping alone did not help either, so no bench uses them. This stays open. The resistor model
-   also warns of current density above its jmax on the emitter ballasts during those first
-   iterations, before the operating point is reached.
+Operating point needed gmin stepping
+   Every bench but ``startup`` reached its operating point only by dynamic gmin stepping after
+   "The temperature limiting function received NaN", and some by the transient fallback. ngspice
+   starts the DC iteration with every node at 0 V and every npn13G2 junction at VBIC's critical
+   voltage. VBIC computes that voltage from the 27 C saturation current with the corner's thermal
+   voltage (``vbictemp.c`` in ngspice, where the SPICE BJT takes the saturation current at
+   temperature), so at 85 C the devices start at 1.01 V and carry amperes, and at -20 C they start
+   at 0.71 V and carry almost nothing. The MOS devices (PSP103) and the resistors (R3_CMC) are
+   Verilog-A models without voltage limiting and start at 0 V. The first Newton steps therefore put
+   the high-impedance nodes of the bias loops hundreds to thousands of volts off: the replica
+   collector (IBIAS, 6 to 7 kV at the cold corners in a deck of the stage alone), the reference's
+   PTAT and CTAT gates, and the detector's followers behind their 50 kohm base resistors. The
+   thermal node of a self-heated npn13G2 follows the power of those states (iterates of -2226 K and
+   +680 K in the disabled stage at tt), and VBIC's temperature functions, powers and logarithms of
+   the device temperature, have no value at or below 0 K. The NaN from there is what ngspice's
+   ``DEVlimitlog`` reports. We watched this with a Verilog-A probe that prints its terminal voltages
+   at every iteration (OpenVAF, not kept). With self-heating off in every device the NaN line went,
+   but every corner still needed gmin stepping, so self-heating was where the fault showed rather
+   than its cause.
+
+   Every bench but ``startup`` now includes ``benches/operating_point.inc``, nodesets on the bias
+   network written by ``design/operating_point.py`` (``make operating_point``). ngspice holds a
+   nodeset node at its value in the first two phases of the iteration and then releases it
+   (``cktload.c``, MODEINITJCT and MODEINITFIX), so the nodesets set the start and not the result.
+   The values are the slow_cold operating point, where every base voltage is highest, with each base
+   raised another 40 mV, and the thermal nodes at their slow_cold rise. A stage's entries follow its
+   disable parameter, so every bench sets ``disa`` and ``disb``. From that start every junction
+   approaches its solution from above, where a Newton step on an exponential lowers the current
+   without overshoot, and the thermal nodes are released only once the electrical state has
+   converged. In op runs at the ten corners and crossings, in the three branch states, on the
+   schematic and the extracted stage (not kept), a guess taken from tt failed at the four cold
+   ones, bases 20 mV below their slow_cold voltage failed at slow_cold and slow_bcs_cold with a
+   branch disabled, and bases raised by up to 160 mV converged everywhere. Without the thermal
+   nodes every 85 C corner failed again. Emitters are left free, because with base and emitter of a
+   disabled device both held at 0 V the first phase never converged. The solution agrees with the
+   gmin-stepped one within the solver's tolerance, except the PMOS mirror gate of a disabled stage
+   (PG), a node set by leakage, which moved by 13 mV. The resistors' current-density warnings of the
+   first iterations are gone too. The guess must be written again when the bias network changes.
 
 Stale pending row
    The model's EVM row is a stretch row, which the sign-off does not count as failing while its bench
