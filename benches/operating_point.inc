@@ -4,21 +4,21 @@
 * not the result. Thermal nodes are in kelvin above ambient.
 
 * reference core
-.nodeset v(xdut.xcore.xreference.base)=0.807
-.nodeset v(xdut.xcore.xreference.ptat)=0.562
+.nodeset v(xdut.xcore.xreference.base)=0.856
+.nodeset v(xdut.xcore.xreference.ptat)=0.563
 .nodeset v(xdut.xcore.xreference.ctat)=0.546
-.nodeset v(xdut.xcore.xreference.kick)=1.106
-.nodeset v(xdut.xcore.xreference.zero)=0.807
+.nodeset v(xdut.xcore.xreference.kick)=1.105
+.nodeset v(xdut.xcore.xreference.zero)=0.856
 
 * detector
 .nodeset v(xdut.xcore.xdetector.db)=1.010
 .nodeset v(xdut.xcore.xdetector.rb)=1.010
-.nodeset v(xdut.xcore.xdetector.vb)=1.011
+.nodeset v(xdut.xcore.xdetector.vb)=1.010
 .nodeset v(xdut.xcore.xdetector.pb)=0.632
 .nodeset v(xdut.xcore.idet)=0.358
 
 * stage A: bias input, bases and thermal nodes, off with DISA high
-.nodeset v(xdut.xcore.ia)={disa ? 0.076 : 0.724}
+.nodeset v(xdut.xcore.ia)={disa ? 0.076 : 0.711}
 .nodeset v(xdut.xcore.xstagea.br)={disa ? 0.001 : 0.988}
 .nodeset v(xdut.xcore.xstagea.b1)={disa ? 0.001 : 0.987}
 .nodeset v(xdut.xcore.xstagea.b2)={disa ? 0.001 : 0.987}
@@ -28,18 +28,18 @@
 .nodeset v(xdut.xcore.xstagea.b6)={disa ? 0.001 : 0.987}
 .nodeset v(xdut.xcore.xstagea.b7)={disa ? 0.001 : 0.987}
 .nodeset v(xdut.xcore.xstagea.b8)={disa ? 0.001 : 0.987}
-.nodeset v(xdut.xcore.xstagea.xq1.t)={disa ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstagea.xq2.t)={disa ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstagea.xq3.t)={disa ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstagea.xq4.t)={disa ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstagea.xq5.t)={disa ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstagea.xq6.t)={disa ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstagea.xq7.t)={disa ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstagea.xq8.t)={disa ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstagea.xqr.t)={disa ? 0.000 : 1.307}
+.nodeset v(xdut.xcore.xstagea.xq1.t)={disa ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstagea.xq2.t)={disa ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstagea.xq3.t)={disa ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstagea.xq4.t)={disa ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstagea.xq5.t)={disa ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstagea.xq6.t)={disa ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstagea.xq7.t)={disa ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstagea.xq8.t)={disa ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstagea.xqr.t)={disa ? 0.000 : 1.281}
 
 * stage B: bias input, bases and thermal nodes, off with DISB high
-.nodeset v(xdut.xcore.ib)={disb ? 0.076 : 0.724}
+.nodeset v(xdut.xcore.ib)={disb ? 0.076 : 0.711}
 .nodeset v(xdut.xcore.xstageb.br)={disb ? 0.001 : 0.988}
 .nodeset v(xdut.xcore.xstageb.b1)={disb ? 0.001 : 0.987}
 .nodeset v(xdut.xcore.xstageb.b2)={disb ? 0.001 : 0.987}
@@ -49,12 +49,12 @@
 .nodeset v(xdut.xcore.xstageb.b6)={disb ? 0.001 : 0.987}
 .nodeset v(xdut.xcore.xstageb.b7)={disb ? 0.001 : 0.987}
 .nodeset v(xdut.xcore.xstageb.b8)={disb ? 0.001 : 0.987}
-.nodeset v(xdut.xcore.xstageb.xq1.t)={disb ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstageb.xq2.t)={disb ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstageb.xq3.t)={disb ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstageb.xq4.t)={disb ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstageb.xq5.t)={disb ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstageb.xq6.t)={disb ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstageb.xq7.t)={disb ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstageb.xq8.t)={disb ? 0.000 : 8.386}
-.nodeset v(xdut.xcore.xstageb.xqr.t)={disb ? 0.000 : 1.307}
+.nodeset v(xdut.xcore.xstageb.xq1.t)={disb ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstageb.xq2.t)={disb ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstageb.xq3.t)={disb ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstageb.xq4.t)={disb ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstageb.xq5.t)={disb ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstageb.xq6.t)={disb ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstageb.xq7.t)={disb ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstageb.xq8.t)={disb ? 0.000 : 8.367}
+.nodeset v(xdut.xcore.xstageb.xqr.t)={disb ? 0.000 : 1.281}
