@@ -2,6 +2,7 @@
 .include benches/supply.inc
 .include spice/ground_return.spice
 .include build/xschem/pa_reference.spice
+.include benches/stage_operating_point.inc
 
 * supplies and ground through their leads
 Vcc vcc_src 0 {vdd}

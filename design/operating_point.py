@@ -11,6 +11,7 @@ CORNER = "slow_cold"
 DECK = "design/operating_point.sp"
 WORK = os.path.join(corner_deck.ROOT, "build", "design_operating_point")
 RESULT = os.path.join(corner_deck.ROOT, "benches", "operating_point.inc")
+STAGE_RESULT = os.path.join(corner_deck.ROOT, "benches", "stage_operating_point.inc")
 STATES = ["both", "a_disabled", "b_disabled"]
 
 # Bipolar bases start this far above their slow_cold voltage (design notes, "Operating point needed
@@ -105,9 +106,28 @@ def main():
                   *switched(stage, stage_nodes(stage), on, states[state][0])]
     with open(RESULT, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+    # The stage bench holds one stage and a copy of the reference at its top level.
+    def stage_name(node):
+        return node.replace(f"{CORE}.xstagea.", "xdut.").replace(f"{CORE}.ia", "ibias")
+
+    stage_lines = [
+        f"* Starting guess of the stage bench, written by design/{os.path.basename(__file__)} from stage A",
+        f"* of the amplifier at {CORNER} with the bases {1000 * BASE_MARGIN:.0f} mV higher; do not edit.",
+        "",
+        "* reference core",
+        *nodesets([f"{CORE}.xreference.{n}" for n in REFERENCE], on),
+        "",
+        "* stage: bias input, bases and thermal nodes",
+        *nodesets(stage_nodes("a"), on),
+    ]
+    stage_lines = [line.replace(f"{CORE}.xreference.", "xreference.") for line in stage_lines]
+    stage_lines = [stage_name(line) if line.startswith(".nodeset") else line for line in stage_lines]
+    with open(STAGE_RESULT, "w") as handle:
+        handle.write("\n".join(stage_lines) + "\n")
     for name, (_, icc_ma) in states.items():
         print(f"{CORNER} {name}: VCC current {icc_ma:.1f} mA")
-    print(f"wrote {os.path.relpath(RESULT, corner_deck.ROOT)}")
+    print(f"wrote {os.path.relpath(RESULT, corner_deck.ROOT)} and {os.path.relpath(STAGE_RESULT, corner_deck.ROOT)}")
     return 0
 
 
