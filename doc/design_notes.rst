@@ -12,6 +12,17 @@ Double-integrator bias loop
    IBIAS. A series R-C (2.05 kohm, 2 pF) on the replica collector keeps the DC current exact and is
    resistive near crossover, which gives 56 to 74 degrees in the stage fixture.
 
+Loop bench lost its loop when the replica feed moved
+   With the replica's feed resistor (RFR) taken from BFEED to BDRIVE, the loop from the driver
+   through the replica closed inside ``pa_stage``, and the ``bias_loop`` probe between BDRIVE and the
+   rail choke saw no loop at all (the post script stopped with "loop gain never crosses unity",
+   ``runs/replica_feed.txt``). The feed's upper end is now its own port, BSENSE, which the top level
+   joins to BDRIVE, and the probe sits between BDRIVEA and BSENSEA, with the array on the driver side
+   as its load. On the bench of ``signoff sim`` with the extracted stage the phase margin is 48.3 deg
+   at fast_cold and 50.1 to 59.5 deg at the other corners, with a DC loop gain of 19.7 to 25.3 dB.
+   At the earlier probe place, where the loop still ran through the rail choke, BFEED and the
+   replica's feed, the DC loop gain read 52.6 dB at tt.
+
 Too much stage gain, K below 1
    Small ballast (1.75 ohm), 250 ohm feedback and small base resistors gave 20 dB of gain, an input of
    6 - j11 ohm and K of about 0.53 at 11 to 16 GHz, because the base capacitance and transit phase make
