@@ -185,24 +185,33 @@ Operating point needed gmin stepping
    but every corner still needed gmin stepping, so self-heating was where the fault showed rather
    than its cause.
 
-   Every bench but ``startup`` now includes ``benches/operating_point.inc``, nodesets on the bias
-   network written by ``design/operating_point.py`` (``make operating_point``). ngspice holds a
-   nodeset node at its value in the first two phases of the iteration and then releases it
-   (``cktload.c``, MODEINITJCT and MODEINITFIX), so the nodesets set the start and not the result.
-   The values are the slow_cold operating point, where every base voltage is highest, with each base
-   raised another 40 mV, and the thermal nodes at their slow_cold rise. A stage's entries follow its
-   disable parameter, so every bench sets ``disa`` and ``disb``. From that start every junction
-   approaches its solution from above, where a Newton step on an exponential lowers the current
-   without overshoot, and the thermal nodes are released only once the electrical state has
-   converged. In op runs at the ten corners and crossings, in the three branch states, on the
-   schematic and the extracted stage (not kept), a guess taken from tt failed at the four cold
-   ones, bases 20 mV below their slow_cold voltage failed at slow_cold and slow_bcs_cold with a
-   branch disabled, and bases raised by up to 160 mV converged everywhere. Without the thermal
-   nodes every 85 C corner failed again. Emitters are left free, because with base and emitter of a
-   disabled device both held at 0 V the first phase never converged. The solution agrees with the
-   gmin-stepped one within the solver's tolerance, except the PMOS mirror gate of a disabled stage
-   (PG), a node set by leakage, which moved by 13 mV. The resistors' current-density warnings of the
-   first iterations are gone too. The guess must be written again when the bias network changes.
+   Every bench of the amplifier but ``startup`` now includes ``benches/operating_point.inc``,
+   nodesets on the bias network written by ``design/operating_point.py``
+   (``make operating_point``). ngspice holds a nodeset node at its value in the first two phases of
+   the iteration and then releases it (``cktload.c``, MODEINITJCT and MODEINITFIX), so the nodesets
+   set the start and not the result. The values are the slow_cold operating point, where every base
+   voltage is highest, with each base raised another 40 mV, and the thermal nodes at their
+   slow_cold rise. A stage's entries follow its disable parameter, so every bench sets ``disa`` and
+   ``disb``. From that start every junction approaches its solution from above, where a Newton step
+   on an exponential lowers the current without overshoot, and the thermal nodes are released only
+   once the electrical state has converged. In op runs at the ten corners and crossings, in the
+   three branch states, on the schematic and the extracted stage (not kept), a guess taken from tt
+   failed at the four cold ones, bases 20 mV below their slow_cold voltage failed at slow_cold and
+   slow_bcs_cold with a branch disabled, and bases raised by up to 160 mV converged everywhere.
+   Without the thermal nodes every 85 C corner failed again. Emitters are left free, because with
+   base and emitter of a disabled device both held at 0 V the first phase never converged. The
+   solution agrees with the gmin-stepped one within the solver's tolerance, except the PMOS mirror
+   gate of a disabled stage (PG), a node set by leakage, which moved by 13 mV. The resistors'
+   current-density warnings of the first iterations are gone too. The guess must be written again
+   when the bias network changes.
+
+   The stage bench of ``pa_stage``'s own configuration has no guess yet and still logs the NaN and
+   gmin stepping (``signoff sim signoff/pa_stage.toml stage --corner tt``). The same values, renamed
+   for that bench, converged directly at its five corners on the schematic. On the extracted stage
+   signoff turns ``v(xdut.xq1.t)`` into the flat name ``v(xdut.xq1_t)``, which does not exist
+   because the kit's npn13G2 keeps its own subcircuit in the extracted netlist. ngspice then warns
+   of a nodeset on a missing node, the thermal nodes go free, and slow_hot and fast_hot fall back to
+   gmin stepping (runs not kept).
 
 Stale pending row
    The model's EVM row is a stretch row, which the sign-off does not count as failing while its bench

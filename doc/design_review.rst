@@ -156,16 +156,23 @@ under ``runs/`` is named.
      - Every bench but ``startup`` needed dynamic gmin stepping after "The temperature limiting
        function received NaN". At slow_cold five benches fell through to the transient operating
        point, and at ss, hbt wcs, res and cap bcs, 85 C and 1.14 V no method converged.
-     - Reference and detector devices without self-heating (a few microwatts each), so the
-       crossing converges again. It meets every row and is kept as the corner slow_bcs_hot.
-       ``startup`` starts from zero supplies with ``uic``. Not fixed for the other benches:
-       ngspice starts every npn13G2 at its critical junction voltage, and the replica and
-       reference collectors are high impedance (design notes, "Operating point needs gmin
-       stepping").
-     - ``runs/crossings.txt`` lists the log notices of every short bench at every crossing;
-       ``startup`` logs none at the five corners (``signoff sim``, schematic);
-       ``runs/operating_point.txt`` holds the short benches at tt, slow_cold, fast_cold and
-       slow_bcs_hot.
+     - Reference and detector devices without self-heating (a few microwatts each), which let
+       that crossing converge again; it is kept as the corner slow_bcs_hot. The cause was the
+       start of the iteration rather than the self-heating: VBIC's starting junction voltage comes
+       from the 27 C saturation current, the Verilog-A MOS and resistor models have no limiting,
+       and the bias loops' high-impedance nodes ran kilovolts off before the thermal nodes reached
+       NaN. Every amplifier bench but ``startup`` now starts from
+       ``benches/operating_point.inc``, nodesets from the slow_cold operating point with the
+       bases 40 mV higher, which ngspice holds only in its first iterations (design notes,
+       "Operating point needed gmin stepping"). ``startup`` starts from zero supplies with
+       ``uic``. The stage bench of ``pa_stage``'s own configuration has no guess yet.
+     - ``runs/operating_point.txt``: ``dc``, ``main``, ``sparams``, ``stability``, ``testmode``,
+       ``bias_loop`` and ``startup`` at the six corners and the four other crossings, pa_stage
+       extracted, every row met and no log notice; ``runs/operating_point_schematic.txt``, the
+       same on the schematic; ``testmode`` with its eight mismatch samples at tt and
+       ``compression`` at slow_cold (``signoff sim signoff/combined_pa.toml testmode --corner tt``
+       and ``compression --corner slow_cold``, extracted), no log notice, a drop of 6.02 to
+       6.49 dB over the samples and a P1dB of 14.77 dBm.
    * - V4
      - moderate
      - With 1.57 kohm per base, BVcer is near 2.2 V at 27 C and 1.9 V at a 95 C junction, while

@@ -89,10 +89,13 @@ crossing (`runs/crossings.txt` on commit f2e2dc1, and `compression` by `signoff 
 row, with a P1dB of 14.8 dBm and a test-mode drop of 5.01 dB. `make crossings` runs the other four.
 
 The recorded run met every row at every crossing. Its least test-mode drop is 5.01 dB
-(fast_hot_low and slow_bcs_cold), and the start-up settles within 1.36 us. Every bench but
-`startup` reached its operating point by gmin stepping after the thermal NaN, and at
-slow_bcs_cold `dc`, `sparams` and `stability` only by the transient fallback (design notes,
-"Operating point needs gmin stepping").
+(fast_hot_low and slow_bcs_cold), and the start-up settles within 1.36 us. In that run every bench
+but `startup` reached its operating point by gmin stepping after the thermal NaN, and at
+slow_bcs_cold `dc`, `sparams` and `stability` only by the transient fallback. The benches now
+start from `benches/operating_point.inc` (`make operating_point`), and every short bench converges
+directly at the six corners and the four other crossings, with every row met
+(`runs/operating_point.txt` with the extracted stage, `runs/operating_point_schematic.txt` on the
+schematic; design notes, "Operating point needed gmin stepping").
 An earlier run, before the isolation resistors were raised and the start-up injector was weakened
 (commit 043a465, not kept), missed the test-mode drop at three crossings (3.79 to 3.95 dB), and
 its reference cycled after the 10 ns ramp at fast_wcs_cold.
