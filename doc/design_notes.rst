@@ -228,13 +228,13 @@ Operating point needed gmin stepping
    current-density warnings of the first iterations are gone too. The guess must be written again
    when the bias network changes.
 
-   The stage bench of ``pa_stage``'s own configuration has no guess yet and still logs the NaN and
-   gmin stepping (``signoff sim signoff/pa_stage.toml stage --corner tt``). The same values, renamed
-   for that bench, converged directly at its five corners on the schematic. On the extracted stage
-   signoff turns ``v(xdut.xq1.t)`` into the flat name ``v(xdut.xq1_t)``, which does not exist
-   because the kit's npn13G2 keeps its own subcircuit in the extracted netlist. ngspice then warns
-   of a nodeset on a missing node, the thermal nodes go free, and slow_hot and fast_hot fall back to
-   gmin stepping (runs not kept).
+   The stage bench of ``pa_stage``'s own configuration includes ``benches/stage_operating_point.inc``,
+   the same values renamed for that bench, from the same generator. On the extracted stage signoff
+   turns ``v(xdut.xq1.t)`` into the flat name ``v(xdut.xq1_t)``, which does not exist because the
+   kit's npn13G2 keeps its own subcircuit in the extracted netlist. The thermal nodes then go free,
+   and at slow_hot and fast_hot that bench still reaches its operating point by dynamic gmin
+   stepping after the NaN line, while tt and the cold corners converge directly (``signoff sim
+   signoff/pa_stage.toml stage``, extracted, five corners). Its gain rows are met at every corner.
 
 Stale pending row
    The model's EVM row is a stretch row, which the sign-off does not count as failing while its bench

@@ -165,7 +165,9 @@ under ``runs/`` is named.
        ``benches/operating_point.inc``, nodesets from the slow_cold operating point with the
        bases 40 mV higher, which ngspice holds only in its first iterations (design notes,
        "Operating point needed gmin stepping"). ``startup`` starts from zero supplies with
-       ``uic``. The stage bench of ``pa_stage``'s own configuration has no guess yet.
+       ``uic``. The stage bench of ``pa_stage``'s own configuration has the same guess, but on the
+       extracted stage its thermal nodes are renamed by the sign-off's flattening, and at the two
+       85 C corners it still needs gmin stepping (open, in ``signoff/pending``).
      - ``runs/operating_point.txt``: ``dc``, ``main``, ``sparams``, ``stability``, ``testmode``,
        ``bias_loop`` and ``startup`` at the six corners and the four other crossings, pa_stage
        extracted, every row met and no log notice; ``runs/operating_point_schematic.txt``, the
