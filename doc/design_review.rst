@@ -49,8 +49,9 @@ now.
      - Standing NMOS sink on the base rail, now 1.45 to 2.06 mA (V8).
      - ``compression`` holds 11 dBm, 5 dB past the greatest input P1dB of the corners, for 100 ns
        and prints the drift of the supply and stage currents and the least driver current at every
-       corner (exists; the table under the review of the first cut). The stage current falls by
-       11.3% at fast_cold, past the 10% this row allows.
+       corner (exists; the table under the review of the first cut). In the CI run of the README the
+       stage current moves by at most 1.7% (slow_bcs_hot), with the replica fed from its own port
+       and the reference decoupled (design notes, "Base rail drift in compression").
    * - R5
      - serious
      - Divider, choke and block losses of up to 2.2 dB at wcs caps with a 2.3 dB lower
@@ -74,8 +75,8 @@ now.
        10 ns measured.
      - ``bias_loop`` at every corner (exists); ``design/step_length.py`` reruns ``compression``
        with every step twice as long at slow_hot and fast_hot (exists, ``runs/step_length.txt``:
-       P1dB moves by -0.003 and -0.012 dB, schematic). The rail drift in a measured window is not
-       met, see the review of the first cut.
+       P1dB moves by -0.003 and -0.012 dB, schematic, before the rail fixes and not run since). In the
+       CI run of the README the rail moves by at most 0.28 mV across a measured window (fast_hot).
    * - R8
      - moderate
      - Separate collector pins are joined at DC through the chokes, arms and isolation resistor, so
@@ -253,14 +254,14 @@ under ``runs/`` is named.
        ``runs/mirror_offset.txt``, where self-heating adds 6.7% at tt and 4.6 to 9.4% over the
        corners.
 
-The ``compression`` figures behind V4 and V8 are below, from the schematic. The P1dB step is the
+The ``compression`` figures behind R4, R7, V4 and V8 are below. The P1dB step is the
 step nearest the input P1dB, and the top step is the 100 ns hold at 11 dBm in. Base current is the
 net current that each rail choke carries into its stage's bases (positive into the bases), and the
 driver current is averaged over one RF period. Both stages read the same at the nominal corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 12 12 12 12
+   :widths: 22 11 11 11 11 11 11
 
    * - Figure
      - tt
@@ -268,43 +269,49 @@ driver current is averaged over one RF period. Both stages read the same at the 
      - slow_hot
      - fast_cold
      - fast_hot
+     - slow_bcs_hot
    * - Peak collector-emitter voltage at P1dB, top step (V)
-     - 2.20, 2.68
-     - 2.06, 2.52
-     - 2.01, 2.40
-     - 2.37, 2.95
-     - 2.35, 2.87
+     - 2.18, 2.66
+     - 2.08, 2.46
+     - 2.02, 2.31
+     - 2.39, 3.15
+     - 2.35, 2.90
+     - 2.05, 2.38
    * - Net base current at P1dB, top step (mA)
-     - 0.08, 0.60
-     - 0.09, 0.66
-     - 0.19, 1.19
-     - 0.03, 0.21
-     - 0.05, 0.53
+     - 0.09, 0.73
+     - 0.11, 0.74
+     - 0.22, 1.11
+     - 0.02, 0.29
+     - 0.04, 0.68
+     - 0.24, 1.12
    * - Least driver current at P1dB, top step (mA)
-     - 1.82, 1.70
-     - 1.52, 1.52
-     - 1.52, 1.76
-     - 2.26, 1.71
-     - 2.09, 1.89
+     - 1.82, 1.93
+     - 1.56, 1.61
+     - 1.56, 1.65
+     - 2.23, 2.38
+     - 2.05, 2.17
+     - 1.77, 1.89
    * - Stage current drift over the top step (%)
-     - -4.3
-     - -3.2
+     - +0.3
      - +1.3
-     - -11.3
-     - -5.1
-   * - Largest rail drift in a measured window (mV)
-     - -2.17
-     - -2.24
-     - -1.44
-     - -2.52
-     - +6.73
+     - +0.4
+     - -0.1
+     - +0.1
+     - -1.7
+   * - Largest rail drift in a measured window of the staircase, over the top step (mV)
+     - 0.17, -0.01
+     - 0.10, -0.01
+     - 0.23, 0.02
+     - 0.09, 0.02
+     - 0.28, 0.00
+     - 0.19, 0.00
 
+The figures are stage A's from the CI run of the README (extracted stage); stage B reads the same.
 The driver sources current at every step of every corner, and no corner reverses the net base
-current. Two review criteria are not met. The stage current falls by 11.3% over the held top step
-at fast_cold, against the 10% that R4 allows (it falls, so it is not the runaway R4 guards against).
-The rail still moves by 1.4 to 6.7 mV across a 10 ns measured window, against the 0.5 mV of R7.
-At four corners the largest move is in the first fine step, right after the last 3 dB step, and the
-fine steps near P1dB move by 0.2 to 1.5 mV. At fast_hot the rail still rises by 6.7 mV in the last
-10 ns of the top step. With every step but the top one twice as long (``runs/step_length.txt``)
-P1dB moves by -0.003 dB at slow_hot and -0.012 dB at fast_hot, and the largest drift at slow_hot
-falls to 0.49 mV, so the steps are long enough for P1dB but not for the rail criterion.
+current. Both review criteria on the staircase are met: the stage current moves by at most 1.7%
+over the held top step (R4 allows 10%), and the rail by at most 0.28 mV across a measured window
+(R7 allows 0.5 mV). An earlier cut fell by up to 22% over the top step and moved the rail by up to
+12.8 mV, because the replica rectified the bases' RF on BFEED, VDD carried RF into the reference,
+and the reference's own loop rang for about 150 ns after each step (design notes, "Base rail drift
+in compression"). The collector now peaks at 3.15 V at the top step at fast_cold, where the current
+no longer sags; no locked row judges it.

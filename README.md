@@ -24,44 +24,49 @@ near 6 dB. Coils are a lumped model with Q = 15 at 5.2 GHz and stay outside the 
 
 ## Results
 
-Every amplifier figure below is from one `.ci/run` on a clean clone of commit 5b738bc (the CI run,
-2026-12-23, 36.3 minutes on 8 cores), which ended SIGNOFF OPEN
-for `combined_pa` and SIGNOFF PASS for `pa_stage`. In it `pa_stage` is the extracted layout
-(capacitance only, with the drawn straps as stated elements) and every other block is the
-schematic with estimated wire loads. "Worst corner" covers the five locked corners and the kept
-crossing slow_bcs_hot, and the mismatch rows are eight samples at tt. The rows and review criteria
-still open are in `signoff/pending`.
+Every amplifier figure below is from one `.ci/run` on a clean clone of commit 76f341e (the CI run,
+2026-12-23, 21.7 minutes on 8 cores), which ended SIGNOFF OPEN for `combined_pa` and SIGNOFF PASS
+for `pa_stage`. In it `pa_stage` is the extracted layout (capacitance only, with the drawn straps as
+stated elements) and every other block is the schematic with estimated wire loads. "Worst corner"
+covers the five locked corners and the kept crossing slow_bcs_hot, and the mismatch rows are eight
+samples at tt. The rows and items still open are in `signoff/pending`.
 
 | Figure | Bench | At tt | Worst corner | Limit |
 |---|---|---|---|---|
-| Gain at 5.2 GHz, -10 dBm in | main | 13.18 dB | 11.72 dB, slow_hot | at least 9 dB |
-| Small-signal gain, 5.15 to 5.35 GHz | sparams | | 11.42 dB, slow_hot | at least 9 dB |
-| S11, 5.15 to 5.35 GHz | sparams | | -14.5 dB, slow_bcs_hot | at most -10 dB |
-| S22, 5.15 to 5.35 GHz | sparams | | -12.0 dB, fast_cold | at most -6 dB |
-| Least K, 1 to 20 GHz, each branch state | stability | | 1.174, fast_cold | above 1 |
-| Greatest \|delta\|, 1 to 20 GHz | stability | | 0.842, fast_cold | below 1 |
-| Output P1dB, 5.2 GHz | compression | 15.39 dBm | 14.14 dBm, slow_hot | at least 13 dBm |
-| PAE at P1dB | compression | 27.3% | 22.1%, slow_hot | at least 12% |
-| DC power | dc | 123.9 mW | (typical only) | at most 170 mW |
-| Collector current of each stage, -10 dBm in | main | 49.0 mA | 44.6 to 53.1 mA over the corners | (plan: 50 mA, within 12%) |
-| Output drop with one branch disabled, 0 dBm in | testmode | | 5.20 to 7.29 dB over the corners | 4.5 to 7.5 dB |
-| The same under mismatch, 8 samples | testmode | | 6.02 to 6.49 dB | 4.5 to 7.5 dB |
-| Detector drop with one branch disabled | testmode | | 48.1%, fast_cold | at least 30% |
-| Start-up after a 1 us or 10 ns supply ramp | startup | 0.36 us | 0.59 us, slow_cold | at most 5 us |
-| Base-loop phase margin | bias_loop | | 54.2 deg, fast_cold | at least 45 deg |
-| Stage gain, one branch alone (`pa_stage`) | stage | 14.17 dB | 13.17 dB, slow_hot | at least 11.5 dB |
+| Gain at 5.2 GHz, -10 dBm in | main | 13.01 dB | 11.47 dB, slow_hot | at least 9 dB |
+| Small-signal gain, 5.15 to 5.35 GHz | sparams | 12.82 dB | 11.17 dB, slow_hot | at least 9 dB |
+| S11, 5.15 to 5.35 GHz | sparams | -19.1 dB | -15.1 dB, slow_bcs_hot | at most -10 dB |
+| S22, 5.15 to 5.35 GHz | sparams | -14.5 dB | -11.8 dB, fast_cold | at most -6 dB |
+| Least K, 1 to 20 GHz, each branch state | stability | 1.324 | 1.228, fast_cold | above 1 |
+| Greatest \|delta\|, 1 to 20 GHz | stability | 0.753 | 0.799, fast_cold | below 1 |
+| Output P1dB, 5.2 GHz | compression | 15.64 dBm | 14.24 dBm, slow_hot | at least 13 dBm |
+| PAE at P1dB | compression | 26.0% | 20.7%, slow_hot | at least 12% |
+| DC power | dc | 125.7 mW | (typical only) | at most 170 mW |
+| Collector current of each stage, -10 dBm in | main | 49.2 mA | 44.4 to 54.0 mA over the corners | (plan: 50 mA, within 12%) |
+| Output drop with one branch disabled, 0 dBm in | testmode | | 5.33 to 7.39 dB over the corners | 4.5 to 7.5 dB |
+| The same under mismatch, 8 samples | testmode | | 6.20 to 6.59 dB | 4.5 to 7.5 dB |
+| Detector drop with one branch disabled | testmode | | 49.2%, fast_cold | at least 30% |
+| Start-up after a 1 us or 10 ns supply ramp | startup | 0.08 us | 0.53 us, slow_cold | at most 5 us |
+| Base-loop phase margin | bias_loop | 55.8 deg | 48.3 deg, fast_cold | at least 45 deg |
+| Stage gain, one branch alone (`pa_stage`) | stage | 14.45 dB | 13.42 dB, slow_hot | at least 11.5 dB |
 
-Blank "At tt" cells were not read from that run. The least margin of any row is the output drop with
-one branch disabled at slow_cold (0.21 dB below its upper bound). The stage-gain figures are from
-`runs/stage_extracted.txt` (extracted) and agree with the CI run's PASS. A `compression` run took
-about 25 CPU-minutes on the extracted stage in that run, so the whole CI run was over its 30-minute
-aim (design notes, "Compression bench over its time budget"). With the bias devices since redrawn
-in wide fingers it takes about 17 CPU-minutes at tt (`runs/bias_fingers.txt`), still over the
-8 we aim for.
+Blank "At tt" cells were not read from that run. The least margin of any row is the output drop
+with one branch disabled at slow_cold, 0.11 dB below its upper bound. The "At tt" figures of
+sparams, stability, startup and bias_loop are from `signoff sim` runs on the same commit's
+netlists (build/signoff/check_short), which printed the same worst-corner figures as the CI run.
+
+The review criteria on the compression staircase hold at every corner in that run (extracted
+stage): the stage current moves by at most 1.7% over the 100 ns hold at 11 dBm (slow_bcs_hot, R4
+asks 10%), and the base rail by at most 0.28 mV across a measured 10 ns window (fast_hot, R7 asks
+0.5 mV). The collector peaks at 3.15 V at that step at fast_cold, and the driver keeps sourcing at
+least 1.6 mA. Every log of the amplifier's benches, mismatch samples included, is free of the
+thermal NaN line, gmin stepping and the transient fallback. A `compression` run takes about 8.5
+CPU-minutes at tt; in the CI run, with fourteen runs sharing 8 cores, the slowest took 17 minutes
+of wall time and the slowest `testmode` run 5.
 
 The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic) fed the stage
 through the coil model's 1.1 nH choke from an ideal 200 uA bias and gave 12.5 dBm at 15 to 18 ohm.
-With both stages, the dividers and the reference, the whole amplifier reaches 14.14 dBm there in
+With both stages, the dividers and the reference, the whole amplifier reaches 14.24 dBm there in
 the CI run above.
 
 In simulation each stage's array runs hotter than its replica, because the kit keeps the thermal
@@ -108,9 +113,10 @@ its reference cycled after the 10 ns ramp at fast_wcs_cold.
 KLayout PCells and draws every wire by coordinates. `make layout` writes `build/layout/pa_stage.gds`.
 The eight Nx = 10 devices stand in a row at an 11 um pitch, turned a quarter so that the emitter
 fingers run up each column, with the replica at the centre. The array's feed resistors join on a
-Metal3 bus above the row (BFEED). The replica's feed resistor hangs from BDRIVE instead, through a
-Metal3 run that goes down beside the replica and under the emitter tree to the BDRIVE track, clear
-of the IN bus and the collector stacks. The collector tree on TopMetal2 and the emitter return tree
+Metal3 bus above the row (BFEED). The replica's feed resistor comes out instead as its own port,
+BSENSE, which the top level joins to BDRIVE. Its Metal3 run goes down beside the replica and under
+the emitter tree to the end of the BDRIVE track, where the BSENSE label sits, clear of the IN bus
+and the collector stacks. The collector tree on TopMetal2 and the emitter return tree
 on TopMetal1 are binary trees fed from the middle (OUT and VSS), so every device
 sees the same strap. The rail capacitors sit two by two under the emitter tree and the bias devices at
 the right-hand end. Every drawn MOS finger becomes its own instance in the extracted netlist, so the
