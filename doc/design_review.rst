@@ -211,9 +211,11 @@ under ``runs/`` is named.
      - Eight 300 ohm feeds to a rail that is an RF ground put 37.5 ohm across the bases and cost
        1.4 to 1.9 dB.
      - The 20 pF rail capacitor sits on BDRIVE, and a 6 nH coil joins BDRIVE to BFEED in the top
-       level and in the stage bench.
-     - ``sparams`` at slow_hot (12.13 dB); ``bias_loop`` with the coil (phase margin 70.7 deg at
-       tt, 75.7 deg at slow_hot, 55.8 deg at fast_cold).
+       level and in the stage bench. The replica's feed hangs from BDRIVE through its own port
+       (BSENSE), because BFEED carries the bases' RF.
+     - ``sparams`` at slow_hot (11.17 dB with the extracted stage, CI run of the README);
+       ``bias_loop`` with the coil, its probe between BDRIVEA and BSENSEA (phase margin 55.8 deg at
+       tt, 48.3 deg at fast_cold, 50.1 to 59.5 deg at the other corners, same run).
    * - V8
      - serious
      - The PMOS driver only sources, and the 250 uA sink was a quarter of the 1.1 mA a stage that
