@@ -144,15 +144,29 @@ Splitter fault not caught by S11
    slow_bcs_cold). We keep the fault as it is, a listed miss in ``signoff/pending``, rather than
    make the fault larger than the slip it stands for.
 
-Base rail still moving in the measured windows
-   With the rail capacitor on BDRIVE, the 6 nH rail choke and 300 ohm feeds, the rail moves by 1.4
-   to 2.5 mV across a measured 10 ns window at every corner (6.7 mV in the top step at fast_hot),
-   against the 0.5 mV the review asked for, and over the 100 ns top step the stage current falls by
-   up to 11.3% (fast_cold). The rail settles with a tail of roughly 20 ns, far slower than the bias
-   loop (crossover 58 to 221 MHz) or the 5.5 ns thermal time of an array device, and we have not
-   found its cause yet. The driver keeps sourcing 1.5 mA or more throughout, so this is not the rail
-   charge-up of a source-only driver. Steps twice as long move P1dB by 0.012 dB at most
-   (``runs/step_length.txt``), so P1dB is settled even where the rail is not. This stays open.
+Base rail drift in compression
+   With the rail capacitor on BDRIVE and the 6 nH rail choke, the base rail kept moving across the
+   measured windows of ``compression`` (10.4 mV at fast_cold in the CI run of 5b738bc, extracted),
+   and the stage current fell by 21.9% over the 100 ns hold at fast_cold. Three faults added up.
+
+   - The replica's feed resistor RFR hung from BFEED, which carries the bases' RF through the eight
+     feeds once the rail capacitor sits behind the choke. The replica rectified it and the loop
+     pulled the rail down. RFR now hangs from its own port BSENSE, which the top level joins to
+     BDRIVE. That alone took the fast_cold drift from -28.8% to -14.1% on the extracted stage
+     (``runs/replica_feed.txt``).
+   - VDD had no decoupling on the die, so through its 0.5 nH lead it carried a few hundred mV of RF
+     at the top steps, and the reference core rectified it. ``pa_reference`` now holds 10 pF plain
+     and 30 pF behind 4 ohm of rsil from VDD to VSS, which damps the lead resonance near 1.3 GHz.
+   - The reference's own loop had only 18 to 35 degrees of phase margin, so it rang for about 150 ns
+     after every kick through the drains of its output mirrors. The core now runs at eight times its
+     current (54 uA PTAT at tt) with 8 pF and 1.9 kohm of compensation, its resistors trimmed so that
+     IA stays within 2% of its old value, and the start-up injector grown with it. The stage loop's
+     zero capacitor CZ went from 2 to 1 pF, which shortened a 4 ns tail at slow_hot.
+
+   The last two were found in single schematic runs that were not kept. In the CI run of the README
+   (76f341e, extracted stage) the stage current moves by at most 1.7% over the hold and the rail by
+   at most 0.28 mV across a measured window at every corner. PAE at P1dB fell by about 1.4 points at
+   slow_hot (22.1 to 20.7%), because the bias no longer sags with drive and the reference draws more.
 
 Reference and detector
 ----------------------
