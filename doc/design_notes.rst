@@ -179,7 +179,9 @@ Start-up released too early
 Reference loop oscillated
    The core has two high-impedance nodes. With only gate capacitance it relaxed with a 2.7 us period.
    Miller capacitors of 1 to 4 pF alone still oscillated, and 10 pF to VDD was stable but slow to
-   start. 2 pF with 22 kohm in series is stable at all five corners (7.9 kohm still rang at fast_hot).
+   start. 2 pF with 22 kohm in series was stable at all five corners (7.9 kohm still rang at
+   fast_hot), but with 18 to 35 degrees of margin it rang for 150 ns after every kick. The core now
+   runs at eight times that current with 8 pF and 1.9 kohm (see "Base rail drift in compression").
 
 Start-up injector too strong for a fast supply ramp
    With both supplies ramped in 10 ns, the 1 um by 0.5 um injector drove the base node of the core
@@ -188,8 +190,10 @@ Start-up injector too strong for a fast supply ramp
    again. The core cycled with a 22 ns period and VCC drew about 9 mA
    (``signoff sim signoff/combined_pa.toml startup --corner fast_cold``, and fast_wcs_cold in the
    first crossings run). In start-up decks run outside signoff (not kept), an injector of W/L 0.15
-   left slow_cold stalled at 11 mA. The injector is now 0.5 um by 1 um, and the core starts after
-   both ramps at every corner and crossing.
+   left slow_cold stalled at 11 mA. The injector became 0.5 um by 1 um. With the core at eight
+   times its current it is now 4 um by 1 um, the same strength against the core, and the core
+   starts after both ramps at the six corners of the CI run of the README. The crossings have not
+   been rerun since.
 
 Start-up bench without the rail choke
    The start-up bench joined BDRIVE to BFEED directly, so the 6 nH rail choke of the top level was
