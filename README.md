@@ -91,18 +91,18 @@ corner covers, and `compression` runs at fast_hot_low, where fast bipolars meet 
 | fast_wcs_cold | ff | bcs | wcs | -20 C | 1.26 V |
 | fast_wcs_hot | ff | bcs | wcs | 85 C | 1.26 V |
 
-slow_bcs_hot is kept as a corner of `signoff/combined_pa.toml`, so CI runs every bench there. As a
-crossing (`runs/crossings.txt` on commit f2e2dc1, and `compression` by `signoff sim`) it met every
-row, with a P1dB of 14.8 dBm and a test-mode drop of 5.01 dB. `make crossings` runs the other four.
+slow_bcs_hot is kept as a corner of `signoff/combined_pa.toml`, so CI runs every bench there, and
+`make crossings` runs the other four.
 
-The recorded run met every row at every crossing. Its least test-mode drop is 5.01 dB
-(fast_hot_low and slow_bcs_cold), and the start-up settles within 1.36 us. In that run every bench
-but `startup` reached its operating point by gmin stepping after the thermal NaN, and at
-slow_bcs_cold `dc`, `sparams` and `stability` only by the transient fallback. The benches now
-start from `benches/operating_point.inc` (`make operating_point`), and every short bench converges
-directly at the six corners and the four other crossings, with every row met
-(`runs/operating_point.txt` with the extracted stage, `runs/operating_point_schematic.txt` on the
-schematic; design notes, "Operating point needed gmin stepping").
+The recorded run (`runs/crossings.txt`, commit 34cab0f, pa_stage extracted) met every row at every
+crossing, and all 29 of its runs reached their operating point directly. The test-mode drop lies
+between 5.38 dB (fast_hot_low) and 7.30 dB (fast_wcs_cold), the least K is 1.229 (slow_bcs_cold),
+the least phase margin 49.5 deg (fast_hot_low), P1dB at fast_hot_low is 15.06 dBm, and the start-up
+settles within 2.09 us (slow_bcs_cold). Earlier runs of the first cut needed gmin stepping or the
+transient fallback there, before the benches started from `benches/operating_point.inc` (design
+notes, "Operating point needed gmin stepping"). `runs/operating_point.txt` and
+`runs/operating_point_schematic.txt` hold the same short benches at the six corners and the four
+crossings from before the rail fixes, every run converging directly.
 An earlier run, before the isolation resistors were raised and the start-up injector was weakened
 (commit 043a465, not kept), missed the test-mode drop at three crossings (3.79 to 3.95 dB), and
 its reference cycled after the 10 ns ramp at fast_wcs_cold.
