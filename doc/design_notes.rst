@@ -108,9 +108,11 @@ Damping at the input for K near 20 GHz
    came out from under C3 and 1 ohm went in series with RFOUT, which lifted the least K to 1.237 and
    the slow_hot gain from 11.42 to 11.72 dB, but took the test-mode drop at slow_cold from 7.29 to
    7.45 dB, 0.05 dB inside its bound. That was undone. A 2 ohm rsil (16 x 3.2 um) in series with
-   RFIN leaves the output alone and moves the drop at slow_cold only to 7.34 dB: the least K is 1.240 (fast_cold, both on) and the
-   slow_hot gain falls from 11.42 to 11.18 dB (single runs of ``signoff sim`` on the extracted stage,
-   every corner, before the MOS fingers were redrawn). 1 ohm gave K 1.202 and 11.31 dB.
+   RFIN leaves the output alone and moves the drop at slow_cold only to 7.34 dB. The least K is
+   1.240 (fast_cold, both on) and the slow_hot gain falls from 11.42 to 11.18 dB (single runs of
+   ``signoff sim`` on the extracted stage, every corner, before the MOS fingers were redrawn). 1 ohm
+   gave K 1.202 and 11.31 dB. In the CI run of the README, with the later bias changes, the least K
+   is 1.228 and the test-mode drop at slow_cold 7.39 dB.
 
 Test-mode drop with a reflecting disabled stage
    With isolation resistors of 2 Z2 the drop with one stage disabled was 4.39 dB at tt and 3.73 dB

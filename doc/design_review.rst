@@ -245,7 +245,7 @@ under ``runs/`` is named.
        2.0 GHz (fast_cold, both stages on). A 0.5 ohm rsil under the combiner's output
        capacitor and 2 ohm in series with RFIN add loss near 20 GHz.
      - ``stability`` at every corner; ``runs/stability_sweep.txt``. With the stage extracted the
-       least K is 1.240 (fast_cold, 20 GHz), above the 1.2 we aimed for (CI run in the README).
+       least K is 1.228 (fast_cold, 20 GHz), above the 1.2 we aimed for (CI run in the README).
    * - V11
      - low
      - The plan's self-heating figures had the wrong sign. The array heats more than its replica,
