@@ -179,6 +179,12 @@ The tests, which CI runs (`.ci/run`) after installing what they use:
 every configuration in `signoff/`. The design runs that sized the first cut are `make design`, and
 their results are in `runs/`.
 
+Every bench but `startup` starts from `benches/operating_point.inc` and the stage bench from
+`benches/stage_operating_point.inc`, nodesets of the slow_cold operating point. When the bias
+network changes they must be written again:
+
+    make operating_point
+
 ## Sign-off
 
 `signoff` is the sign-off tool this project needs (installed on the machines, `signoff help`). A
