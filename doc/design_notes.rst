@@ -21,7 +21,10 @@ Loop bench lost its loop when the replica feed moved
    as its load. On the bench of ``signoff sim`` with the extracted stage the phase margin is 48.3 deg
    at fast_cold and 50.1 to 59.5 deg at the other corners, with a DC loop gain of 19.7 to 25.3 dB.
    At the earlier probe place, where the loop still ran through the rail choke, BFEED and the
-   replica's feed, the DC loop gain read 52.6 dB at tt.
+   replica's feed, the DC loop gain read 52.6 dB at tt. The break at BSENSE leaves closed the weaker
+   path through the array, the emitter strap and the replica's emitter. A break at the driver
+   output, between RSNS and BDRIVE, would cut every path, but it takes one more port of
+   ``pa_stage`` and is not in the bench yet.
 
 Too much stage gain, K below 1
    Small ballast (1.75 ohm), 250 ohm feedback and small base resistors gave 20 dB of gain, an input of
