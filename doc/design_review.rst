@@ -75,8 +75,8 @@ now.
        10 ns measured.
      - ``bias_loop`` at every corner (exists); ``design/step_length.py`` reruns ``compression``
        with every step twice as long at slow_hot and fast_hot (exists, ``runs/step_length.txt``:
-       P1dB moves by -0.003 and -0.012 dB, schematic, before the rail fixes and not run since). In the
-       CI run of the README the rail moves by at most 0.28 mV across a measured window (fast_hot).
+       P1dB moves by -0.001 and 0.000 dB, schematic, on the final circuit). In the CI run of the
+       README the rail moves by at most 0.28 mV across a measured window (fast_hot).
    * - R8
      - moderate
      - Separate collector pins are joined at DC through the chokes, arms and isolation resistor, so
