@@ -72,8 +72,8 @@ def value(node, volts):
     return f"{volts:.3f}"
 
 
-def nodesets(nodes, values):
-    return [f".nodeset v({node})={value(node, values[node])}" for node in nodes]
+def nodesets(nodes, values, rename=None):
+    return [f".nodeset v({(rename or {}).get(node, node)})={value(node, values[node])}" for node in nodes]
 
 
 def switched(stage, nodes, on, off):
@@ -107,22 +107,22 @@ def main():
     with open(RESULT, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
-    # The stage bench holds one stage and a copy of the reference at its top level.
-    def stage_name(node):
-        return node.replace(f"{CORE}.xstagea.", "xdut.").replace(f"{CORE}.ia", "ibias")
-
+    # The stage bench holds stage A and a copy of the reference at its top level.
+    reference = [f"{CORE}.xreference.{n}" for n in REFERENCE]
+    stage = stage_nodes("a")
+    rename = {node: node.replace(f"{CORE}.", "", 1) for node in reference}
+    rename |= {node: node.replace(f"{CORE}.xstagea.", "xdut.", 1) for node in stage}
+    rename[f"{CORE}.ia"] = "ibias"
     stage_lines = [
         f"* Starting guess of the stage bench, written by design/{os.path.basename(__file__)} from stage A",
         f"* of the amplifier at {CORNER} with the bases {1000 * BASE_MARGIN:.0f} mV higher; do not edit.",
         "",
         "* reference core",
-        *nodesets([f"{CORE}.xreference.{n}" for n in REFERENCE], on),
+        *nodesets(reference, on, rename),
         "",
         "* stage: bias input, bases and thermal nodes",
-        *nodesets(stage_nodes("a"), on),
+        *nodesets(stage, on, rename),
     ]
-    stage_lines = [line.replace(f"{CORE}.xreference.", "xreference.") for line in stage_lines]
-    stage_lines = [stage_name(line) if line.startswith(".nodeset") else line for line in stage_lines]
     with open(STAGE_RESULT, "w") as handle:
         handle.write("\n".join(stage_lines) + "\n")
     for name, (_, icc_ma) in states.items():

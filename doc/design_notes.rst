@@ -9,7 +9,7 @@ Stage and bias
 Double-integrator bias loop
    With the replica collector left at high impedance, that node and the rail capacitor were two
    integrators and the loop had no phase margin. A plain resistor on the node would have stolen
-   IBIAS. A series R-C (2.05 kohm, 2 pF) on the replica collector keeps the DC current exact and is
+   IBIAS. A series R-C (2.05 kohm, 2 pF, now 1 pF) on the replica collector keeps the DC current exact and is
    resistive near crossover, which gives 56 to 74 degrees in the stage fixture.
 
 Loop bench lost its loop when the replica feed moved
