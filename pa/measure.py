@@ -52,6 +52,49 @@ def read_wrdata(path, names, complex_values=False):
     return columns
 
 
+def read_vectors(path, names):
+    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    The header names the scale first and then each vector; a complex vector
+    has two columns under its name (real, imaginary). Returns 'x' for the
+    scale and one array for each of names.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file; the simulation did not write it")
+    with open(path) as handle:
+        lines = [line for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    if not header or header[0].lower() not in ("time", "frequency", "v-sweep", "i-sweep", "temp-sweep", "res-sweep"):
+        raise MeasureError(f"{path}: no scale in the header line (set wr_vecnames and wr_singlescale)")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
+        if len(values) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(values)} columns under a header of {len(header)}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} rows of data, too few to measure")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    columns = {"x": table[:, 0]}
+    for name in names:
+        places = [index for index, label in enumerate(header) if label.lower() == name.lower()]
+        if len(places) == 1:
+            columns[name] = table[:, places[0]]
+        elif len(places) == 2 and places[1] == places[0] + 1:
+            columns[name] = table[:, places[0]] + 1j * table[:, places[1]]
+        else:
+            raise MeasureError(f"{path}: {len(places)} columns named {name} in the header")
+    return columns
+
+
 # Tones
 
 def phasor(time, signal, frequency, start, stop):
