@@ -1,0 +1,140 @@
+Design of the combined 5.2 GHz power amplifier
+==============================================
+
+The amplifier splits the 50 ohm input in a Wilkinson divider, amplifies each half in a class-A
+common-emitter stage of npn13G2 devices, and adds the two halves again in a second Wilkinson divider
+that brings the 18 ohm collector load back up to 50 ohm. A self-biased reference feeds each stage's
+bias loop, and a small envelope detector on the output tells the system how much power goes out.
+Either stage can be switched off by its disable pin, which is how a tester checks one half at a time.
+
+.. code-block:: text
+
+                VDD                                        VCC
+                 |                                          |
+           pa_reference --IA--> bias loop A (DISA)    collector_feed
+                 |      --IB--> bias loop B (DISB)     (two 1.1 nH chokes)
+                 |                   |        |             |     |
+   RFIN --> wilkinson_split --> pa_stage A ---+-------------+     |
+   50 ohm     50 : 22 ohm  \--> pa_stage B ---------------------- +--> wilkinson_combine --> RFOUT
+                                                                        18 : 50 ohm      |   50 ohm
+                                                                                    pa_detector
+                                                                                    VDET, VREF
+
+Every figure in this document is from the CI run named in the README section Results (pa_stage
+extracted, the other blocks schematic) unless another run is named.
+
+Dividers
+--------
+
+A Wilkinson divider joins one port of impedance Z1 to two ports of impedance Z2. Each arm is a
+quarter-wave line that must turn 2 Z1 (each arm carries half the power) into Z2, so its impedance is
+the geometric mean::
+
+    Z0 = sqrt(2 Z1 Z2)
+
+A quarter-wave line at 5.2 GHz would be several millimetres long, so each arm is a lumped C-L-C pi
+section with the same Z0 and 90 degrees of phase at the centre frequency::
+
+    L = Z0 / w        C = 1 / (w Z0)     (each end)
+
+For the combiner, Z1 = 50 ohm and Z2 = 18 ohm, the collector load found by load-pull at slow_hot
+(runs/loadpull_slow_hot.txt). That gives Z0 = 42.4 ohm, so at 5.25 GHz (w = 3.30e10 rad/s) the arm
+wants L = 1.29 nH and C = 0.72 pF at each end. The drawn coil is 1.27 nH. The capacitors at the
+branch side also carry the 0.65 pF that cancels the 1.1 nH collector choke, less the stage's own
+output capacitance, and the capacitors at the 50 ohm side of both arms are merged into one.
+
+For the splitter, the stage port is 22 ohm, so Z0 = sqrt(2 x 50 x 22) = 47 ohm. Its branch-side
+capacitors shrink to 0.2 pF because the stage input already has about 0.9 pF, and the stabiliser
+sits at each branch port (below). The end capacitors of both dividers are cap_cmim, whose 10% corner
+moves the centre frequency by 5%, so the arms are centred at 5.25 GHz.
+
+In a textbook Wilkinson the isolation resistor is 2 Z2. We use more (120 ohm in the splitter, 60
+ohm in the combiner) because a disabled stage is no matched load: it reflects most of what reaches
+it. With 2 Z2 the reflected power was partly sent on into the other branch, which then gained 1 to
+2 dB, and the output dropped by only 3.7 dB in test mode at fast_cold. With the larger resistors the
+drop with one branch off stays between 5.33 and 7.39 dB over the corners. Most of the dividers'
+loss beyond the ideal 3 dB split is in the coils, whose Q is 15.
+
+Stage
+-----
+
+Each stage is eight Nx = 10 npn13G2 devices (80 emitter units) at 50 mA in all. The load line is
+set at slow_hot and 1.14 V, where the collector can swing only about 0.74 V. The combiner presents
+18 ohm, so a stage delivers about 15 mW there.
+
+A class-A collector is nearly a current source, so without feedback RFOUT would see only a few ohms
+through the combiner. A 384 ohm rppd from collector to base, with a 2 pF DC block, sets the stage's
+output resistance near the combiner's 18 ohm port and fixes the gain by a resistor ratio, which keeps
+its spread over the corners near 2 dB (13.4 to 15.3 dB for the drawn stage between its ports). Each
+device has its own 8 ohm rsil emitter ballast and a 111 ohm series base resistor. Both damp the
+stage at high frequency, and the ballast shares the current evenly between the devices.
+
+Without further damping K falls to 1.01 near 2 GHz at fast_cold. A series R-L-C shunt (19 ohm,
+3.3 nH, 1.92 pF) at each splitter output resonates there and takes almost nothing at 5.2 GHz
+(about 0.15 dB). An R-C shunt could not do this, since the real part of its admittance never falls
+with frequency. A 2 ohm rsil in series with RFIN adds loss near 20 GHz, where the dividers' passive
+path is nearly lossless. With both, the least Rollett K over 1 to 20 GHz is 1.228 (fast_cold) with
+both branches on or either off.
+
+Emitter and collector straps are drawn as trees fed from the middle, so every device sees the same
+strap. Extraction is capacitance only, so their resistance and inductance (0.19 ohm and 24 pH for
+the emitter tree) come back as elements in the ground return include. This matters: 25 pH of ground
+is 0.8 ohm at 5.2 GHz against the array's 1.9 ohm of emitter resistance.
+
+Bias loop
+---------
+
+The base rail must look like a low impedance in both directions, so the collector can swing past
+the open-base breakdown (1.6 V). An emitter follower would need two Vbe of supply, which 1.14 V
+cannot give, so the rail is driven by a low-voltage loop. A replica unit (one Nx = 1 device, like one
+of the array's 80 units) takes the reference current IBIAS, 200 uA at tt. Its collector drives an
+NMOS whose drain current a PMOS mirror returns to the base rail (BDRIVE). The loop settles where the
+replica carries exactly IBIAS, so the array carries about 250 times that.
+
+Past P1dB the array's avalanche current flows out of the base, and a PMOS can only source. A
+standing sink of 1.35 to 2.22 mA over the corners keeps the driver conducting at the 11 dBm step of
+the compression bench. The 20 pF rail capacitor on BDRIVE is the loop's dominant pole, and a series
+R-C (2 kohm, 1 pF) on the replica collector puts a zero near the crossover. The phase margin is
+48.3 deg at fast_cold and up to 59.5 deg at the other corners.
+
+BDRIVE reaches the eight base feeds (300 ohm rppd each) through a 6 nH coil outside the cell, so at
+5.2 GHz the rail capacitor does not load the bases. The replica's own feed hangs from BSENSE, which
+the top level joins to BDRIVE, so the replica's base sees none of the array's RF. A high level on DIS diverts IBIAS, starves
+the driver and grounds the rail.
+
+Reference
+---------
+
+``pa_reference`` adds a PTAT current (delta-Vbe of an 8:1 pair over 1.05 kohm) to a CTAT one (Vbe
+over 7.4 kohm), so the sum is flat in temperature and follows only the rppd corner. PMOS mirrors
+give IA, IB and the detector's IDET. The core is self-biased, so a small injector (M14) pulls the
+base node up until the PTAT branch conducts, and then turns off. An 8 pF Miller capacitor with a
+1.9 kohm nulling resistor keeps the core loop well damped. The stage current stays between 44.4 and
+54.0 mA over the corners.
+
+Detector
+--------
+
+About 25 fF couples RFOUT into a capacitive divider of about 0.4 at the base of an npn emitter
+follower, biased just below conduction. Its emitter charges a 0.3 pF hold capacitor against a 4 uA
+sink, so VDET follows the peak of the RF. A replica follower with no RF gives VREF, and the level
+VDET minus VREF cancels the Vbe and its temperature drift. The coupling loads RFOUT by a few
+thousandths of a dB. With one branch disabled the detector level falls by 49.2% or more.
+
+Test mode
+---------
+
+A tester drives 0 dBm at 5.2 GHz, raises DISA, and reads the VCC current, the output power and the
+detector level, then does the same with DISB. With one half off the output drops by 4.5 to 7.5 dB
+(about 6 dB for the lost half, more or less for what the disabled stage reflects), and a failed half
+shows as a drop far outside that window. The datasheet gives the step-by-step recipe with expected
+values and limits.
+
+Behavioural model
+-----------------
+
+The model in ``model/`` predicts the whole amplifier from its blocks, all simulated at the same
+corner by the ``model`` bench: one stage between its divider port impedances (AM-AM and AM-PM from
+a 5.2 GHz staircase), the dividers' S-parameters and the detector law. The bench compares the
+predicted P1dB with the amplifier's own staircase and passes a 64-QAM OFDM burst through the model
+for its EVM.
