@@ -22,6 +22,9 @@ is needed. The splitter goes from 50 ohm to the stage inputs (about 22 ohm) and 
 splitter, 60 ohm in the combiner), because a disabled stage reflects and the test-mode drop must stay
 near 6 dB. Coils are a lumped model with Q = 15 at 5.2 GHz and stay outside the drawn core.
 
+There is no clocked logic in this IP. The disable pins drive static switches inside each stage, so
+there is no RTL and no digital (OpenROAD) flow. `doc/design.rst` explains the design.
+
 ## Results
 
 Every amplifier figure below is from one `.ci/run` on a clean clone of commit 76f341e (the CI run,
