@@ -200,6 +200,17 @@ Start-up injector too strong for a fast supply ramp
    starts after both ramps at the six corners of the CI run of the README. The crossings have not
    been rerun since.
 
+Reference slow to start alone at slow_cold
+   With the injector at 4 um by 1 um, the reference alone (IA and IB held at 0.6 V, VDD ramped in
+   1 us) reached 90% of its current only 5.0 us after the start of the ramp at slow_cold and 1.14 V,
+   and 2.4 us at fast_cold and 1.14 V. In the whole amplifier the start-up bench still settled within
+   0.53 us, and within 2.09 us at the crossing slow_bcs_cold. The injector is now 8 um by 1 um. The
+   reference alone starts within 1.3 us at every corner and supply with the same currents
+   (``runs/reference_corners.txt``), and the amplifier's start-up bench settles within 0.23 us at
+   the six corners and within 0.19 us at the four crossings, with the same supply current after the
+   1 us and the 10 ns ramps, so the core does not cycle (``signoff sim`` of ``startup`` at each
+   corner, and of ``design/crossings.toml`` at each crossing, extracted stage).
+
 Start-up bench without the rail choke
    The start-up bench joined BDRIVE to BFEED directly, so the 6 nH rail choke of the top level was
    missing. It now runs the top level and reads the rails inside it.

@@ -92,12 +92,12 @@ C {devices/lab_pin.sym} 1180 500 0 0 {name=l58 lab=PTAT}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l59 lab=KICK}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l60 lab=VDD}
 T {senses the PTAT current, 6 uA against 1 uA} 1240 540 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1500 500 0 0 {name=M14 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {symbols/lv_pmos.sym} 1500 500 0 0 {name=M14 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l62 lab=KICK}
 C {devices/lab_pin.sym} 1520 530 0 1 {name=l63 lab=BASE}
 C {devices/lab_pin.sym} 1520 500 0 1 {name=l64 lab=VDD}
-T {start-up injection into the base node, W/L 4 to match the core current. With a core at a quarter of this current, W/L 0.5 left the DC solution in the off state} 1540 540 0 0 0.2 0.2 {}
+T {start-up injection into the base node, W/L 8. At W/L 4 the reference alone took 5 us to start at slow_cold and 1.14 V; with a core at a quarter of this current, W/L 0.5 left the DC solution in the off state} 1540 540 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=IA}
