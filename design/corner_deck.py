@@ -64,12 +64,13 @@ def run(bench, corner, folder, netlists=None, params=None):
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck(bench, corner, folder, netlists, params))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    # ngspice's notes on stderr land in the middle of printed lines when both share a file
+    with open(os.path.join(folder, "run.log"), "w") as log, open(os.path.join(folder, "run.err"), "w") as err:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=err,
                                 env=env).returncode
-    text = open(os.path.join(folder, "run.log")).read()
+    text = open(os.path.join(folder, "run.log")).read() + open(os.path.join(folder, "run.err")).read()
     if status != 0 or "error" in text.lower():
-        return f"ngspice failed (exit {status}), see {folder}/run.log"
+        return f"ngspice failed (exit {status}), see {folder}/run.log and run.err"
     return None
 
 
