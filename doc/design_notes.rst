@@ -195,10 +195,9 @@ Start-up injector too strong for a fast supply ramp
    again. The core cycled with a 22 ns period and VCC drew about 9 mA
    (``signoff sim signoff/combined_pa.toml startup --corner fast_cold``, and fast_wcs_cold in the
    first crossings run). In start-up decks run outside signoff (not kept), an injector of W/L 0.15
-   left slow_cold stalled at 11 mA. The injector became 0.5 um by 1 um. With the core at eight
-   times its current it is now 4 um by 1 um, the same strength against the core, and the core
-   starts after both ramps at the six corners of the CI run of the README. The crossings have not
-   been rerun since.
+   left slow_cold stalled at 11 mA. The injector became 0.5 um by 1 um, and 4 um by 1 um, the same
+   strength against the core, when the core went to eight times its current. It is now 8 um by
+   1 um (see the next note).
 
 Reference slow to start alone at slow_cold
    With the injector at 4 um by 1 um, the reference alone (IA and IB held at 0.6 V, VDD ramped in

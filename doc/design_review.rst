@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with nothing simulated.
-A second reading added the supply-lead case (S1). Each finding below has its failing case, the fix
-that is in the design, and the run that covers it. "Exists" says whether that run is in the project
+Each finding on the plan has its failing case, its severity, the fix that is in the design, and
+the run that covers it. "Exists" says whether that run is in the project
 now.
 
 .. list-table::
@@ -38,7 +37,7 @@ now.
      - serious
      - A constant-gm reference moves the stage current by 0.57 to 1.8 times over the corners.
      - PTAT plus CTAT reference in rppd, self-biased with start-up.
-     - ``design/reference_corners.sp`` (exists, IA within -8.9 to +11.1% of typical); ``dc`` prints
+     - ``design/reference_corners.sp`` (exists, IA within -9.3 to +11.6% of typical); ``dc`` prints
        the VCC current at every corner (exists); ``main`` prints each stage's collector current at
        every corner (exists; 45.8 mA at slow_hot and 53.0 mA at fast_cold against 49.1 mA at tt,
        schematic).
@@ -114,9 +113,8 @@ now.
 Review of the first cut
 -----------------------
 
-The first cut was read again as netlists and benches, with a few single-corner runs, and the revised
-plan by hand calculation only. The rows below are the findings on the stage, the dividers, the
-ground return, the bias start-up, the operating point and the documents. Figures come from the
+The rows below are the findings on the first cut: the stage, the dividers, the ground return, the
+bias start-up, the operating point and the documents. Figures come from the
 schematic (estimated wire loads, nothing drawn yet), from ``signoff sim signoff/combined_pa.toml
 BENCH --corner NAME`` or ``signoff sim signoff/pa_stage.toml stage --corner NAME`` unless a file
 under ``runs/`` is named.
@@ -190,22 +188,24 @@ under ``runs/`` is named.
      - The start-up bench judged settling against each signal's own final value, so a reference
        stuck at 54 uA would pass.
      - The final VCC current must lie in an absolute window of 80 to 120 mA, and a 10 ns supply
-       ramp runs after the 1 us one. The fast ramp found the reference cycling at fast_cold, which
-       a weaker start-up injector mends (design notes).
-     - ``startup`` at the five corners, settled 0.26 to 0.59 us after the slower ramp
-       (``signoff sim``, schematic), and at the crossings (``runs/crossings.txt``);
+       ramp runs after the 1 us one. The fast ramp found the reference cycling at fast_cold with
+       the first injector, which was then weakened; the injector is now 8 um by 1 um (design
+       notes).
+     - ``startup`` at the six corners, settled within 0.23 us after either ramp, and at the four
+       crossings, within 0.19 us, with the same VCC current after both ramps (``signoff sim`` with
+       the extracted stage, design notes "Reference slow to start alone at slow_cold");
        ``tests/test_startup.py`` fails a steady 54 uA state.
    * - V6
      - low
      - The README and these documents said the slow_hot gain had the least margin of any row, that
        the load-pull used an ideal choke, and that the operating point came from a singular first
        step at IBIAS.
-     - The least margin is the test-mode drop at fast_cold, 0.48 dB in the CI run of the README.
+     - The least margin is the test-mode drop at slow_cold, 0.11 dB in the CI run of the README.
        The load-pull fed the stage through the coil model's 1.1 nH choke
        (``runs/loadpull_slow_hot.txt``). The operating-point note follows the logs of
        ``runs/crossings.txt``. The README gives the self-heating offset and the crossings with
        their runs.
-     - Read at the next review.
+     - None: these are documents (README section Results, these notes).
    * - V7
      - serious
      - Eight 300 ohm feeds to a rail that is an RF ground put 37.5 ohm across the bases and cost
