@@ -22,7 +22,8 @@ def deck(bench, corner, folder, netlists=None, params=None):
     netlists maps a cell to replacement netlist text, and params maps a .param of an included
     file to a new value; both are written into the run's folder.
     """
-    row = next(row for row in _toml("combined_pa.limits.toml")["corner"] if row["name"] == corner)
+    rows = _toml("combined_pa.limits.toml")["corner"] + _toml("combined_pa.toml").get("corner", [])
+    row = next(row for row in rows if row["name"] == corner)
     options = _toml("combined_pa.toml")["spice"]["options"]
     lines = [f"* {bench} bench at {corner}",
              f".lib cornerMOSlv.lib mos_{row['process']}", f".lib cornerHBT.lib hbt_{row.get('hbt', 'typ')}",
