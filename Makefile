@@ -76,6 +76,12 @@ operating_point: netlist
 disable_threshold: netlist
 	$(PYTHON) design/disable_threshold.py
 
+# the datasheet (doc/datasheet.md, doc/datasheet/*.png) and the README's results table from a sign-off run
+RUN ?= build/signoff/combined_pa
+STAGE_RUN ?= build/signoff/pa_stage
+datasheet:
+	$(PYTHON) doc/datasheet.py --run $(RUN) --stage-run $(STAGE_RUN)
+
 # benches at the crossings of the specification's ranges, outside CI, recorded in runs/crossings.txt
 crossings: netlist
 	$(PYTHON) design/crossings.py

@@ -13,9 +13,9 @@ xground VSS 0 ground_lead
 Rsource RFIN 0 50
 Rload RFOUT 0 50
 
-* A .dc sweep would start without the nodesets (ngspice applies them to the operating point only)
-* and fell back to a transient operating point, so DISA is ramped instead. Each ramp takes 20 us,
-* far slower than the rail loop and the thermal nodes, and the ramp down checks that it is.
+* A .dc sweep reached its first point only by the transient fallback at slow_cold, so DISA is
+* ramped from the transient operating point instead. Each ramp takes 20 us, far slower than the
+* rail loop and the thermal nodes, and the ramp down checks that it is.
 .param ramp=20u hold=1u
 Vdis dis_src 0 pwl(0 0 {hold} 0 {hold+ramp} {vdd} {2*hold+ramp} {vdd} {2*hold+2*ramp} 0 {3*hold+2*ramp} 0)
 Vdisa dis_src DISA 0

@@ -295,6 +295,17 @@ Compression bench over its time budget
    (``runs/klu_solver.txt``). KLU is not used for ``.noise``, which it breaks, and no bench
    here runs a noise analysis.
 
+DC sweep of the disable pin missed its operating point
+   A ``.dc`` sweep of DISA, 0 to 1.26 V and back, reached its first point directly at tt, but at
+   slow_cold the first point of each sweep went through gmin and source stepping to the transient
+   fallback. The nodesets were the benches' own, from which their transient operating point
+   converges directly at slow_cold. A first deck that drove DISA from a B source (VDD times a swept
+   fraction) failed the same way at tt. We did not find why the sweep's operating point differs.
+   ``design/disable_threshold.sp`` therefore ramps DISA in a transient from the bench's own
+   operating point, 20 us up and 20 us down. It converges directly at all six corners, and the
+   thresholds on the two ramps agree within 2 mV, so the ramp is slow enough to stand for a DC
+   sweep (``runs/disable_threshold.txt``, schematic).
+
 Layout
 ------
 

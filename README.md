@@ -27,6 +27,7 @@ there is no RTL and no digital (OpenROAD) flow. `doc/design.rst` explains the de
 
 ## Results
 
+<!-- results table: written by make datasheet (doc/datasheet.py) from the run it names; edit the script, not the table -->
 Every amplifier figure below is from one `.ci/run` on a clean clone of commit 76f341e (the CI run,
 2026-12-23, 21.7 minutes on 8 cores), which ended SIGNOFF OPEN for `combined_pa` and SIGNOFF PASS
 for `pa_stage`. In it `pa_stage` is the extracted layout (capacitance only, with the drawn straps as
@@ -57,6 +58,7 @@ Blank "At tt" cells were not read from that run. The least margin of any row is 
 with one branch disabled at slow_cold, 0.11 dB below its upper bound. The "At tt" figures of
 sparams, stability, startup and bias_loop are from `signoff sim` runs on the same commit's
 netlists (build/signoff/check_short), which printed the same worst-corner figures as the CI run.
+<!-- end of the results table -->
 
 The review criteria on the compression staircase hold at every corner in that run (extracted
 stage): the stage current moves by at most 1.7% over the 100 ns hold at 11 dBm (slow_bcs_hot, R4
