@@ -90,7 +90,7 @@ def main():
                            capture_output=True, text=True).stdout.strip()
     lines = [
         f"# {DECK}: DISA ramped from 0 to vdd and back, 20 us each way, no RF, DISB low, pa_stage and",
-        f"# every other block from its schematic (build/xschem); made by design/disable_threshold.py on commit",
+        "# every other block from its schematic (build/xschem); made by design/disable_threshold.py on commit",
         f"# {commit}{' with uncommitted changes' if dirty else ''}. Stage A current is the current in its collector strap.",
         "# on_ma: stage A with DISA low; off_ua: with DISA at vdd. vNN_up, vNN_down: DISA (V) where stage A",
         "# carries NN% of on_ma on the ramp up and on the ramp down. b_shift_pct: greatest move of stage B",

@@ -31,7 +31,8 @@ LIMITS = ["signoff/combined_pa.limits.toml", "signoff/pa_stage.limits.toml"]
 CONFIG = "signoff/combined_pa.toml"
 THRESHOLDS = "runs/disable_threshold.txt"
 LAYOUT_PICTURE = "doc/pa_stage_layout.png"
-README_START = "<!-- results table: written by make datasheet (doc/datasheet.py) from the run it names; edit the script, not the table -->"
+README_START = ("<!-- results table: written by make datasheet (doc/datasheet.py) from the run it names; "
+                "edit the script, not the table -->")
 README_END = "<!-- end of the results table -->"
 
 BAND = (5.15e9, 5.35e9)
@@ -138,13 +139,6 @@ def read_post_log(folder):
     return figures
 
 
-def post_figure(folder, name):
-    figures = read_post_log(folder)
-    if name not in figures:
-        raise DatasheetError(f"{folder}/post.log: no figure {name}")
-    return figures[name][0]
-
-
 def read_csv_columns(path, names):
     with open(need_file(path), newline="") as handle:
         reader = csv.DictReader(handle)
@@ -199,8 +193,12 @@ def provenance(run):
         if name.startswith("build/"):
             continue
         path = os.path.join(top, name)
-        if not os.path.isfile(path) or hashlib.sha256(open(path, "rb").read()).hexdigest() != digest:
+        if not os.path.isfile(path):
             changed.append(name)
+            continue
+        with open(path, "rb") as handle:
+            if hashlib.sha256(handle.read()).hexdigest() != digest:
+                changed.append(name)
     return {
         "folder": shown_path(run),
         "commit": git(run, "rev-parse", "--short", "HEAD"),
@@ -274,7 +272,6 @@ def summarize(limit, entries):
         "least": min(values),
         "greatest": max(values),
         "typical": min(typical, key=lambda value: margin(limit, value)) if typical else None,
-        "count": len(values),
     }
 
 
@@ -654,7 +651,7 @@ def limits_section(rows):
     return markdown_table(["Row", "Parameter", "Limit", "Typical", "Worst", "Margin", "Netlist", "Status"], table)
 
 
-def pins_section(limits_by_name, summaries, states, dc, main_figures, drives, thresholds, laws, corners):
+def pins_section(summaries, states, dc, main_figures, drives, thresholds, laws, corners):
     low, high = supply_range()
     lead = lead_values(os.path.join(ROOT, "benches", "supply.inc"), ["lead_l", "lead_r"])
     ground = lead_values(os.path.join(ROOT, "spice", "ground_return.spice"), ["ground_l", "ground_r"])
@@ -695,7 +692,7 @@ def pins_section(limits_by_name, summaries, states, dc, main_figures, drives, th
         "drive_hold": drive_hold, "dis_low": dis_low, "dis_high": dis_high}
 
 
-def test_section(summaries, limits_by_name, states, dc, corners):
+def recipe_section(summaries, limits_by_name, states, dc, corners):
     def over_corners(function, scale=1.0, unit=""):
         values = [function(corner) for corner in corners]
         return with_unit(scale * values[0], unit), spread(values, scale, 4, unit)
@@ -778,9 +775,8 @@ def write_datasheet(args):
     detector_plots, laws = plot_detector(figures, args.run, corners, model_origin)
     drop_plots = plot_drop(figures, states, corners, combined_origin, limits_by_name["disabled_drop"])
 
-    pins, pin_facts = pins_section(limits_by_name, summaries, states, dc, main_figures, drives, thresholds, laws,
-                                   corners)
-    recipe, mismatch = test_section(summaries, limits_by_name, states, dc, corners)
+    pins, pin_facts = pins_section(summaries, states, dc, main_figures, drives, thresholds, laws, corners)
+    recipe, mismatch = recipe_section(summaries, limits_by_name, states, dc, corners)
     layout_link = os.path.relpath(os.path.join(ROOT, LAYOUT_PICTURE), os.path.dirname(os.path.abspath(args.out)))
     need_file(os.path.join(ROOT, LAYOUT_PICTURE))
     command = f"make datasheet RUN={combined['folder']} STAGE_RUN={stage['folder']}"
