@@ -114,3 +114,21 @@ def test_disable_threshold_record_reads():
     assert commit != "unknown"
     for row in rows.values():
         assert 0 < row["v99_up"] < row["v50_up"] < row["v1_up"] < row["vdd"]
+
+
+def test_top_drive_reads_the_staircase(tmp_path):
+    folder = tmp_path / "spec" / "compression" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at tt\nVenv env 0 pwl(  0n 0.000000 1n 0.316228 20n 0.316228\n"
+                                   "+ 21n 3.548134 121n 3.548134  )\n.tran 6p 121n\n")
+    level, hold = datasheet.top_drive(str(tmp_path), ["tt"])["tt"]
+    assert level == pytest.approx(11.0, abs=1e-4)
+    assert hold == pytest.approx(100e-9)
+
+
+def test_top_drive_without_an_envelope_fails(tmp_path):
+    folder = tmp_path / "spec" / "compression" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at tt\nVrf src 0 sin(0 1 5.2g)\n")
+    with pytest.raises(DatasheetError, match="no envelope"):
+        datasheet.top_drive(str(tmp_path), ["tt"])
