@@ -278,8 +278,8 @@ def summarize(limit, entries):
 def not_measured_reason(report, name):
     spec = report["checks"]["spec"]
     for item in spec.get("items", []):
-        if item["name"] == name:
-            return item.get("text", "")
+        if item["name"] == name and item.get("text"):
+            return item["text"]
     for note in spec.get("notes", []):
         if note.startswith(f"stretch row {name}, not measured"):
             return note.split(":", 1)[1].strip() if ":" in note else note
