@@ -1,22 +1,11 @@
 * Base bias loop of stage A, double injection between BDRIVEA and the replica feed that senses it
-.include spice/combined_pa.spice
-.include benches/supply.inc
-.include spice/ground_return.spice
 .param disa=0 disb=0
+.include benches/amplifier.inc
 .include benches/operating_point.inc
-
-* supplies through their leads
-Vcc vcc_src 0 {vdd}
-xleadcc vcc_src VCC supply_lead
-Vdd vdd_src 0 {vdd}
-xleaddd vdd_src VDD supply_lead
-xground VSS 0 ground_lead
 
 * RF ports terminated, both stages on
 Rin RFIN 0 50
 Rload RFOUT 0 50
-Vdisa DISA 0 {disa*vdd}
-Vdisb DISB 0 {disb*vdd}
 
 * The core sits one level down, as inside combined_pa, so the starting guess finds its nodes.
 .subckt loop_amplifier RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB SENSEA SENSEB

@@ -1,17 +1,8 @@
 * dc: supply power with no RF, both branches on, then each branch alone
-.include spice/combined_pa.spice
-.include benches/supply.inc
-.include spice/ground_return.spice
 .param disa=0 disb=0
+.include benches/amplifier.inc
 .include benches/operating_point.inc
 
-Vcc vcc_src 0 {vdd}
-xleadcc vcc_src VCC supply_lead
-Vdd vdd_src 0 {vdd}
-xleaddd vdd_src VDD supply_lead
-xground VSS 0 ground_lead
-Vdisa DISA 0 {disa*vdd}
-Vdisb DISB 0 {disb*vdd}
 Rsource RFIN 0 50
 Rload RFOUT 0 50
 

@@ -1,15 +1,7 @@
 * stage: one branch from the splitter's 25 ohm port into the combiner's 18 ohm port, small-signal gain at 5.2 GHz
-.include benches/supply.inc
-.include spice/ground_return.spice
+.include benches/power.inc
 .include build/xschem/pa_reference.spice
 .include benches/stage_operating_point.inc
-
-* supplies and ground through their leads
-Vcc vcc_src 0 {vdd}
-xleadcc vcc_src VCC supply_lead
-Vdd vdd_src 0 {vdd}
-xleaddd vdd_src VDD supply_lead
-xground VSS 0 ground_lead
 Vdis DIS 0 0
 
 * Bias from a copy of the amplifier's reference, so the stage current follows the corners as it

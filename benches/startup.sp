@@ -1,17 +1,7 @@
 * startup: VDD and VCC ramped from 0 to vdd in 1 us, then in 10 ns, both branches on, no RF
-.include spice/combined_pa.spice
-.include benches/supply.inc
-.include spice/ground_return.spice
-.param ramp=1u
-
-* supplies through their leads
-Vcc vcc_src 0 pwl(0 0 {ramp} {vdd})
-xleadcc vcc_src VCC supply_lead
-Vdd vdd_src 0 pwl(0 0 {ramp} {vdd})
-xleaddd vdd_src VDD supply_lead
-xground VSS 0 ground_lead
-Vdisa DISA 0 0
-Vdisb DISB 0 0
+.param disa=0 disb=0
+.include benches/amplifier.inc
+.param supply_start=0 supply_ramp=1u
 
 * idle 50 ohm source and load
 Rsource RFIN 0 50
@@ -30,7 +20,7 @@ tran 1n 8u 0 5n uic
 wrdata startup_slow.dat v(xdut.bfeeda) v(xdut.bfeedb) i(vcc)
 
 * The fast ramp stops 8 us after its end as well, so both records judge the same 5 us.
-alterparam ramp=10n
+alterparam supply_ramp=10n
 reset
 tran 1n 8.01u 0 5n uic
 wrdata startup_fast.dat v(xdut.bfeeda) v(xdut.bfeedb) i(vcc)

@@ -15,12 +15,37 @@ def _toml(name):
         return tomllib.load(handle)
 
 
-def deck(bench, corner, folder, netlists=None, params=None):
+def expand(path, params=None, includes=None):
+    """Lines of an included file with its own includes inlined, and params set in it."""
+    text = open(path).read()
+    for name, value in (params or {}).items():
+        text = re.sub(rf"\b{name}=\S+", f"{name}={value}", text)
+    return inline(text.splitlines(), params, includes)
+
+
+def inline(lines, params=None, includes=None):
+    """Deck lines with every .include replaced by the lines of the file it names.
+
+    The includes are inlined rather than copied, because ngspice looks for a nested include
+    only beside the run and beside the file that names it.
+    """
+    result = []
+    for line in lines:
+        if line.startswith(".include "):
+            name = line.split()[1]
+            source = (includes or {}).get(name, os.path.join(ROOT, name))
+            result += [f"* {name}", *expand(source, params, includes)]
+        else:
+            result.append(line)
+    return result
+
+
+def deck(bench, corner, folder, netlists=None, params=None, includes=None):
     """Text of benches/BENCH.sp, or of the deck at the path BENCH, at the corner, with the leaf cells
     from build/xschem.
 
-    netlists maps a cell to replacement netlist text, and params maps a .param of an included
-    file to a new value; both are written into the run's folder.
+    netlists maps a cell to replacement netlist text, written into the run's folder, params maps
+    a .param of an included file to a new value, and includes maps an included file to another.
     """
     row = next(row for row in _toml("combined_pa.limits.toml")["corner"] if row["name"] == corner)
     options = _toml("combined_pa.toml")["spice"]["options"]
@@ -38,19 +63,7 @@ def deck(bench, corner, folder, netlists=None, params=None):
     lines.append(f".include {ROOT}/spice/coil.spice")
 
     deck_path = os.path.join(ROOT, bench) if bench.endswith(".sp") else os.path.join(ROOT, "benches", f"{bench}.sp")
-    for line in open(deck_path).read().splitlines()[1:]:
-        if line.startswith(".include "):
-            source = os.path.join(ROOT, line.split()[1])
-            text = open(source).read()
-            for name, value in (params or {}).items():
-                text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text)
-                if count and not text.endswith("\n"):
-                    text += "\n"
-            local = os.path.join(folder, os.path.basename(source))
-            with open(local, "w") as handle:
-                handle.write(text)
-            line = f".include {local}"
-        lines.append(line)
+    lines += inline(open(deck_path).read().splitlines()[1:], params, includes)
     return "\n".join(lines) + "\n"
 
 

@@ -12,14 +12,14 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import corner_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "design_step_length")
 RESULT = os.path.join(ROOT, "runs", "step_length.txt")
-CELLS = ["pa_reference", "wilkinson_split", "pa_stage", "collector_feed", "wilkinson_combine",
-         "pa_detector"]
 CORNERS = ["slow_hot", "fast_hot"]
 STRETCHES = {"as_written": 1, "twice_as_long": 2}
 FIGURES = ["p1db_dbm", "pae_pct", "gain_small_signal_db", "rail_drift_a_mv"]
@@ -31,30 +31,6 @@ def load(path, name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def toml(name):
-    with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
-        return tomllib.load(handle)
-
-
-def deck(corner, stretch_file):
-    """The bench deck at one of the specification's corners, with the configuration's options."""
-    row = next(row for row in toml("combined_pa.limits.toml")["corner"] if row["name"] == corner)
-    options = toml("combined_pa.toml")["spice"]["options"]
-    lines = [f"* compression bench at {corner}, staircase {os.path.basename(stretch_file)}",
-             f".lib cornerMOSlv.lib mos_{row['process']}", f".lib cornerHBT.lib hbt_{row.get('hbt', 'typ')}",
-             f".lib cornerRES.lib res_{row.get('res', 'typ')}", f".lib cornerCAP.lib cap_{row.get('cap', 'typ')}",
-             f".param vdd={row['vdd']}", f".temp {row['temp']}", f".options {options}",
-             *[f".include {ROOT}/build/xschem/{cell}.spice" for cell in CELLS],
-             f".include {ROOT}/spice/coil.spice"]
-    for line in open(os.path.join(ROOT, "benches", "compression.sp")).read().splitlines()[1:]:
-        if line.startswith(".include benches/staircase.inc"):
-            line = f".include {stretch_file}"
-        elif line.startswith(".include "):
-            line = f".include {ROOT}/{line.split()[1]}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -73,7 +49,8 @@ def main():
             with open(stretch_file, "w") as handle:
                 handle.write(staircase.deck_text(stretch))
             with open(os.path.join(folder, "run.sp"), "w") as handle:
-                handle.write(deck(corner, stretch_file))
+                handle.write(corner_deck.deck("compression", corner, folder,
+                                              includes={"benches/staircase.inc": stretch_file}))
             jobs.append((corner, variant, folder))
 
     # two ngspice runs at a time, each on one thread

@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = sorted((ROOT / "benches").glob("*.sp"))
 
 
-def _instances(text):
-    """Instance lines of the deck, with continuation lines joined and comments dropped."""
+def _lines(text):
+    """Lines of a deck with continuation lines joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -26,10 +26,34 @@ def _instances(text):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    return [ln.split() for ln in lines]
+    return lines
 
 
-AMPLIFIERS = ("combined_pa", "combined_pa_core")
+def _instances(text):
+    """Words of each top-level line of the deck, with the project's includes inlined.
+
+    Subcircuit bodies are left out, so the instances inside the top level don't pass for the
+    bench's own. Netlists under build/ hold only subcircuits and are not read.
+    """
+    words = []
+    depth = 0
+    for line in _lines(text):
+        word = line.split()
+        keyword = word[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth == 0:
+            words.append(word)
+            if keyword == ".include" and word[1].startswith(("benches/", "spice/")):
+                included = ROOT / word[1]
+                assert included.is_file(), f"included file {word[1]} is missing"
+                words += _instances(included.read_text())
+    return words
+
+
+AMPLIFIERS = ("combined_pa", "combined_pa_core", "loop_amplifier")
 # ngspice reads both names as the bench ground
 GROUND_NAMES = ("0", "gnd")
 
