@@ -93,3 +93,9 @@ layout-picture: doc/pa_stage_layout.png
 
 doc/pa_stage_layout.png: build/layout/pa_stage.gds layout/render.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py -rd gds=$< -rd out=$@ -rd width=1200 -rd height=600
+
+# S-parameters of the amplifier at tt as a Touchstone file, build/combined_pa_tt.s2p
+.PHONY: sparams
+sparams: netlist layout
+	signoff sim signoff/combined_pa.toml sparams --corner tt --samples 0 --out build/signoff/sparams_tt
+	cp build/signoff/sparams_tt/spec/sparams/tt/combined_pa.s2p build/combined_pa_tt.s2p

@@ -13,7 +13,8 @@ xcore RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB S
 .ends loop_amplifier
 xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB PROBEA BDRIVEB loop_amplifier
 
-* base rail chokes as in combined_pa; the array stays on the driver and the probe opens the sense path
+* Base rail chokes as in combined_pa. The array stays on the driver, and the probe opens only the
+* replica's sense path.
 xraila BDRIVEA BFEEDA coil l=6n
 xrailb BDRIVEB BFEEDB coil l=6n
 
@@ -23,13 +24,17 @@ Iprobe 0 PROBEA dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 
+* voltage injection
 alter @Vprobe[acmag]=1
 alter @Iprobe[acmag]=0
 ac dec 20 100k 20g
 wrdata bias_loop_v.txt v(BDRIVEA) v(PROBEA)
 
+* current injection
 alter @Vprobe[acmag]=0
 alter @Iprobe[acmag]=1
 ac dec 20 100k 20g

@@ -3,21 +3,27 @@
 .include benches/amplifier.inc
 .include benches/operating_point.inc
 
+* idle 50 ohm source and load
 Rsource RFIN 0 50
 Rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF combined_pa
 
-* Idle currents come from a transient, because a failed operating point
-* would silently become a transient one.
 .control
+set wr_singlescale
+set wr_vecnames
+
+* Idle currents come from a transient, because a failed operating point would silently become a
+* transient one.
 save v(vcc_src) i(vcc) v(vdd_src) i(vdd)
 tran 0.1n 200n
 wrdata dc_both.dat v(vcc_src) i(vcc) v(vdd_src) i(vdd)
+
 alterparam disa=1
 reset
 tran 0.1n 200n
 wrdata dc_a_disabled.dat v(vcc_src) i(vcc) v(vdd_src) i(vdd)
+
 alterparam disa=0
 alterparam disb=1
 reset

@@ -13,9 +13,11 @@ Rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF combined_pa
 
-* Collector current of each array device and of each replica, for the bias over corners and the
-* mirror ratio that the simulated netlist shows (design review, R3 and R10).
 .control
+set wr_singlescale
+set wr_vecnames
+
+* collector currents of the arrays and replicas
 set currents = ( )
 foreach stage a b
   foreach k 1 2 3 4 5 6 7 8
@@ -23,6 +25,7 @@ foreach stage a b
   end
   set currents = ( $currents @q.xdut.xcore.xstage{$stage}.xqr.qnpn13g2[ic] )
 end
+
 save v(src) v(rfin) v(rfout) i(vcc) i(vdd) $currents
 tran 2p 12n
 wrdata main.dat v(src) v(rfin) v(rfout) i(vcc) i(vdd) $currents

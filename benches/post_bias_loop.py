@@ -3,7 +3,10 @@
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np
+
+from pa.measure import MeasureError, read_vectors
 
 
 def fail(message):
@@ -11,28 +14,23 @@ def fail(message):
     sys.exit(1)
 
 
-def read_complex(path, count):
-    if not os.path.isfile(path):
-        fail(f"missing data file {path}")
+def read_complex(path, names):
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        fail(f"garbled data file {path}: {error}")
-    if data.size == 0:
-        fail(f"empty data file {path}")
-    if data.shape[1] != 3 * count or not np.all(np.isfinite(data)):
-        fail(f"garbled data file {path}: {data.shape[1]} columns, {3 * count} expected")
-    freq = data[:, 0]
-    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        data = read_vectors(path, names)
+    except MeasureError as error:
+        fail(str(error))
+    freq = data["x"]
+    if np.any(np.diff(freq) <= 0):
         fail(f"garbled data file {path}: frequency not increasing")
-    vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
-    return freq, vectors
+    if not all(np.iscomplexobj(data[name]) for name in names):
+        fail(f"{path}: {', '.join(names)} must be complex")
+    return freq, [data[name] for name in names]
 
 
-def tian_loop_gain(v_drive, v_feed, i_probe):
-    # Voltage run: the probe source lifts BDRIVE above BFEED by 1.
-    # Current run: 1 A is pushed into BFEED and i_probe flows from BDRIVE into BFEED.
-    t_voltage = -v_drive / v_feed
+def tian_loop_gain(v_drive, v_sense, i_probe):
+    # Voltage run: Vprobe lifts BDRIVEA above PROBEA by 1.
+    # Current run: 1 A goes into PROBEA, and i_probe flows through Vprobe from BDRIVEA to PROBEA.
+    t_voltage = -v_drive / v_sense
     t_current = -i_probe / (1 + i_probe)
     return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 
@@ -54,11 +52,11 @@ def phase_margin(freq, gain):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    freq_v, (v_drive, v_feed) = read_complex(os.path.join(folder, "bias_loop_v.txt"), 2)
-    freq_i, (i_probe,) = read_complex(os.path.join(folder, "bias_loop_i.txt"), 1)
+    freq_v, (v_drive, v_sense) = read_complex(os.path.join(folder, "bias_loop_v.txt"), ["v(bdrivea)", "v(probea)"])
+    freq_i, (i_probe,) = read_complex(os.path.join(folder, "bias_loop_i.txt"), ["i(vprobe)"])
     if len(freq_v) != len(freq_i) or not np.allclose(freq_v, freq_i, rtol=1e-9):
         fail("the two injection runs have different frequency points")
-    gain = tian_loop_gain(v_drive, v_feed, i_probe)
+    gain = tian_loop_gain(v_drive, v_sense, i_probe)
     margin, crossover = phase_margin(freq_v, gain)
     if margin is None:
         fail(f"loop gain never crosses unity (|T| from {abs(gain[0]):.3g} to {abs(gain[-1]):.3g})")

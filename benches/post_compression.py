@@ -7,18 +7,29 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np
 
 from pa.measure import (MeasureError, available_power, dbm, delivered_power, load_power, main, mean_over,
-                        p1db, phasor, plateaus, read_wrdata)
+                        p1db, phasor, plateaus, read_vectors)
 
 FREQUENCY = 5.2e9
 MEASURED = 10e-9
 LEAST_STEP = 15e-9  # below the 19 ns plateau of the shortest step that benches/staircase.py writes
 DEVICES = 8
-EMITTERS = [f"e{stage}{k}" for stage in "ab" for k in range(1, DEVICES + 1)]
-COLLECTORS = [f"ic{stage}{k}" for stage in "ab" for k in range(1, DEVICES + 1)]
 UNITS = 10  # emitter units of each array device (Nx = 10)
-RAIL = [f"{name}{stage}" for stage in "ab" for name in ("drv", "bdrive", "wind")]
-NAMES = ["env", "src", "rfin", "rfout", "vcc", "icc", "vdd", "idd", "outa", "outb", *EMITTERS, *COLLECTORS,
-         "det_base", "vdet", *RAIL, "sense_current"]
+STAGE = "xdut.xcore.xstage{}"
+
+# short names of the vectors that compression.sp writes
+VECTORS = {"env": "v(env)", "src": "v(src)", "rfin": "v(rfin)", "rfout": "v(rfout)", "vcc": "v(vcc_src)",
+           "icc": "i(vcc)", "vdd": "v(vdd_src)", "idd": "i(vdd)",
+           "outa": "v(xdut.xcore.outa)", "outb": "v(xdut.xcore.outb)"}
+VECTORS |= {f"e{stage}{k}": f"v({STAGE.format(stage)}.e{k})" for stage in "ab" for k in range(1, DEVICES + 1)}
+VECTORS |= {f"ic{stage}{k}": f"@q.{STAGE.format(stage)}.xq{k}.qnpn13g2[ic]"
+            for stage in "ab" for k in range(1, DEVICES + 1)}
+VECTORS |= {"det_base": "v(xdut.xcore.xdetector.db)", "vdet": "v(vdet)"}
+for stage in "ab":
+    VECTORS |= {f"drv{stage}": f"v({STAGE.format(stage)}.drv)", f"bdrive{stage}": f"v(xdut.bdrive{stage})",
+                f"wind{stage}": f"v(xdut.xrail{stage}.wind)"}
+VECTORS["sense_current"] = "i(vsense)"
+COLLECTORS = [f"ic{stage}{k}" for stage in "ab" for k in range(1, DEVICES + 1)]
+
 SENSE_VOLTS = 0.1   # across the bench's copy of the driver's sense resistor
 RAIL_CHOKE_OHMS = 3.0  # DC resistance of the 6 nH rail choke in the coil model (0.5 ohm per nH)
 
@@ -89,7 +100,8 @@ def stage_current(data, stage, start, stop):
 
 
 def measure(folder):
-    data = read_wrdata(os.path.join(folder, "compression.dat"), NAMES)
+    columns = read_vectors(os.path.join(folder, "compression.dat"), list(VECTORS.values()))
+    data = {"x": columns["x"], **{name: columns[vector] for name, vector in VECTORS.items()}}
     time = data["x"]
     table = steps(data)
     pin, pout, delivered, supply = table[:, 0], table[:, 1], table[:, 2], table[:, 3]

@@ -4,17 +4,17 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from pa.measure import main, mean_over, read_wrdata
+from pa.measure import main, mean_over, read_vectors
 
 WINDOW = (150e-9, 200e-9)
 
 
 def supplies(path):
     """Mean power and mean VCC and VDD currents over the window."""
-    data = read_wrdata(path, ["vcc", "icc", "vdd", "idd"])
+    data = read_vectors(path, ["v(vcc_src)", "i(vcc)", "v(vdd_src)", "i(vdd)"])
     time = data["x"]
-    power = -mean_over(time, data["vcc"] * data["icc"] + data["vdd"] * data["idd"], *WINDOW)
-    return power, -mean_over(time, data["icc"], *WINDOW), -mean_over(time, data["idd"], *WINDOW)
+    power = -mean_over(time, data["v(vcc_src)"] * data["i(vcc)"] + data["v(vdd_src)"] * data["i(vdd)"], *WINDOW)
+    return power, -mean_over(time, data["i(vcc)"], *WINDOW), -mean_over(time, data["i(vdd)"], *WINDOW)
 
 
 def measure(folder):

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from pa.measure import MeasureError, available_power, dbm, load_power, main, mean_over, phasor, read_wrdata
+from pa.measure import MeasureError, available_power, dbm, load_power, main, mean_over, phasor, read_vectors
 
 FREQUENCY = 5.2e9
 WINDOW = (10e-9, 12e-9)
@@ -13,29 +13,32 @@ STAGES = ("a", "b")
 # Each stage copies its replica current 250 times: 80 array units at 0.625 mA against one replica
 # unit at 0.2 mA. A printed ratio above 1 is the array running hotter than its replica.
 MIRROR_RATIO = 250
-# wrdata order of main.sp: each stage's eight array devices, then its replica
-CURRENTS = [f"ic_{stage}{k}" for stage in STAGES for k in [*range(1, DEVICES + 1), "r"]]
+
+
+def collector(stage, device):
+    return f"@q.xdut.xcore.xstage{stage}.xq{device}.qnpn13g2[ic]"
 
 
 def measure(folder):
-    data = read_wrdata(os.path.join(folder, "main.dat"), ["src", "rfin", "rfout", "icc", "idd", *CURRENTS])
+    currents = [collector(stage, device) for stage in STAGES for device in [*range(1, DEVICES + 1), "r"]]
+    data = read_vectors(os.path.join(folder, "main.dat"), ["v(src)", "v(rfout)", "i(vcc)", "i(vdd)", *currents])
     time = data["x"]
     figures = []
     for stage in STAGES:
-        array = sum(mean_over(time, data[f"ic_{stage}{k}"], *WINDOW) for k in range(1, DEVICES + 1))
-        replica = mean_over(time, data[f"ic_{stage}r"], *WINDOW)
+        array = sum(mean_over(time, data[collector(stage, k)], *WINDOW) for k in range(1, DEVICES + 1))
+        replica = mean_over(time, data[collector(stage, "r")], *WINDOW)
         if replica <= 0:
             raise MeasureError(f"replica of stage {stage} carries no current")
         figures += [(f"ic_{stage}_ma", 1e3 * array), (f"replica_{stage}_ua", 1e6 * replica),
                     (f"mirror_ratio_{stage}", array / (MIRROR_RATIO * replica))]
-    source = phasor(time, data["src"], FREQUENCY, *WINDOW)
-    output = phasor(time, data["rfout"], FREQUENCY, *WINDOW)
+    source = phasor(time, data["v(src)"], FREQUENCY, *WINDOW)
+    output = phasor(time, data["v(rfout)"], FREQUENCY, *WINDOW)
     gain = dbm(load_power(output)) - dbm(available_power(source))
     return [
         ("gain_db", gain),
         ("pout_dbm", dbm(load_power(output))),
-        ("icc_ma", -1e3 * mean_over(time, data["icc"], *WINDOW)),
-        ("idd_ma", -1e3 * mean_over(time, data["idd"], *WINDOW)),
+        ("icc_ma", -1e3 * mean_over(time, data["i(vcc)"], *WINDOW)),
+        ("idd_ma", -1e3 * mean_over(time, data["i(vdd)"], *WINDOW)),
         *figures,
     ]
 

@@ -1,4 +1,4 @@
-"""Least gain and greatest reflections across 5.15 to 5.35 GHz."""
+"""Least gain and greatest reflections across 5.15 to 5.35 GHz, and the amplifier's Touchstone file."""
 
 import os
 import sys
@@ -6,14 +6,19 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np
 
-from pa.measure import band, main, network, read_wrdata
+from pa.measure import band, main, network, read_vectors, write_touchstone
 
 BAND = (5.15e9, 5.35e9)
+SPARAMS = ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]
+
+
+def amplifier(folder):
+    data = read_vectors(os.path.join(folder, "sparams.dat"), SPARAMS)
+    return network(data["x"], *(data[name] for name in SPARAMS))
 
 
 def measure(folder):
-    data = read_wrdata(os.path.join(folder, "sparams.dat"), ["s11", "s21", "s12", "s22"], complex_values=True)
-    net = band(network(data["x"], data["s11"], data["s21"], data["s12"], data["s22"]), *BAND)
+    net = band(amplifier(folder), *BAND)
     return [
         ("gain_db", float(np.min(net.s_db[:, 1, 0]))),
         ("s11_db", float(np.max(net.s_db[:, 0, 0]))),
@@ -21,5 +26,11 @@ def measure(folder):
     ]
 
 
+def record(folder):
+    figures = measure(folder)
+    write_touchstone(amplifier(folder), folder, "combined_pa", "sparams")
+    return figures
+
+
 if __name__ == "__main__":
-    main(measure)
+    main(record)

@@ -1,4 +1,4 @@
-"""Least K and greatest |delta| from 1 to 20 GHz, one value for each state."""
+"""Least K and greatest |delta| from 1 to 20 GHz, one value for each state, and a Touchstone file of each."""
 
 import os
 import sys
@@ -6,21 +6,32 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np
 
-from pa.measure import band, main, network, read_wrdata, rollett
+from pa.measure import band, main, network, read_vectors, rollett, write_touchstone
 
 STATES = ["both", "a_disabled", "b_disabled"]
 BAND = (1e9, 20e9)
+SPARAMS = ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]
+
+
+def amplifier(folder, state):
+    data = read_vectors(os.path.join(folder, f"stability_{state}.dat"), SPARAMS)
+    return network(data["x"], *(data[name] for name in SPARAMS))
 
 
 def measure(folder):
     figures = []
     for state in STATES:
-        data = read_wrdata(os.path.join(folder, f"stability_{state}.dat"), ["s11", "s21", "s12", "s22"],
-                           complex_values=True)
-        k, delta = rollett(band(network(data["x"], data["s11"], data["s21"], data["s12"], data["s22"]), *BAND))
+        k, delta = rollett(band(amplifier(folder, state), *BAND))
         figures += [("k_min", float(np.min(k))), ("delta_max", float(np.max(delta)))]
     return figures
 
 
+def record(folder):
+    figures = measure(folder)
+    for state in STATES:
+        write_touchstone(amplifier(folder, state), folder, f"combined_pa_{state}", "stability")
+    return figures
+
+
 if __name__ == "__main__":
-    main(measure)
+    main(record)

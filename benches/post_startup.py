@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Start-up settling time after each supply ramp of the startup bench."""
-import math
 import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from pa.measure import MeasureError, read_vectors
 
 # record file and ramp length of each supply ramp, in the order the bench runs them
 RAMPS = (("startup_slow.dat", 1e-6), ("startup_fast.dat", 10e-9))
@@ -19,42 +21,17 @@ ICC_MAX_A = 120e-3
 MIN_RAIL_V = 0.3
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def read_record(path, ramp_end):
-    """Return (time, {name: values}) from a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path} is missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise MeasurementError(f"{path} is empty")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path} line {number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path} line {number}: value not finite")
-        rows.append(values)
-    if len(rows) < 10:
-        raise MeasurementError(f"{path} has only {len(rows)} samples")
-    time = [row[0] for row in rows]
+    """(time, {name: values}) of one supply ramp."""
+    data = read_vectors(path, COLUMNS)
+    time = list(data["x"])
+    if len(time) < 10:
+        raise MeasureError(f"{path} has only {len(time)} samples")
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasurementError(f"{path}: time is not increasing")
+        raise MeasureError(f"{path}: time is not increasing")
     if time[-1] < ramp_end * 2:
-        raise MeasurementError(f"{path} ends at {time[-1]:.3g} s, before the signals can settle")
-    signals = {name: [row[header.index(name)] for row in rows] for name in COLUMNS}
-    return time, signals
+        raise MeasureError(f"{path} ends at {time[-1]:.3g} s, before the signals can settle")
+    return time, {name: list(data[name]) for name in COLUMNS}
 
 
 def final_values(time, signals):
@@ -69,11 +46,11 @@ def check_bias(finals):
     """Refuse a final state that is steady but not the amplifier's bias."""
     supply_current = -finals["i(vcc)"]
     if not ICC_MIN_A <= supply_current <= ICC_MAX_A:
-        raise MeasurementError(f"VCC current ends at {supply_current * 1e3:.4g} mA, outside "
-                               f"{ICC_MIN_A * 1e3:.0f} to {ICC_MAX_A * 1e3:.0f} mA: wrong bias state")
+        raise MeasureError(f"VCC current ends at {supply_current * 1e3:.4g} mA, outside "
+                           f"{ICC_MIN_A * 1e3:.0f} to {ICC_MAX_A * 1e3:.0f} mA: wrong bias state")
     for name, value in finals.items():
         if name.startswith("v(") and value < MIN_RAIL_V:
-            raise MeasurementError(f"{name} ends at {value:.3g} V: the bias did not start")
+            raise MeasureError(f"{name} ends at {value:.3g} V: the bias did not start")
     return supply_current
 
 
@@ -88,7 +65,7 @@ def settle_time(time, signals, ramp_end):
         tolerance = CURRENT_TOL * abs(final) if name.startswith("i(") else RAIL_TOL_V
         outside = [k for k, value in enumerate(values) if abs(value - final) > tolerance]
         if outside and outside[-1] >= final_index:
-            raise MeasurementError(f"{name} never settles within {tolerance:.3g} of {final:.6g}")
+            raise MeasureError(f"{name} never settles within {tolerance:.3g} of {final:.6g}")
         if outside:
             last_outside = max(last_outside, outside[-1])
 
@@ -110,7 +87,7 @@ def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         results = measure(folder)
-    except MeasurementError as error:
+    except MeasureError as error:
         print(f"post_startup: {error}", file=sys.stderr)
         return 1
     for (name, _), (seconds, current) in zip(RAMPS, results):

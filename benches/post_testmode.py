@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from pa.measure import MeasureError, dbm, load_power, main, mean_over, phasor, read_wrdata
+from pa.measure import MeasureError, dbm, load_power, main, mean_over, phasor, read_vectors
 
 FREQUENCY = 5.2e9
 WINDOW = (50e-9, 60e-9)
@@ -12,11 +12,11 @@ WINDOW = (50e-9, 60e-9)
 
 def state(path):
     """Output power (dBm), detector level VDET - VREF (V) and VCC current (A)."""
-    data = read_wrdata(path, ["src", "rfout", "vdet", "vref", "icc"])
+    data = read_vectors(path, ["v(rfout)", "v(vdet)", "v(vref)", "i(vcc)"])
     time = data["x"]
-    output = dbm(load_power(phasor(time, data["rfout"], FREQUENCY, *WINDOW)))
-    level = mean_over(time, data["vdet"] - data["vref"], *WINDOW)
-    return output, level, -mean_over(time, data["icc"], *WINDOW)
+    output = dbm(load_power(phasor(time, data["v(rfout)"], FREQUENCY, *WINDOW)))
+    level = mean_over(time, data["v(vdet)"] - data["v(vref)"], *WINDOW)
+    return output, level, -mean_over(time, data["i(vcc)"], *WINDOW)
 
 
 def measure(folder):

@@ -2,6 +2,8 @@
 .include benches/power.inc
 .include build/xschem/pa_reference.spice
 .include benches/stage_operating_point.inc
+
+* stage enabled
 Vdis DIS 0 0
 
 * Bias from a copy of the amplifier's reference, so the stage current follows the corners as it

@@ -10,9 +10,9 @@ Rload RFOUT 0 50
 xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF combined_pa
 
 .control
-save v(xdut.bfeeda) v(xdut.bfeedb) i(vcc)
 set wr_singlescale
 set wr_vecnames
+save v(xdut.bfeeda) v(xdut.bfeedb) i(vcc)
 
 * Both supplies start at zero, so every node does too, and uic starts there. A DC solution would
 * begin with every npn13G2 junction at its critical voltage and needs gmin stepping at fast_hot.

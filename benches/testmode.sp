@@ -4,6 +4,7 @@
 .include benches/amplifier.inc
 .include benches/operating_point.inc
 
+* 50 ohm source with a 1 ns amplitude ramp, 50 ohm load
 Venv env 0 pwl(0 0 1n 1)
 Brf src 0 v={vsrc_peak}*v(env)*sin(2*pi*fin*time)
 Rsource src RFIN 50
@@ -12,13 +13,18 @@ Rload RFOUT 0 50
 xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF combined_pa
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 save v(src) v(rfout) v(vdet) v(vref) i(vcc)
 tran 2p 60n
 wrdata testmode_both.dat v(src) v(rfout) v(vdet) v(vref) i(vcc)
+
 alterparam disa=1
 reset
 tran 2p 60n
 wrdata testmode_a_disabled.dat v(src) v(rfout) v(vdet) v(vref) i(vcc)
+
 alterparam disa=0
 alterparam disb=1
 reset

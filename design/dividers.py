@@ -9,11 +9,15 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from pa.measure import read_vectors
+
 WORK = ROOT / "build" / "design"
 DECK = ROOT / "design" / "dividers.sp"
 RESULT = ROOT / "runs" / "dividers.txt"
 CORNERS = ["cap_typ", "cap_wcs", "cap_bcs"]
 IDEAL_SPLIT_DB = 10 * np.log10(2)
+VECTORS = ["s_1_1", "s_2_1", "s_2_2", "s_3_2", "s_3_3", "s_4_4", "s_5_5", "s_5_4", "s_6_4", "s_6_5", "s_6_6"]
 
 
 def run_corner(corner):
@@ -29,18 +33,7 @@ def run_corner(corner):
     errors = [line for line in log.splitlines() if "error" in line.lower()]
     if proc.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed at {corner}: " + "; ".join(errors[:3]))
-    return read_wrdata(WORK / f"dividers_{corner}.txt")
-
-
-def read_wrdata(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    vectors = {"frequency": data[:, 0]}
-    # complex vectors come as real and imaginary columns under the same name
-    for column in range(1, len(names), 2):
-        vectors[names[column]] = data[:, column] + 1j * data[:, column + 1]
-    return vectors
+    return read_vectors(str(WORK / f"dividers_{corner}.txt"), VECTORS)
 
 
 def db(value):
@@ -64,13 +57,13 @@ def main():
     ]
     for corner in CORNERS:
         s = run_corner(corner)
-        for i, freq in enumerate(s["frequency"]):
+        for i, freq in enumerate(s["x"]):
             ghz = freq / 1e9
             lines.append(
                 f"{'splitter':10} {corner[4:]:8} {ghz:5.2f} {-db(s['s_2_1'][i]) - IDEAL_SPLIT_DB:6.2f} "
                 f"{db(s['s_1_1'][i]):7.1f} {db(s['s_2_2'][i]):7.1f} {db(s['s_3_3'][i]):7.1f} "
                 f"{db(s['s_3_2'][i]):7.1f}")
-        for i, freq in enumerate(s["frequency"]):
+        for i, freq in enumerate(s["x"]):
             ghz = freq / 1e9
             # combiner ports: 4 and 5 are the collectors, 6 is OUT
             lines.append(

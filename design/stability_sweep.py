@@ -15,10 +15,11 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import corner_deck
-from pa.measure import MeasureError, network, read_wrdata, rollett
+from pa.measure import MeasureError, network, read_vectors, rollett
 
 CORNERS = ["fast_cold", "fast_hot"]
 STATES = ["both", "a_disabled", "b_disabled"]
+SPARAMS = ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]
 STABILISER = ("XRSA", "XLSA", "XCSA", "XRSB", "XLSB", "XCSB")
 WORK = os.path.join(corner_deck.ROOT, "build", "design_stability_sweep")
 RESULT = os.path.join(corner_deck.ROOT, "runs", "stability_sweep.txt")
@@ -41,9 +42,8 @@ def one(job):
     curves = {}
     try:
         for state in STATES:
-            data = read_wrdata(os.path.join(folder, f"stability_{state}.dat"), ["s11", "s21", "s12", "s22"],
-                               complex_values=True)
-            net = network(data["x"], data["s11"], data["s21"], data["s12"], data["s22"])
+            data = read_vectors(os.path.join(folder, f"stability_{state}.dat"), SPARAMS)
+            net = network(data["x"], *(data[name] for name in SPARAMS))
             k, _ = rollett(net)
             curves[state] = (net.f, k, 20 * np.log10(np.abs(net.s[:, 1, 0])))
     except MeasureError as error:

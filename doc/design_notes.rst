@@ -259,6 +259,14 @@ Operating point needed gmin stepping
    stepping after the NaN line, while tt and the cold corners converge directly (``signoff sim
    signoff/pa_stage.toml stage``, extracted, five corners). Its gain rows are met at every corner.
 
+Design runs lost the benches' nested includes
+   The design runs (``design/corner_deck.py`` and the step-length run) build a bench deck of their
+   own at a corner, and they copied each included file into the run folder or named it by its full
+   path. Once the benches include ``benches/amplifier.inc``, which itself includes the top level and
+   the supplies, that fails: ngspice looks for a nested include only beside the run and beside the
+   file that names it, and a small deck of the same shape stopped with "Could not find include
+   file". The design runs now inline every include, nested ones too.
+
 Stale pending row
    The model's EVM row is a stretch row, which the sign-off does not count as failing while its bench
    is missing, so listing it as open made the whole run fail. It is no longer on the list; the model

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -14,50 +15,16 @@ class MeasureError(Exception):
 
 # Reading simulator output
 
-def read_wrdata(path, names, complex_values=False):
-    """Columns of a wrdata file as a dict: 'x' and one array per name.
-
-    wrdata repeats the scale before every vector, so each real vector takes
-    two columns and each complex one three (scale, real, imaginary).
-    """
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file; the simulation did not write it")
-    width = 3 if complex_values else 2
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
-            if len(values) != width * len(names):
-                raise MeasureError(
-                    f"{path}:{number}: {len(values)} columns, expected {width * len(names)} for {', '.join(names)}")
-            rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} rows of data, too few to measure")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: holds nan or inf")
-    columns = {"x": table[:, 0]}
-    for index, name in enumerate(names):
-        start = width * index
-        if complex_values:
-            columns[name] = table[:, start + 1] + 1j * table[:, start + 2]
-        else:
-            columns[name] = table[:, start + 1]
-    return columns
+SCALES = ("time", "frequency", "v-sweep", "i-sweep", "temp-sweep", "res-sweep")
 
 
 def read_vectors(path, names):
     """Vectors of a wrdata file written with wr_singlescale and wr_vecnames, by name.
 
-    The header names the scale first and then each vector; a complex vector
-    has two columns under its name (real, imaginary). Returns 'x' for the
-    scale and one array for each of names.
+    names are as ngspice writes them in the header, which is as the deck wrote them in its wrdata
+    line (v(rfout), i(vcc), s_2_1, @q.xdut.xcore.xstagea.xq1.qnpn13g2[ic]), matched without case.
+    A complex vector has two columns under its name, real then imaginary. The scale comes back
+    as 'x'.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file; the simulation did not write it")
@@ -65,9 +32,12 @@ def read_vectors(path, names):
         lines = [line for line in handle if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty")
-    header = lines[0].split()
-    if not header or header[0].lower() not in ("time", "frequency", "v-sweep", "i-sweep", "temp-sweep", "res-sweep"):
+    header = [label.lower() for label in lines[0].split()]
+    if header[0] not in SCALES:
         raise MeasureError(f"{path}: no scale in the header line (set wr_vecnames and wr_singlescale)")
+    if header.count(header[0]) > 1:
+        raise MeasureError(f"{path}: the scale {header[0]} comes more than once (set wr_singlescale)")
+
     rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
@@ -83,13 +53,17 @@ def read_vectors(path, names):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: holds nan or inf")
+
+    # A transient holds real vectors only, so a name twice there is a vector written twice.
     columns = {"x": table[:, 0]}
     for name in names:
-        places = [index for index, label in enumerate(header) if label.lower() == name.lower()]
+        places = [index for index, label in enumerate(header) if label == name.lower()]
         if len(places) == 1:
             columns[name] = table[:, places[0]]
-        elif len(places) == 2 and places[1] == places[0] + 1:
+        elif len(places) == 2 and places[1] == places[0] + 1 and header[0] != "time":
             columns[name] = table[:, places[0]] + 1j * table[:, places[1]]
+        elif not places:
+            raise MeasureError(f"{path}: no vector {name} in the header")
         else:
             raise MeasureError(f"{path}: {len(places)} columns named {name} in the header")
     return columns
@@ -209,6 +183,38 @@ def band(net, low, high):
     if not np.any(chosen):
         raise MeasureError(f"no frequency point from {low:.4g} to {high:.4g} Hz")
     return net[chosen]
+
+
+def netlists(folder):
+    """Extracted and schematic cells of a signoff run, read from the run's cells.spice.
+
+    signoff heads each cell there with a line "* NAME" or "* NAME, extracted by TOOL".
+    """
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file, so the run's netlists are unknown")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    extracted, schematic = [], []
+    for line, following in zip(lines, lines[1:]):
+        match = re.fullmatch(r"\* (\w+)(, extracted by \w+)?", line.strip())
+        if match and following.lower().startswith(".subckt") and match[1] not in extracted + schematic:
+            (extracted if match[2] else schematic).append(match[1])
+    if not extracted + schematic:
+        raise MeasureError(f"{path}: no cell labels found")
+    return extracted, schematic
+
+
+def write_touchstone(net, folder, name, bench):
+    """Writes net as folder/name.s2p, with comment lines naming the bench, corner and netlists."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasureError("SIGNOFF_CORNER is not set, so the Touchstone file can't name its corner")
+    extracted, schematic = netlists(folder)
+    net = net.copy()
+    net.comments = (f"{name} from the {bench} bench at corner {corner}\n"
+                    f"extracted: {', '.join(extracted) or 'none'}; schematic: {', '.join(schematic) or 'none'}")
+    net.write_touchstone(os.path.join(folder, f"{name}.s2p"), skrf_comment=False, form="ri")
 
 
 # Settling

@@ -75,7 +75,7 @@ def test_flat_rail_has_no_drift():
 def test_module_names_every_rail_column():
     for stage in "ab":
         for name in ("drv", "bdrive", "wind"):
-            assert f"{name}{stage}" in post_compression.NAMES
+            assert f"{name}{stage}" in post_compression.VECTORS
 
 
 def test_rail_drift_takes_its_name():

@@ -15,12 +15,14 @@ def write_main(folder, array_a, replica_a, array_b, replica_b):
     """A main.dat with a 0.1 V tone in, 0.3 V out and steady collector currents."""
     time = np.arange(0.0, STOP + STEP / 2, STEP)
     tone = np.sin(2 * math.pi * post_main.FREQUENCY * time)
-    columns = [0.2 * tone, 0.1 * tone, 0.3 * tone, np.full_like(time, -0.1), np.full_like(time, -5e-3)]
-    for array, replica in ((array_a, replica_a), (array_b, replica_b)):
-        columns += [np.full_like(time, array / post_main.DEVICES)] * post_main.DEVICES
-        columns.append(np.full_like(time, replica))
-    table = np.column_stack([value for column in columns for value in (time, column)])
-    np.savetxt(folder / "main.dat", table)
+    columns = {"v(src)": 0.2 * tone, "v(rfin)": 0.1 * tone, "v(rfout)": 0.3 * tone,
+               "i(vcc)": np.full_like(time, -0.1), "i(vdd)": np.full_like(time, -5e-3)}
+    for stage, array, replica in (("a", array_a, replica_a), ("b", array_b, replica_b)):
+        for device in range(1, post_main.DEVICES + 1):
+            columns[post_main.collector(stage, device)] = np.full_like(time, array / post_main.DEVICES)
+        columns[post_main.collector(stage, "r")] = np.full_like(time, replica)
+    np.savetxt(folder / "main.dat", np.column_stack([time, *columns.values()]),
+               header=" ".join(["time", *columns]), comments="")
 
 
 def figures(folder):

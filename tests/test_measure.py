@@ -1,13 +1,16 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
+import skrf
+
 from pa.measure import (MeasureError, available_power, dbm, load_power, network, p1db, phasor, plateaus,
-                        read_wrdata, rollett, settle_time)
+                        read_vectors, rollett, settle_time)
 
 import post_sparams
 import post_stability
@@ -107,12 +110,13 @@ def test_rollett_known_two_port():
 
 
 def write_sparams(path, frequency, s11, s21, s12, s22):
-    with open(path, "w") as handle:
-        for index, f in enumerate(frequency):
-            row = []
-            for value in (s11[index], s21[index], s12[index], s22[index]):
-                row += [f, value.real, value.imag]
-            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    """An S-parameter file as the sparams and stability benches write it."""
+    names = ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]
+    columns = [frequency]
+    for value in (s11, s21, s12, s22):
+        columns += [value.real, value.imag]
+    header = " ".join(["frequency"] + [name for name in names for _ in range(2)])
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e", header=header, comments="")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -147,21 +151,149 @@ def test_settle_time():
     assert settle_time(time, signal, 1e-6, 0.02, 1e-6) == pytest.approx(0.5e-6 * math.log(50), rel=0.01)
 
 
-# Missing and garbled simulator output
+# Reading vectors by name
 
-def test_missing_file(tmp_path):
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_vectors_by_name_in_any_order():
+    probe = "@q.xdut.xcore.xstagea.xq1.qnpn13g2[ic]"
+    data = read_vectors(case("vectors_tran.dat"), ["v(xdut.xcore.xstagea.e1)", "I(VCC)", probe, "v(rfout)"])
+    assert data["x"] == pytest.approx([0, 1e-12, 2e-12])
+    assert data["v(rfout)"] == pytest.approx([0, 1e-3, 2e-3])
+    assert data["I(VCC)"] == pytest.approx([-0.1, -0.101, -0.102])
+    assert data[probe] == pytest.approx([6.25e-3, 6.3e-3, 6.35e-3])
+    assert data["v(xdut.xcore.xstagea.e1)"] == pytest.approx([0.012, 0.0121, 0.0122])
+
+
+def test_complex_and_real_vectors_of_an_ac_file():
+    data = read_vectors(case("vectors_ac.dat"), ["gain_db", "v(out)"])
+    assert data["v(out)"] == pytest.approx([0.5 - 0.5j, 0.2 - 0.4j])
+    assert not np.iscomplexobj(data["gain_db"])
+    assert data["gain_db"] == pytest.approx(20 * np.log10(np.abs(data["v(out)"])))
+
+
+def test_missing_vector_fails():
+    with pytest.raises(MeasureError, match="no vector v\\(rfin\\)"):
+        read_vectors(case("vectors_tran.dat"), ["v(rfout)", "v(rfin)"])
+
+
+def test_vector_written_twice_in_a_transient_fails(tmp_path):
+    path = tmp_path / "twice.dat"
+    path.write_text(" time v(a) v(a)\n 0 1 1\n 1e-9 2 2\n")
+    with pytest.raises(MeasureError, match="2 columns named v\\(a\\)"):
+        read_vectors(str(path), ["v(a)"])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("vectors_garbled.dat", "not a row of numbers"),
+    ("vectors_short_row.dat", "2 columns under a header of 3"),
+    ("vectors_no_header.dat", "no scale in the header"),
+    ("vectors_scale_per_vector.dat", "set wr_singlescale"),
+    ("garbled.dat", "no scale in the header"),
+    ("empty.dat", "empty"),
+])
+def test_bad_file_fails(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_vectors(case(name), ["v(rfout)"])
+
+
+def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        read_wrdata(str(tmp_path / "absent.dat"), ["a"])
+        read_vectors(str(tmp_path / "absent.dat"), ["v(rfout)"])
 
 
-def test_empty_file():
-    with pytest.raises(MeasureError, match="too few"):
-        read_wrdata(os.path.join(CASES, "empty.dat"), ["a"])
+def test_headers_that_ngspice_writes(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    shutil.copy(case("vectors.sp"), tmp_path)
+    result = subprocess.run([ngspice, "-b", "vectors.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # divider of 1 kohm and 1 kohm on 1.2 V, and the collector current through the same meter
+    tran = read_vectors(str(tmp_path / "tran.dat"), ["v(xdut.mid)", "i(vmeter)", "@q.xdut.q1[ic]"])
+    assert tran["v(xdut.mid)"] == pytest.approx(0.6, rel=1e-6)
+    assert tran["i(vmeter)"] - tran["@q.xdut.q1[ic]"] == pytest.approx(0.6e-3, rel=1e-6)
+    assert tran["@q.xdut.q1[ic]"][0] > 1e-6
+
+    # RC low-pass at its corner, 1 / (1 + j)
+    ac = read_vectors(str(tmp_path / "ac.dat"), ["v(out)"])
+    assert ac["x"][0] == pytest.approx(1e6)
+    assert ac["v(out)"][0] == pytest.approx(0.5 - 0.5j, abs=1e-6)
+
+    # -j100 ohm in series between 50 ohm ports at 1 GHz
+    sp = read_vectors(str(tmp_path / "sp.dat"), ["s_2_1", "s_1_1"])
+    assert sp["s_2_1"][0] == pytest.approx(0.5 + 0.5j, abs=1e-6)
+    assert sp["s_1_1"][0] == pytest.approx(0.5 - 0.5j, abs=1e-6)
 
 
-def test_garbled_file():
-    with pytest.raises(MeasureError):
-        read_wrdata(os.path.join(CASES, "garbled.dat"), ["a", "b"])
+# Touchstone files
+
+def write_cells(folder, extracted=("pa_stage",), schematic=("coil", "pa_reference")):
+    lines = ["* The cells of bench sparams"]
+    for cell in extracted:
+        lines += [f"* {cell}, extracted by Magic", f".subckt {cell} A B", ".ends"]
+    for cell in schematic:
+        lines += [f"* {cell}", f".subckt {cell} A B", "* a comment inside the cell", ".ends"]
+    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
+
+
+def band_sparams(frequency):
+    s21 = (3.0 + 1.0j) * np.exp(-2j * np.pi * frequency / 1e10)
+    return 0.2 + 0.1j * np.ones_like(frequency), s21, 0.01 * np.ones_like(frequency, complex), 0.3 - 0.2j + 0 * frequency
+
+
+def test_sparams_touchstone(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_hot")
+    frequency = np.linspace(5.0e9, 5.5e9, 51)
+    s11, s21, s12, s22 = band_sparams(frequency)
+    write_sparams(tmp_path / "sparams.dat", frequency, s11, s21, s12, s22)
+    write_cells(tmp_path)
+    post_sparams.record(str(tmp_path))
+    net = skrf.Network(str(tmp_path / "combined_pa.s2p"))
+    assert net.f == pytest.approx(frequency)
+    assert np.all(net.z0 == 50)
+    assert net.s[:, 1, 0] == pytest.approx(s21)
+    assert net.s[:, 0, 1] == pytest.approx(s12)
+    assert net.s[:, 0, 0] == pytest.approx(s11)
+    assert net.s[:, 1, 1] == pytest.approx(s22)
+    assert "combined_pa from the sparams bench at corner slow_hot" in net.comments
+    assert "extracted: pa_stage; schematic: coil, pa_reference" in net.comments
+
+
+def test_stability_touchstone_for_each_state(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast_cold")
+    frequency = np.linspace(1e9, 20e9, 5)
+    ones = np.ones(5, complex)
+    for state, s12 in [("both", 0.1), ("a_disabled", 0.2), ("b_disabled", 0.05)]:
+        write_sparams(tmp_path / f"stability_{state}.dat", frequency, 0.5 * ones, 2 * ones, s12 * ones, 0.4 * ones)
+    write_cells(tmp_path, extracted=(), schematic=("pa_stage", "coil"))
+    post_stability.record(str(tmp_path))
+    for state, s12 in [("both", 0.1), ("a_disabled", 0.2), ("b_disabled", 0.05)]:
+        net = skrf.Network(str(tmp_path / f"combined_pa_{state}.s2p"))
+        assert net.s[:, 0, 1] == pytest.approx(s12 * ones)
+        assert f"combined_pa_{state} from the stability bench at corner fast_cold" in net.comments
+        assert "extracted: none; schematic: pa_stage, coil" in net.comments
+
+
+def test_touchstone_without_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    frequency = np.linspace(5.0e9, 5.5e9, 3)
+    write_sparams(tmp_path / "sparams.dat", frequency, *band_sparams(frequency))
+    write_cells(tmp_path)
+    with pytest.raises(MeasureError, match="SIGNOFF_CORNER"):
+        post_sparams.record(str(tmp_path))
+    assert not (tmp_path / "combined_pa.s2p").exists()
+
+
+def test_touchstone_without_cell_list_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    frequency = np.linspace(5.0e9, 5.5e9, 3)
+    write_sparams(tmp_path / "sparams.dat", frequency, *band_sparams(frequency))
+    with pytest.raises(MeasureError, match="cells.spice"):
+        post_sparams.record(str(tmp_path))
 
 
 @pytest.mark.parametrize("script", ["post_main.py", "post_dc.py", "post_sparams.py", "post_stability.py",

@@ -76,5 +76,5 @@ def test_garbled_record_fails(tmp_path, capsys, case):
 
 def test_record_that_never_settles_fails(tmp_path):
     write_both(tmp_path, tau_a=5e-6)
-    with pytest.raises(post_startup.MeasurementError):
+    with pytest.raises(post_startup.MeasureError):
         post_startup.measure(tmp_path)

@@ -185,6 +185,14 @@ network changes they must be written again:
 
     make operating_point
 
+Every run of `sparams` leaves the amplifier's S-parameters from 5.0 to 5.5 GHz in its run folder
+as `combined_pa.s2p`, and every run of `stability` leaves `combined_pa_both.s2p`,
+`combined_pa_a_disabled.s2p` and `combined_pa_b_disabled.s2p` from 1 to 20 GHz, all in 50 ohm.
+Comment lines in each file name the bench, the corner and which cells were extracted. The typical
+one is copied to `build/combined_pa_tt.s2p` by
+
+    make sparams
+
 ## Sign-off
 
 `signoff` is the sign-off tool this project needs (installed on the machines, `signoff help`). A
