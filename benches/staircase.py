@@ -1,18 +1,15 @@
 #!/usr/bin/env python3
 """Writes the input staircase of the compression bench: the envelope source and its .tran line.
 
-The envelope is in units of the 0 dBm available amplitude. The first step, 16 dB below P1dB, gives
-the small-signal gain; 3 dB steps then lead to 0.5 dB steps that run from 6 dB below the least
-input P1dB of the corners (3.1 dBm at slow_cold, extracted stage) to about 1 dB past the greatest
-(3.7 to 3.9 dBm at slow_bcs_hot). Last comes 11 dBm, well past P1dB at every corner, held for 100 ns for
-the overdrive drift. Each change ramps over 1 ns, and the post script measures the last 10 ns of
-every step.
-
     python3 benches/staircase.py > benches/staircase.inc             the bench's staircase
     python3 benches/staircase.py --stretch 2 > FILE                  every step twice as long
 """
 import argparse
 
+# The envelope is in units of the 0 dBm available amplitude. The first step, 16 dB below P1dB,
+# gives the small-signal gain. The 0.5 dB steps run from 6 dB below the least input P1dB of the
+# corners (3.1 dBm at slow_cold, extracted stage) to about 1 dB past the greatest (3.7 to 3.9 dBm
+# at slow_bcs_hot). The 11 dBm step is held for 100 ns for the overdrive drift.
 COARSE_DBM = [-13.0, -10.0, -7.0, -4.0]
 FINE_DBM = [-3.0 + 0.5 * k for k in range(17)]  # -3 to 5 dBm
 COARSE_NS = 20.0   # far below compression: the bias barely moves

@@ -1,11 +1,4 @@
-"""Every bench feeds the supplies through the stated leads and returns VSS through the ground lead.
-
-With an ideal source on VCC the decoupling of the collector feed is never exercised, so each bench
-must reach the VCC and VDD pins through the ``supply_lead`` of benches/supply.inc. With VSS tied to
-the bench ground the emitter return is ideal, so each bench must reach VSS through the
-``ground_lead`` of spice/ground_return.spice. The pin table states both. This reads the bench decks
-as text; it runs no simulation.
-"""
+"""Every bench feeds its supplies through the stated leads and returns VSS through the ground lead."""
 import re
 import subprocess
 import sys
