@@ -1,22 +1,11 @@
 * Base bias loop of stage A, double injection between BDRIVEA and the replica feed that senses it
-.include spice/combined_pa.spice
-.include benches/supply.inc
-.include spice/ground_return.spice
 .param disa=0 disb=0
+.include benches/amplifier.inc
 .include benches/operating_point.inc
-
-* supplies through their leads
-Vcc vcc_src 0 {vdd}
-xleadcc vcc_src VCC supply_lead
-Vdd vdd_src 0 {vdd}
-xleaddd vdd_src VDD supply_lead
-xground VSS 0 ground_lead
 
 * RF ports terminated, both stages on
 Rin RFIN 0 50
 Rload RFOUT 0 50
-Vdisa DISA 0 {disa*vdd}
-Vdisb DISB 0 {disb*vdd}
 
 * The core sits one level down, as inside combined_pa, so the starting guess finds its nodes.
 .subckt loop_amplifier RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB SENSEA SENSEB
@@ -24,7 +13,8 @@ xcore RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB S
 .ends loop_amplifier
 xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF BDRIVEA BFEEDA BDRIVEB BFEEDB PROBEA BDRIVEB loop_amplifier
 
-* base rail chokes as in combined_pa; the array stays on the driver and the probe opens the sense path
+* Base rail chokes as in combined_pa. The array stays on the driver, and the probe opens only the
+* replica's sense path.
 xraila BDRIVEA BFEEDA coil l=6n
 xrailb BDRIVEB BFEEDB coil l=6n
 
@@ -34,13 +24,17 @@ Iprobe 0 PROBEA dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 
+* voltage injection
 alter @Vprobe[acmag]=1
 alter @Iprobe[acmag]=0
 ac dec 20 100k 20g
 wrdata bias_loop_v.txt v(BDRIVEA) v(PROBEA)
 
+* current injection
 alter @Vprobe[acmag]=0
 alter @Iprobe[acmag]=1
 ac dec 20 100k 20g

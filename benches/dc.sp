@@ -1,32 +1,29 @@
 * dc: supply power with no RF, both branches on, then each branch alone
-.include spice/combined_pa.spice
-.include benches/supply.inc
-.include spice/ground_return.spice
 .param disa=0 disb=0
+.include benches/amplifier.inc
 .include benches/operating_point.inc
 
-Vcc vcc_src 0 {vdd}
-xleadcc vcc_src VCC supply_lead
-Vdd vdd_src 0 {vdd}
-xleaddd vdd_src VDD supply_lead
-xground VSS 0 ground_lead
-Vdisa DISA 0 {disa*vdd}
-Vdisb DISB 0 {disb*vdd}
+* idle 50 ohm source and load
 Rsource RFIN 0 50
 Rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF combined_pa
 
-* Idle currents come from a transient, because a failed operating point
-* would silently become a transient one.
 .control
+set wr_singlescale
+set wr_vecnames
+
+* Idle currents come from a transient, because a failed operating point would silently become a
+* transient one.
 save v(vcc_src) i(vcc) v(vdd_src) i(vdd)
 tran 0.1n 200n
 wrdata dc_both.dat v(vcc_src) i(vcc) v(vdd_src) i(vdd)
+
 alterparam disa=1
 reset
 tran 0.1n 200n
 wrdata dc_a_disabled.dat v(vcc_src) i(vcc) v(vdd_src) i(vdd)
+
 alterparam disa=0
 alterparam disb=1
 reset
