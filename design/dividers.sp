@@ -9,10 +9,10 @@ Wilkinson splitter and combiner alone between resistive ports
 .include ../../build/xschem/wilkinson_combine.spice
 .include ../../build/xschem/collector_feed.spice
 
-* splitter, ports 1 to 3
+* splitter, ports 1 to 3, at the 25 ohm real part that the stage bench takes for its source
 V1 sin 0 dc 0 ac 1 portnum 1 z0 50
-V2 sa 0 dc 0 ac 1 portnum 2 z0 12
-V3 sb 0 dc 0 ac 1 portnum 3 z0 12
+V2 sa 0 dc 0 ac 1 portnum 2 z0 25
+V3 sb 0 dc 0 ac 1 portnum 3 z0 25
 xsplit sin sa sb 0 wilkinson_split
 
 * combiner with its collector feed, ports 4 to 6
@@ -32,6 +32,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 sp lin 5 5.15g 5.35g
-wrdata dividers_sp.txt s_1_1 s_2_1 s_2_2 s_3_2 s_3_3 s_4_4 s_5_5 s_5_4 s_6_4 s_6_5 s_6_6
+wrdata dividers_sp.txt s_1_1 s_2_1 s_3_1 s_2_2 s_3_2 s_3_3 s_4_4 s_5_5 s_5_4 s_6_4 s_6_5 s_6_6
 .endc
 .end

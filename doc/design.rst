@@ -52,8 +52,14 @@ In a textbook Wilkinson the isolation resistor is 2 Z2. We use more (120 ohm in 
 ohm in the combiner) because a disabled stage is no matched load: it reflects most of what reaches
 it. With 2 Z2 the reflected power was partly sent on into the other branch, which then gained 1 to
 2 dB, and the output dropped by only 3.7 dB in test mode at fast_cold. With the larger resistors the
-drop with one branch off stays between 5.33 and 7.39 dB over the corners. Most of the dividers'
-loss beyond the ideal 3 dB split is in the coils, whose Q is 15.
+drop with one branch off stays between 5.33 and 7.39 dB over the corners.
+
+The splitter turns 1.8 dB of its input power into heat at tt, twice the plan's 0.9 dB, and the
+combiner 1.2 dB (runs/dividers.txt, schematic, branch ports at 25 and 18 ohm). In the splitter about
+0.75 dB goes into the 4 ohm damping resistor under its input capacitor, 0.4 dB into the two
+stabilisers and 0.15 dB into the series 2 ohm, and most of the rest into the Q = 15 arm coils. The
+input-side loss costs gain but no output power, and the gain row still holds with 2.2 dB to spare
+at slow_hot.
 
 Stage
 -----

@@ -57,8 +57,9 @@ now.
        transconductance give 8.0 to 8.9 dB of gain at slow_hot.
      - Stage gain set by the feedback ratio.
      - ``sparams`` and ``main`` at slow_hot (exist); divider-only .sp at wcs caps
-       (``design/dividers.sp``, exists). The stage gain (``stage`` bench) still spreads 16.4 to
-       19.3 dB over the corners, against a plan of under 1 dB.
+       (``design/dividers.sp``, exists, ``runs/dividers.txt``: the splitter dissipates 1.8 dB and
+       the combiner 1.2 dB at tt). The stage gain (``stage`` bench of ``pa_stage``, extracted)
+       spreads 13.42 to 15.30 dB over the corners, against a plan of under 1 dB.
    * - R6
      - moderate
      - With 40 units the peak current per unit passes ikf at the fast corners.
