@@ -1,0 +1,1 @@
+"""Behavioural model of the combined amplifier, fitted to block simulations at one corner."""
