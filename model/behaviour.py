@@ -219,7 +219,7 @@ class Amplifier:
     two-port from the splitter's side to the combiner's side.
     """
 
-    def __init__(self, stage, splitter, combiner, frequency, disabled=None, input_reflection=None):
+    def __init__(self, stage, splitter, combiner, frequency, disabled=None, enabled=None, input_reflection=None):
         self.stage = stage
         self.frequency = frequency
         self.ports = branch_ports(splitter, combiner, frequency)
@@ -232,6 +232,12 @@ class Amplifier:
         self.disabled = None
         if disabled is not None:
             self.disabled = renormalized(at_frequency(disabled, frequency), [source, load]).s[0]
+        # output reflection of a working stage, small-signal
+        self.enabled = None
+        self.output_reflection = 0j
+        if enabled is not None:
+            self.enabled = renormalized(at_frequency(enabled, frequency), [source, load]).s[0]
+            self.output_reflection = complex(self.enabled[1, 1])
         # input reflection of a working stage against its input wave, in the stage's frame
         self.input_reflection = input_reflection
 
@@ -245,29 +251,35 @@ class Amplifier:
     def output_disabled(self, drive, branch):
         """Output wave with one branch ('a' or 'b') disabled.
 
-        The disabled stage's input reflection comes back into the splitter and its feedthrough and
-        output reflection into the combiner. The working stage keeps its own input reflection. Its
-        reverse transmission (about -52 dB there and back) is left out.
+        Both dividers are solved with their branch ports terminated. The disabled stage reflects
+        at its input and its output and passes its feedthrough on, and the working stage keeps its
+        own input reflection and re-reflects, through its small-signal output reflection, what the
+        combiner sends back to it. The disabled stage's reverse transmission (about -52 dB there
+        and back) is left out.
         """
         if self.disabled is None:
             raise ModelError("no disabled-stage S-parameters were given")
         on, off = (1, 2) if branch == "b" else (2, 1)
         drive = complex(drive)
+
+        # splitter: b = S (incident + loads b)
         working = 0j if self.input_reflection is None else complex(
             self.input_reflection(abs(self.split[on, 0] * drive)))
         loads = np.zeros(3, complex)
         loads[on], loads[off] = working, self.disabled[0, 0]
         incident = np.zeros(3, complex)
         incident[0] = drive
-        # b = S (incident + loads b): the splitter with both outputs terminated
         waves = np.linalg.solve(np.eye(3) - self.split * loads[None, :], self.split @ incident)
-        branch_on = self.stage(waves[on])
+
+        # combiner: the waves into its branch ports, from a = source + reflection * b
         combine_on, combine_off = on - 1, off - 1
-        feedthrough = self.disabled[1, 0] * waves[off]
-        reflection = self.disabled[1, 1]
-        wave_off = (feedthrough + reflection * self.combine[combine_off, combine_on] * branch_on) / \
-            (1 - reflection * self.combine[combine_off, combine_off])
-        return self.combine[2, combine_on] * branch_on + self.combine[2, combine_off] * wave_off
+        reflections = np.zeros(2, complex)
+        reflections[combine_on], reflections[combine_off] = self.output_reflection, self.disabled[1, 1]
+        sources = np.zeros(2, complex)
+        sources[combine_on] = self.stage(waves[on])
+        sources[combine_off] = self.disabled[1, 0] * waves[off]
+        into = np.linalg.solve(np.eye(2) - reflections[:, None] * self.combine[:2, :2], sources)
+        return self.combine[2, 0] * into[0] + self.combine[2, 1] * into[1]
 
     def compression(self, input_dbm):
         """Output power (dBm) and phase (deg) at each input power, both branches on."""

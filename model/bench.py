@@ -13,7 +13,7 @@ import numpy as np
 
 from model import behaviour, blocks, ofdm, staircase
 from model.behaviour import Amplifier, ModelError, wave, wave_dbm
-from model.simulate import Run, SimulationError, stop
+from model.simulate import DECKS, Run, SimulationError, stop
 from pa.measure import MeasureError, p1db
 
 FREQUENCY = blocks.FREQUENCY
@@ -39,20 +39,20 @@ def port_elements(ports):
     lines = [f"* source {ports.source.real:.3f}{ports.source.imag:+.3f}j ohm, "
              f"load {ports.load.real:.3f}{ports.load.imag:+.3f}j ohm at {FREQUENCY / 1e9:g} GHz",
              f".param vsrc_0dbm={2 * math.sqrt(2 * ports.source.real * 1e-3):.9g}",
-             f"Rsource src drive {ports.source.real:.6g}"]
+             f"Rsource src drive {ports.source.real:.9g}"]
     reactance = ports.source.imag - block.imag
     if reactance > 0:
-        lines.append(f"Lsource drive port {reactance / omega:.6g}")
+        lines.append(f"Lsource drive port {reactance / omega:.9g}")
     else:
-        lines.append(f"Csource drive port {-1 / (omega * reactance):.6g}")
+        lines.append(f"Csource drive port {-1 / (omega * reactance):.9g}")
     lines.append(f"Cblock_in port IN {BLOCK_CAPACITOR:g}")
 
     admittance = 1 / (ports.load - block)
-    lines += [f"Cblock_out INA load {BLOCK_CAPACITOR:g}", f"Rload load VSS {1 / admittance.real:.6g}"]
+    lines += [f"Cblock_out INA load {BLOCK_CAPACITOR:g}", f"Rload load VSS {1 / admittance.real:.9g}"]
     if admittance.imag > 0:
-        lines.append(f"Cload load VSS {admittance.imag / omega:.6g}")
+        lines.append(f"Cload load VSS {admittance.imag / omega:.9g}")
     else:
-        lines.append(f"Lload load VSS {-1 / (omega * admittance.imag):.6g}")
+        lines.append(f"Lload load VSS {-1 / (omega * admittance.imag):.9g}")
     return "\n".join(lines) + "\n"
 
 
@@ -65,12 +65,15 @@ def simulate(folder, header, netlist):
     try:
         dividers = Run("dividers", folder, header, netlist).start().wait()
         runs.append(dividers)
-        splitter, combiner = blocks.read_dividers(folder / "dividers.dat")
+        splitter, combiner = blocks.read_dividers(dividers.output)
         ports = behaviour.branch_ports(splitter, combiner, FREQUENCY)
 
-        disabled_run = Run("stage_off", folder, header, netlist).start().wait()
-        runs.append(disabled_run)
-        disabled = blocks.read_two_port(folder / "stage_off.dat", blocks.STAGE_Z0, "disabled stage")
+        small_signal = {}
+        for state in ("enabled", "disabled"):
+            run = Run(f"stage_{state}", folder, header, netlist,
+                      {"STATE": DECKS / f"stage_{state}.inc"}, template="stage_small")
+            runs.append(run.start().wait())
+            small_signal[state] = blocks.read_two_port(run.output, blocks.STAGE_Z0, f"{state} stage")
 
         # the stage sees the amplifier's steps less the splitter's loss to one branch
         split = behaviour.renormalized(behaviour.at_frequency(splitter, FREQUENCY),
@@ -91,10 +94,10 @@ def simulate(folder, header, netlist):
         raise
 
     return {
-        "splitter": splitter, "combiner": combiner, "ports": ports, "disabled": disabled,
-        "stage": blocks.read_stage(folder / "stage.dat", stage_steps, ports),
-        "detector": blocks.read_detector(folder / "detector.dat", detector_steps),
-        "amplifier": blocks.read_amplifier(folder / "amplifier.dat", amplifier_steps),
+        "splitter": splitter, "combiner": combiner, "ports": ports, **small_signal,
+        "stage": blocks.read_stage(stage_run.output, stage_steps, ports),
+        "detector": blocks.read_detector(detector_run.output, detector_steps),
+        "amplifier": blocks.read_amplifier(amplifier.output, amplifier_steps),
         "runs": runs,
     }
 
@@ -121,7 +124,8 @@ def predict(results, folder):
     stage_data, amplifier_data, detector_data = results["stage"], results["amplifier"], results["detector"]
     stage = behaviour.fit_stage(stage_data["input_dbm"], stage_data["output_dbm"], stage_data["phase_deg"])
     model = Amplifier(stage, results["splitter"], results["combiner"], FREQUENCY,
-                      disabled=results["disabled"], input_reflection=reflection_at(stage_data))
+                      disabled=results["disabled"], enabled=results["enabled"],
+                      input_reflection=reflection_at(stage_data))
     law = behaviour.fit_detector(detector_data["output_dbm"], detector_data["level_v"])
 
     # compression at the transistor staircase's own input steps
@@ -184,6 +188,7 @@ def predict(results, folder):
         "model_detector_mv": 1e3 * model_level,
         "transistor_detector_mv": 1e3 * transistor_level,
         **stage.figures(),
+        "stage_small_signal_gain_db": 20 * math.log10(abs(model.enabled[1, 0])),
         "stage_fit_error_db": float(np.max(np.abs(stage_model_dbm - stage_data["output_dbm"]))),
         "stage_fit_phase_error_deg": float(np.max(np.abs(stage_model_phase - stage_phase))),
         "branch_source_r_ohm": ports.source.real, "branch_source_x_ohm": ports.source.imag,

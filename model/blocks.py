@@ -25,7 +25,14 @@ def three_port(data, ports, z0, name):
     for row, i in enumerate(ports):
         for column, j in enumerate(ports):
             s[:, row, column] = data[f"s_{i}_{j}"]
-    return skrf.Network(frequency=skrf.Frequency.from_f(data["x"], unit="hz"), s=s, z0=z0, name=name)
+    return network(data["x"], s, z0, name)
+
+
+def network(frequency, s, z0, name):
+    """A Network with one reference impedance per port (a plain list is ambiguous to skrf when
+    there are as many frequencies as ports)."""
+    z0 = np.broadcast_to(np.asarray(z0, complex), (len(frequency), len(z0)))
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=z0, name=name)
 
 
 def read_dividers(path):
@@ -48,7 +55,7 @@ def read_two_port(path, z0, name):
         if not np.iscomplexobj(data[name_k]):
             raise MeasureError(f"{path}: {name_k} is not complex")
     s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = (data[k] for k in names)
-    return skrf.Network(frequency=skrf.Frequency.from_f(data["x"], unit="hz"), s=s, z0=z0, name=name)
+    return network(data["x"], s, z0, name)
 
 
 def step_phasors(path, names, steps, measured_ns=staircase.MEASURED_NS):

@@ -18,25 +18,38 @@ class SimulationError(Exception):
     pass
 
 
+def failure_line(log_text):
+    """First line of an ngspice log that voids the run, or None."""
+    for line in log_text.splitlines():
+        if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
+            return line.strip()
+    return None
+
+
 class Run:
     """One ngspice process on a deck written from a template in model/decks."""
 
-    def __init__(self, name, folder, header, netlist, includes=None):
+    def __init__(self, name, folder, header, netlist, includes=None, template=None):
         self.name = name
         self.folder = Path(folder)
         self.deck = self.folder / f"{name}.sp"
         self.log = self.folder / f"{name}.log"
-        text = (DECKS / f"{name}.sp").read_text()
+        self.output = self.folder / f"{name}.dat"
+        text = (DECKS / f"{template or name}.sp").read_text()
 
-        # generated parts of the deck, each in its own include beside it
+        # Parts of the deck: a text is written to its own include beside the deck, and a file of
+        # model/decks is copied there with its placeholders filled.
         for key, content in (includes or {}).items():
             path = self.folder / f"{name}_{key.lower()}.inc"
+            if isinstance(content, Path):
+                content = content.read_text().replace("@ROOT@", str(ROOT))
             path.write_text(content)
             text = text.replace(f"@{key}@", str(path))
         text = text.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist))
-        text = text.replace("@ROOT@", str(ROOT))
-        if "@" in "".join(line for line in text.splitlines() if line.startswith(".include")):
-            raise SimulationError(f"{name}: a placeholder is left in the deck")
+        text = text.replace("@ROOT@", str(ROOT)).replace("@OUTPUT@", self.output.name)
+        left = re.findall(r"@[A-Z]+@", text)
+        if left:
+            raise SimulationError(f"{name}: nothing given for {', '.join(left)} in the deck")
         self.deck.write_text(text)
         self.process = None
         self.cpu_s = None
@@ -63,9 +76,11 @@ class Run:
         text = self.log.read_text(errors="replace") if self.log.exists() else ""
         if self.process.returncode != 0:
             raise SimulationError(f"{self.name}: ngspice exited with {self.process.returncode} (see {self.log})")
-        for line in text.splitlines():
-            if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
-                raise SimulationError(f"{self.name}: {line.strip()[:120]} (see {self.log})")
+        if not text.strip():
+            raise SimulationError(f"{self.name}: empty log {self.log}")
+        line = failure_line(text)
+        if line is not None:
+            raise SimulationError(f"{self.name}: {line[:120]} (see {self.log})")
 
     def notes(self):
         """Operating-point notices that are not failures, such as gmin stepping."""

@@ -21,6 +21,6 @@ set wr_singlescale
 set wr_vecnames
 save v(env) v(src) v(rfin) v(rfout) v(vdet) v(vref)
 run
-wrdata amplifier.dat v(env) v(src) v(rfin) v(rfout) v(vdet) v(vref)
+wrdata @OUTPUT@ v(env) v(src) v(rfin) v(rfout) v(vdet) v(vref)
 .endc
 .end

@@ -29,6 +29,6 @@ set wr_singlescale
 set wr_vecnames
 save v(env) v(rf) v(vdet) v(vref)
 run
-wrdata detector.dat v(env) v(rf) v(vdet) v(vref)
+wrdata @OUTPUT@ v(env) v(rf) v(vdet) v(vref)
 .endc
 .end

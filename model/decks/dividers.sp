@@ -19,6 +19,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 sp lin 11 5.0e9 5.5e9
-wrdata dividers.dat s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3 s_4_4 s_4_5 s_4_6 s_5_4 s_5_5 s_5_6 s_6_4 s_6_5 s_6_6
+wrdata @OUTPUT@ s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3 s_4_4 s_4_5 s_4_6 s_5_4 s_5_5 s_5_6 s_6_4 s_6_5 s_6_6
 .endc
 .end

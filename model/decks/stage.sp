@@ -46,6 +46,6 @@ set wr_singlescale
 set wr_vecnames
 save v(env) v(src) v(drive) v(in) v(ina) i(vprobe) v(vss)
 run
-wrdata stage.dat v(env) v(src) v(drive) v(in) v(ina) i(vprobe) v(vss)
+wrdata @OUTPUT@ v(env) v(src) v(drive) v(in) v(ina) i(vprobe) v(vss)
 .endc
 .end
