@@ -171,8 +171,10 @@ def predict(results, folder):
     write_csv(folder / "model_detector.csv", ["output_dbm", "level_mv", "model_level_mv"],
               [detector_data["output_dbm"], 1e3 * detector_data["level_v"],
                1e3 * law(detector_data["output_dbm"])])
-    results["splitter"].write_touchstone(str(folder / "splitter"), version="2.0")
-    results["combiner"].write_touchstone(str(folder / "combiner"), version="2.0")
+    # Touchstone 2.0 keeps one reference impedance a port; skrf would name it .ts
+    for name in ("splitter", "combiner"):
+        text = results[name].write_touchstone(return_string=True, version="2.0")
+        (folder / f"{name}.s3p").write_text(text)
 
     ports = results["ports"]
     figures = {
@@ -194,8 +196,12 @@ def predict(results, folder):
         "branch_source_r_ohm": ports.source.real, "branch_source_x_ohm": ports.source.imag,
         "branch_load_r_ohm": ports.load.real, "branch_load_x_ohm": ports.load.imag,
     }
+    notes = [f"{run.name}: {line}" for run in results["runs"] for line in run.notes()]
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "operating_point_notes": notes,
         "frequency_hz": FREQUENCY,
         "stage": stage.parameters(),
         "detector_law": {"form": "log of VDET - VREF (V) as a cubic in output dBm",
