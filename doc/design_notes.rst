@@ -295,6 +295,39 @@ Compression bench over its time budget
    (``runs/klu_solver.txt``). KLU is not used for ``.noise``, which it breaks, and no bench
    here runs a noise analysis.
 
+Behavioural model
+-----------------
+
+Stage characterized at the wrong ports
+   The first model fed the stage from 25 ohm and loaded it with the combiner, at 25 and 18 ohm
+   references, and read P1dB 0.57 dB low and the gain 0.59 dB low at tt. The splitter's even-mode
+   output is 36.3 + j9.6 ohm and the combiner's even-mode input 16.9 - j9.1 ohm at tt, because the
+   combiner's branch-side capacitance is tuned by the choke, which sits in the stage. The stage
+   deck now takes a lumped source and load at those impedances, worked out from the dividers'
+   S-parameters at each corner, and the model renormalizes the dividers to their conjugates, where
+   a branch sees matched ports (``runs/model_attempts.txt``, attempts 1 and 2).
+
+Ground lead inside the stage's loops
+   With that source and load returned to the board ground the model's gain read 0.94 dB low at tt,
+   since the ground lead then sat in the stage's input and output loops. In the amplifier the
+   dividers' branch-side elements return to VSS. Returned to VSS the gain agrees within 0.08 dB and
+   P1dB within 0.11 dB. The small-signal runs of the stage return their ports to VSS too.
+
+Detector sweep needed gmin stepping
+   The detector deck alone stopped with "Dynamic gmin stepping failed", the detector's followers
+   running off behind their base resistors as in "Operating point needed gmin stepping". It now
+   starts from the reference and detector nodesets of ``benches/operating_point.inc``.
+
+Model AM-PM fit ran away
+   Unbounded, the AM-PM fit once ended at a swing of -1190 degrees with an order of 15 and its knee
+   past the data, which matched the steps but would have turned an OFDM peak by hundreds of
+   degrees. The order is now held between 1 and 6 and the knee below ten times the top drive.
+
+Port impedances taken per frequency
+   scikit-rf reads a list of three reference impedances as one per frequency when a network has
+   three frequency points, which renormalized an ideal test divider from 50 ohm on every port.
+   The model's networks get a two-dimensional z0 (frequency by port).
+
 Layout
 ------
 

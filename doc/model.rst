@@ -135,3 +135,85 @@ The bench leaves these in its run folder for the datasheet:
    * - ``model.json``
      - the fitted parameters, the branch impedances, both P1dB values, both gains, the drop and
        detector-drop predictions, the EVM and the OFDM settings
+
+Results
+-------
+
+The table is from one ``signoff sim signoff/combined_pa.toml model --corner X --samples 0`` run a
+corner, with ``pa_stage`` simulated from its extracted layout and the other blocks from their
+schematics (``runs/model_attempts.txt``, attempt 4). "Transistors" is the amplifier staircase of
+the same run, and every other figure comes from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 10 12 12 10 8
+
+   * - Corner
+     - P1dB, transistors (dBm)
+     - P1dB, model (dBm)
+     - Error (dB)
+     - Gain, transistors (dB)
+     - Gain, model (dB)
+     - EVM (%)
+     - CPU (s)
+   * - tt
+     - 15.64
+     - 15.54
+     - 0.11
+     - 12.92
+     - 12.84
+     - 3.41
+     - 320
+   * - slow_cold
+     - 15.03
+     - 15.01
+     - 0.02
+     - 12.50
+     - 12.36
+     - 3.42
+     - 345
+   * - slow_hot
+     - 14.24
+     - 14.37
+     - 0.14
+     - 11.34
+     - 11.21
+     - 3.39
+     - 272
+   * - fast_cold
+     - 16.69
+     - 16.39
+     - 0.30
+     - 13.97
+     - 14.01
+     - 3.46
+     - 345
+   * - fast_hot
+     - 16.03
+     - 15.84
+     - 0.19
+     - 13.10
+     - 13.11
+     - 3.41
+     - 293
+   * - slow_bcs_hot
+     - 14.62
+     - 14.52
+     - 0.09
+     - 11.66
+     - 11.64
+     - 3.41
+     - 277
+
+The row model_p1db (at most 1 dB) is met at every corner, and the stretch row model_evm (at most
+5%) too. The largest error, 0.30 dB at fast_cold, is mostly the stage bench against the amplifier
+rather than the fit: the stage's own staircase in place of the Rapp curve still reads 0.24 dB low
+there. The model's AM-PM follows the transistors' change of phase over the staircase within 0.3 to
+0.8 degrees, while its absolute phase sits 2 to 3.7 degrees ahead, because the pad wires at RFIN and
+RFOUT and the detector's loading are not in the cascade.
+
+With one branch disabled at 0 dBm the model predicts a drop of 6.29 dB at tt and 7.01 dB at
+slow_cold, against 6.39 and 7.39 dB from ``testmode``, and detector drops of 56.6 and 60.3% against
+56.7 and 61.7%. The slow_cold difference is already there in small signal, so it comes from
+coupling between the branches outside the dividers (the shared VCC node, the ground lead and the
+reference), which the model leaves out.

@@ -1,11 +1,4 @@
-"""Memoryless model of the amplifier: a Rapp stage between the dividers' S-parameters.
-
-Waves are power waves in sqrt(W) of peak amplitude, so a wave a carries |a|^2 / 2 watts. Each
-stage is described from its source's available power to the power it delivers into its load, with
-the source and the load set to the impedances that the splitter and the combiner present when both
-branches are driven alike. The dividers are renormalized to the conjugates of those impedances, so
-that in this frame both branches see matched ports and the cascade is a plain product.
-"""
+"""Memoryless model of the amplifier: a Rapp stage between the dividers' S-parameters."""
 
 import math
 from dataclasses import asdict, dataclass
@@ -215,8 +208,13 @@ def branch_ports(splitter, combiner, frequency):
 class Amplifier:
     """Splitter, two stages and combiner at one frequency.
 
-    Splitter ports are IN, OUTA, OUTB and combiner ports INA, INB, OUT. A disabled stage is a
-    two-port from the splitter's side to the combiner's side.
+    Splitter ports are IN, OUTA, OUTB and combiner ports INA, INB, OUT. Waves are power waves of
+    peak amplitude in sqrt(W), so a wave a carries |a|^2 / 2. The stage runs from the available
+    power of the splitter's even-mode output impedance to the power it delivers into the combiner's
+    even-mode input impedance. The dividers' branch ports are renormalized to the conjugates of
+    those impedances, where a branch of the symmetric amplifier sees matched ports, so with both
+    branches on the cascade is a plain product. A disabled stage is a two-port from the splitter's
+    side to the combiner's side.
     """
 
     def __init__(self, stage, splitter, combiner, frequency, disabled=None, enabled=None, input_reflection=None):
