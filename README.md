@@ -23,7 +23,9 @@ splitter, 60 ohm in the combiner), because a disabled stage reflects and the tes
 near 6 dB. Coils are a lumped model with Q = 15 at 5.2 GHz and stay outside the drawn core.
 
 There is no clocked logic in this IP. The disable pins drive static switches inside each stage, so
-there is no RTL and no digital (OpenROAD) flow. `doc/design.rst` explains the design.
+there is no RTL and no digital (OpenROAD) flow. `doc/design.rst` explains the design,
+`doc/model.rst` the behavioural model, and `doc/datasheet.md` (written by `make datasheet` from a
+sign-off run) gives the figures an integrator needs.
 
 ## Results
 
@@ -213,6 +215,7 @@ means every failing item is on the pending list in `signoff/pending`, which CI p
 | `spice/` | the coil model, the top level `combined_pa` and the ground return |
 | `benches/` | ngspice testbenches and their Python post scripts |
 | `pa/` | measurement code (numpy, scikit-rf) |
+| `model/` | the behavioural model and the `model` bench's command and decks |
 | `design/` | design runs that size the blocks; results in `runs/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
