@@ -305,12 +305,16 @@ def build_rows(limits, values, statuses, report, source):
             continue
         if name not in values:
             raise DatasheetError(f"row {name}: missing from values.csv")
-        if name not in items:
-            raise DatasheetError(f"row {name}: report.json has no item for it")
         row.update(summarize(limit, values[name]))
-        row["status"] = "met" if items[name]["status"] == "pass" else "not met"
-        if items[name].get("pending"):
-            row["status"] += " (pending)"
+        if name in items:
+            row["status"] = "met" if items[name]["status"] == "pass" else "not met"
+            if items[name].get("pending"):
+                row["status"] += " (pending)"
+        elif row["stretch"] and status.startswith(("met", "missed")):
+            # the sign-off keeps a stretch row out of its items and gives its verdict only in table.md
+            row["status"] = "met" if status.startswith("met") else "not met"
+        else:
+            raise DatasheetError(f"row {name}: report.json has no item for it")
         rows.append(row)
     return rows
 

@@ -30,36 +30,34 @@ sign-off run) gives the figures an integrator needs.
 ## Results
 
 <!-- results table: written by make datasheet (doc/datasheet.py) from the run it names; edit the script, not the table -->
-Every amplifier figure below is from one `.ci/run` on a clean clone of commit 76f341e (the CI run,
-2026-12-23, 21.7 minutes on 8 cores), which ended SIGNOFF OPEN for `combined_pa` and SIGNOFF PASS
-for `pa_stage`. In it `pa_stage` is the extracted layout (capacitance only, with the drawn straps as
-stated elements) and every other block is the schematic with estimated wire loads. "Worst corner"
-covers the five locked corners and the kept crossing slow_bcs_hot, and the mismatch rows are eight
-samples at tt. The rows and items still open are in `signoff/pending`.
+The figures below are written by `make datasheet RUN=/tmp/clean3/build/signoff/combined_pa STAGE_RUN=/tmp/clean3/build/signoff/pa_stage` from the sign-off run `/tmp/clean3/build/signoff/combined_pa` (commit 8a7c8d5, verdict OPEN) and
+the stage's run `/tmp/clean3/build/signoff/pa_stage` (commit 8a7c8d5, verdict PASS). In the first pa_stage is the extracted layout and every other block the schematic, and in the
+second every block (pa_stage) is the extracted layout. The datasheet (doc/datasheet.md) adds the margins, the plots,
+the pins and the production test.
 
-| Figure | Bench | At tt | Worst corner | Limit |
+| Figure | At tt | Worst corner | Limit | Netlist |
 |---|---|---|---|---|
-| Gain at 5.2 GHz, -10 dBm in | main | 13.01 dB | 11.47 dB, slow_hot | at least 9 dB |
-| Small-signal gain, 5.15 to 5.35 GHz | sparams | 12.82 dB | 11.17 dB, slow_hot | at least 9 dB |
-| S11, 5.15 to 5.35 GHz | sparams | -19.1 dB | -15.1 dB, slow_bcs_hot | at most -10 dB |
-| S22, 5.15 to 5.35 GHz | sparams | -14.5 dB | -11.8 dB, fast_cold | at most -6 dB |
-| Least K, 1 to 20 GHz, each branch state | stability | 1.324 | 1.228, fast_cold | above 1 |
-| Greatest \|delta\|, 1 to 20 GHz | stability | 0.753 | 0.799, fast_cold | below 1 |
-| Output P1dB, 5.2 GHz | compression | 15.64 dBm | 14.24 dBm, slow_hot | at least 13 dBm |
-| PAE at P1dB | compression | 26.0% | 20.7%, slow_hot | at least 12% |
-| DC power | dc | 125.7 mW | (typical only) | at most 170 mW |
-| Collector current of each stage, -10 dBm in | main | 49.2 mA | 44.4 to 54.0 mA over the corners | (plan: 50 mA, within 12%) |
-| Output drop with one branch disabled, 0 dBm in | testmode | | 5.33 to 7.39 dB over the corners | 4.5 to 7.5 dB |
-| The same under mismatch, 8 samples | testmode | | 6.20 to 6.59 dB | 4.5 to 7.5 dB |
-| Detector drop with one branch disabled | testmode | | 49.2%, fast_cold | at least 30% |
-| Start-up after a 1 us or 10 ns supply ramp | startup | 0.08 us | 0.53 us, slow_cold | at most 5 us |
-| Base-loop phase margin | bias_loop | 55.8 deg | 48.3 deg, fast_cold | at least 45 deg |
-| Stage gain, one branch alone (`pa_stage`) | stage | 14.45 dB | 13.42 dB, slow_hot | at least 11.5 dB |
+| 5.2 GHz tone amplified from 50 ohm to 50 ohm, both branches on, typical corner | 13.01 dB | 13.01 dB, tt | at least 9 dB | mixed |
+| 5.2 GHz tone amplified from 50 ohm to 50 ohm, both branches on | 13.01 dB | 11.47 dB, slow_hot | at least 9 dB | mixed |
+| Output 1 dB compression point at 5.2 GHz, into 50 ohm | 15.65 dBm | 14.24 dBm, slow_hot | at least 13 dBm | mixed |
+| Power-added efficiency at P1dB | 25.98% | 20.73%, slow_hot | at least 12% | mixed |
+| Small-signal gain, least from 5.15 to 5.35 GHz | 12.82 dB | 11.17 dB, slow_hot | at least 9 dB | mixed |
+| Input reflection, greatest from 5.15 to 5.35 GHz | -19.07 dB | -15.11 dB, slow_bcs_hot | at most -10 dB | mixed |
+| Output reflection, greatest from 5.15 to 5.35 GHz | -14.50 dB | -11.78 dB, fast_cold | at most -6 dB | mixed |
+| Rollett K, least from 1 to 20 GHz, with both branches on and with either one disabled | 1.324 | 1.228, fast_cold | at least 1.001 | mixed |
+| \|delta\|, greatest from 1 to 20 GHz, with both branches on and with either one disabled | 0.7528 | 0.7992, fast_cold | at most 0.999 | mixed |
+| Output power drop at 0 dBm input with either branch disabled | 6.391 dB | 7.387 dB, slow_cold | 4.5 to 7.5 dB | mixed |
+| Detector output drop at 0 dBm input with either branch disabled | 56.71% | 49.21%, fast_cold | at least 30% | mixed |
+| DC power from every supply, no RF drive | 125.7 mW | 125.7 mW, tt | at most 170 mW | mixed |
+| Output power drop with either branch disabled, under mismatch | samples only | 6.593 dB, tt sample 6 | 4.5 to 7.5 dB | mixed |
+| Detector output drop with either branch disabled, under mismatch | samples only | 55.56%, tt sample 6 | at least 30% | mixed |
+| Phase margin of the base-current loop in the bias cell, with its branch as load | 55.80 deg | 48.30 deg, fast_cold | at least 45 deg | mixed |
+| Time from the end of a 0 to vdd supply ramp until both branches hold their bias | 0.08615 us | 0.2334 us, slow_cold | at most 5 us | mixed |
+| Model P1dB against the transistors' P1dB, magnitude of the difference | 0.1066 dB | 0.2999 dB, fast_cold | at most 1 dB | model |
+| Model EVM, 64-QAM OFDM burst at 6 dB back-off from P1dB (stretch) | 3.414% | 3.463%, fast_cold | at most 5% | model |
+| Small-signal gain of one branch at 5.2 GHz from the splitter's port impedance into the combiner's, fed through its choke, with its emitter strap and the ground lead | 14.45 dB | 13.42 dB, slow_hot | at least 11.5 dB | extracted |
 
-Blank "At tt" cells were not read from that run. The least margin of any row is the output drop
-with one branch disabled at slow_cold, 0.11 dB below its upper bound. The "At tt" figures of
-sparams, stability, startup and bias_loop are from `signoff sim` runs on the same commit's
-netlists (build/signoff/check_short), which printed the same worst-corner figures as the CI run.
+The least margin for its size is in `disabled_drop`, 7.387 dB at slow_cold against 4.5 to 7.5 dB.
 <!-- end of the results table -->
 
 The review criteria on the compression staircase hold at every corner in that run (extracted
