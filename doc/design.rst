@@ -20,8 +20,9 @@ Either stage can be switched off by its disable pin, which is how a tester check
                                                                                     pa_detector
                                                                                     VDET, VREF
 
-Every figure in this document is from the CI run named in the README section Results (pa_stage
-extracted, the other blocks schematic) unless another run is named.
+Every figure in this document is from the CI run of commit 76f341e (pa_stage extracted, the
+other blocks schematic) unless another run is named. The datasheet gives the figures of the latest
+run.
 
 Dividers
 --------

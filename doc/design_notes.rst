@@ -357,6 +357,15 @@ Port impedances taken per frequency
    three frequency points, which renormalized an ideal test divider from 50 ohm on every port.
    The model's networks get a two-dimensional z0 (frequency by port).
 
+Design scripts
+--------------
+
+Printed figures split by solver notes
+   ``make operating_point`` stopped with "no voltage printed" for one node: ngspice's notes on
+   stderr had landed in the middle of a printed line, since the design decks wrote stdout and stderr
+   to one file. ``design/corner_deck.py`` now writes them to run.log and run.err and still fails on
+   an error line in either.
+
 Layout
 ------
 

@@ -14,7 +14,7 @@ import numpy as np
 from model import behaviour, blocks, ofdm, staircase
 from model.behaviour import Amplifier, ModelError, wave, wave_dbm
 from model.simulate import DECKS, Run, SimulationError, stop
-from pa.measure import MeasureError, p1db
+from pa.measure import MeasureError, p1db, report
 
 FREQUENCY = blocks.FREQUENCY
 BACKOFF_DB = 6.0
@@ -233,15 +233,10 @@ def main():
     try:
         folder, header, netlist = environment()
         results = simulate(folder, header, netlist)
-        figures = predict(results, folder)
+        report(predict(results, folder))
     except (SimulationError, MeasureError, ModelError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        if value is None or not math.isfinite(value):
-            print(f"model bench failed: {name} has no finite value", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
     return 0
 
 
