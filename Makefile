@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep resistor_values mirror_offset crossings operating_point disable_threshold datasheet clean
+.PHONY: all netlist test main design strap_sweep stability_sweep drop_sweep resistor_values mirror_offset crossings operating_point disable_threshold datasheet clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -59,6 +59,10 @@ strap_sweep: netlist
 # K from 1 to 20 GHz at the fast corners, with and without the splitter's stabiliser
 stability_sweep: netlist
 	$(PYTHON) design/stability_sweep.py
+
+# model drop with one branch disabled against the dividers' isolation networks, every corner and crossing
+drop_sweep: netlist layout
+	$(PYTHON) design/drop_sweep.py
 
 # every kit resistor of the leaf cells with its contacts, at three corners
 resistor_values: netlist

@@ -18,10 +18,14 @@ T {1.27 nH, Z0 = 42.4 ohm arm centred at 5.25 GHz} 30 -210 0 0 0.2 0.2 {}
 C {symbols/coil.sym} 0 200 0 0 {name=L2 spiceprefix=X L=1.27n}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l7 lab=INB}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l8 lab=SUM}
-C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=R1 w=24e-6 l=5.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=R1 w=24e-6 l=8.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -400 -30 0 0 {name=l9 lab=INA}
 C {devices/lab_pin.sym} -400 30 0 0 {name=l10 lab=INB}
-T {60 ohm rather than twice the 18 ohm port, so the test-mode drop stays near 6 dB with a reflecting disabled stage. 24 um wide because it takes half a stage's power when the other stage is off.} -370 -10 0 0 0.2 0.2 {}
+T {100 ohm with C5 across it sets the odd mode that the working stage sees when the other is disabled, so the test-mode drop stays near 6 dB. 24 um wide because it takes half a stage's power when the other stage is off.} -370 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=C5 model=cap_cmim w=23.1e-6 l=23.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 170 0 0 {name=l17 lab=INA}
+C {devices/lab_pin.sym} -400 230 0 0 {name=l18 lab=INB}
+T {0.8 pF across R1: with R1 alone the arms' cap_cmim corner moved the drop from 5.3 to 7.4 dB. Its susceptance grows with the same corner and holds the odd-mode match, and the even mode (both stages on) does not see it.} -370 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C3 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l11 lab=SUM}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l12 lab=DAMP}
