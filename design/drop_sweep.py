@@ -260,6 +260,7 @@ def sweep(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="*", help="corner names, default every corner and crossing")
     parser.add_argument("--output", default=str(RESULT))
+    parser.add_argument("--workers", type=int, default=WORKERS)
     arguments = parser.parse_args(argv)
     names = arguments.corners or corner_names()
 
@@ -267,7 +268,7 @@ def sweep(argv):
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         records = list(pool.map(simulate, names))
 
     command = " ".join(["design/drop_sweep.py", *argv]) if argv else "design/drop_sweep.py (make drop_sweep)"
