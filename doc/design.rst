@@ -49,11 +49,25 @@ capacitors shrink to 0.2 pF because the stage input already has about 0.9 pF, an
 sits at each branch port (below). The end capacitors of both dividers are cap_cmim, whose 10% corner
 moves the centre frequency by 5%, so the arms are centred at 5.25 GHz.
 
-In a textbook Wilkinson the isolation resistor is 2 Z2. We use more (120 ohm in the splitter, 60
-ohm in the combiner) because a disabled stage is no matched load: it reflects most of what reaches
-it. With 2 Z2 the reflected power was partly sent on into the other branch, which then gained 1 to
-2 dB, and the output dropped by only 3.7 dB in test mode at fast_cold. With the larger resistors the
-drop with one branch off stays between 5.33 and 7.39 dB over the corners.
+In a textbook Wilkinson the isolation resistor is 2 Z2. We use more because a disabled stage is no
+matched load: it reflects most of what reaches it. With 2 Z2 the reflected power was partly sent on
+into the other branch, which then gained 1 to 2 dB, and the output dropped by only 3.7 dB in test
+mode at fast_cold. The splitter has 120 ohm. The combiner has 100 ohm with a 0.8 pF cap_cmim (C5)
+across it. No current flows through either network when both stages are driven alike, so they act
+only in the odd mode, which is what the working stage sees when its partner is off.
+
+With resistors alone (120 and 60 ohm) the drop followed the passive corner, from 5.33 dB at
+best-case passives to 7.39 dB at worst-case ones, because the arms' capacitors and the resistors
+both move the odd-mode admittance with their corners. The combiner's resistor and capacitors moved
+it most. C5 adds odd-mode susceptance that grows with the same cap_cmim corner, and with 100 ohm it
+offsets the arms' shift, so the model's drop moves by 0.35 dB over the corners and crossings
+instead of 1.5 dB (``runs/drop_sweep.txt``, model). On the transistors the
+drop lies between 6.03 and 6.19 dB at the six corners and between 6.01 and 6.15 dB at the four
+crossings, and under mismatch (eight seeds) between 6.00 and 6.24 dB at slow_cold (``testmode``
+through ``signoff sim`` on commit 317482e, extracted stage, ``runs/crossings_testmode.txt`` for the
+crossings). Between resistive 18 ohm ports the combiner now isolates its branches by only about
+11 dB (``runs/dividers.txt``), since its odd mode is set for the stage's own output rather than
+for 18 ohm.
 
 The splitter turns 1.8 dB of its input power into heat at tt, twice the plan's 0.9 dB, and the
 combiner 1.2 dB (runs/dividers.txt, schematic, branch ports at 25 and 18 ohm). In the splitter about
@@ -126,7 +140,8 @@ About 25 fF couples RFOUT into a capacitive divider of about 0.4 at the base of 
 follower, biased just below conduction. Its emitter charges a 0.3 pF hold capacitor against a 4 uA
 sink, so VDET follows the peak of the RF. A replica follower with no RF gives VREF, and the level
 VDET minus VREF cancels the Vbe and its temperature drift. The coupling loads RFOUT by a few
-thousandths of a dB. With one branch disabled the detector level falls by 49.2% or more.
+thousandths of a dB. With one branch disabled the detector level falls by 54.1% or more
+(``testmode`` on commit 317482e at the six corners and four crossings).
 
 Test mode
 ---------

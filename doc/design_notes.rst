@@ -130,6 +130,24 @@ Test-mode drop with a reflecting disabled stage
    the combiner's. Both are still rppd 24 um wide. Both-on figures do not change, since no current
    flows in either resistor when the stages are equal.
 
+Test-mode drop followed the passive corner
+   With 120 ohm in the splitter and 60 ohm in the combiner the drop ran from 5.34 dB at fast_cold
+   to 7.39 dB at slow_cold, about 0.36 dB above the window's centre, and mismatch at slow_cold took
+   it past 7.5 dB. The transistor corner hardly mattered (7.30 dB at fast_wcs_cold, 5.47 dB at
+   slow_bcs_cold). In the model, with one divider's resistors or capacitors put back at typical
+   passives, the combiner's resistor and capacitors gave 0.23 and 0.25 dB of the 0.72 dB between tt
+   and slow_cold and the splitter's 0.08 and 0.12 dB (``runs/drop_sweep.txt``). Every element
+   reaches the drop through the odd mode that the working stage sees with its partner off, and the
+   rppd and cap_cmim corners push it the same way. A new pair of resistors alone could not fix it:
+   every pair that puts the model's drop near 6 dB spreads it by 1.4 to 1.5 dB over the corners,
+   and the transistors spread about 1.4 times as much as the model. A cap_cmim across the
+   combiner's resistor acts in the odd mode only, and its susceptance grows with the same corner,
+   so with 100 ohm and 0.8 pF the model's spread falls to 0.35 dB. The model reads the drop
+   about 0.6 dB low with the capacitor in place, so the value was set from ``testmode`` at
+   slow_cold and fast_cold: 0.65 pF gave 6.69 and 6.52 dB, 0.8 pF 6.12 and 6.04 dB (single
+   ``signoff sim`` runs, extracted stage, not kept). With 0.8 pF the drop lies within 6.01 to
+   6.19 dB at the six corners and four crossings, and S21, S11 and S22 did not move (even mode).
+
 Stage bench bypassed its own strap
    The first ``stage`` bench named the stage's emitter node GND, which ngspice reads as node 0, so
    the emitter current skipped both the strap and the ground lead, and the figure did not move

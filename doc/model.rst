@@ -217,3 +217,9 @@ slow_cold, against 6.39 and 7.39 dB from ``testmode``, and detector drops of 56.
 56.7 and 61.7%. The slow_cold difference is already there in small signal, so it comes from
 coupling between the branches outside the dividers (the shared VCC node, the ground lead and the
 reference), which the model leaves out.
+
+With the capacitor across the combiner's isolation resistor the model reads the drop 0.6 to 0.7 dB
+below ``testmode`` (5.38 against 6.11 dB at slow_cold, 5.43 against 6.03 dB at fast_cold). It still
+follows how the isolation networks move the drop over the passive corners, which is what
+``make drop_sweep`` uses it for (``runs/drop_sweep.txt``), but their final values come from
+``testmode``.

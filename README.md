@@ -19,8 +19,9 @@ Each divider is designed for the transistor ports rather than for 50 ohm. Its ar
 pi sections standing in for quarter-wave lines of Z0 = sqrt(2 Z1 Z2), so no separate matching network
 is needed. The splitter goes from 50 ohm to the stage inputs (about 22 ohm) and the combiner from the
 18 ohm collector load back to 50 ohm. The isolation resistors are larger than 2 Z2 (120 ohm in the
-splitter, 60 ohm in the combiner), because a disabled stage reflects and the test-mode drop must stay
-near 6 dB. Coils are a lumped model with Q = 15 at 5.2 GHz and stay outside the drawn core.
+splitter, 100 ohm in the combiner), because a disabled stage reflects and the test-mode drop must stay
+near 6 dB. A 0.8 pF capacitor across the combiner's resistor keeps the drop from following the passive
+corner. Coils are a lumped model with Q = 15 at 5.2 GHz and stay outside the drawn core.
 
 There is no clocked logic in this IP. The disable pins drive static switches inside each stage, so
 there is no RTL and no digital (OpenROAD) flow. `doc/design.rst` explains the design,
