@@ -63,7 +63,8 @@ it most. C5 adds odd-mode susceptance that grows with the same cap_cmim corner, 
 offsets the arms' shift, so the model's drop moves by 0.35 dB over the corners and crossings
 instead of 1.5 dB (``runs/drop_sweep.txt``, model). On the transistors the
 drop lies between 6.03 and 6.19 dB at the six corners and between 6.01 and 6.15 dB at the four
-crossings, and under mismatch (eight seeds) between 6.00 and 6.24 dB at slow_cold (``testmode``
+crossings, and under mismatch (eight seeds) between 6.00 and 6.24 dB at slow_cold and 5.91 and
+6.16 dB at fast_hot (``testmode``
 through ``signoff sim`` on commit 317482e, extracted stage, ``runs/crossings_testmode.txt`` for the
 crossings). Between resistive 18 ohm ports the combiner now isolates its branches by only about
 11 dB (``runs/dividers.txt``), since its odd mode is set for the stage's own output rather than
