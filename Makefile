@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep resistor_values mirror_offset crossings operating_point disable_threshold datasheet clean
+.PHONY: all netlist test main design strap_sweep stability_sweep resistor_values mirror_offset crossings operating_point disable_threshold datasheet clean bvcer ratings compression_length
 all: netlist
 
 netlist: $(NETLISTS)
@@ -75,6 +75,20 @@ operating_point: netlist
 # DISA thresholds from a slow ramp of the pin at every corner, recorded in runs/disable_threshold.txt
 disable_threshold: netlist
 	$(PYTHON) design/disable_threshold.py
+
+# BVcer of the array against the feed resistance, recorded in runs/bvcer.txt
+bvcer: netlist
+	$(PYTHON) design/bvcer.py
+
+# absolute maximum RF input and the via and strap currents there, recorded in runs/ratings.txt
+ratings: netlist layout
+	signoff extract signoff/combined_pa.toml pa_stage
+	$(PYTHON) design/ratings.py
+
+# compression bench with the earlier 605 ns staircase against the present one, in runs/compression_length.txt
+compression_length: netlist layout
+	signoff extract signoff/combined_pa.toml pa_stage
+	$(PYTHON) design/compression_length.py
 
 # the datasheet (doc/datasheet.md, doc/datasheet/*.png) and the README's results table from a sign-off run
 RUN ?= build/signoff/combined_pa

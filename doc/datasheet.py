@@ -30,6 +30,7 @@ from pa.measure import MeasureError, rollett
 LIMITS = ["signoff/combined_pa.limits.toml", "signoff/pa_stage.limits.toml"]
 CONFIG = "signoff/combined_pa.toml"
 THRESHOLDS = "runs/disable_threshold.txt"
+RATINGS = "runs/ratings.txt"
 LAYOUT_PICTURE = "doc/pa_stage_layout.png"
 README_START = ("<!-- results table: written by make datasheet (doc/datasheet.py) from the run it names; "
                 "edit the script, not the table -->")
@@ -582,6 +583,54 @@ def read_thresholds(path):
     return rows, commit[1] if commit else "unknown"
 
 
+def read_ratings(path):
+    """Rated maximum RF input, each corner's BVcer and the commit of the ratings record."""
+    text = open(need_file(path)).read()
+    commit = re.search(r"on commit\s+(\w+)", text)
+    rating = re.search(r"rated maximum\s+(-?[\d.]+) dBm", text)
+    needed = re.search(r"must be at least\s+(-?[\d.]+) dBm: (met|not met)", text)
+    if not rating or not needed:
+        raise DatasheetError(f"{path}: no rated maximum, or no P1dB margin line")
+    if "extracted" not in text or "extrapolation" not in text:
+        raise DatasheetError(f"{path}: the record does not name its netlist or the model's range")
+    bvcer = {}
+    header = None
+    for line in text.splitlines():
+        cells = line.split()
+        if line.startswith("corner "):
+            header = cells
+        elif header and not cells:
+            break
+        elif header:
+            if len(cells) != len(header):
+                raise DatasheetError(f"{path}: not a row of the table: {line[:60]}")
+            try:
+                bvcer[cells[0]] = float(cells[header.index("bvcer_v")])
+            except ValueError:
+                raise DatasheetError(f"{path}: not a row of the table: {line[:60]}")
+    if not bvcer:
+        raise DatasheetError(f"{path}: no corner rows")
+    return {"rf_dbm": float(rating[1]), "needed_dbm": float(needed[1]), "met": needed[2] == "met",
+            "bvcer": bvcer, "commit": commit[1] if commit else "unknown"}
+
+
+def ratings_section(ratings):
+    least = min(ratings["bvcer"], key=ratings["bvcer"].get)
+    source = f"{RATINGS} (commit {ratings['commit']}, `make ratings`, pa_stage extracted)"
+    rows = [
+        ["RFIN", f"at most {ratings['rf_dbm']:g} dBm available, with VCC and VDD inside their operating range",
+         f"{source}: the least input at which the greatest peak collector-emitter voltage of the array reaches "
+         f"its BVcer, over the corners (BVcer {ratings['bvcer'][least]:.2f} V at {least})"],
+        ["VCC", "at most 1.4 V", "least open-base breakdown (BVCEO) of npn13G2, SG13G2 process specification "
+         "section 3.1, the DC rating that holds whatever the base impedance"],
+        ["VDD", "at most 1.4 V", "the same BVCEO, since the detector's followers have their collectors on VDD; the "
+         "low-voltage MOS allow 1.65 V (sections 2.1 and 2.2)"],
+        ["DISA, DISB", "0 V to VDD", "gates of low-voltage NMOS and the drain of the pull-down, VGS at most "
+         "1.65 V (sections 2.1 and 2.2); below 0 V the pull-down's drain junction conducts"],
+    ]
+    return markdown_table(["Pin", "Rating", "Source"], rows)
+
+
 def lead_values(path, names):
     text = open(need_file(path)).read()
     values = {}
@@ -655,7 +704,7 @@ def limits_section(rows):
     return markdown_table(["Row", "Parameter", "Limit", "Typical", "Worst", "Margin", "Netlist", "Status"], table)
 
 
-def pins_section(summaries, states, dc, main_figures, drives, thresholds, laws, corners):
+def pins_section(summaries, states, dc, main_figures, drives, thresholds, laws, corners, ratings):
     low, high = supply_range()
     lead = lead_values(os.path.join(ROOT, "benches", "supply.inc"), ["lead_l", "lead_r"])
     ground = lead_values(os.path.join(ROOT, "spice", "ground_return.spice"), ["ground_l", "ground_r"])
@@ -674,8 +723,7 @@ def pins_section(summaries, states, dc, main_figures, drives, thresholds, laws, 
     drive_hold = min(hold for _, hold in drives.values())
     p1db = summaries["p1db"]
     rows = [
-        ["RFIN", "input", "50 ohm, DC blocked",
-         f"at most {', '.join(f'{level:g}' for level in sorted(drive_levels))} dBm available (greatest drive run)"],
+        ["RFIN", "input", "50 ohm, DC blocked", f"at most {ratings['rf_dbm']:g} dBm available (absolute maximum)"],
         ["RFOUT", "output", "50 ohm, DC blocked", f"P1dB at least {with_unit(p1db['worst'], 'dBm')} "
          f"({place_text(p1db['where'])})"],
         ["VCC", "supply", f"collector supply of both stages, lead at most {spice_value(lead['lead_l'], 'H')} and "
@@ -693,7 +741,7 @@ def pins_section(summaries, states, dc, main_figures, drives, thresholds, laws, 
         ["VREF", "output", "detector replica, no RF", f"{spread(vref, unit='V')}"],
     ]
     return markdown_table(["Pin", "Direction", "Description", "Range"], rows), {
-        "drive_hold": drive_hold, "dis_low": dis_low, "dis_high": dis_high}
+        "drive_hold": drive_hold, "drive_levels": sorted(drive_levels), "dis_low": dis_low, "dis_high": dis_high}
 
 
 def recipe_section(summaries, limits_by_name, states, dc, corners):
@@ -766,6 +814,7 @@ def write_datasheet(args):
         if "icc_ma" not in figures or "idd_ma" not in figures:
             raise DatasheetError(f"{args.run}/spec/main/{corner}/post.log: no icc_ma or idd_ma")
     drives = top_drive(args.run, corners)
+    ratings = read_ratings(os.path.join(ROOT, RATINGS))
     thresholds, threshold_commit = read_thresholds(os.path.join(ROOT, THRESHOLDS))
     missing = [corner for corner in corners if corner not in thresholds]
     if missing:
@@ -779,7 +828,7 @@ def write_datasheet(args):
     detector_plots, laws = plot_detector(figures, args.run, corners, model_origin)
     drop_plots = plot_drop(figures, states, corners, combined_origin, limits_by_name["disabled_drop"])
 
-    pins, pin_facts = pins_section(summaries, states, dc, main_figures, drives, thresholds, laws, corners)
+    pins, pin_facts = pins_section(summaries, states, dc, main_figures, drives, thresholds, laws, corners, ratings)
     recipe, mismatch = recipe_section(summaries, limits_by_name, states, dc, corners)
     layout_link = os.path.relpath(os.path.join(ROOT, LAYOUT_PICTURE), os.path.dirname(os.path.abspath(args.out)))
     need_file(os.path.join(ROOT, LAYOUT_PICTURE))
@@ -819,13 +868,28 @@ netlists the figure was simulated from.
 
 {pins}
 
-The RF input range is the greatest step of the compression bench, held for {pin_facts['drive_hold'] * 1e9:.0f} ns at
-every corner. No longer stress and no damage limit was simulated. The supply and ground leads are the
+The RF input range is the absolute maximum rating below. The compression bench drives RFIN up to
+{', '.join(f'{level:g}' for level in pin_facts['drive_levels'])} dBm and holds that step for {pin_facts['drive_hold'] * 1e9:.0f} ns at every corner, which shows that the bias
+loop holds the stage there for that long, and no longer. The supply and ground leads are the
 benches' own (benches/supply.inc, spice/ground_return.spice), and a board lead must stay at or below
 them. The DIS thresholds are from {THRESHOLDS} (commit {threshold_commit}, schematic netlists, DISA
 ramped at every corner, DISB drives an identical stage). Below {pin_facts['dis_low']:.2f} V the stage carries
 at least 99% of its enabled current, and above {pin_facts['dis_high']:.2f} V at most 1%, so DIS should be
 driven to VSS or VDD. The detector range is from the detector sweep of the model bench, on transistors.
+
+## Absolute maximum ratings
+
+Stress beyond these ratings may damage the amplifier. They are not operating conditions.
+
+{ratings_section(ratings)}
+
+Each array device is held by its base feed (the rail, the driver and the standing sink), so its
+collector can swing above the open-base breakdown up to BVcer. We take BVcer as the collector voltage
+at which the stage's reversed base current has taken the whole standing sink and the driver stops
+sourcing, from a DC sweep of the kit model with self-heating held at the operating point. Both BVcer
+and the swing at the rated input lie above 2.0 V, the top of the range the kit's HBT model was fitted
+on, so both are extrapolations of the model. The rating is {ratings['rf_dbm'] - ratings['needed_dbm'] + 3:.1f} dB above the greatest input P1dB
+of the corners{'' if ratings['met'] else ', short of the 3 dB the design aims for'}.
 
 ## Typical performance
 

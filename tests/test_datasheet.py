@@ -132,3 +132,32 @@ def test_top_drive_without_an_envelope_fails(tmp_path):
     (folder / "run.sp").write_text("* run at tt\nVrf src 0 sin(0 1 5.2g)\n")
     with pytest.raises(DatasheetError, match="no envelope"):
         datasheet.top_drive(str(tmp_path), ["tt"])
+
+
+def test_ratings_record_reads():
+    ratings = datasheet.read_ratings(os.path.join(CASE, "ratings.txt"))
+    assert ratings["rf_dbm"] == pytest.approx(7.5)
+    assert ratings["needed_dbm"] == pytest.approx(6.7)
+    assert ratings["met"]
+    assert ratings["bvcer"] == {"tt": pytest.approx(2.673), "fast_hot": pytest.approx(2.589)}
+    assert ratings["commit"] == "1234abc"
+
+
+def test_ratings_record_without_a_rating_fails(tmp_path):
+    text = open(os.path.join(CASE, "ratings.txt")).read().replace("rated maximum 7.5 dBm", "no rating")
+    (tmp_path / "ratings.txt").write_text(text)
+    with pytest.raises(DatasheetError, match="no rated maximum"):
+        datasheet.read_ratings(str(tmp_path / "ratings.txt"))
+
+
+def test_ratings_short_of_the_margin_say_so(tmp_path):
+    text = open(os.path.join(CASE, "ratings.txt")).read().replace("6.70 dBm: met", "8.70 dBm: not met")
+    (tmp_path / "ratings.txt").write_text(text)
+    assert not datasheet.read_ratings(str(tmp_path / "ratings.txt"))["met"]
+
+
+def test_ratings_record_with_a_broken_row_fails(tmp_path):
+    text = open(os.path.join(CASE, "ratings.txt")).read().replace("beyond_11", "beyond 11")
+    (tmp_path / "ratings.txt").write_text(text)
+    with pytest.raises(DatasheetError, match="not a row"):
+        datasheet.read_ratings(str(tmp_path / "ratings.txt"))
