@@ -13,8 +13,8 @@ import argparse
 SMALL_SIGNAL_DBM = -13.0
 FINE_DBM = [2.0, 3.0, 3.5, 4.0, 4.5]
 SMALL_SIGNAL_NS = 20.0
-FINE_NS = 22.0     # 11 ns of settling (2 thermal time constants) before the 10 ns measured
-ENTRY_NS = 3.0     # added to the first fine step, which follows a 15 dB jump
+FINE_NS = 24.0     # 13 ns of settling (2.4 thermal time constants) before the 10 ns measured
+ENTRY_NS = 6.0     # added to the first fine step, which follows a 15 dB jump
 RAMP_NS = 1.0
 OVERDRIVE_DBM = 11.0
 OVERDRIVE_NS = 100.0

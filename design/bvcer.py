@@ -137,8 +137,7 @@ def main():
         errors = list(pool.map(simulate, [(process, temperature, FEEDS[feed], folder)
                                           for process, temperature, feed, folder in jobs]))
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = corner_deck.commit()
     lines = [f"# BVcer of the array (kit model, schematic); made by design/bvcer.py on commit {commit}",
              "# All eight collectors of one stage swept together at DC (0.8 to 4 V), the stage fed by its",
              "# reference with the rail choke (6 nH, 3 ohm), driver, sink and rail capacitor in place, and the",

@@ -42,37 +42,58 @@ def simulate(folder):
 
 
 def main():
+    reuse = "--reuse-old" in sys.argv[1:]
     post = load(os.path.join(ROOT, "benches", "post_compression.py"), "post_compression")
     old_staircase = subprocess.run(["git", "show", f"{OLD_COMMIT}:benches/staircase.inc"], cwd=ROOT,
                                    capture_output=True, text=True, check=True).stdout
     extracted = open(os.path.join(ROOT, "build", "extracted", "pa_stage.spice")).read()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    shutil.rmtree(WORK, ignore_errors=True)
+    commit = corner_deck.commit()
+    # With --reuse-old a run of the old staircase is kept when its deck is unchanged, since neither
+    # that staircase nor the design it runs on has moved.
+    kept = set()
+    if not reuse:
+        shutil.rmtree(WORK, ignore_errors=True)
 
     # the long runs first, so the two slots finish close together
     jobs = []
     for variant in ("old", "new"):
         for corner in CORNERS:
             folder = os.path.join(WORK, corner, variant)
+            includes = {"benches/staircase.inc": os.path.join(folder, "staircase.inc")} if variant == "old" else {}
+            if reuse and variant == "old" and all(os.path.isfile(os.path.join(folder, name)) for name in
+                                                  ("compression.dat", "run.sp", "staircase.inc", "cpu.txt")):
+                deck = corner_deck.deck("compression", corner, folder, netlists={"pa_stage": extracted},
+                                        includes=includes)
+                if open(os.path.join(folder, "run.sp")).read() == deck \
+                        and open(os.path.join(folder, "staircase.inc")).read() == old_staircase:
+                    kept.add((corner, variant))
+                    jobs.append((corner, variant, folder))
+                    continue
+            shutil.rmtree(folder, ignore_errors=True)
             os.makedirs(folder)
+            deck = corner_deck.deck("compression", corner, folder, netlists={"pa_stage": extracted}, includes=includes)
             start_up = open(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice",
                                          ".spiceinit")).read()
             with open(os.path.join(folder, ".spiceinit"), "w") as handle:
                 handle.write(start_up + "\nset num_threads=1\n")
-            includes = {}
             if variant == "old":
-                includes["benches/staircase.inc"] = os.path.join(folder, "staircase.inc")
-                with open(includes["benches/staircase.inc"], "w") as handle:
+                with open(os.path.join(folder, "staircase.inc"), "w") as handle:
                     handle.write(old_staircase)
             with open(os.path.join(folder, "run.sp"), "w") as handle:
-                handle.write(corner_deck.deck("compression", corner, folder, netlists={"pa_stage": extracted},
-                                              includes=includes))
+                handle.write(deck)
             jobs.append((corner, variant, folder))
 
+    fresh = [(corner, variant, folder) for corner, variant, folder in jobs if (corner, variant) not in kept]
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        results = dict(zip([(corner, variant) for corner, variant, _ in jobs],
-                           pool.map(simulate, [folder for _, _, folder in jobs])))
+        results = dict(zip([(corner, variant) for corner, variant, _ in fresh],
+                           pool.map(simulate, [folder for _, _, folder in fresh])))
+    for corner, variant, folder in jobs:
+        if (corner, variant) in kept:
+            with open(os.path.join(folder, "cpu.txt")) as handle:
+                results[corner, variant] = (0, float(handle.read()))
+        else:
+            with open(os.path.join(folder, "cpu.txt"), "w") as handle:
+                handle.write(f"{results[corner, variant][1]:.1f}\n")
 
     lines = [f"# compression bench, the staircase of {OLD_COMMIT} (old, 605 ns) against the present one (new);",
              f"# made by design/compression_length.py (make compression_length) on commit {commit}, pa_stage",
@@ -83,6 +104,8 @@ def main():
     for corner, variant, folder in jobs:
         status, cpu = results[corner, variant]
         text = open(os.path.join(folder, "run.log")).read()
+        if (corner, variant) in kept:
+            lines.append(f"{corner} {variant}: kept from an earlier run of the same deck")
         if status != 0 or "error" in text.lower():
             lines.append(f"{corner} {variant}: ngspice failed (exit {status}), see {folder}/run.log")
             failed = True

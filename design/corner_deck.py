@@ -88,6 +88,15 @@ def run(bench, corner, folder, netlists=None, params=None):
     return None
 
 
+def commit():
+    """Short hash of HEAD, marked when the tree holds uncommitted changes to tracked files."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return f"{head} with uncommitted changes" if changed else head
+
+
 def record(path, lines, failed):
     """Writes a run record under runs/, prints it, and gives the exit status."""
     os.makedirs(os.path.dirname(path), exist_ok=True)

@@ -28,7 +28,7 @@ MARGIN_DB = 3.0   # the rating must clear the greatest input P1dB by this much
 GRID_DB = 0.5     # the rating is rounded down to it
 
 # The bench's staircase up to P1dB, then 1 dB steps to the 11 dBm of its overdrive step
-STEP_NS = 22.0
+STEP_NS = 24.0
 
 # SG13G2 process specification, section 2.15 (maximum current densities, 11 years at 105 C)
 VIA_RATING_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
@@ -119,8 +119,7 @@ def main():
     extracted = open(os.path.join(ROOT, "build", "extracted", "pa_stage.spice")).read()
     schematic = open(os.path.join(ROOT, "build", "xschem", "pa_stage.spice")).read()
     feed_length = float(re.search(r"^XRF1 BFEED B1 VSS rppd w=2u l=([\d.]+)u", schematic, flags=re.M).group(1))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = corner_deck.commit()
     shutil.rmtree(WORK, ignore_errors=True)
 
     steps = [step for step in staircase.bench_steps() if step[0] < staircase.OVERDRIVE_DBM]
