@@ -105,7 +105,18 @@ R-C (2 kohm, 1 pF) on the replica collector puts a zero near the crossover. The 
 48.3 deg at fast_cold and up to 59.5 deg at the other corners.
 
 BDRIVE reaches the eight base feeds (300 ohm rppd each) through a 6 nH coil outside the cell, so at
-5.2 GHz the rail capacitor does not load the bases. The replica's own feed hangs from BSENSE, which
+5.2 GHz the rail capacitor does not load the bases.
+
+The sink, not the feeds, sets how far the collector may swing. Avalanche current leaves each base
+and is returned to the rail, and once the eight devices' reversed base current has taken the whole
+sink the driver stops sourcing, the rail is no longer held and the current runs away. We call that
+collector voltage BVcer. A DC sweep of the kit model (``make bvcer``, ``runs/bvcer.txt``) puts it at
+2.57 to 2.62 V at 85 C and 2.71 to 2.80 V at -20 C with the 300 ohm feeds. Feeds of 100 ohm lower
+it by about 40 mV, because the smaller drop of the base current in them leaves each device a little
+more current (6.96 against 6.87 mA at 1.2 V, fast, 85 C), but they keep the device current flatter
+on the way (it rises by half at 2.31 V with 300 ohm and 2.46 V with 100 ohm
+at the fast corner, 85 C). Every figure above 2.0 V is an extrapolation of the model, which was
+fitted up to that Vce. The replica's own feed hangs from BSENSE, which
 the top level joins to BDRIVE, so the replica's base sees none of the array's RF. A high level on DIS diverts IBIAS, starves
 the driver and grounds the rail.
 

@@ -313,6 +313,30 @@ Compression bench over its time budget
    (``runs/klu_solver.txt``). KLU is not used for ``.noise``, which it breaks, and no bench
    here runs a noise analysis.
 
+Shorter staircase let the rail drift at the slow corners
+   The first shorter staircase had 22 ns fine steps (11 ns of settling) and a 25 ns first fine
+   step straight after the small-signal step. P1dB moved by at most 0.001 dB at every corner, but
+   the rail drift across a measured window rose to 0.80 mV at slow_hot and 0.59 mV at slow_bcs_hot,
+   against 0.23 and 0.19 mV with the 605 ns staircase, past the 0.5 mV the staircase must hold. The
+   worst window was the first fine step, which follows a 15 dB jump, and the rail's tail at the slow
+   corners decays in about 4 ns. The fine steps are now 24 ns and the first one 30 ns, which holds
+   the drift within 0.30 mV at every corner with P1dB still within 0.001 dB of the old staircase
+   (``runs/compression_length.txt``, extracted layout).
+
+The overdrive step sets the compression bench's time
+   The 605 ns staircase took 405 to 494 CPU-seconds and the first 233 ns one 243 to 333, so the
+   100 ns at 11 dBm costs about 1.8 s/ns against 0.5 s/ns for the steps below it. That hold alone
+   is about 180 s at tt, more than a third of the old run, so a bench that keeps it can't run in a
+   third of the old time. The present 249 ns staircase takes 248 to 309 CPU-seconds, 0.58 to 0.70
+   of the old one on the same loaded machine, and fewer steps below the hold would save little more.
+
+BVcer sweep read constant device currents
+   A ``.dc`` sweep wrote the same collector and base current at every point, because ngspice keeps a
+   device's ``@q...[ic]`` vector from a sweep only when it is saved. ``design/bvcer.sp`` now saves
+   both with ``save all`` before the sweep. Its first run at ss and 27 C with 100 ohm feeds also
+   lost the operating point after gmin and source stepping, and nodesets on the reference core and
+   the bases from ``benches/operating_point.inc`` brought every sweep to a direct solution.
+
 DC sweep of the disable pin missed its operating point
    A ``.dc`` sweep of DISA, 0 to 1.26 V and back, reached its first point directly at tt, but at
    slow_cold the first point of each sweep went through gmin and source stepping to the transient
