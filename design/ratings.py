@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Absolute maximum RF input from the array's BVcer, and the via and strap currents there."""
+import argparse
 import importlib.util
 import math
 import os
@@ -114,13 +115,27 @@ def level_at(levels, values, target):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--feed-length", type=float,
+                        help="try feeds of this rppd length (um) in the extracted netlist, layout not redrawn")
+    parser.add_argument("--corners", help="comma-separated corners, all six when not given")
+    parser.add_argument("--record", default=RESULT)
+    args = parser.parse_args()
+    corners = {name: CORNERS[name] for name in args.corners.split(",")} if args.corners else CORNERS
     staircase = load(os.path.join(ROOT, "benches", "staircase.py"), "staircase")
     post = load(os.path.join(ROOT, "benches", "post_compression.py"), "post_compression")
     extracted = open(os.path.join(ROOT, "build", "extracted", "pa_stage.spice")).read()
     schematic = open(os.path.join(ROOT, "build", "xschem", "pa_stage.spice")).read()
     feed_length = float(re.search(r"^XRF1 BFEED B1 VSS rppd w=2u l=([\d.]+)u", schematic, flags=re.M).group(1))
+    if args.feed_length:
+        extracted, count = re.subn(rf"^(X\d+ BFEED b[1-8] VSS rppd) l={feed_length:g}u w=2u",
+                                   rf"\1 l={args.feed_length:g}u w=2u", extracted, flags=re.M)
+        if count != 8:
+            raise SystemExit(f"expected eight feeds in the extracted pa_stage, found {count}")
+        feed_length = args.feed_length
     commit = corner_deck.commit()
-    shutil.rmtree(WORK, ignore_errors=True)
+    work = WORK if not args.feed_length else f"{WORK}_feed_{args.feed_length:g}"
+    shutil.rmtree(work, ignore_errors=True)
 
     steps = [step for step in staircase.bench_steps() if step[0] < staircase.OVERDRIVE_DBM]
     steps += [(level, STEP_NS) for level in range(int(math.floor(steps[-1][0])) + 1, int(staircase.OVERDRIVE_DBM) + 1)]
@@ -128,11 +143,11 @@ def main():
 
     # BVcer sweeps first (seconds), then the staircases
     sweeps = {}
-    for corner, (process, temperature) in CORNERS.items():
-        sweeps[corner] = bvcer.sweep(process, temperature, feed_length, os.path.join(WORK, "bvcer", corner))
+    for corner, (process, temperature) in corners.items():
+        sweeps[corner] = bvcer.sweep(process, temperature, feed_length, os.path.join(work, "bvcer", corner))
     folders = {}
-    for corner in CORNERS:
-        folder = os.path.join(WORK, corner)
+    for corner in corners:
+        folder = os.path.join(work, corner)
         os.makedirs(folder)
         start_up = open(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")).read()
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -149,7 +164,10 @@ def main():
     levels = ", ".join(f"{level:g}" for level, _ in steps)
     lines = [f"# Absolute maximum RF input; made by design/ratings.py (make ratings) on commit {commit}.",
              f"# Staircase: the bench's steps below its overdrive, then 1 dB steps of {STEP_NS:g} ns: {levels} dBm.",
-             "# pa_stage from its extracted layout, every other block from its schematic. BVcer from",
+             "# pa_stage from its extracted layout, every other block from its schematic. BVcer from"
+             if not args.feed_length else
+             f"# pa_stage from its extracted layout with the eight feeds set to l = {feed_length:g} um in its netlist\n"
+             "# (layout not redrawn), every other block from its schematic. BVcer from",
              f"# design/bvcer.py's sweep at the corner's process and temperature, feed rppd l = {feed_length:g} um",
              "# (schematic). vce is the greatest collector-emitter voltage of the sixteen devices over each step's",
              "# measured 10 ns; the rating is where it reaches BVcer. Both lie past the 2.0 V to which the kit's",
@@ -173,16 +191,18 @@ def main():
         p1db_inputs[corner] = p1db_in
         limit = sweep["bvcer_v"]
         reach[corner] = level_at(rows[:, 0], rows[:, 1], limit) if limit else None
-        reached = f"beyond_{rows[-1, 0]:g}" if reach[corner] is None else f"{reach[corner]:.2f}"
+        reached = f"beyond_{rows[-1, 0]:.0f}" if reach[corner] is None else f"{reach[corner]:.2f}"
         lines.append(f"{corner:13s} {limit:7.3f} {p1db_in:15.2f} {np.interp(p1db_in, rows[:, 0], rows[:, 1]):14.3f} "
                      f"{rows[-1, 1]:15.3f} {reached:>18s} {rows[:, 3].min():16.3f}")
     if failed:
-        return corner_deck.record(RESULT, lines, failed)
+        return corner_deck.record(args.record, lines, failed)
 
     worst = min(reach, key=lambda corner: reach[corner] if reach[corner] is not None else 99)
     rating = math.floor(min(value for value in reach.values() if value is not None) / GRID_DB) * GRID_DB \
         if any(value is not None for value in reach.values()) else staircase.OVERDRIVE_DBM
     needed = max(p1db_inputs.values()) + MARGIN_DB
+    if args.corners:
+        lines.append("(only the corners listed above; the greatest input P1dB below is theirs)")
     lines += ["", f"Least input at which the peak Vce reaches BVcer: {reach[worst]:.2f} dBm ({worst}); rated maximum "
               f"{rating:g} dBm.",
               f"Greatest input P1dB {max(p1db_inputs.values()):.2f} dBm ({max(p1db_inputs, key=p1db_inputs.get)}), "
@@ -192,6 +212,8 @@ def main():
         failed = True
 
     # via and strap currents of one device at the rated input, hottest junction
+    if HOTTEST not in results:
+        return corner_deck.record(args.record, lines, failed)
     rows = results[HOTTEST]
     device_ma = float(np.interp(rating, rows[:, 0], rows[:, 2]))
     cuts = via_cuts()
@@ -207,7 +229,7 @@ def main():
         current = devices * device_ma
         capacity = width * METAL_RATING_MA_UM[metal]
         lines.append(f"{name:41s} {width:9g} {current:11.1f} {capacity:10.1f} {100 * current / capacity:8.0f}")
-    return corner_deck.record(RESULT, lines, failed)
+    return corner_deck.record(args.record, lines, failed)
 
 
 if __name__ == "__main__":
