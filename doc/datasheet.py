@@ -589,7 +589,8 @@ def read_ratings(path):
     commit = re.search(r"on commit\s+(\w+)", text)
     rating = re.search(r"rated maximum\s+(-?[\d.]+) dBm", text)
     needed = re.search(r"must be at least\s+(-?[\d.]+) dBm: (met|not met)", text)
-    if not rating or not needed:
+    limiting = re.search(r"reaches BVcer:\s+-?[\d.]+ dBm \((\w+)\)", text)
+    if not rating or not needed or not limiting:
         raise DatasheetError(f"{path}: no rated maximum, or no P1dB margin line")
     if "extracted" not in text or "extrapolation" not in text:
         raise DatasheetError(f"{path}: the record does not name its netlist or the model's range")
@@ -610,17 +611,19 @@ def read_ratings(path):
                 raise DatasheetError(f"{path}: not a row of the table: {line[:60]}")
     if not bvcer:
         raise DatasheetError(f"{path}: no corner rows")
+    if limiting[1] not in bvcer:
+        raise DatasheetError(f"{path}: the limiting corner {limiting[1]} has no row")
     return {"rf_dbm": float(rating[1]), "needed_dbm": float(needed[1]), "met": needed[2] == "met",
-            "bvcer": bvcer, "commit": commit[1] if commit else "unknown"}
+            "bvcer": bvcer, "limiting": limiting[1], "commit": commit[1] if commit else "unknown"}
 
 
 def ratings_section(ratings):
-    least = min(ratings["bvcer"], key=ratings["bvcer"].get)
+    least = ratings["limiting"]
     source = f"{RATINGS} (commit {ratings['commit']}, `make ratings`, pa_stage extracted)"
     rows = [
         ["RFIN", f"at most {ratings['rf_dbm']:g} dBm available, with VCC and VDD inside their operating range",
          f"{source}: the least input at which the greatest peak collector-emitter voltage of the array reaches "
-         f"its BVcer, over the corners (BVcer {ratings['bvcer'][least]:.2f} V at {least})"],
+         f"its BVcer, over the corners ({least}, BVcer {ratings['bvcer'][least]:.2f} V)"],
         ["VCC", "at most 1.4 V", "least open-base breakdown (BVCEO) of npn13G2, SG13G2 process specification "
          "section 3.1, the DC rating that holds whatever the base impedance"],
         ["VDD", "at most 1.4 V", "the same BVCEO, since the detector's followers have their collectors on VDD; the "

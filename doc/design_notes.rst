@@ -327,7 +327,7 @@ The overdrive step sets the compression bench's time
    The 605 ns staircase took 405 to 494 CPU-seconds and the first 233 ns one 243 to 333, so the
    100 ns at 11 dBm costs about 1.8 s/ns against 0.5 s/ns for the steps below it. That hold alone
    is about 180 s at tt, more than a third of the old run, so a bench that keeps it can't run in a
-   third of the old time. The present 249 ns staircase takes 248 to 309 CPU-seconds, 0.58 to 0.70
+   third of the old time. The present 246 ns staircase takes 248 to 309 CPU-seconds, 0.58 to 0.70
    of the old one on the same loaded machine, and fewer steps below the hold would save little more.
 
 BVcer sweep read constant device currents

@@ -140,6 +140,7 @@ def test_ratings_record_reads():
     assert ratings["needed_dbm"] == pytest.approx(6.7)
     assert ratings["met"]
     assert ratings["bvcer"] == {"tt": pytest.approx(2.673), "fast_hot": pytest.approx(2.589)}
+    assert ratings["limiting"] == "fast_hot"
     assert ratings["commit"] == "1234abc"
 
 

@@ -65,9 +65,12 @@ stage): the stage current moves by at most 1.7% over the 100 ns hold at 11 dBm (
 asks 10%), and the base rail by at most 0.28 mV across a measured 10 ns window (fast_hot, R7 asks
 0.5 mV). The collector peaks at 3.15 V at that step at fast_cold, and the driver keeps sourcing at
 least 1.6 mA. Every log of the amplifier's benches, mismatch samples included, is free of the
-thermal NaN line, gmin stepping and the transient fallback. A `compression` run takes about 8.5
-CPU-minutes at tt; in the CI run, with fourteen runs sharing 8 cores, the slowest took 17 minutes
-of wall time and the slowest `testmode` run 5.
+thermal NaN line, gmin stepping and the transient fallback. In the CI run, with fourteen runs
+sharing 8 cores, the slowest `compression` run took 17 minutes of wall time and the slowest
+`testmode` run 5. That run used the earlier 605 ns staircase. The present one (246 ns, the 100 ns
+hold kept) reads P1dB within 0.001 dB of it at all six corners and takes 0.58 to 0.70 of its CPU
+time, 284 against 424 s at tt (`runs/compression_length.txt`, extracted stage, `make
+compression_length`).
 
 The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic) fed the stage
 through the coil model's 1.1 nH choke from an ideal 200 uA bias and gave 12.5 dBm at 15 to 18 ohm.
@@ -146,10 +149,67 @@ branch length:
 | Emitter return (`emitter_strap`) | TopMetal1 tree and the emitter via arrays | 0.19 ohm | 24 pH |
 | Collector (`collector_strap`) | TopMetal2 tree and the collector via stacks | 0.13 ohm | 24 pH |
 
-At 130 mA peak no branch of either tree carries more than 6.5 mA/um, against the kit's DC ratings of
-15 mA/um for TopMetal1 and 16 mA/um for TopMetal2. Both straps sit in the top level and in the stage
-bench. The collector strap's resistance costs about 0.04 dB of stage gain and 6 mV of collector
-headroom at 50 mA.
+Both straps sit in the top level and in the stage bench. The collector strap's resistance costs
+about 0.04 dB of stage gain and 6 mV of collector headroom at 50 mA.
+
+### Current density
+
+The table gives the mean current of each via array of one array device and of each branch of the
+two trees at the rated maximum input (6.5 dBm) at fast_hot, the hottest junction, where the
+highest of the sixteen devices carries 7.38 mA (`make ratings`, `runs/ratings.txt`, extracted
+stage). The ratings are the DC limits of the SG13G2 process specification, section 2.15 (11 years
+at 105 C), and the cuts are counted in the drawn GDS by `layout/via_cuts.py`. The trunk rows
+assume that the level above meets each tree at the end of its trunk.
+
+| Array or branch | Cuts or width | Current | Rating | Use |
+|---|---|---|---|---|
+| Collector stack, Via1 | 29 cuts | 7.38 mA | 11.6 mA (0.4 mA a cut) | 64% |
+| Collector stack, Via2 | 29 cuts | 7.38 mA | 11.6 mA (0.4 mA a cut) | 64% |
+| Collector stack, Via3 and Via4 | 444 cuts each | 7.38 mA | 177.6 mA | 4% |
+| Collector stack, TopVia1 | 147 cuts | 7.38 mA | 205.8 mA (1.4 mA a cut) | 4% |
+| Collector stack, TopVia2 | 16 cuts | 7.38 mA | 160 mA (10 mA a cut) | 5% |
+| Ballast head, Via1 | 18 cuts | 7.38 mA | 7.2 mA | 102% |
+| Ballast foot, Via1 to Via4 | 70 cuts each | 7.38 mA | 28 mA | 26% |
+| Ballast foot, TopVia1 | 20 cuts | 7.38 mA | 28 mA | 26% |
+| Collector tree (TopMetal2), finger and level 3 | 4 um | 7.4 mA | 64 mA (16 mA/um) | 12% |
+| Collector tree, level 2 | 6 um | 14.8 mA | 96 mA | 15% |
+| Collector tree, level 1 | 10 um | 29.5 mA | 160 mA | 18% |
+| Collector tree, trunk | 4 um | 59.0 mA | 64 mA | 92% |
+| Emitter tree (TopMetal1), finger | 3 um | 7.4 mA | 45 mA (15 mA/um) | 16% |
+| Emitter tree, level 3 | 4 um | 7.4 mA | 60 mA | 12% |
+| Emitter tree, level 2 | 6 um | 14.8 mA | 90 mA | 16% |
+| Emitter tree, level 1 | 10 um | 29.5 mA | 150 mA | 20% |
+| Emitter tree, trunk | 14 um | 59.0 mA | 210 mA | 28% |
+
+The ballast head (18 Via1 cuts) is over its rating, and it already carries about 94% at idle. The
+collector trunk, 4 um of TopMetal2 for the whole stage, is at 92%. Both need more metal before
+tape-out. The peak currents are about twice these means, which the DC ratings do not cover.
+
+### Absolute maximum input
+
+The collectors swing past the open-base breakdown, so the RF input is rated where the greatest
+peak collector-emitter voltage of any corner reaches the array's BVcer at that corner (design.rst,
+"Bias loop"). `make ratings` runs the compression staircase, extended in 1 dB steps to 11 dBm, at
+the six corners with the extracted stage, and a BVcer sweep at each corner's process and
+temperature.
+
+| Corner | BVcer | Input P1dB | Peak Vce at P1dB | Peak Vce at 11 dBm | Input where Vce reaches BVcer |
+|---|---|---|---|---|---|
+| tt | 2.673 V | 3.73 dBm | 2.207 V | 2.654 V | above 11 dBm |
+| slow_cold | 2.711 V | 3.52 dBm | 2.081 V | 2.446 V | above 11 dBm |
+| slow_hot | 2.572 V | 3.90 dBm | 2.008 V | 2.257 V | above 11 dBm |
+| fast_cold | 2.799 V | 3.72 dBm | 2.414 V | 3.146 V | 8.05 dBm |
+| fast_hot | 2.589 V | 3.94 dBm | 2.339 V | 2.897 V | 6.82 dBm |
+| slow_bcs_hot | 2.621 V | 3.96 dBm | 2.047 V | 2.249 V | above 11 dBm |
+
+The rating is 6.5 dBm (6.82 dBm at fast_hot, rounded down to 0.5 dB). It is 2.5 dB above the
+greatest input P1dB (3.96 dBm at slow_bcs_hot), short of the 3 dB the design aims for. Lower feed
+resistances do not mend it, since BVcer is set by the standing sink and falls slightly with the
+feeds (`runs/ratings_attempts.txt`). Both BVcer and these swings lie above 2.0 V, the top of the
+range the kit's HBT model was fitted on, so every figure in this section is an extrapolation of
+the model. Under RF the driver's current dips by at most 2% near P1dB and then rises with drive at
+every corner (to 2.20 to 2.70 mA at 11 dBm), because the peak Vce comes when the collector current
+is least, so the DC figure is a cautious one.
 
 ## Pins
 
