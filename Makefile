@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep resistor_values mirror_offset crossings operating_point disable_threshold datasheet clean bvcer ratings compression_length
+.PHONY: all netlist test main design strap_sweep stability_sweep resistor_values mirror_offset crossings operating_point disable_threshold datasheet clean bvcer ratings ratings_attempts compression_length
 all: netlist
 
 netlist: $(NETLISTS)
@@ -84,6 +84,16 @@ bvcer: netlist
 ratings: netlist layout
 	signoff extract signoff/combined_pa.toml pa_stage
 	$(PYTHON) design/ratings.py
+
+# the rating with 150 and 100 ohm feeds at the fast corners, beside the design's 300 ohm, in runs/ratings_attempts.txt
+ratings_attempts: netlist layout
+	signoff extract signoff/combined_pa.toml pa_stage
+	$(PYTHON) design/ratings.py --feed-length 0.89 --corners fast_hot,fast_cold --record build/ratings_feed_150.txt
+	$(PYTHON) design/ratings.py --feed-length 0.5 --corners fast_hot,fast_cold --record build/ratings_feed_100.txt
+	{ echo "# Three attempts at the absolute maximum input, by feed resistance (make ratings_attempts)."; \
+	  echo; echo "## 1: 300 ohm feeds (rppd 2 x 2.05 um), the design, runs/ratings.txt"; grep -v '^#' runs/ratings.txt; \
+	  echo; echo "## 2: 150 ohm feeds (rppd 2 x 0.89 um)"; cat build/ratings_feed_150.txt; \
+	  echo; echo "## 3: 100 ohm feeds (rppd 2 x 0.5 um)"; cat build/ratings_feed_100.txt; } > runs/ratings_attempts.txt
 
 # compression bench with the earlier 605 ns staircase against the present one, in runs/compression_length.txt
 compression_length: netlist layout

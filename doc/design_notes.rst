@@ -173,6 +173,16 @@ Base rail drift in compression
    at most 0.28 mV across a measured window at every corner. PAE at P1dB fell by about 1.4 points at
    slow_hot (22.1 to 20.7%), because the bias no longer sags with drive and the reference draws more.
 
+Absolute maximum input short of P1dB plus 3 dB
+   At fast_hot the greatest peak Vce of the array reaches BVcer (2.59 V with 300 ohm feeds) at
+   6.82 dBm, so the input is rated at 6.5 dBm, 2.5 dB above the greatest input P1dB (3.96 dBm at
+   slow_bcs_hot) against the 3 dB aimed for (``runs/ratings.txt``, extracted stage). Lower feed
+   resistances were tried and did not help (``runs/ratings_attempts.txt``): BVcer is where the
+   array's reversed base current has taken the standing sink, so it hardly depends on the feeds,
+   and 150 or 100 ohm lower it by 30 to 40 mV while the swing at 11 dBm grows by 50 to 70 mV. The
+   rating fell to 6.18 dBm (150 ohm) and 6.00 dBm (100 ohm) at fast_hot. The feeds stay at 300 ohm. A larger sink would raise
+   BVcer, at the cost of DC power and driver headroom, and was not tried here.
+
 Reference and detector
 ----------------------
 
