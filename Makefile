@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep resistor_values mirror_offset crossings operating_point disable_threshold datasheet clean
+.PHONY: all netlist test main design strap_sweep stability_sweep resistor_values mirror_offset crossings operating_point disable_threshold half_ratio_budget bad_device datasheet clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -71,6 +71,10 @@ mirror_offset: netlist
 # the benches' starting guess, benches/operating_point.inc, from the slow_cold operating point
 operating_point: netlist
 	$(PYTHON) design/operating_point.py
+
+# sensitivity of the halves' current ratio to each HBT's area, at tt
+half_ratio_budget: netlist
+	$(PYTHON) design/half_ratio_budget.py
 
 # DISA thresholds from a slow ramp of the pin at every corner, recorded in runs/disable_threshold.txt
 disable_threshold: netlist

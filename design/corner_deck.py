@@ -68,7 +68,7 @@ def deck(bench, corner, folder, netlists=None, params=None, includes=None):
     return "\n".join(lines) + "\n"
 
 
-def run(bench, corner, folder, netlists=None, params=None):
+def run(bench, corner, folder, netlists=None, params=None, includes=None):
     """Runs the deck in folder; returns an error message, or None when ngspice ran cleanly."""
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
@@ -76,7 +76,7 @@ def run(bench, corner, folder, netlists=None, params=None):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(start_up + "\nset num_threads=1\n")
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck(bench, corner, folder, netlists, params))
+        handle.write(deck(bench, corner, folder, netlists, params, includes))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     # ngspice's notes on stderr land in the middle of printed lines when both share a file
     with open(os.path.join(folder, "run.log"), "w") as log, open(os.path.join(folder, "run.err"), "w") as err:
