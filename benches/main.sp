@@ -23,7 +23,9 @@ foreach stage a b
   foreach k 1 2 3 4 5 6 7 8
     set currents = ( $currents @q.xdut.xcore.xstage{$stage}.xq{$k}.qnpn13g2[ic] )
   end
-  set currents = ( $currents @q.xdut.xcore.xstage{$stage}.xqr.qnpn13g2[ic] )
+  foreach k 1 2 3 4 5 6 7 8 9 10
+    set currents = ( $currents @q.xdut.xcore.xstage{$stage}.xqr{$k}.qnpn13g2[ic] )
+  end
 end
 
 save v(src) v(rfin) v(rfout) i(vcc) i(vdd) $currents

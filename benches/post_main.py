@@ -10,9 +10,10 @@ FREQUENCY = 5.2e9
 WINDOW = (10e-9, 12e-9)
 DEVICES = 8
 STAGES = ("a", "b")
-# Each stage copies its replica current 250 times: 80 array units at 0.625 mA against one replica
-# unit at 0.2 mA. A printed ratio above 1 is the array running hotter than its replica.
-MIRROR_RATIO = 250
+REPLICA_UNITS = 10
+# Each stage copies its replica current 25 times: 80 array units at 0.625 mA against ten replica
+# units at 0.2 mA. A printed ratio above 1 is the array running hotter than its replica.
+MIRROR_RATIO = 25
 
 
 def collector(stage, device):
@@ -20,13 +21,14 @@ def collector(stage, device):
 
 
 def measure(folder):
-    currents = [collector(stage, device) for stage in STAGES for device in [*range(1, DEVICES + 1), "r"]]
+    units = [f"r{unit}" for unit in range(1, REPLICA_UNITS + 1)]
+    currents = [collector(stage, device) for stage in STAGES for device in [*range(1, DEVICES + 1), *units]]
     data = read_vectors(os.path.join(folder, "main.dat"), ["v(src)", "v(rfout)", "i(vcc)", "i(vdd)", *currents])
     time = data["x"]
     figures = []
     for stage in STAGES:
         array = sum(mean_over(time, data[collector(stage, k)], *WINDOW) for k in range(1, DEVICES + 1))
-        replica = mean_over(time, data[collector(stage, "r")], *WINDOW)
+        replica = sum(mean_over(time, data[collector(stage, unit)], *WINDOW) for unit in units)
         if replica <= 0:
             raise MeasureError(f"replica of stage {stage} carries no current")
         figures += [(f"ic_{stage}_ma", 1e3 * array), (f"replica_{stage}_ua", 1e6 * replica),

@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import corner_deck
 
 CORNER = "slow_cold"
+SEED_CORNER = "tt"
 DECK = "design/operating_point.sp"
 WORK = os.path.join(corner_deck.ROOT, "build", "design_operating_point")
 RESULT = os.path.join(corner_deck.ROOT, "benches", "operating_point.inc")
@@ -19,6 +20,7 @@ STATES = ["both", "a_disabled", "b_disabled"]
 BASE_MARGIN = 0.040
 
 CORE = "xdut.xcore"
+REPLICA_UNITS = 10
 REFERENCE = ["base", "ptat", "ctat", "kick", "zero"]
 DETECTOR = ["db", "rb", "vb", "pb"]
 BASES = re.compile(r"xreference\.(base|zero)$|xdetector\.(db|rb|vb)$|xstage[ab]\.(b\d|br)$")
@@ -30,7 +32,8 @@ EXPECTED_MA = {"both": (70, 120), "a_disabled": (35, 60), "b_disabled": (35, 60)
 def stage_nodes(stage):
     nodes = [f"{CORE}.i{stage}", f"{CORE}.xstage{stage}.br"]
     nodes += [f"{CORE}.xstage{stage}.b{k}" for k in range(1, 9)]
-    nodes += [f"{CORE}.xstage{stage}.xq{k}.t" for k in [*range(1, 9), "r"]]
+    units = [f"r{unit}" for unit in range(1, REPLICA_UNITS + 1)]
+    nodes += [f"{CORE}.xstage{stage}.xq{k}.t" for k in [*range(1, 9), *units]]
     return nodes
 
 
@@ -81,17 +84,11 @@ def switched(stage, nodes, on, off):
             for node in nodes]
 
 
-def main():
-    error = corner_deck.run(DECK, CORNER, WORK)
-    if error:
-        raise SystemExit(error)
-    states = read_states(os.path.join(WORK, "run.log"))
-    check(states)
+def guess_lines(states, corner):
     on = states["both"][0]
-
     lines = [
         f"* Starting guess of the amplifier benches, written by design/{os.path.basename(__file__)} from the",
-        f"* {CORNER} operating point with the bases {1000 * BASE_MARGIN:.0f} mV higher; do not edit.",
+        f"* {corner} operating point with the bases {1000 * BASE_MARGIN:.0f} mV higher; do not edit.",
         "* ngspice holds these nodes only for its first iterations, so they set where Newton starts and",
         "* not the result. Thermal nodes are in kelvin above ambient.",
         "",
@@ -104,6 +101,33 @@ def main():
     for stage, state in [("a", "a_disabled"), ("b", "b_disabled")]:
         lines += ["", f"* stage {stage.upper()}: bias input, bases and thermal nodes, off with DIS{stage.upper()} high",
                   *switched(stage, stage_nodes(stage), on, states[state][0])]
+    return lines
+
+
+def operating_point(corner, folder, seed):
+    """Node voltages of the three states at corner, started from the nodesets in the file seed."""
+    error = corner_deck.run(DECK, corner, folder, includes={"benches/operating_point.inc": seed})
+    if error:
+        raise SystemExit(error)
+    states = read_states(os.path.join(folder, "run.log"))
+    check(states)
+    return states
+
+
+def main():
+    # With a disabled stage the slow_cold point does not converge from zero, so the typical
+    # point, which does, is its starting guess.
+    os.makedirs(WORK, exist_ok=True)
+    empty = os.path.join(WORK, "no_guess.inc")
+    with open(empty, "w") as handle:
+        handle.write("* no starting guess\n")
+    typical = operating_point(SEED_CORNER, os.path.join(WORK, SEED_CORNER), empty)
+    seed = os.path.join(WORK, f"{SEED_CORNER}_guess.inc")
+    with open(seed, "w") as handle:
+        handle.write("\n".join(guess_lines(typical, SEED_CORNER)) + "\n")
+    states = operating_point(CORNER, os.path.join(WORK, CORNER), seed)
+
+    lines = guess_lines(states, CORNER)
     with open(RESULT, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

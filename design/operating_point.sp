@@ -1,6 +1,8 @@
 * operating_point: bias network voltages with both branches on, then A disabled, then B disabled
 .param disa=0 disb=0
 .include benches/amplifier.inc
+* the generator points this at its starting guess
+.include benches/operating_point.inc
 
 Rsource RFIN 0 50
 Rload RFOUT 0 50
@@ -14,7 +16,7 @@ set nodes = ( $nodes xdut.xcore.xdetector.db xdut.xcore.xdetector.rb xdut.xcore.
 set nodes = ( $nodes xdut.xcore.xdetector.pb xdut.xcore.idet )
 foreach stage a b
   set nodes = ( $nodes xdut.xcore.i{$stage} xdut.xcore.xstage{$stage}.br )
-  foreach k 1 2 3 4 5 6 7 8 r
+  foreach k 1 2 3 4 5 6 7 8 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10
     set nodes = ( $nodes xdut.xcore.xstage{$stage}.xq{$k}.t )
   end
   foreach k 1 2 3 4 5 6 7 8

@@ -48,24 +48,24 @@ C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R3 w=1e-6 l=7e-6 model=rppd body=VSS sp
 C {devices/lab_pin.sym} 600 220 0 1 {name=l27 lab=ZERO}
 C {devices/lab_pin.sym} 600 280 0 1 {name=l28 lab=BASE}
 T {1.9 kohm nulling resistor: with C1 the core loop has 67 to 83 deg of phase margin at 21 to 41 MHz over the corners} 640 290 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 900 250 0 0 {name=M6 model=sg13_lv_pmos spiceprefix=X w=40u l=1u ng=20 as=7.48p ad=6.8p ps=51.48u pd=46.8u}
+C {symbols/lv_pmos.sym} 900 250 0 0 {name=M6 model=sg13_lv_pmos spiceprefix=X w=400u l=1u ng=200 as=68.68p ad=68p ps=472.68u pd=468u}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l30 lab=PTAT}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l31 lab=IA}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l32 lab=VDD}
-T {1.25x PTAT share} 940 290 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=80u l=1u ng=40 as=14.28p ad=13.6p ps=98.28u pd=93.6u}
+T {12.5x PTAT share in the core's 2 um fingers, for 2 mA into the ten-unit replica} 940 290 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=800u l=1u ng=400 as=136.68p ad=136p ps=940.68u pd=936u}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l34 lab=CTAT}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l35 lab=IA}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l36 lab=VDD}
-T {1.25x CTAT share} 1240 290 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1500 250 0 0 {name=M8 model=sg13_lv_pmos spiceprefix=X w=40u l=1u ng=20 as=7.48p ad=6.8p ps=51.48u pd=46.8u}
+T {12.5x CTAT share in the core's 2 um fingers} 1240 290 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 1500 250 0 0 {name=M8 model=sg13_lv_pmos spiceprefix=X w=400u l=1u ng=200 as=68.68p ad=68p ps=472.68u pd=468u}
 C {devices/lab_pin.sym} 1520 220 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l38 lab=PTAT}
 C {devices/lab_pin.sym} 1520 280 0 1 {name=l39 lab=IB}
 C {devices/lab_pin.sym} 1520 250 0 1 {name=l40 lab=VDD}
-C {symbols/lv_pmos.sym} 0 500 0 0 {name=M9 model=sg13_lv_pmos spiceprefix=X w=80u l=1u ng=40 as=14.28p ad=13.6p ps=98.28u pd=93.6u}
+C {symbols/lv_pmos.sym} 0 500 0 0 {name=M9 model=sg13_lv_pmos spiceprefix=X w=800u l=1u ng=400 as=136.68p ad=136p ps=940.68u pd=936u}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l42 lab=CTAT}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l43 lab=IB}

@@ -134,18 +134,91 @@ C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=CFB model=cap_cmim w=36.5u l=36.5u
 C {devices/lab_pin.sym} -200 270 0 0 {name=l83 lab=FB}
 C {devices/lab_pin.sym} -200 330 0 0 {name=l84 lab=IN}
 T {384 ohm feedback (with contacts) sets the output resistance and the gain; 2.0 pF DC block} -340 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 300 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1820 270 0 1 {name=l89 lab=IBIAS}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l90 lab=BR}
-C {devices/lab_pin.sym} 1820 330 0 1 {name=l91 lab=ER}
-C {devices/lab_pin.sym} 1820 300 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/rsil.sym} 1820 420 0 0 {name=RR w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1820 390 0 0 {name=l93 lab=ER}
-C {devices/lab_pin.sym} 1820 450 0 0 {name=l94 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=RFR w=0.5u l=17.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1800 1000 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1820 970 0 1 {name=l201 lab=IBIAS}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l202 lab=BR}
+C {devices/lab_pin.sym} 1820 1030 0 1 {name=l203 lab=ER1}
+C {devices/lab_pin.sym} 1820 1000 0 1 {name=l204 lab=VSS}
+C {sg13g2_pr/rsil.sym} 1820 1120 0 0 {name=RR1 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1820 1090 0 0 {name=l205 lab=ER1}
+C {devices/lab_pin.sym} 1820 1150 0 0 {name=l206 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1920 1000 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1940 970 0 1 {name=l207 lab=IBIAS}
+C {devices/lab_pin.sym} 1900 1000 0 0 {name=l208 lab=BR}
+C {devices/lab_pin.sym} 1940 1030 0 1 {name=l209 lab=ER2}
+C {devices/lab_pin.sym} 1940 1000 0 1 {name=l210 lab=VSS}
+C {sg13g2_pr/rsil.sym} 1940 1120 0 0 {name=RR2 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1940 1090 0 0 {name=l211 lab=ER2}
+C {devices/lab_pin.sym} 1940 1150 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2040 1000 0 0 {name=QR3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2060 970 0 1 {name=l213 lab=IBIAS}
+C {devices/lab_pin.sym} 2020 1000 0 0 {name=l214 lab=BR}
+C {devices/lab_pin.sym} 2060 1030 0 1 {name=l215 lab=ER3}
+C {devices/lab_pin.sym} 2060 1000 0 1 {name=l216 lab=VSS}
+C {sg13g2_pr/rsil.sym} 2060 1120 0 0 {name=RR3 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2060 1090 0 0 {name=l217 lab=ER3}
+C {devices/lab_pin.sym} 2060 1150 0 0 {name=l218 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2160 1000 0 0 {name=QR4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2180 970 0 1 {name=l219 lab=IBIAS}
+C {devices/lab_pin.sym} 2140 1000 0 0 {name=l220 lab=BR}
+C {devices/lab_pin.sym} 2180 1030 0 1 {name=l221 lab=ER4}
+C {devices/lab_pin.sym} 2180 1000 0 1 {name=l222 lab=VSS}
+C {sg13g2_pr/rsil.sym} 2180 1120 0 0 {name=RR4 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2180 1090 0 0 {name=l223 lab=ER4}
+C {devices/lab_pin.sym} 2180 1150 0 0 {name=l224 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2280 1000 0 0 {name=QR5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2300 970 0 1 {name=l225 lab=IBIAS}
+C {devices/lab_pin.sym} 2260 1000 0 0 {name=l226 lab=BR}
+C {devices/lab_pin.sym} 2300 1030 0 1 {name=l227 lab=ER5}
+C {devices/lab_pin.sym} 2300 1000 0 1 {name=l228 lab=VSS}
+C {sg13g2_pr/rsil.sym} 2300 1120 0 0 {name=RR5 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2300 1090 0 0 {name=l229 lab=ER5}
+C {devices/lab_pin.sym} 2300 1150 0 0 {name=l230 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2400 1000 0 0 {name=QR6 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2420 970 0 1 {name=l231 lab=IBIAS}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l232 lab=BR}
+C {devices/lab_pin.sym} 2420 1030 0 1 {name=l233 lab=ER6}
+C {devices/lab_pin.sym} 2420 1000 0 1 {name=l234 lab=VSS}
+C {sg13g2_pr/rsil.sym} 2420 1120 0 0 {name=RR6 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2420 1090 0 0 {name=l235 lab=ER6}
+C {devices/lab_pin.sym} 2420 1150 0 0 {name=l236 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2520 1000 0 0 {name=QR7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2540 970 0 1 {name=l237 lab=IBIAS}
+C {devices/lab_pin.sym} 2500 1000 0 0 {name=l238 lab=BR}
+C {devices/lab_pin.sym} 2540 1030 0 1 {name=l239 lab=ER7}
+C {devices/lab_pin.sym} 2540 1000 0 1 {name=l240 lab=VSS}
+C {sg13g2_pr/rsil.sym} 2540 1120 0 0 {name=RR7 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2540 1090 0 0 {name=l241 lab=ER7}
+C {devices/lab_pin.sym} 2540 1150 0 0 {name=l242 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2640 1000 0 0 {name=QR8 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2660 970 0 1 {name=l243 lab=IBIAS}
+C {devices/lab_pin.sym} 2620 1000 0 0 {name=l244 lab=BR}
+C {devices/lab_pin.sym} 2660 1030 0 1 {name=l245 lab=ER8}
+C {devices/lab_pin.sym} 2660 1000 0 1 {name=l246 lab=VSS}
+C {sg13g2_pr/rsil.sym} 2660 1120 0 0 {name=RR8 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2660 1090 0 0 {name=l247 lab=ER8}
+C {devices/lab_pin.sym} 2660 1150 0 0 {name=l248 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2760 1000 0 0 {name=QR9 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2780 970 0 1 {name=l249 lab=IBIAS}
+C {devices/lab_pin.sym} 2740 1000 0 0 {name=l250 lab=BR}
+C {devices/lab_pin.sym} 2780 1030 0 1 {name=l251 lab=ER9}
+C {devices/lab_pin.sym} 2780 1000 0 1 {name=l252 lab=VSS}
+C {sg13g2_pr/rsil.sym} 2780 1120 0 0 {name=RR9 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2780 1090 0 0 {name=l253 lab=ER9}
+C {devices/lab_pin.sym} 2780 1150 0 0 {name=l254 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2880 1000 0 0 {name=QR10 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2900 970 0 1 {name=l255 lab=IBIAS}
+C {devices/lab_pin.sym} 2860 1000 0 0 {name=l256 lab=BR}
+C {devices/lab_pin.sym} 2900 1030 0 1 {name=l257 lab=ER10}
+C {devices/lab_pin.sym} 2900 1000 0 1 {name=l258 lab=VSS}
+C {sg13g2_pr/rsil.sym} 2900 1120 0 0 {name=RR10 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2900 1090 0 0 {name=l259 lab=ER10}
+C {devices/lab_pin.sym} 2900 1150 0 0 {name=l260 lab=VSS}
+T {replica: ten Nx=1 units at 0.2 mA each, each drawn on its own, since the kit draws each instance's area apart and the rail moves with their mean} 1800 1180 0 0 0.2 0.2 {}
+T {RR1 to RR10 as the one-unit replica's ballast: it also covers the density and self-heating offset to the array} 1800 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=RFR w=5u l=17.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 170 0 0 {name=l95 lab=BSENSE}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l96 lab=BR}
-T {replica: one Nx=1 unit at IBIAS; its ballast also covers the density and self-heating offset to the array} 1860 300 0 0 0.2 0.2 {}
 T {RFR hangs from BSENSE, which the top level joins to BDRIVE, the RF ground behind the rail capacitor. From BFEED it took the bases' RF through the feeds, rectified it and pulled the rail down. As a port of its own it lets the loop bench break the loop on the replica's side} 1500 120 0 0 0.2 0.2 {}
 T {MN1 one 10 um finger} 2060 360 0 0 0.2 0.2 {}
 C {symbols/lv_nmos.sym} 2100 300 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
@@ -166,13 +239,16 @@ C {devices/lab_pin.sym} 2520 100 0 1 {name=l108 lab=VDD}
 T {MP2 at four times MP1, wide enough to source the 1.5 mA sink and the base current with 0.2 V at slow_cold} 2300 20 0 0 0.2 0.2 {}
 T {MP1 and MP2 drawn as 2 and 8 fingers of 37.5 um, the PG pair centred among the DRV fingers} 2300 -10 0 0 0.2 0.2 {}
 T {Every drawn MOS finger is its own instance after extraction, so the bias devices have few wide fingers} 2300 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=RZ w=1u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=RZ w=10u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 470 0 0 {name=l109 lab=IBIAS}
 C {devices/lab_pin.sym} 2100 530 0 0 {name=l110 lab=ZC}
-C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CZ model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CZ1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l111 lab=ZC}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l112 lab=VSS}
-T {R-C on the replica collector: integrator at DC, resistive near the crossover. 1.0 pF with 2 kohm: the loop's slowest mode decays in about 2 ns, well inside the 15 ns each staircase step settles} 2140 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CZ2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 570 0 0 {name=l301 lab=ZC}
+C {devices/lab_pin.sym} 2000 630 0 0 {name=l302 lab=VSS}
+T {R-C on the replica collector: integrator at DC, resistive near the crossover. The ten-unit replica has ten times the one unit's transconductance, so the R-C is scaled by ten as well (200 ohm, 10 pF in two plates)} 2140 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 100 0 0 {name=RSB w=3.5u l=24.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 70 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 2700 130 0 0 {name=l114 lab=SB}
@@ -202,7 +278,7 @@ C {sg13g2_pr/cap_cmim.sym} 3400 300 0 0 {name=CR4 model=cap_cmim w=58u l=58u m=1
 C {devices/lab_pin.sym} 3400 270 0 0 {name=l129 lab=BDRIVE}
 C {devices/lab_pin.sym} 3400 330 0 0 {name=l130 lab=VSS}
 T {20 pF on BDRIVE: dominant pole of the base loop, off the bases at RF behind the rail choke} 3100 360 0 0 0.2 0.2 {}
-C {symbols/lv_nmos.sym} 3600 300 0 0 {name=MD1 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {symbols/lv_nmos.sym} 3600 300 0 0 {name=MD1 model=sg13_lv_nmos spiceprefix=X w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u}
 C {devices/lab_pin.sym} 3620 270 0 1 {name=l131 lab=IBIAS}
 C {devices/lab_pin.sym} 3620 330 0 1 {name=l132 lab=VSS}
 C {devices/lab_pin.sym} 3580 300 0 0 {name=l133 lab=DIS}
@@ -219,6 +295,7 @@ C {devices/lab_pin.sym} 3980 300 0 0 {name=l141 lab=VDD}
 C {devices/lab_pin.sym} 4020 300 0 1 {name=l142 lab=VSS}
 T {DIS high diverts IBIAS, starves the driver and grounds the rail; MPD is the weak pull-down} 3600 380 0 0 0.2 0.2 {}
 T {MD2 one 4 um finger} 3780 410 0 0 0.2 0.2 {}
+T {MD1 two 10 um fingers, wide enough to take the 2 mA IBIAS well below the replica's collector voltage} 3600 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2600 200 0 0 {name=RSNS w=4u l=2u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2600 170 0 0 {name=l143 lab=DRV}
 C {devices/lab_pin.sym} 2600 230 0 0 {name=l144 lab=BDRIVE}
