@@ -126,6 +126,7 @@ def main():
     with open(seed, "w") as handle:
         handle.write("\n".join(guess_lines(typical, SEED_CORNER)) + "\n")
     states = operating_point(CORNER, os.path.join(WORK, CORNER), seed)
+    on = states["both"][0]
 
     lines = guess_lines(states, CORNER)
     with open(RESULT, "w") as handle:
