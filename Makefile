@@ -76,6 +76,10 @@ operating_point: netlist
 half_ratio_budget: netlist
 	$(PYTHON) design/half_ratio_budget.py
 
+# one of stage A's array devices on an open or shorted ballast: ratio, power and drops at three corners
+bad_device: netlist
+	$(PYTHON) design/bad_device.py
+
 # DISA thresholds from a slow ramp of the pin at every corner, recorded in runs/disable_threshold.txt
 disable_threshold: netlist
 	$(PYTHON) design/disable_threshold.py

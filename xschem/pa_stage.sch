@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=B1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=E1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/rsil.sym} 20 120 0 0 {name=RE1 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 20 120 0 0 {name=RE1 w=2u l=3.6u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l5 lab=E1}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l6 lab=VSS}
 C {sg13g2_pr/rppd.sym} -60 -160 0 0 {name=RF1 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l11 lab=OUT}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l12 lab=B2}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l13 lab=E2}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/rsil.sym} 220 120 0 0 {name=RE2 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 220 120 0 0 {name=RE2 w=2u l=3.6u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 220 90 0 0 {name=l15 lab=E2}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/rppd.sym} 140 -160 0 0 {name=RF2 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l21 lab=OUT}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l22 lab=B3}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l23 lab=E3}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/rsil.sym} 420 120 0 0 {name=RE3 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 420 120 0 0 {name=RE3 w=2u l=3.6u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l25 lab=E3}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l26 lab=VSS}
 C {sg13g2_pr/rppd.sym} 340 -160 0 0 {name=RF3 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l31 lab=OUT}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l32 lab=B4}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l33 lab=E4}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/rsil.sym} 620 120 0 0 {name=RE4 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 620 120 0 0 {name=RE4 w=2u l=3.6u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 620 90 0 0 {name=l35 lab=E4}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/rppd.sym} 540 -160 0 0 {name=RF4 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l41 lab=OUT}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l42 lab=B5}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l43 lab=E5}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/rsil.sym} 820 120 0 0 {name=RE5 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 820 120 0 0 {name=RE5 w=2u l=3.6u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 820 90 0 0 {name=l45 lab=E5}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/rppd.sym} 740 -160 0 0 {name=RF5 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l51 lab=OUT}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l52 lab=B6}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l53 lab=E6}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/rsil.sym} 1020 120 0 0 {name=RE6 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1020 120 0 0 {name=RE6 w=2u l=3.6u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1020 90 0 0 {name=l55 lab=E6}
 C {devices/lab_pin.sym} 1020 150 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/rppd.sym} 940 -160 0 0 {name=RF6 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l61 lab=OUT}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l62 lab=B7}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l63 lab=E7}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/rsil.sym} 1220 120 0 0 {name=RE7 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1220 120 0 0 {name=RE7 w=2u l=3.6u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l65 lab=E7}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l66 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1140 -160 0 0 {name=RF7 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l71 lab=OUT}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l72 lab=B8}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l73 lab=E8}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/rsil.sym} 1420 120 0 0 {name=RE8 w=2u l=1u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1420 120 0 0 {name=RE8 w=2u l=3.6u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1420 90 0 0 {name=l75 lab=E8}
 C {devices/lab_pin.sym} 1420 150 0 0 {name=l76 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1340 -160 0 0 {name=RF8 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1340 -130 0 0 {name=l78 lab=B8}
 C {sg13g2_pr/rppd.sym} 1280 -160 0 0 {name=RB8 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 -190 0 0 {name=l79 lab=IN}
 C {devices/lab_pin.sym} 1280 -130 0 0 {name=l80 lab=B8}
-T {eight Nx=10 devices, 80 units: fast_hot peak under 0.8 ikf; 8.0 ohm rsil ballast each with its contacts} 0 180 0 0 0.2 0.2 {}
+T {eight Nx=10 devices, 80 units: fast_hot peak under 0.8 ikf. 16.9 ohm rsil ballast each with its contacts, about 100 mV at idle: it holds the share of each device's own area draw in the halves' current ratio to 0.25%} 0 180 0 0 0.2 0.2 {}
 T {300 ohm feeds keep BVcer near 2.8 V; the 6 nH rail choke outside isolates them at RF. 111 ohm series base resistors} 0 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=RFB w=2u l=2.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 270 0 0 {name=l81 lab=OUT}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1820 970 0 1 {name=l201 lab=IBIAS}
 C {devices/lab_pin.sym} 1780 1000 0 0 {name=l202 lab=BR}
 C {devices/lab_pin.sym} 1820 1030 0 1 {name=l203 lab=ER1}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l204 lab=VSS}
-C {sg13g2_pr/rsil.sym} 1820 1120 0 0 {name=RR1 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1820 1120 0 0 {name=RR1 w=1u l=103u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1820 1090 0 0 {name=l205 lab=ER1}
 C {devices/lab_pin.sym} 1820 1150 0 0 {name=l206 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1920 1000 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 1940 970 0 1 {name=l207 lab=IBIAS}
 C {devices/lab_pin.sym} 1900 1000 0 0 {name=l208 lab=BR}
 C {devices/lab_pin.sym} 1940 1030 0 1 {name=l209 lab=ER2}
 C {devices/lab_pin.sym} 1940 1000 0 1 {name=l210 lab=VSS}
-C {sg13g2_pr/rsil.sym} 1940 1120 0 0 {name=RR2 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1940 1120 0 0 {name=RR2 w=1u l=103u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1940 1090 0 0 {name=l211 lab=ER2}
 C {devices/lab_pin.sym} 1940 1150 0 0 {name=l212 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2040 1000 0 0 {name=QR3 model=npn13G2 spiceprefix=X Nx=1}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 2060 970 0 1 {name=l213 lab=IBIAS}
 C {devices/lab_pin.sym} 2020 1000 0 0 {name=l214 lab=BR}
 C {devices/lab_pin.sym} 2060 1030 0 1 {name=l215 lab=ER3}
 C {devices/lab_pin.sym} 2060 1000 0 1 {name=l216 lab=VSS}
-C {sg13g2_pr/rsil.sym} 2060 1120 0 0 {name=RR3 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2060 1120 0 0 {name=RR3 w=1u l=103u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2060 1090 0 0 {name=l217 lab=ER3}
 C {devices/lab_pin.sym} 2060 1150 0 0 {name=l218 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2160 1000 0 0 {name=QR4 model=npn13G2 spiceprefix=X Nx=1}
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 2180 970 0 1 {name=l219 lab=IBIAS}
 C {devices/lab_pin.sym} 2140 1000 0 0 {name=l220 lab=BR}
 C {devices/lab_pin.sym} 2180 1030 0 1 {name=l221 lab=ER4}
 C {devices/lab_pin.sym} 2180 1000 0 1 {name=l222 lab=VSS}
-C {sg13g2_pr/rsil.sym} 2180 1120 0 0 {name=RR4 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2180 1120 0 0 {name=RR4 w=1u l=103u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2180 1090 0 0 {name=l223 lab=ER4}
 C {devices/lab_pin.sym} 2180 1150 0 0 {name=l224 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2280 1000 0 0 {name=QR5 model=npn13G2 spiceprefix=X Nx=1}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 2300 970 0 1 {name=l225 lab=IBIAS}
 C {devices/lab_pin.sym} 2260 1000 0 0 {name=l226 lab=BR}
 C {devices/lab_pin.sym} 2300 1030 0 1 {name=l227 lab=ER5}
 C {devices/lab_pin.sym} 2300 1000 0 1 {name=l228 lab=VSS}
-C {sg13g2_pr/rsil.sym} 2300 1120 0 0 {name=RR5 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2300 1120 0 0 {name=RR5 w=1u l=103u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2300 1090 0 0 {name=l229 lab=ER5}
 C {devices/lab_pin.sym} 2300 1150 0 0 {name=l230 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2400 1000 0 0 {name=QR6 model=npn13G2 spiceprefix=X Nx=1}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 2420 970 0 1 {name=l231 lab=IBIAS}
 C {devices/lab_pin.sym} 2380 1000 0 0 {name=l232 lab=BR}
 C {devices/lab_pin.sym} 2420 1030 0 1 {name=l233 lab=ER6}
 C {devices/lab_pin.sym} 2420 1000 0 1 {name=l234 lab=VSS}
-C {sg13g2_pr/rsil.sym} 2420 1120 0 0 {name=RR6 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2420 1120 0 0 {name=RR6 w=1u l=103u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2420 1090 0 0 {name=l235 lab=ER6}
 C {devices/lab_pin.sym} 2420 1150 0 0 {name=l236 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2520 1000 0 0 {name=QR7 model=npn13G2 spiceprefix=X Nx=1}
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 2540 970 0 1 {name=l237 lab=IBIAS}
 C {devices/lab_pin.sym} 2500 1000 0 0 {name=l238 lab=BR}
 C {devices/lab_pin.sym} 2540 1030 0 1 {name=l239 lab=ER7}
 C {devices/lab_pin.sym} 2540 1000 0 1 {name=l240 lab=VSS}
-C {sg13g2_pr/rsil.sym} 2540 1120 0 0 {name=RR7 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2540 1120 0 0 {name=RR7 w=1u l=103u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2540 1090 0 0 {name=l241 lab=ER7}
 C {devices/lab_pin.sym} 2540 1150 0 0 {name=l242 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2640 1000 0 0 {name=QR8 model=npn13G2 spiceprefix=X Nx=1}
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 2660 970 0 1 {name=l243 lab=IBIAS}
 C {devices/lab_pin.sym} 2620 1000 0 0 {name=l244 lab=BR}
 C {devices/lab_pin.sym} 2660 1030 0 1 {name=l245 lab=ER8}
 C {devices/lab_pin.sym} 2660 1000 0 1 {name=l246 lab=VSS}
-C {sg13g2_pr/rsil.sym} 2660 1120 0 0 {name=RR8 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2660 1120 0 0 {name=RR8 w=1u l=103u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2660 1090 0 0 {name=l247 lab=ER8}
 C {devices/lab_pin.sym} 2660 1150 0 0 {name=l248 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2760 1000 0 0 {name=QR9 model=npn13G2 spiceprefix=X Nx=1}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 2780 970 0 1 {name=l249 lab=IBIAS}
 C {devices/lab_pin.sym} 2740 1000 0 0 {name=l250 lab=BR}
 C {devices/lab_pin.sym} 2780 1030 0 1 {name=l251 lab=ER9}
 C {devices/lab_pin.sym} 2780 1000 0 1 {name=l252 lab=VSS}
-C {sg13g2_pr/rsil.sym} 2780 1120 0 0 {name=RR9 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2780 1120 0 0 {name=RR9 w=1u l=103u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2780 1090 0 0 {name=l253 lab=ER9}
 C {devices/lab_pin.sym} 2780 1150 0 0 {name=l254 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2880 1000 0 0 {name=QR10 model=npn13G2 spiceprefix=X Nx=1}
@@ -211,11 +211,11 @@ C {devices/lab_pin.sym} 2900 970 0 1 {name=l255 lab=IBIAS}
 C {devices/lab_pin.sym} 2860 1000 0 0 {name=l256 lab=BR}
 C {devices/lab_pin.sym} 2900 1030 0 1 {name=l257 lab=ER10}
 C {devices/lab_pin.sym} 2900 1000 0 1 {name=l258 lab=VSS}
-C {sg13g2_pr/rsil.sym} 2900 1120 0 0 {name=RR10 w=1u l=63u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2900 1120 0 0 {name=RR10 w=1u l=103u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2900 1090 0 0 {name=l259 lab=ER10}
 C {devices/lab_pin.sym} 2900 1150 0 0 {name=l260 lab=VSS}
 T {replica: ten Nx=1 units at 0.2 mA each, each drawn on its own, since the kit draws each instance's area apart and the rail moves with their mean} 1800 1180 0 0 0.2 0.2 {}
-T {RR1 to RR10 as the one-unit replica's ballast: it also covers the density and self-heating offset to the array} 1800 1210 0 0 0.2 0.2 {}
+T {RR1 to RR10 716 ohm each: the array's 100 mV ballast drop at 0.2 mA, plus the density and self-heating offset to the array} 1800 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=RFR w=5u l=17.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 170 0 0 {name=l95 lab=BSENSE}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l96 lab=BR}
