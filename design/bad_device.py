@@ -56,7 +56,7 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=corner_deck.ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     lines = ["# dc and testmode benches with schematic netlists, no mismatch; stage A is an edited copy of",
-             f"# pa_stage in which Q1's ballast ({BALLAST}, 8 ohm as drawn) is 1 Gohm (open) or 1 mohm (short).",
+             f"# pa_stage in which Q1's ballast ({BALLAST}) is 1 Gohm (open) or 1 mohm (short).",
              f"# Made by design/bad_device.py (make bad_device) on commit {commit}. drop_a and drop_b are the",
              "# test-mode drops with A, then B, disabled; det_a and det_b the detector drops.",
              f"# A bad device must put half_ratio outside {WINDOW[0]} to {WINDOW[1]}.",

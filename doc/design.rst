@@ -73,8 +73,11 @@ A class-A collector is nearly a current source, so without feedback RFOUT would 
 through the combiner. A 384 ohm rppd from collector to base, with a 2 pF DC block, sets the stage's
 output resistance near the combiner's 18 ohm port and fixes the gain by a resistor ratio, which keeps
 its spread over the corners near 2 dB (13.4 to 15.3 dB for the drawn stage between its ports). Each
-device has its own 8 ohm rsil emitter ballast and a 111 ohm series base resistor. Both damp the
-stage at high frequency, and the ballast shares the current evenly between the devices.
+device has its own 16.9 ohm rsil emitter ballast and a 111 ohm series base resistor. Both damp the
+stage at high frequency, and the ballast shares the current evenly between the devices. The ballast
+drops about 100 mV at idle, which is more than current sharing needs. It is sized for the production
+screen (see Test mode): the kit draws each npn13G2 instance's emitter area with 10% sigma, and the
+ballast keeps one device's draw from moving its half by more than about 0.3%.
 
 Without further damping K falls to 1.01 near 2 GHz at fast_cold. A series R-L-C shunt (19 ohm,
 3.3 nH, 1.92 pF) at each splitter output resonates there and takes almost nothing at 5.2 GHz
@@ -93,16 +96,24 @@ Bias loop
 
 The base rail must look like a low impedance in both directions, so the collector can swing past
 the open-base breakdown (1.6 V). An emitter follower would need two Vbe of supply, which 1.14 V
-cannot give, so the rail is driven by a low-voltage loop. A replica unit (one Nx = 1 device, like one
-of the array's 80 units) takes the reference current IBIAS, 200 uA at tt. Its collector drives an
-NMOS whose drain current a PMOS mirror returns to the base rail (BDRIVE). The loop settles where the
-replica carries exactly IBIAS, so the array carries about 250 times that.
+cannot give, so the rail is driven by a low-voltage loop. The replica is ten Nx = 1 devices, each
+like one of the array's 80 units and each with its own 716 ohm rsil ballast, and together they take
+the reference current IBIAS, 2.0 mA at tt. Their joined collectors drive an NMOS whose drain current
+a PMOS mirror returns to the base rail (BDRIVE). The loop settles where the replica carries exactly
+IBIAS, so the array carries about 25 times that. Each unit runs at 0.2 mA, a third of an array unit's
+density, and its ballast drops the array ballast's 100 mV plus that density and self-heating offset.
+
+The replica is ten separate instances rather than one because the loop holds the rail where the
+replica's mean emitter area puts it. A single unit's 10% area draw moved its whole half by 3.3%;
+ten units, each drawn on its own, average that down by the square root of ten.
 
 Past P1dB the array's avalanche current flows out of the base, and a PMOS can only source. A
 standing sink of 1.35 to 2.22 mA over the corners keeps the driver conducting at the 11 dBm step of
 the compression bench. The 20 pF rail capacitor on BDRIVE is the loop's dominant pole, and a series
-R-C (2 kohm, 1 pF) on the replica collector puts a zero near the crossover. The phase margin is
-48.3 deg at fast_cold and up to 59.5 deg at the other corners.
+R-C on the replica collector puts a zero near the crossover. Ten replica units have ten times one
+unit's transconductance, so the R-C is 200 ohm and 10 pF, a tenth and ten times the one-unit
+loop's 2 kohm and 1 pF, which leaves the loop's dynamics as they were. The one-unit loop had 48.3 deg of phase margin at fast_cold
+and up to 59.5 deg at the other corners.
 
 BDRIVE reaches the eight base feeds (300 ohm rppd each) through a 6 nH coil outside the cell, so at
 5.2 GHz the rail capacitor does not load the bases. The replica's own feed hangs from BSENSE, which
@@ -134,8 +145,32 @@ Test mode
 A tester drives 0 dBm at 5.2 GHz, raises DISA, and reads the VCC current, the output power and the
 detector level, then does the same with DISB. With one half off the output drops by 4.5 to 7.5 dB
 (about 6 dB for the lost half, more or less for what the disabled stage reflects), and a failed half
-shows as a drop far outside that window. The datasheet gives the step-by-step recipe with expected
-values and limits.
+shows as a drop far outside that window only when the whole half is dead. One bad device of eight
+stays inside every drop and power limit (design review W2).
+
+The screen for a bad device is the ratio of the halves' VCC currents, each read with the other half
+disabled and no RF (``half_ratio`` of the ``dc`` bench). A matched pair reads 1.004 at tt. One array
+device with an open ballast takes about an eighth off its half (about 0.875), and a shorted ballast
+adds about a fifth (about 1.18). The window of 0.935 to 1.085 sits at the log midpoints between
+those and a good pair. Under mismatch the ratio of a good part must stay inside it, so its sigma
+over 30 seeds must be at most 0.02. The budget (``runs/half_ratio_budget.txt``) splits that sigma by
+source:
+
+===================================  ==========================  ============
+Source                               One instance at 1 sigma     Ratio sigma
+===================================  ==========================  ============
+Replica units, 10 a half             -0.21%                      0.93%
+Array devices, 8 a half              +0.31%                      1.24%
+Both together                                                    1.55%
+===================================  ==========================  ============
+
+The 30 seeds give 1.80% (schematic), the rest being the PMOS branch mirrors, the resistors and the
+scatter of 30 samples. The one-unit replica with 8 ohm ballasts gave 4.47% (extracted stage), and
+``runs/half_ratio_attempts.txt`` holds the steps between. Splitting the array into more, smaller
+devices would also cut the array's share, but with sixteen devices one open device takes only 6.25%
+off its half and would pass the screen, so the array stays at eight.
+
+The datasheet gives the step-by-step recipe with expected values and limits.
 
 Behavioural model
 -----------------

@@ -48,11 +48,48 @@ Array current low after the ballast change
 Array hotter than its replica
    The kit keeps the thermal node of each npn13G2 inside its own instance, so in simulation the
    replica never sees the array's temperature. ``main`` prints each stage's array current over 250
-   times its replica current, 250 being the design ratio (80 units at 0.625 mA against one unit at
-   0.2 mA). With self-heating off in the array and the replica that ratio falls by 6.7% at tt and by
+   times its replica current, 250 being the design ratio of the one-unit replica (80 units at
+   0.625 mA against one unit at 0.2 mA; with ten units it is now 25). With self-heating off in the array and the replica that ratio falls by 6.7% at tt and by
    4.6 to 9.4% over the five corners (``runs/mirror_offset.txt``, schematic), so the simulated array
    runs about 6% above its mirrored current because it is hotter. The printed ratio stays between
    0.96 and 1.02, since the replica ballast was sized on the self-heated netlist.
+
+Halves' current ratio spread 4.5%
+   The ratio of the halves' VCC currents, each with the other half disabled, had a sigma of 4.47%
+   over 30 mismatch seeds (extracted stage), where the screen needs 2%. The kit draws each npn13G2
+   instance's emitter area with 10% sigma whatever its Nx, and the loop puts the rail where the
+   replica's area puts it, so the one-unit replica alone moved its half by 3.3% for a 1 sigma draw
+   (``runs/half_ratio_budget.txt``). The replica is now ten Nx = 1 units, each with its own ballast,
+   which took the sigma to 2.83% (schematic).
+
+Array devices' own draws above the estimate
+   With the ten-unit replica the eight array devices still gave 2.04% of ratio sigma, half as much
+   again as a hand estimate from VT over VT + I R (one device's draw moves it by about 0.41 of its
+   area error, not 0.27). Self-heating adds to it, because a device that takes more current also
+   runs hotter. The array ballast went from 8.0 to 13.8 ohm (2.06%) and then to 16.9 ohm (1.80%),
+   with the replica ballasts raised to keep the stage current (``runs/half_ratio_attempts.txt``).
+   It costs about 0.9 dB of gain at tt and leaves P1dB at slow_hot at 13.22 dBm (schematic).
+
+Branch mirrors in wide fingers gave 8% less current
+   The first ten-unit replica took its 2 mA from branch mirrors in 10 um fingers, while the core's
+   mirror devices have 2 um fingers. IBIAS came out at 1.84 mA and each stage at 44.4 mA at tt.
+   In the core's 2 um fingers IBIAS is 2.0 mA and the stage 49.3 mA.
+
+Disabled stage kept drawing current
+   With IBIAS at 2 mA the 2 um disable switch MD1 could not pull the replica collector down, and
+   with DISA high the amplifier still drew 62 mA at slow_cold instead of one stage's 40 mA. MD1 is
+   now two 10 um fingers.
+
+Operating point of a disabled stage did not converge
+   After the replica grew to ten units, ``design/operating_point.py`` failed at slow_cold with
+   stage B disabled, from zero, through gmin stepping, source stepping and the transient fallback,
+   while stage A disabled converged. The generator now solves tt first, which converges from zero
+   (by gmin stepping), and starts slow_cold from that point. The slow_cold run then converges
+   directly in all three states.
+
+The kit's HBT library is not UTF-8
+   The budget run reads the kit's npn13G2 subcircuit to give it an area parameter, and Python
+   stopped on a byte of the file's header. It is read as Latin-1.
 
 ``ac list`` is no ngspice sweep
    The first stage Y22 run stopped with "Missing DEC, OCT, or LIN". It now sweeps ``ac lin`` and

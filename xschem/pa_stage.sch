@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1340 -130 0 0 {name=l78 lab=B8}
 C {sg13g2_pr/rppd.sym} 1280 -160 0 0 {name=RB8 w=10u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 -190 0 0 {name=l79 lab=IN}
 C {devices/lab_pin.sym} 1280 -130 0 0 {name=l80 lab=B8}
-T {eight Nx=10 devices, 80 units: fast_hot peak under 0.8 ikf. 16.9 ohm rsil ballast each with its contacts, about 100 mV at idle: it holds the share of each device's own area draw in the halves' current ratio to 0.25%} 0 180 0 0 0.2 0.2 {}
+T {eight Nx=10 devices, 80 units: fast_hot peak under 0.8 ikf. 16.9 ohm rsil ballast each with its contacts, about 100 mV at idle, so one device's 10% area draw moves the halves' current ratio by about 0.3%} 0 180 0 0 0.2 0.2 {}
 T {300 ohm feeds keep BVcer near 2.8 V; the 6 nH rail choke outside isolates them at RF. 111 ohm series base resistors} 0 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=RFB w=2u l=2.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 270 0 0 {name=l81 lab=OUT}

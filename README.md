@@ -75,11 +75,22 @@ With both stages, the dividers and the reference, the whole amplifier reaches 14
 the CI run above.
 
 In simulation each stage's array runs hotter than its replica, because the kit keeps the thermal
-node of every npn13G2 inside its own instance. `main` prints the array current over 250 times the
-replica current (`mirror_ratio_a`, `mirror_ratio_b`), 250 being the design ratio of 80 units at
-0.625 mA against one unit at 0.2 mA. With self-heating off in the array and the replica the ratio
-is 6.7% lower at tt, and 4.6 to 9.4% lower over the five corners (`runs/mirror_offset.txt`,
-schematic), so the array runs about 6% above its mirrored current.
+node of every npn13G2 inside its own instance. `main` prints the array current over 25 times the
+replica current (`mirror_ratio_a`, `mirror_ratio_b`), 25 being the design ratio of 80 units at
+0.625 mA against ten replica units at 0.2 mA. With the ten-unit replica it reads 0.978 at tt
+(schematic). The self-heating offset measured on the one-unit replica is in `runs/mirror_offset.txt`
+and has not been run again.
+
+## Production screen
+
+A tester reads each half's VCC current with the other half disabled and no RF. Their ratio
+(`half_ratio` of the `dc` bench) must lie between 0.935 and 1.085, and its sigma over the 30 fixed
+mismatch seeds at tt must be at most 0.02. On the schematic the ratio is 1.004 at tt and its sigma
+1.80% (`runs/half_ratio_attempts.txt`). One array device of stage A with an open ballast reads 0.876
+to 0.878 at tt, slow_cold and fast_hot, and a shorted one 1.36 to 1.73, all outside the window,
+while every drop and detector figure stays inside its limits (`runs/bad_device.txt`, schematic).
+The screen's planted fault, `tests/faults/ib_mirror_finger.patch`, leaves out one finger in ten of
+stage B's branch mirror and reads 1.137 at tt (schematic).
 
 ## Crossings
 
@@ -117,7 +128,14 @@ its reference cycled after the 10 ns ramp at fast_wcs_cold.
 `pa_stage` is drawn by `layout/pa_stage.tcl`, one Magic script that places the kit's cells and
 KLayout PCells and draws every wire by coordinates. `make layout` writes `build/layout/pa_stage.gds`.
 The eight Nx = 10 devices stand in a row at an 11 um pitch, turned a quarter so that the emitter
-fingers run up each column, with the replica at the centre. The array's feed resistors join on a
+fingers run up each column, with the replica at the centre.
+
+The script still draws the stage before the ten-unit replica: one Nx = 1 replica with its 441 ohm
+ballast, 8.0 ohm array ballasts, a 2 kohm and 1 pF loop R-C, a 9 kohm replica feed and a 2 um
+disable switch MD1. Until it draws the schematic's stage, lvs does not match, and the amplifier's
+benches, which simulate the extracted stage, run the old stage against the new reference's 2 mA.
+The figures of this section are from that drawing. Each kit npn13G2 with Nx = 1 is 6.7 by 7.1 um, so
+ten units do not fit the 10 um gap at the centre of the row. The array's feed resistors join on a
 Metal3 bus above the row (BFEED). The replica's feed resistor comes out instead as its own port,
 BSENSE, which the top level joins to BDRIVE. Its Metal3 run goes down beside the replica and under
 the emitter tree to the end of the BDRIVE track, where the BSENSE label sits, clear of the IN bus
