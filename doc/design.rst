@@ -112,8 +112,9 @@ standing sink of 1.35 to 2.22 mA over the corners keeps the driver conducting at
 the compression bench. The 20 pF rail capacitor on BDRIVE is the loop's dominant pole, and a series
 R-C on the replica collector puts a zero near the crossover. Ten replica units have ten times one
 unit's transconductance, so the R-C is 200 ohm and 10 pF, a tenth and ten times the one-unit
-loop's 2 kohm and 1 pF, which leaves the loop's dynamics as they were. The one-unit loop had 48.3 deg of phase margin at fast_cold
-and up to 59.5 deg at the other corners.
+loop's 2 kohm and 1 pF, which leaves the loop's dynamics much as they were. On the schematic the
+phase margin is 60.3 deg at fast_cold and 67.6 deg at slow_hot (the one-unit loop, extracted, had
+48.3 deg at fast_cold and up to 59.5 deg at the other corners).
 
 BDRIVE reaches the eight base feeds (300 ohm rppd each) through a 6 nH coil outside the cell, so at
 5.2 GHz the rail capacitor does not load the bases. The replica's own feed hangs from BSENSE, which

@@ -169,10 +169,11 @@ foreach cx $centres {
     place ballast RE$i [expr {$cx - $size(ballast_w) / 2.0}] $ballast_y
     set pad_bottom [expr {$ballast_y + $size(ballast_l) + 0.07}]
     rect metal1 [expr {$cx - 0.98}] $pad_bottom [expr {$cx + 0.98}] -5.5
-    rect metal1 [expr {$cx - 1.5}] -5.6 [expr {$cx + 1.5}] -3.7
+    # Head array sized for 10.3 mA a device at the 11 dBm step at fast_hot, at 0.4 mA a Via1 cut
+    rect metal1 [expr {$cx - 1.5}] -5.6 [expr {$cx + 1.5}] -2.5
     rect metal2 [expr {$cx - 0.77}] -6.0 [expr {$cx + 0.785}] -0.925
-    rect metal2 [expr {$cx - 1.5}] -5.6 [expr {$cx + 1.5}] -3.7
-    vias 1 2 [expr {$cx - 1.3}] -5.45 [expr {$cx + 1.3}] -3.85
+    rect metal2 [expr {$cx - 1.5}] -5.6 [expr {$cx + 1.5}] -2.5
+    vias 1 2 [expr {$cx - 1.3}] -5.45 [expr {$cx + 1.3}] -2.65
     pin E$i metal2 $cx -3.0
 
     # ballast foot up to TopMetal1

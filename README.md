@@ -135,7 +135,21 @@ ballast, 8.0 ohm array ballasts, a 2 kohm and 1 pF loop R-C, a 9 kohm replica fe
 disable switch MD1. Until it draws the schematic's stage, lvs does not match, and the amplifier's
 benches, which simulate the extracted stage, run the old stage against the new reference's 2 mA.
 The figures of this section are from that drawing. Each kit npn13G2 with Nx = 1 is 6.7 by 7.1 um, so
-ten units do not fit the 10 um gap at the centre of the row. The array's feed resistors join on a
+ten units do not fit the 10 um gap at the centre of the row.
+
+Each ballast head array (Metal1 to Metal2 at the emitter pad) has 36 Via1 cuts, for up to 10.3 mA a
+device at the 11 dBm step at fast_hot against the kit's 0.4 mA a cut. The other via arrays of each
+column are unchanged:
+
+| Via array | Levels | Cuts a device |
+|---|---|---|
+| Ballast head | Via1 | 36 |
+| Ballast foot | Via1, Via2, Via3, Via4 | 70 each |
+| Ballast foot | TopVia1 | 20 |
+| Collector strip | Via1, Via2 | 29 each |
+| Collector stack | Via3, Via4 | 444 each |
+| Collector stack | TopVia1 | 147 |
+| Collector stack | TopVia2 | 16 | The array's feed resistors join on a
 Metal3 bus above the row (BFEED). The replica's feed resistor comes out instead as its own port,
 BSENSE, which the top level joins to BDRIVE. Its Metal3 run goes down beside the replica and under
 the emitter tree to the end of the BDRIVE track, where the BSENSE label sits, clear of the IN bus
