@@ -3,15 +3,16 @@
 # Device sizes (w and l in um, MOS w per finger)
 array set size {
     npn_nx          10
-    ballast_w       2      ballast_l       1
+    ballast_w       2      ballast_l       3.6
     feed_w          2      feed_l          2.05
     base_w          10     base_l          4
-    replica_ballast_w 1    replica_ballast_l 63
-    replica_feed_w  0.5    replica_feed_l  17.4
+    replica_count   10     replica_pitch   7.6
+    replica_ballast_w 1    replica_ballast_l 103
+    replica_feed_w  5      replica_feed_l  17.4
     feedback_w      2      feedback_l      2.7
     feedback_cap    36.5
-    zero_w          1      zero_l          7.7
-    zero_cap        26
+    zero_w          10     zero_l          7.7
+    zero_cap        58
     sense_w         4      sense_l         2
     rail_cap        58
 }
@@ -24,7 +25,7 @@ set rail_cap_net BDRIVE
 # Every drawn finger is its own PSP103 instance after extraction, and those
 # instances set the transient time, so the fingers are few and wide.
 set mos_devices {}
-lappend mos_devices MD1 nmos 2    0.13 1  {IBIAS VSS}  DIS   VSS
+lappend mos_devices MD1 nmos 10   0.13 2  {VSS IBIAS}  DIS   VSS
 lappend mos_devices MN1 nmos 10   0.5  1  {VSS PG}     IBIAS VSS  ;# one finger of the full 10 um
 # two PG fingers centred among eight DRV ones, so the 1:4 mirror keeps a common centroid
 lappend mos_devices MP  pmos 37.5 0.3  10 {VDD DRV VDD DRV VDD PG VDD DRV VDD DRV} PG VDD
@@ -138,8 +139,10 @@ proc pin {name layer x y} {
 # Array row.  Each npn is turned a quarter so its emitter fingers run up
 # its column: the collector stack covers the device, the ballast hangs below
 # and the base resistors sit above.
+# The centre gap holds the replica row, so the replica shares the array's
+# temperature.
 set pitch 11.0
-set gap 10.0
+set gap [expr {$size(replica_count) * $size(replica_pitch)}]
 set centres {}
 for {set k 3} {$k >= 0} {incr k -1} {lappend centres [expr {-($gap / 2 + $pitch / 2 + $k * $pitch)}]}
 for {set k 0} {$k <= 3} {incr k} {lappend centres [expr {$gap / 2 + $pitch / 2 + $k * $pitch}]}
@@ -203,37 +206,61 @@ set row_left [expr {[lindex $centres 0] - 8.0}]
 set row_right [expr {[lindex $centres end] + 8.0}]
 hwire metal3 $row_left [expr {$row_right + 3.0}] $feed_bus_y 1.4
 
-# Replica at the centre of the row, turned like the array
-place npn13G2 QR 0 0 270
-foreach y {-0.5 0.1} {cut cut1 -1.13 $y 1}
-rect metal2 -1.25 -0.925 -1.01 0.925
-rect metal2 -1.7 0.6 -1.0 [expr {$ibias_y + 0.5}]
-vias 2 3 -1.7 [expr {$ibias_y - 0.45}] -1.0 [expr {$ibias_y + 0.45}]
-set ibias_x [expr {$row_right + 10.0}]
-hwire metal3 -1.7 [expr {$ibias_x + 0.35}] $ibias_y 1.0
-
+# Replica units at the centre of the row, turned like the array, each with
+# its ballast hanging below.  Collectors join on a Metal2 bar and bases on a
+# Metal1 bar above the units.
 set replica_ballast_y [expr {-6.0 - $size(replica_ballast_l)}]
-place replica_ballast RR [expr {-$size(replica_ballast_w) / 2.0}] $replica_ballast_y
-rect metal1 -0.48 [expr {$replica_ballast_y + $size(replica_ballast_l) + 0.07}] 0.48 -4.6
-rect metal2 -0.77 -5.6 0.785 -0.925
-vias 1 2 -0.4 -5.5 0.4 -4.75
-pin ER metal2 0 -3.0
-rect metal1 -1.0 [expr {$replica_ballast_y - 2.6}] 1.0 [expr {$replica_ballast_y - 0.07}]
-vias 1 6 -0.85 [expr {$replica_ballast_y - 2.45}] 0.85 [expr {$replica_ballast_y - 0.6}]
+set replica_centres {}
+for {set k 0} {$k < $size(replica_count)} {incr k} {
+    lappend replica_centres [expr {($k - ($size(replica_count) - 1) / 2.0) * $size(replica_pitch)}]
+}
+set replica_base_y 2.5
+set replica_collector_y 3.8
+set k 0
+foreach cx $replica_centres {
+    incr k
+    place npn13G2 QR$k $cx 0 270
 
-set replica_feed_x 4.2
-set replica_feed_y 4.5
+    # collector and base up to their bars
+    foreach y {-0.5 0.1} {cut cut1 [expr {$cx - 1.13}] $y 1}
+    rect metal2 [expr {$cx - 1.25}] -0.925 [expr {$cx - 1.01}] 0.925
+    rect metal2 [expr {$cx - 1.7}] 0.6 [expr {$cx - 1.0}] [expr {$replica_collector_y + 0.4}]
+    rect metal1 [expr {$cx + 1.02}] 0.9 [expr {$cx + 1.26}] [expr {$replica_base_y + 0.3}]
+
+    # emitter down to its ballast
+    place replica_ballast RR$k [expr {$cx - $size(replica_ballast_w) / 2.0}] $replica_ballast_y
+    rect metal1 [expr {$cx - 0.48}] [expr {$replica_ballast_y + $size(replica_ballast_l) + 0.07}] [expr {$cx + 0.48}] -4.6
+    rect metal2 [expr {$cx - 0.77}] -5.6 [expr {$cx + 0.785}] -0.925
+    vias 1 2 [expr {$cx - 0.4}] -5.5 [expr {$cx + 0.4}] -4.75
+    pin ER$k metal2 $cx -3.0
+}
+set replica_left [expr {[lindex $replica_centres 0] - 1.7}]
+set replica_right [expr {[lindex $replica_centres end] + 1.26}]
+hwire metal1 $replica_left $replica_right $replica_base_y 0.6
+hwire metal2 $replica_left $replica_right $replica_collector_y 0.8
+pin BR metal1 [expr {[lindex $replica_centres 0] + 1.14}] 1.5
+
+# ballast feet on one Metal1 bar, tied to the substrate tap under the trunk
+set replica_foot_y [expr {$replica_ballast_y - 1.1}]
+rect metal1 [expr {$replica_left - 0.5}] [expr {$replica_foot_y - 1.0}] [expr {$replica_right + 0.5}] [expr {$replica_ballast_y - 0.07}]
+vwire metal1 0 [expr {$replica_foot_y - 1.0}] -77.5 2.0
+
+# collector bar up to the IBIAS bus
+vwire metal2 0 [expr {$replica_collector_y - 0.4}] [expr {$ibias_y + 0.5}] 0.7
+vias 2 3 -0.35 [expr {$ibias_y - 0.45}] 0.35 [expr {$ibias_y + 0.45}]
+set ibias_x [expr {$row_right + 10.0}]
+hwire metal3 -0.35 [expr {$ibias_x + 0.35}] $ibias_y 1.0
+
+# replica feed from the base bar, head up to Metal3 below the IN bus
+set replica_feed_x 2.0
+set replica_feed_y 5.5
 place replica_feed RFR $replica_feed_x $replica_feed_y
 set replica_feed_right [expr {$replica_feed_x + $size(replica_feed_w) - 0.02}]
-rect metal1 1.02 0.9 1.26 [expr {$replica_feed_y - 0.13}]
-rect metal1 1.02 [expr {$replica_feed_y - 0.7}] $replica_feed_right [expr {$replica_feed_y - 0.13}]
-pin BR metal1 1.14 1.5
-
-# replica feed head up to Metal3, below the IN bus
+rect metal1 [expr {$replica_feed_x + 0.02}] [expr {$replica_base_y - 0.3}] $replica_feed_right [expr {$replica_feed_y - 0.13}]
 set replica_head [expr {$replica_feed_y + $size(replica_feed_l) + 0.13}]
 set replica_via_y [expr {$replica_head + 0.87}]
 rect metal1 [expr {$replica_feed_x + 0.02}] $replica_head $replica_feed_right $replica_via_y
-vias 1 3 [expr {$replica_feed_x - 0.15}] [expr {$replica_via_y - 0.4}] [expr {$replica_feed_x + 0.65}] [expr {$replica_via_y + 0.4}]
+vias 1 3 [expr {$replica_feed_x + 0.5}] [expr {$replica_via_y - 0.4}] [expr {$replica_feed_right - 0.5}] [expr {$replica_via_y + 0.4}]
 
 # Straps.  The collector tree on TopMetal2 above the row and the emitter
 # return tree on TopMetal1 below it are binary trees fed from the middle, so
@@ -304,15 +331,15 @@ proc tree {layer sign pad_edge widths levels} {
     vwire $layer 0 $y1 $y0 $w_trunk
 }
 
-tree metal7 1 16.5 {4 4 6 10 4} {21.2 28.2 38.2 52.0}
+tree metal7 1 16.5 {4 4 6 10 4} {21.2 28.2 38.2 52.5}
 pin OUT metal7 0 38.2
 strap collector 11.0 17.06 {4 4 6 10} {21.2 28.2 38.2}
 
 # Emitter return tree on TopMetal1, VSS at its middle
 set foot_edge [expr {$ballast_y - 2.0}]
-tree metal6 -1 $foot_edge {3 4 6 10 14} {-13.8 -20.6 -30.4 -80}
-pin VSS metal6 0 -30.4
-strap emitter 18.0 [expr {$ballast_y - 3.1}] {3 4 6 10} {-13.8 -20.6 -30.4}
+tree metal6 -1 $foot_edge {3 4 6 10 14} {-16.4 -23.2 -33.0 -80}
+pin VSS metal6 0 -33.0
+strap emitter 18.0 [expr {$ballast_y - 3.1}] {3 4 6 10} {-16.4 -23.2 -33.0}
 place substrate TAP -1.5 -79.5
 vias 1 6 -1.1 -79.1 1.1 -76.9
 
@@ -337,8 +364,9 @@ pin FB metal6 [expr {$cap_right + 1.0}] [expr {$feedback_y - 2.0}]
 set fb_top [expr {$feedback_y + $size(feedback_l) + 0.13}]
 rect metal1 [expr {$feedback_x - 1.2}] $fb_top [expr {$feedback_x + $size(feedback_w) + 1.2}] [expr {$fb_top + 4.6}]
 vias 1 7 [expr {$feedback_x - 1.05}] [expr {$fb_top + 0.3}] [expr {$feedback_x + $size(feedback_w) + 1.05}] [expr {$fb_top + 4.45}]
-vwire metal7 [expr {$feedback_x + $size(feedback_w) / 2.0}] [expr {$fb_top + 0.3}] 52.0 4.0
-hwire metal7 [expr {$feedback_x - 1.0}] 0 50.0 4.0
+# 5 um clear of the collector tree's top level, which runs over 50 um
+vwire metal7 [expr {$feedback_x + $size(feedback_w) / 2.0}] [expr {$fb_top + 0.3}] 52.5 4.0
+hwire metal7 [expr {$feedback_x - 1.0}] 0 50.5 4.0
 
 # Bias block tracks on Metal4
 set bias_x [expr {$row_right + 40.0}]
@@ -372,10 +400,8 @@ drop 3 $ibias_x $ibias_y IBIAS
 # from BFEED, which carries the bases' RF.  Its Metal3 run goes down beside the
 # replica and along under the emitter tree to the BDRIVE track's end, clear of
 # the IN bus and the collector stacks, and stops there without a via.
-set replica_run_x 3.0
+set replica_run_x [expr {$replica_feed_x + $size(replica_feed_w) / 2.0}]
 set replica_run_w 0.5
-rect metal3 [expr {$replica_run_x - $replica_run_w / 2.0}] [expr {$replica_via_y - 0.46}] \
-    [expr {$replica_feed_x + 0.71}] [expr {$replica_via_y + 0.46}]
 vwire metal3 $replica_run_x [expr {$replica_via_y - 0.4}] [expr {$track(BDRIVE) - $replica_run_w / 2.0}] $replica_run_w
 set replica_drop_x [expr {$track_left + 1.0}]
 hwire metal3 [expr {$replica_run_x - $replica_run_w / 2.0}] [expr {$replica_drop_x + 0.4}] $track(BDRIVE) $replica_run_w
@@ -501,7 +527,7 @@ set bias_right [expr {$x + $size(sense_w) + 6.0}]
 # Rail capacitors two by two under the emitter tree, either side of its
 # trunk.  Their bottom plates form one Metal5 sheet tied to the trunk; the top
 # plates join on a TopMetal1 bar between the two rows, which runs on to BDRIVE.
-set rail_top -38.0
+set rail_top -41.0
 set rail_span [expr {$size(rail_cap) + 1.2}]
 set rail_left [expr {-9.6 - $size(rail_cap)}]
 set rail_bottom [expr {$rail_top - 2 * $size(rail_cap) - 2.2}]
@@ -512,10 +538,10 @@ foreach name {CR1 CR2 CR3 CR4} x [list $rail_left 9.6 $rail_left 9.6] \
 set sheet_left [expr {$rail_left - 0.6}]
 set sheet_right [expr {9.6 + $size(rail_cap) + 0.6}]
 rect metal5 $sheet_left [expr {$rail_bottom - 0.6}] $sheet_right [expr {$rail_top + 0.6}]
-vias 5 6 -5.0 -62.0 5.0 -56.0
+vias 5 6 -5.0 [expr {$rail_top - 24.0}] 5.0 [expr {$rail_top - 18.0}]
 
 set rail_bar_y [expr {$rail_top - $size(rail_cap) - 1.1}]
-set rail_riser_x [expr {$sheet_right + 4.0}]
+set rail_riser_x [expr {max($sheet_right + 4.0, $track_left + 4.0)}]
 hwire metal6 [expr {$rail_left + 10.0}] [expr {$rail_riser_x + 1.5}] $rail_bar_y 2.8
 vwire metal6 $rail_riser_x $rail_bar_y [expr {$track($rail_cap_net) + 1.0}] 3.0
 vias 4 6 [expr {$rail_riser_x - 1.0}] [expr {$track($rail_cap_net) - 0.8}] [expr {$rail_riser_x + 1.0}] [expr {$track($rail_cap_net) + 0.8}]
@@ -529,10 +555,13 @@ vias 4 5 [expr {$vss_riser_x - 0.8}] [expr {$track(VSS) - 1.0}] [expr {$vss_rise
 # Compensation capacitor under the tracks
 set zero_x [expr {$bias_x + 5.0}]
 set zero_top [expr {$track(DRV) - 7.0}]
-place zero_cap CZ $zero_x [expr {$zero_top - $size(zero_cap)}]
-rect metal5 [expr {$vss_riser_x - 1.0}] [expr {$track(DRV) - 19.0}] [expr {$zero_x + 1.0}] [expr {$track(DRV) - 15.0}]
-rect metal6 [expr {$zero_x + 10.0}] [expr {$zero_top - 1.0}] [expr {$zero_x + 12.0}] [expr {$track(ZC) + 1.0}]
-vias 4 6 [expr {$zero_x + 10.1}] [expr {$track(ZC) - 0.8}] [expr {$zero_x + 11.9}] [expr {$track(ZC) + 0.8}]
+set zero_span [expr {$size(zero_cap) + 2.2}]
+rect metal5 [expr {$vss_riser_x - 1.0}] [expr {$track(DRV) - 19.0}] [expr {$zero_x + $zero_span + 1.0}] [expr {$track(DRV) - 15.0}]
+foreach name {CZ1 CZ2} x [list $zero_x [expr {$zero_x + $zero_span}]] {
+    place zero_cap $name $x [expr {$zero_top - $size(zero_cap)}]
+    rect metal6 [expr {$x + 10.0}] [expr {$zero_top - 1.0}] [expr {$x + 12.0}] [expr {$track(ZC) + 1.0}]
+    vias 4 6 [expr {$x + 10.1}] [expr {$track(ZC) - 0.8}] [expr {$x + 11.9}] [expr {$track(ZC) + 0.8}]
+}
 
 if {$bias_right > $track_right} {
     error "bias block ends at $bias_right, past the tracks at $track_right"
