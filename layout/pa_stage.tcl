@@ -268,16 +268,17 @@ vias 1 3 [expr {$replica_feed_x + 0.5}] [expr {$replica_via_y - 0.4}] [expr {$re
 #
 #   level                collector (TM2)         emitter return (TM1)     branches
 #                        length      width       length      width
-#   finger and level 3   4.1 + 5.5   4           4.0 + 5.5   3, 4         8
+#   finger and level 3   4.1 + 5.5   4           3.7 + 5.5   3, 4         8
 #   riser and level 2    7.0 + 11    6           6.8 + 11    6            4
-#   riser and level 1    10 + 27     10          9.8 + 27    10           2
+#   riser and level 1    10 + 60     10          9.8 + 60    10           2
 #
 # Seen from OUT or from VSS, the branches of a level are in parallel:
 #   R = sheet resistance x sum over levels of (squares of one branch / branches)
 #   L = 1 pH/um x sum over levels of (length of one branch / branches)
 # With 11 mohm/sq for TopMetal2 and 18 mohm/sq for TopMetal1 the collector
-# strap is 32 mohm and 24 pH, the emitter return 53 mohm and 24 pH.  Each
-# device's own path is about 65 um long.  Via stacks and the pads over the
+# strap is 50 mohm and 41 pH, the emitter return 82 mohm and 41 pH.  Each
+# device's own path is about 97 um long, most of it the level-1 run across
+# the replica row.  Via stacks and the pads over the
 # devices are not counted.  The script prints the same sums when it runs.
 proc strap {name sheet edge widths levels} {
     global centres

@@ -5,12 +5,12 @@
 * typical values of the kit's Magic extraction rules (TopMetal1 18 mohm/sq, 9 ohm a Via1 to Via4 cut,
 * 2.2 ohm a TopVia1 cut), and inductance is taken as 1 pH per um of branch length, which is on the
 * high side for 3 to 14 um wide top metal.
-*   TopMetal1 tree, branches of a level in parallel: 2.9 squares, 52 mohm, 24 pH
-*   via arrays of each device (head 18 Via1, foot 70 cuts of Via1 to Via4 and 20 TopVia1),
-*   1.12 ohm a device, 0.14 ohm for the eight in parallel
+*   TopMetal1 tree, branches of a level in parallel: 4.6 squares, 82 mohm, 41 pH
+*   via arrays of each device (head 36 Via1, foot 70 cuts of Via1 to Via4 and 20 TopVia1),
+*   0.87 ohm a device, 0.11 ohm for the eight in parallel
 * The via arrays are in each emitter, but with equal currents they act as one common resistance.
-* At the wcs via corner (20 ohm a cut, 4 ohm a TopVia1) strap_r would be about 0.33 ohm.
-.param strap_l=24p strap_r=0.19
+* At the wcs via corner (20 ohm a cut, 4 ohm a TopVia1) strap_r would be about 0.32 ohm.
+.param strap_l=41p strap_r=0.19
 .subckt emitter_strap STAGE CORE
 Lstrap STAGE mid {strap_l}
 Rstrap mid CORE {strap_r}
@@ -18,13 +18,13 @@ Rstrap mid CORE {strap_r}
 
 * Collector strap of one stage, from the collectors to the OUT pin at the middle of the TopMetal2
 * tree. Same method as the emitter strap, with TopMetal2 at 11 mohm/sq and 1.1 ohm a TopVia2 cut.
-*   TopMetal2 tree: 2.9 squares, 32 mohm, 24 pH
+*   TopMetal2 tree: 4.6 squares, 50 mohm, 41 pH
 *   via stack of each device (29 Via1, 29 Via2, 444 Via3, 444 Via4, 147 TopVia1, 16 TopVia2),
 *   0.75 ohm a device, 0.09 ohm for the eight in parallel
-* It drops 6 mV of collector headroom at 50 mA. The element goes in series with OUT, outside the
+* It drops 7 mV of collector headroom at 50 mA. The element goes in series with OUT, outside the
 * stage, which moves the feedback tap from after the strap to before it. Against the few hundred
 * ohms of feedback that difference is negligible.
-.param collector_strap_l=24p collector_strap_r=0.13
+.param collector_strap_l=41p collector_strap_r=0.14
 .subckt collector_strap STAGE LOAD
 Lstrap STAGE mid {collector_strap_l}
 Rstrap mid LOAD {collector_strap_r}
