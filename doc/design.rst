@@ -87,8 +87,9 @@ path is nearly lossless. With both, the least Rollett K over 1 to 20 GHz is 1.22
 both branches on or either off.
 
 Emitter and collector straps are drawn as trees fed from the middle, so every device sees the same
-strap. Extraction is capacitance only, so their resistance and inductance (0.19 ohm and 24 pH for
-the emitter tree) come back as elements in the ground return include. This matters: 25 pH of ground
+strap. Extraction is capacitance only, so their resistance and inductance (0.19 ohm and 41 pH for
+the emitter tree, with the replica row in the centre gap) come back as elements in the ground
+return include. This matters: 25 pH of ground
 is 0.8 ohm at 5.2 GHz against the array's 1.9 ohm of emitter resistance.
 
 Bias loop

@@ -441,6 +441,22 @@ Emitter via arrays as large as the ballast
    the first arrays the stage would lose another 0.24 dB at slow_hot (``runs/stage_extracted.txt``,
    extracted layout).
 
+Replica row spacing on the top metals
+   With the ten replica units in the centre gap, the first drawing failed DRC twice. The two
+   58 um loop capacitors stood 1.2 um apart like the bottom plates of the rail capacitors, but the
+   PCell's TopMetal1 plate reaches to 0.02 um of its edge, so the plates were 1.24 um apart
+   against TM1.b's 1.64 um. They now stand 2.2 um apart, each with its own riser to ZC. The
+   collector tree's level-1 branch, now more than 50 um long, ran 4.8 um from the feedback
+   run on TopMetal2, and TM2.bR wants 5 um beside a wide line over such a run. The feedback
+   run and the trunk top moved up by 0.5 um.
+
+Emitter strap of the wider row
+   The 76 um centre gap that the replica needs took each device's strap path from 65 to 97 um,
+   and both trees from 24 to 41 pH. On the extracted stage that cost 0.41 dB of stage gain at
+   slow_hot (12.37 to 11.96 dB, ``runs/stage_extracted.txt``). A replica in two rows of five
+   would halve the gap, but the upper row's ballasts would then pass between the lower row's
+   units, which needs a wider pitch, and it was not drawn.
+
 Finger count set the simulation time
    Every drawn MOS finger is its own PSP103 instance in the extracted netlist. The first drawing
    had 144 (100 PMOS and 35 sink fingers of 2 to 3.75 um), and a 10 ns slice of the compression

@@ -136,8 +136,8 @@ under ``runs/`` is named.
        not show it.
      - Each stage returns to VSS through a stated strap and the die through a ground lead
        (``ground_l`` 50 pH, ``ground_r`` 0.02 ohm), both in ``spice/ground_return.spice``. The
-       strap values come from the drawing: 24 pH and 0.19 ohm for the emitter tree with its via
-       arrays, and a collector strap of 24 pH and 0.13 ohm in series with OUT. The top level and
+       strap values come from the drawing: 41 pH and 0.19 ohm for the emitter tree with its via
+       arrays, and a collector strap of 41 pH and 0.14 ohm in series with OUT. The top level and
        the stage bench use the same include, and the pin table bounds the ground connection.
      - ``runs/strap_sweep.txt`` (slow_hot: 12.72 dB with no strap, 12.13 dB at 20 pH, 9.91 dB at
        100 pH); every bench of both configurations returns through the lead, which

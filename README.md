@@ -128,18 +128,15 @@ its reference cycled after the 10 ns ramp at fast_wcs_cold.
 `pa_stage` is drawn by `layout/pa_stage.tcl`, one Magic script that places the kit's cells and
 KLayout PCells and draws every wire by coordinates. `make layout` writes `build/layout/pa_stage.gds`.
 The eight Nx = 10 devices stand in a row at an 11 um pitch, turned a quarter so that the emitter
-fingers run up each column, with the replica at the centre.
-
-The script still draws the stage before the ten-unit replica: one Nx = 1 replica with its 441 ohm
-ballast, 8.0 ohm array ballasts, a 2 kohm and 1 pF loop R-C, a 9 kohm replica feed and a 2 um
-disable switch MD1. Until it draws the schematic's stage, lvs does not match, and the amplifier's
-benches, which simulate the extracted stage, run the old stage against the new reference's 2 mA.
-The figures of this section are from that drawing. Each kit npn13G2 with Nx = 1 is 6.7 by 7.1 um, so
-ten units do not fit the 10 um gap at the centre of the row.
+fingers run up each column. The replica's ten Nx = 1 units fill a 76 um gap at the centre of the row
+at a 7.6 um pitch, so they share the array's temperature. Each unit's 1 x 103 um rsil ballast hangs
+below it, and the ballast feet join on a Metal1 bar tied to the substrate tap under the emitter
+trunk. The units' collectors join on a Metal2 bar and their bases on a Metal1 bar just above the
+units, and RFR stands above the bars.
 
 Each ballast head array (Metal1 to Metal2 at the emitter pad) has 36 Via1 cuts, for up to 10.3 mA a
-device at the 11 dBm step at fast_hot against the kit's 0.4 mA a cut. The other via arrays of each
-column are unchanged:
+device at the 11 dBm step at fast_hot against the kit's 0.4 mA a cut. The via arrays of each column
+are:
 
 | Via array | Levels | Cuts a device |
 |---|---|---|
@@ -149,16 +146,18 @@ column are unchanged:
 | Collector strip | Via1, Via2 | 29 each |
 | Collector stack | Via3, Via4 | 444 each |
 | Collector stack | TopVia1 | 147 |
-| Collector stack | TopVia2 | 16 | The array's feed resistors join on a
-Metal3 bus above the row (BFEED). The replica's feed resistor comes out instead as its own port,
-BSENSE, which the top level joins to BDRIVE. Its Metal3 run goes down beside the replica and under
-the emitter tree to the end of the BDRIVE track, where the BSENSE label sits, clear of the IN bus
-and the collector stacks. The collector tree on TopMetal2 and the emitter return tree
-on TopMetal1 are binary trees fed from the middle (OUT and VSS), so every device
-sees the same strap. The rail capacitors sit two by two under the emitter tree and the bias devices at
-the right-hand end. Every drawn MOS finger becomes its own instance in the extracted netlist, so the
-bias devices are drawn in few wide fingers, 20 in all (design notes, "Finger count set the
-simulation time").
+| Collector stack | TopVia2 | 16 |
+
+The array's feed resistors join on a Metal3 bus above the row (BFEED). The replica's feed resistor
+comes out instead as its own port, BSENSE, which the top level joins to BDRIVE. Its Metal3 run goes
+down beside the replica and under the emitter tree to the end of the BDRIVE track, where the BSENSE
+label sits, clear of the IN bus and the collector stacks. The collector tree on TopMetal2 and the
+emitter return tree on TopMetal1 are binary trees fed from the middle (OUT and VSS), so every device
+sees the same strap. Their level-1 branches cross half the replica row, so each device's path is
+about 97 um. The rail capacitors sit two by two under the emitter tree, and the bias devices and the
+two loop capacitors CZ1 and CZ2 at the right-hand end. Every drawn MOS finger becomes its own
+instance in the extracted netlist, so the bias devices are drawn in few wide fingers, 21 in all
+(design notes, "Finger count set the simulation time").
 
 ![pa_stage layout, drawn (make layout-picture)](doc/pa_stage_layout.png)
 
@@ -167,7 +166,7 @@ simulation time").
 | DRC | `signoff run signoff/pa_stage.toml --only drc -j 2` | no errors |
 | LVS | `signoff run signoff/pa_stage.toml --only lvs` | matched |
 | Open ballast fault | `signoff run signoff/pa_stage.toml --only faults` | caught by lvs |
-| stage_gain, extracted, worst corner | `signoff sim signoff/pa_stage.toml stage --corner slow_hot` | 13.17 dB (`runs/stage_extracted.txt`) |
+| stage_gain, extracted, worst corner | `signoff sim signoff/pa_stage.toml stage --corner slow_hot` | 11.96 dB (`runs/stage_extracted.txt`) |
 
 Extraction gives capacitance only, so the drawn straps come back as elements in
 `spice/ground_return.spice`, worked out from the drawn squares, the via counts and 1 pH per um of
@@ -175,12 +174,12 @@ branch length:
 
 | Strap | Metal | Resistance | Inductance |
 |---|---|---|---|
-| Emitter return (`emitter_strap`) | TopMetal1 tree and the emitter via arrays | 0.19 ohm | 24 pH |
-| Collector (`collector_strap`) | TopMetal2 tree and the collector via stacks | 0.13 ohm | 24 pH |
+| Emitter return (`emitter_strap`) | TopMetal1 tree and the emitter via arrays | 0.19 ohm | 41 pH |
+| Collector (`collector_strap`) | TopMetal2 tree and the collector via stacks | 0.14 ohm | 41 pH |
 
 At 130 mA peak no branch of either tree carries more than 6.5 mA/um, against the kit's DC ratings of
 15 mA/um for TopMetal1 and 16 mA/um for TopMetal2. Both straps sit in the top level and in the stage
-bench. The collector strap's resistance costs about 0.04 dB of stage gain and 6 mV of collector
+bench. The collector strap's resistance costs about 0.04 dB of stage gain and 7 mV of collector
 headroom at 50 mA.
 
 ## Pins
