@@ -171,7 +171,7 @@ Stage bench bypassed its own strap
    The first ``stage`` bench named the stage's emitter node GND, which ngspice reads as node 0, so
    the emitter current skipped both the strap and the ground lead, and the figure did not move
    between ``strap_r`` of 0 and 1 ohm. It read 15.47 dB at slow_hot on the extracted stage, where
-   the corrected bench reads 13.17 dB (``runs/stage_extracted.txt``, extracted layout). The node is
+   the corrected bench read 13.17 dB (extracted layout of the one-unit replica). The node is
    now STRAP, and ``tests/test_benches.py`` follows the stage's VSS pin through ``emitter_strap``
    to the ground lead and fails a VSS node of 0.
 

@@ -234,8 +234,8 @@ under ``runs/`` is named.
      - Budget lines for the strap, the stabiliser and the extracted capacitance. The stage row
        ``stage_gain`` (at least 11.5 dB) is judged with the strap and the ground lead in the stage
        bench.
-     - ``stage`` at every corner on the extracted stage: 13.17 dB at slow_hot to 15.00 dB at
-       fast_cold (``runs/stage_extracted.txt``). An earlier stage bench named the emitter node GND,
+     - ``stage`` at every corner on the extracted stage: 11.96 dB at slow_hot to 14.05 dB at
+       fast_cold (``runs/stage_extracted.txt``, ten-unit replica). An earlier stage bench named the emitter node GND,
        which ngspice takes as node 0, so it bypassed the strap and read 16.40 to 19.27 dB.
        ``sparams`` at every corner with the extracted stage (CI run in the README).
    * - V10
