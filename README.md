@@ -79,11 +79,22 @@ With both stages, the dividers and the reference, the whole amplifier reaches 14
 the CI run above.
 
 In simulation each stage's array runs hotter than its replica, because the kit keeps the thermal
-node of every npn13G2 inside its own instance. `main` prints the array current over 250 times the
-replica current (`mirror_ratio_a`, `mirror_ratio_b`), 250 being the design ratio of 80 units at
-0.625 mA against one unit at 0.2 mA. With self-heating off in the array and the replica the ratio
-is 6.7% lower at tt, and 4.6 to 9.4% lower over the five corners (`runs/mirror_offset.txt`,
-schematic), so the array runs about 6% above its mirrored current.
+node of every npn13G2 inside its own instance. `main` prints the array current over 25 times the
+replica current (`mirror_ratio_a`, `mirror_ratio_b`), 25 being the design ratio of 80 units at
+0.625 mA against ten replica units at 0.2 mA. With the ten-unit replica it reads 0.978 at tt
+(schematic). The self-heating offset measured on the one-unit replica is in `runs/mirror_offset.txt`
+and has not been run again.
+
+## Production screen
+
+A tester reads each half's VCC current with the other half disabled and no RF. Their ratio
+(`half_ratio` of the `dc` bench) must lie between 0.935 and 1.085, and its sigma over the 30 fixed
+mismatch seeds at tt must be at most 0.02. On the schematic the ratio is 1.004 at tt and its sigma
+1.80% (`runs/half_ratio_attempts.txt`). One array device of stage A with an open ballast reads 0.876
+to 0.878 at tt, slow_cold and fast_hot, and a shorted one 1.36 to 1.73, all outside the window,
+while every drop and detector figure stays inside its limits (`runs/bad_device.txt`, schematic).
+The screen's planted fault, `tests/faults/ib_mirror_finger.patch`, leaves out one finger in ten of
+stage B's branch mirror and reads 1.137 at tt (schematic).
 
 ## Crossings
 
@@ -121,16 +132,36 @@ its reference cycled after the 10 ns ramp at fast_wcs_cold.
 `pa_stage` is drawn by `layout/pa_stage.tcl`, one Magic script that places the kit's cells and
 KLayout PCells and draws every wire by coordinates. `make layout` writes `build/layout/pa_stage.gds`.
 The eight Nx = 10 devices stand in a row at an 11 um pitch, turned a quarter so that the emitter
-fingers run up each column, with the replica at the centre. The array's feed resistors join on a
-Metal3 bus above the row (BFEED). The replica's feed resistor comes out instead as its own port,
-BSENSE, which the top level joins to BDRIVE. Its Metal3 run goes down beside the replica and under
-the emitter tree to the end of the BDRIVE track, where the BSENSE label sits, clear of the IN bus
-and the collector stacks. The collector tree on TopMetal2 and the emitter return tree
-on TopMetal1 are binary trees fed from the middle (OUT and VSS), so every device
-sees the same strap. The rail capacitors sit two by two under the emitter tree and the bias devices at
-the right-hand end. Every drawn MOS finger becomes its own instance in the extracted netlist, so the
-bias devices are drawn in few wide fingers, 20 in all (design notes, "Finger count set the
-simulation time").
+fingers run up each column. The replica's ten Nx = 1 units fill a 76 um gap at the centre of the row
+at a 7.6 um pitch, so they share the array's temperature. Each unit's 1 x 103 um rsil ballast hangs
+below it, and the ballast feet join on a Metal1 bar tied to the substrate tap under the emitter
+trunk. The units' collectors join on a Metal2 bar and their bases on a Metal1 bar just above the
+units, and RFR stands above the bars.
+
+Each ballast head array (Metal1 to Metal2 at the emitter pad) has 36 Via1 cuts, for up to 10.3 mA a
+device at the 11 dBm step at fast_hot against the kit's 0.4 mA a cut. The via arrays of each column
+are:
+
+| Via array | Levels | Cuts a device |
+|---|---|---|
+| Ballast head | Via1 | 36 |
+| Ballast foot | Via1, Via2, Via3, Via4 | 70 each |
+| Ballast foot | TopVia1 | 20 |
+| Collector strip | Via1, Via2 | 29 each |
+| Collector stack | Via3, Via4 | 444 each |
+| Collector stack | TopVia1 | 147 |
+| Collector stack | TopVia2 | 16 |
+
+The array's feed resistors join on a Metal3 bus above the row (BFEED). The replica's feed resistor
+comes out instead as its own port, BSENSE, which the top level joins to BDRIVE. Its Metal3 run goes
+down beside the replica and under the emitter tree to the end of the BDRIVE track, where the BSENSE
+label sits, clear of the IN bus and the collector stacks. The collector tree on TopMetal2 and the
+emitter return tree on TopMetal1 are binary trees fed from the middle (OUT and VSS), so every device
+sees the same strap. Their level-1 branches cross half the replica row, so each device's path is
+about 97 um. The rail capacitors sit two by two under the emitter tree, and the bias devices and the
+two loop capacitors CZ1 and CZ2 at the right-hand end. Every drawn MOS finger becomes its own
+instance in the extracted netlist, so the bias devices are drawn in few wide fingers, 21 in all
+(design notes, "Finger count set the simulation time").
 
 ![pa_stage layout, drawn (make layout-picture)](doc/pa_stage_layout.png)
 
@@ -139,7 +170,7 @@ simulation time").
 | DRC | `signoff run signoff/pa_stage.toml --only drc -j 2` | no errors |
 | LVS | `signoff run signoff/pa_stage.toml --only lvs` | matched |
 | Open ballast fault | `signoff run signoff/pa_stage.toml --only faults` | caught by lvs |
-| stage_gain, extracted, worst corner | `signoff sim signoff/pa_stage.toml stage --corner slow_hot` | 13.17 dB (`runs/stage_extracted.txt`) |
+| stage_gain, extracted, worst corner | `signoff sim signoff/pa_stage.toml stage --corner slow_hot` | 11.96 dB (`runs/stage_extracted.txt`) |
 
 Extraction gives capacitance only, so the drawn straps come back as elements in
 `spice/ground_return.spice`, worked out from the drawn squares, the via counts and 1 pH per um of
@@ -147,11 +178,11 @@ branch length:
 
 | Strap | Metal | Resistance | Inductance |
 |---|---|---|---|
-| Emitter return (`emitter_strap`) | TopMetal1 tree and the emitter via arrays | 0.19 ohm | 24 pH |
-| Collector (`collector_strap`) | TopMetal2 tree and the collector via stacks | 0.13 ohm | 24 pH |
+| Emitter return (`emitter_strap`) | TopMetal1 tree and the emitter via arrays | 0.19 ohm | 41 pH |
+| Collector (`collector_strap`) | TopMetal2 tree and the collector via stacks | 0.14 ohm | 41 pH |
 
 Both straps sit in the top level and in the stage bench. The collector strap's resistance costs
-about 0.04 dB of stage gain and 6 mV of collector headroom at 50 mA.
+about 0.04 dB of stage gain and 7 mV of collector headroom at 50 mA.
 
 ### Current density
 
