@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep drop_sweep resistor_values mirror_offset crossings operating_point disable_threshold half_ratio_budget bad_device datasheet clean bvcer ratings ratings_attempts compression_length
+.PHONY: all netlist test main design strap_sweep stability_sweep drop_sweep resistor_values mirror_offset crossings operating_point disable_threshold half_ratio_budget bad_device datasheet clean bvcer sink_trial ratings ratings_attempts compression_length
 all: netlist
 
 netlist: $(NETLISTS)
@@ -91,6 +91,12 @@ disable_threshold: netlist
 # BVcer of the array against the feed resistance, recorded in runs/bvcer.txt
 bvcer: netlist
 	$(PYTHON) design/bvcer.py
+
+# a larger standing sink with a wider driver, tried for BVcer and not kept, recorded in runs/sink_trial.txt
+sink_trial: netlist
+	$(PYTHON) design/bvcer.py --feeds 300 --record runs/sink_trial.txt
+	$(PYTHON) design/bvcer.py --feeds 300 --sink-fingers 7 --driver-scale 1.3333 --record build/sink_trial_7.txt
+	tail -n +2 build/sink_trial_7.txt >> runs/sink_trial.txt
 
 # absolute maximum RF input and the via and strap currents there, recorded in runs/ratings.txt
 ratings: netlist layout

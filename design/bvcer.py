@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """BVcer of the array against the feed resistance, at three temperatures and four process corners."""
+import argparse
 import os
 import re
 import shutil
@@ -41,8 +42,29 @@ VECTORS = {"iout": "i(vout)", "drv": "v(xstage.drv)", "bdrive": "v(bdrive)", "bf
 SENSE_VOLTS = 0.1
 
 
+# a sizing trial of the sink and driver, set from the command line; None keeps the drawn sizes
+TRIAL = {"sink_fingers": None, "driver_scale": None}
+
+
+def trial_sizes(text):
+    """The stage netlist with MSK in TRIAL's number of 14 um fingers and the driver pair widened."""
+    if TRIAL["sink_fingers"]:
+        fingers = TRIAL["sink_fingers"]
+        text, count = re.subn(r"^(XMSK .* sg13_lv_nmos) w=\S+ l=1u ng=\d+",
+                              rf"\1 w={14 * fingers}u l=1u ng={fingers}", text, flags=re.M)
+        if count != 1:
+            raise SystemExit("expected one MSK in pa_stage")
+    if TRIAL["driver_scale"]:
+        def wider(match):
+            return f"{match[1]} w={float(match[2]) * TRIAL['driver_scale']:g}u"
+        text, count = re.subn(r"^(XMP[12] .* sg13_lv_pmos) w=([\d.]+)u", wider, text, flags=re.M)
+        if count != 2:
+            raise SystemExit("expected MP1 and MP2 in pa_stage")
+    return text
+
+
 def stage_netlist(feed_length):
-    text = open(os.path.join(ROOT, "build", "xschem", "pa_stage.spice")).read()
+    text = trial_sizes(open(os.path.join(ROOT, "build", "xschem", "pa_stage.spice")).read())
     text, feeds = re.subn(r"^(XRF[1-8] BFEED B[1-8] VSS rppd w=2u) l=\S+", rf"\1 l={feed_length}u", text,
                           flags=re.M)
     text, devices = re.subn(r"^(XQ[1-8] OUT .* npn13G2 Nx=10)$", rf"\1 selft=0 dtemp={JUNCTION_RISE}", text,
@@ -131,14 +153,26 @@ def sweep(process, temperature, feed_length, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--sink-fingers", type=int, help="MSK in this many 14 um fingers (five as drawn)")
+    parser.add_argument("--driver-scale", type=float, help="MP1 and MP2 this many times as wide")
+    parser.add_argument("--feeds", help="comma-separated feed resistances in ohm, all of them when not given")
+    parser.add_argument("--record", default=RESULT)
+    args = parser.parse_args()
+    TRIAL["sink_fingers"], TRIAL["driver_scale"] = args.sink_fingers, args.driver_scale
+    feeds = [int(feed) for feed in args.feeds.split(",")] if args.feeds else list(FEEDS)
     jobs = [(process, temperature, feed, os.path.join(WORK, f"{process}_{temperature}_{feed}"))
-            for process in PROCESSES for temperature in TEMPERATURES for feed in FEEDS]
+            for process in PROCESSES for temperature in TEMPERATURES for feed in feeds]
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         errors = list(pool.map(simulate, [(process, temperature, FEEDS[feed], folder)
                                           for process, temperature, feed, folder in jobs]))
 
     commit = corner_deck.commit()
-    lines = [f"# BVcer of the array (kit model, schematic); made by design/bvcer.py on commit {commit}",
+    trial = ""
+    if args.sink_fingers or args.driver_scale:
+        trial = (f" with MSK in {args.sink_fingers or 5} fingers of 14 um and MP1, MP2 "
+                 f"{args.driver_scale or 1:g} times as wide (a trial, not the drawn sizes)")
+    lines = [f"# BVcer of the array (kit model, schematic); made by design/bvcer.py on commit {commit}{trial}",
              "# All eight collectors of one stage swept together at DC (0.8 to 4 V), the stage fed by its",
              "# reference with the rail choke (6 nH, 3 ohm), driver, sink and rail capacitor in place, and the",
              f"# array's self-heating replaced by a fixed junction rise of {JUNCTION_RISE} K over the ambient.",
@@ -168,7 +202,7 @@ def main():
         lines.append(f"{process:9s} {temperature:6d} {feed:8d} {figures['ic_ma']:6.2f} {figures['ib_ua']:7.2f} "
                      f"{figures['driver_ma']:9.3f} {volts('reversal_v'):>11s} {volts('bvcer_v'):>8s} "
                      f"{volts('rise_v'):>7s}")
-    return corner_deck.record(RESULT, lines, failed)
+    return corner_deck.record(args.record, lines, failed)
 
 
 if __name__ == "__main__":
