@@ -12,7 +12,8 @@ Vout OUT 0 1.2
 * starting guess from the amplifier benches' operating point
 .nodeset v(xreference.base)=0.856 v(xreference.ptat)=0.563 v(xreference.ctat)=0.546
 .nodeset v(xreference.kick)=1.105 v(xreference.zero)=0.856
-.nodeset v(xstage.br)=0.988 v(xstage.b1)=0.987 v(xstage.b8)=0.987 v(xstage.xqr.t)=1.281
+.nodeset v(xstage.br)=0.988 v(xstage.b1)=0.988 v(xstage.b8)=0.988
+.nodeset v(xstage.xqr1.t)=1.282 v(xstage.xqr5.t)=1.282 v(xstage.xqr10.t)=1.282
 
 * copy of the driver's sense resistor, as in the compression bench
 Vsense sense 0 0.1
