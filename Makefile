@@ -96,7 +96,7 @@ bvcer: netlist
 sink_trial: netlist
 	$(PYTHON) design/bvcer.py --feeds 300 --record runs/sink_trial.txt
 	$(PYTHON) design/bvcer.py --feeds 300 --sink-fingers 7 --driver-scale 1.3333 --record build/sink_trial_7.txt
-	tail -n +2 build/sink_trial_7.txt >> runs/sink_trial.txt
+	cat build/sink_trial_7.txt >> runs/sink_trial.txt
 
 # absolute maximum RF input and the via and strap currents there, recorded in runs/ratings.txt
 ratings: netlist layout
