@@ -534,3 +534,13 @@ Finger count set the simulation time
    device group at a time showed that the single MN1 finger (1.1 degrees) and the wide sink
    fingers (1.5 degrees) take the margin, while the wide mirror fingers give back 0.6 degrees but
    take 4.3 dB of the slow_hot gain. The stage current moved by 0.25% or less at every corner.
+
+Reference core oscillated after the branch mirrors grew tenfold
+   The ten-unit replica takes 2 mA, so the branch mirrors M6 to M9 of ``pa_reference`` were made
+   ten times wider. Their gates load PTAT, the diode node of the core loop, and its pole fell from
+   about 130 MHz to about 23 MHz, near the core's crossover. The core then oscillated at tt,
+   fast_cold and fast_hot, growing from the operating point over about a microsecond, so the
+   200 ns benches did not show it and the ``startup`` bench failed to settle (the base rails
+   swung 50 mV peak to peak at 13 MHz). The Miller capacitor C1 went from 8 to 16 pF, which moves
+   the crossover below the PTAT pole, and the start-up now settles within 0.7 us at the six
+   corners (``signoff sim signoff/combined_pa.toml startup``, schematic reference, extracted stage).

@@ -40,14 +40,14 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l22 lab=CTAT}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 lab=BASE}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l24 lab=VDD}
 T {drives the base node, 0.32 V of Vsd at slow_cold} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C1 model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C1 model=cap_cmim w=103.3e-6 l=103.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 220 0 1 {name=l25 lab=CTAT}
 C {devices/lab_pin.sym} 300 280 0 1 {name=l26 lab=ZERO}
-T {8 pF Miller capacitor across M5} 340 290 0 0 0.2 0.2 {}
+T {16 pF Miller capacitor across M5. At 8 pF the core oscillated once the tenfold branch mirrors loaded PTAT, whose pole fell near the old crossover} 340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R3 w=1e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 220 0 1 {name=l27 lab=ZERO}
 C {devices/lab_pin.sym} 600 280 0 1 {name=l28 lab=BASE}
-T {1.9 kohm nulling resistor: with C1 the core loop has 67 to 83 deg of phase margin at 21 to 41 MHz over the corners} 640 290 0 0 0.2 0.2 {}
+T {1.9 kohm nulling resistor} 640 290 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 900 250 0 0 {name=M6 model=sg13_lv_pmos spiceprefix=X w=400u l=1u ng=200 as=68.68p ad=68p ps=472.68u pd=468u}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l30 lab=PTAT}
