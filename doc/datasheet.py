@@ -72,6 +72,15 @@ def limit_rows(path):
     return rows
 
 
+def project_rows(path):
+    """The rows that the project's configuration adds beyond the specification's limits."""
+    rows = read_toml(path).get("spec", [])
+    for row in rows:
+        if "min" not in row and "max" not in row:
+            raise DatasheetError(f"{path}: row {row['name']} has neither min nor max")
+    return rows
+
+
 def corner_names():
     """The locked corners, then those the project's configuration adds."""
     names = [corner["name"] for corner in read_toml(os.path.join(ROOT, LIMITS[0]))["corner"]]
@@ -754,6 +763,9 @@ def recipe_section(summaries, limits_by_name, states, dc, corners):
 
     if corners[0] != "tt":
         raise DatasheetError("the corners must begin with tt")
+    ratio = summaries.get("half_ratio")
+    if ratio is None:
+        raise DatasheetError("the halves' current ratio was not measured")
     rows = [
         ["1", "no RF, DISA and DISB low", "VCC and VDD current, DC power",
          f"{1e3 * dc['both']['power']:.1f} mW ({1e3 * dc['both']['icc']:.1f} mA, {1e3 * dc['both']['idd']:.2f} mA)",
@@ -762,6 +774,8 @@ def recipe_section(summaries, limits_by_name, states, dc, corners):
          "no row"],
         ["3", "no RF, DISA high", "VCC current (stage B alone)", f"{1e3 * dc['a_disabled']['icc']:.1f} mA", "tt only",
          "no row"],
+        ["", "", "step 2 over step 3", number(ratio["typical"]),
+         f"{number(ratio['least'])} to {number(ratio['greatest'])}", limit_text(limits_by_name["half_ratio"])],
     ]
     step = 4
     for state, condition in [("both", "DISA and DISB low"), ("b_disabled", "DISB high"), ("a_disabled", "DISA high")]:
@@ -776,9 +790,11 @@ def recipe_section(summaries, limits_by_name, states, dc, corners):
             rows.append(["", "", "detector drop against step 4", *over_corners(detector_drop(state), 1, "%"),
                          limit_text(limits_by_name["disabled_detector"])])
         step += 1
-    mismatch = [summaries.get(name) for name in ("disabled_drop_mismatch", "disabled_detector_mismatch")]
+    names = ("disabled_drop_mismatch", "disabled_detector_mismatch", "disabled_drop_mismatch_corners",
+             "disabled_detector_mismatch_corners", "half_ratio_spread")
+    mismatch = [summaries.get(name) for name in names]
     if None in mismatch:
-        raise DatasheetError("the mismatch rows of the disabled drops were not measured")
+        raise DatasheetError("the mismatch rows of the drops and of the halves' ratio were not measured")
     return markdown_table(["Step", "Condition", "Read", "Typical (tt)", "Over the corners", "Limit"], rows), mismatch
 
 
@@ -794,7 +810,7 @@ def write_datasheet(args):
                    f"the transistors (solid), where {combined['netlist_text']}"
 
     # rows of both limits files
-    combined_limits = limit_rows(os.path.join(ROOT, LIMITS[0]))
+    combined_limits = limit_rows(os.path.join(ROOT, LIMITS[0])) + project_rows(os.path.join(ROOT, CONFIG))
     stage_limits = limit_rows(os.path.join(ROOT, LIMITS[1]))
     rows = build_rows(combined_limits, read_values(os.path.join(args.run, "spec", "values.csv")),
                       read_table(os.path.join(args.run, "spec", "table.md")), combined["report"], combined_source)
@@ -907,8 +923,22 @@ with step 4.
 
 Under mismatch (eight samples at tt) the output drop lies between {with_unit(mismatch[0]['least'], 'dB')} and
 {with_unit(mismatch[0]['greatest'], 'dB')} and the detector drop between {with_unit(mismatch[1]['least'], '%')} and
-{with_unit(mismatch[1]['greatest'], '%')}. Rows marked "no row" have no limit in the specification and are logged
-for correlation.
+{with_unit(mismatch[1]['greatest'], '%')}, and at slow_cold and fast_hot (eight samples each) between
+{with_unit(mismatch[2]['least'], 'dB')} and {with_unit(mismatch[2]['greatest'], 'dB')} and between
+{with_unit(mismatch[3]['least'], '%')} and {with_unit(mismatch[3]['greatest'], '%')}. Rows marked "no row" have no
+limit and are logged for correlation.
+
+The ratio of step 2 to step 3 is the screen for a single bad device. Process, supply and temperature
+move both halves together, so only mismatch and defects separate them, and its spread over 30
+mismatch samples at tt is {number(mismatch[4]['worst'], 3)} (one sigma, limit {limit_text(limits_by_name['half_ratio_spread'])}).
+Each edge of the window then lies about {number(min(1 - 0.935, 1.085 - 1) / mismatch[4]['worst'], 2)} sigma from a matched
+pair. What it catches, from `runs/bad_device.txt` (schematic netlists): a dead half (the ratio goes to
+zero or without bound, and the drop of steps 5 and 6 leaves its window too), and one of the eight array
+devices of a half with an open ballast (about 0.88) or a shorted one (1.36 or more) at tt, slow_cold
+and fast_hot. What it does not catch: a defect that moves its half by less than about 6%, such as a
+device with a raised ballast or a partly open via array, the same defect in both halves, and faults
+in the dividers, the collector feed or the detector, which the RF steps must find. Both drops stay
+inside their windows with one bad device, so the RF steps alone can't see it.
 
 ## Layout
 

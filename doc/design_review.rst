@@ -318,3 +318,101 @@ over the held top step (R4 allows 10%), and the rail by at most 0.28 mV across a
 and the reference's own loop rang for about 150 ns after each step (design notes, "Base rail drift
 in compression"). The collector now peaks at 3.15 V at the top step at fast_cold, where the current
 no longer sags; no locked row judges it.
+
+Review of the drawn design
+--------------------------
+
+These findings are on the design with ``pa_stage`` drawn and extracted. Figures come from
+``signoff sim signoff/combined_pa.toml BENCH --corner NAME`` with the extracted stage and the other
+blocks from their schematics, unless a file under ``runs/`` is named. W8 is on the reference and
+its faults once that block is drawn, so it stays open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - W1
+     - serious
+     - The test-mode drop followed the passive corner, 5.33 dB at best-case passives to 7.39 dB at
+       slow_cold, and under mismatch at slow_cold it reached 7.62 dB (seed 6, B disabled).
+     - The model sweep found the combiner's resistor and capacitors moving most of it. The
+       combiner's isolation network is now 100 ohm with 0.8 pF across it, which damps the odd mode
+       at the real stage output and no longer follows the passive corner.
+     - ``runs/drop_sweep.txt`` (model); ``testmode`` at the six corners (6.03 to 6.19 dB) and the
+       four crossings (``runs/crossings_testmode.txt``, 6.01 to 6.15 dB); rows
+       ``disabled_drop_mismatch_corners`` and ``disabled_detector_mismatch_corners``, eight seeds at
+       slow_cold and fast_hot (5.93 to 6.34 dB, detector drop at least 54.5%).
+   * - W2
+     - serious
+     - One bad array device of eight passed every DC and CW reading: an open ballast took its half
+       from 49.4 to 43.3 mA and a short raised it to 58.3 mA, with DC power, drop and detector drop
+       inside their limits, while the halves' ratio spread 0.918 to 1.101 over eight seeds.
+     - The screen is the ratio of the halves' VCC currents, each with the other half disabled, in
+       0.935 to 1.085 (row ``half_ratio``), with a spread of at most 0.02 (W6). The design
+       description no longer claims that a failed half shows outside the drop window.
+     - Row ``half_ratio`` at every corner; ``runs/bad_device.txt``: an open ballast reads 0.877 to
+       0.878 and a shorted one 1.36 to 1.73 at tt, slow_cold and fast_hot (schematic), against
+       1.002 to 1.005 for the good part.
+   * - W3
+     - serious
+     - Peak Vce reached 2.0 to 2.4 V at P1dB and up to 3.15 V at the 11 dBm step, past BVceo and
+       the 2.0 V top of the model's fitted range, while the datasheet rated RFIN to 11 dBm from a
+       100 ns hold.
+     - Absolute maximum input taken where the worst corner's peak Vce meets BVcer of an array device
+       with its real base impedance, both marked as extrapolations of the kit model.
+     - ``make bvcer`` (``runs/bvcer.txt``) at -20, 27 and 85 C; ``make ratings``
+       (``runs/ratings.txt``); the datasheet's absolute maximum ratings.
+   * - W4
+     - moderate
+     - The ballast head via arrays (18 Via1 cuts, 0.4 mA a cut) carried 94% of their rating at
+       fast_hot idle and 125 to 143% at the 11 dBm step.
+     - Head arrays of 36 Via1 cuts; every via array and tree branch is listed against its rating at
+       the rated maximum input at fast_hot.
+     - ``make ratings`` and the README's current-density table.
+   * - W5
+     - low
+     - README and datasheet named their run by a folder outside the project.
+     - Runs are named by their command and commit.
+     - Read at the next review.
+   * - W6
+     - serious
+     - The kit draws each npn13G2 instance's emitter area with 10% sigma whatever its Nx, so the
+       one-unit replica alone moved its half by about 3% and the ratio spread 4 to 6%.
+     - Replica of ten Nx = 1 units, each with its own 716 ohm rsil ballast, at 2 mA; array ballasts
+       raised from 8.0 to 16.9 ohm. The array stays at eight Nx = 10 devices, since sixteen of
+       Nx = 5 would move a half by only 6.25% for one open device and pass the screen.
+     - Row ``half_ratio_spread`` (sigma over 30 seeds at tt, at most 0.02);
+       ``runs/half_ratio_budget.txt`` (replica 0.93%, array 1.24%) and
+       ``runs/half_ratio_attempts.txt`` (0.0447, 0.0283, 0.0206, 0.0180 schematic, 0.0178
+       extracted). The ballast costs gain and headroom: P1dB at slow_hot is 13.10 dBm.
+   * - W7
+     - serious
+     - With the maximum input set where peak Vce meets BVcer, the rating fell at the P1dB drive
+       itself at fast_hot.
+     - The maximum must be at least 3 dB above the greatest input P1dB. BVcer is set by the
+       standing sink rather than the feeds, and lower feeds made it worse. It is not met, and the
+       shortfall is recorded below the table.
+     - ``runs/ratings_attempts.txt`` (300, 150 and 100 ohm feeds) and ``runs/sink_trial.txt`` (a
+       sink of seven fingers with a driver a third wider: BVcer 85 mV higher at fast_hot, but the
+       stage current 4.6% lower at slow and 85 C, which the 0.1 dB of P1dB margin at slow_hot can't
+       spare).
+   * - W8
+     - moderate
+     - A mirror fault at three quarters width fails LVS once ``pa_reference`` is drawn, and a
+       circuit fault that patches only a schematic is not simulated once its block is drawn.
+     - Circuit faults in drawn blocks patch the layout script too. The screen's fault
+       (``ib_mirror_finger``, one finger in ten of the IB mirror left out) and the mirror fault
+       patch the schematic of ``pa_reference``, which is not drawn yet.
+     - Open until ``pa_reference`` is drawn; both faults are caught on its schematic
+       (``ib_mirror_finger`` by ``half_ratio``, 1.137 at tt; ``mirror_width`` by ``dc_power``).
+   * - W9
+     - moderate
+     - Eight seeds inside 0.92 to 1.08 can't show a 2% spread, and 0.92 lies only 2.5 sigma from
+       an open ballast at 2%.
+     - Window 0.935 to 1.085 and a sigma row over 30 seeds.
+     - As W6.
