@@ -120,6 +120,7 @@ def main():
                         help="try feeds of this rppd length (um) in the extracted netlist, layout not redrawn")
     parser.add_argument("--corners", help="comma-separated corners, all six when not given")
     parser.add_argument("--record", default=RESULT)
+    parser.add_argument("--workers", type=int, default=PARALLEL, help="ngspice runs at once, one thread each")
     args = parser.parse_args()
     corners = {name: CORNERS[name] for name in args.corners.split(",")} if args.corners else CORNERS
     staircase = load(os.path.join(ROOT, "benches", "staircase.py"), "staircase")
@@ -158,7 +159,7 @@ def main():
             handle.write(corner_deck.deck("compression", corner, folder, netlists={"pa_stage": extracted},
                                           includes={"benches/staircase.inc": os.path.join(folder, "staircase.inc")}))
         folders[corner] = folder
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
         errors = dict(zip(folders, pool.map(simulate, folders.values())))
 
     levels = ", ".join(f"{level:g}" for level, _ in steps)

@@ -8,10 +8,12 @@ CUTS = {"Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2
 # the device, the ballast head under the emitter and the ballast foot under the resistor. The
 # device's own cuts (the PCell's emitter Via1) sit inside the stack's box, so the stack's Via1 is
 # taken from the drawn strip alone.
+# ballast bottom: -6.0 um less the ballast's length (3.6 um)
+BALLAST_Y = -6.0 - 3.6
 ARRAYS = {
     "collector": (-3.35, -1.0, 3.15, 17.6),
-    "head": (-1.6, -5.65, 1.6, -3.65),
-    "foot": (-1.9, -12.8, 1.9, -7.5),
+    "head": (-1.6, -5.65, 1.6, -2.45),
+    "foot": (-1.9, BALLAST_Y - 5.8, 1.9, BALLAST_Y - 0.4),
 }
 STRIP = (-1.5, -1.0, -0.95, 17.6)
 
@@ -31,8 +33,8 @@ def count(layer, box, centre):
     return shapes.merged().count()
 
 
-# device centres, as the script places them
-pitch, gap = 11.0, 10.0
+# device centres, as the script places them: the ten replica units (7.6 um pitch) fill the centre gap
+pitch, gap = 11.0, 10 * 7.6
 centres = [-(gap / 2 + pitch / 2 + k * pitch) for k in range(3, -1, -1)]
 centres += [gap / 2 + pitch / 2 + k * pitch for k in range(4)]
 
