@@ -89,8 +89,9 @@ and has not been run again.
 
 A tester reads each half's VCC current with the other half disabled and no RF. Their ratio
 (`half_ratio` of the `dc` bench) must lie between 0.935 and 1.085, and its sigma over the 30 fixed
-mismatch seeds at tt must be at most 0.02. On the schematic the ratio is 1.004 at tt and its sigma
-1.80% (`runs/half_ratio_attempts.txt`). One array device of stage A with an open ballast reads 0.876
+mismatch seeds at tt must be at most 0.02. With the extracted stage the ratio is 1.004 at tt and its
+sigma 1.78% (`signoff sim signoff/combined_pa.toml dc --corner tt --samples 30`, commit 1699f49;
+the attempts are in `runs/half_ratio_attempts.txt`). One array device of stage A with an open ballast reads 0.876
 to 0.878 at tt, slow_cold and fast_hot, and a shorted one 1.36 to 1.73, all outside the window,
 while every drop and detector figure stays inside its limits (`runs/bad_device.txt`, schematic).
 The screen's planted fault, `tests/faults/ib_mirror_finger.patch`, leaves out one finger in ten of
