@@ -188,61 +188,61 @@ about 0.04 dB of stage gain and 7 mV of collector headroom at 50 mA.
 ### Current density
 
 The table gives the mean current of each via array of one array device and of each branch of the
-two trees at the rated maximum input (6.5 dBm) at fast_hot, the hottest junction, where the
-highest of the sixteen devices carries 7.38 mA (`make ratings`, `runs/ratings.txt`, extracted
-stage). The ratings are the DC limits of the SG13G2 process specification, section 2.15 (11 years
-at 105 C), and the cuts are counted in the drawn GDS by `layout/via_cuts.py`. The trunk rows
-assume that the level above meets each tree at the end of its trunk.
+two trees at the rated maximum input (6 dBm) at fast_hot, the hottest junction, where the highest
+of the sixteen devices carries 6.91 mA (`make ratings`, `runs/ratings.txt`, commit 602bf3d,
+extracted stage). The ratings are the DC limits of the SG13G2 process specification, section 2.15
+(11 years at 105 C), and the cuts are counted in the drawn GDS by `layout/via_cuts.py`.
 
 | Array or branch | Cuts or width | Current | Rating | Use |
 |---|---|---|---|---|
-| Collector stack, Via1 | 29 cuts | 7.38 mA | 11.6 mA (0.4 mA a cut) | 64% |
-| Collector stack, Via2 | 29 cuts | 7.38 mA | 11.6 mA (0.4 mA a cut) | 64% |
-| Collector stack, Via3 and Via4 | 444 cuts each | 7.38 mA | 177.6 mA | 4% |
-| Collector stack, TopVia1 | 147 cuts | 7.38 mA | 205.8 mA (1.4 mA a cut) | 4% |
-| Collector stack, TopVia2 | 16 cuts | 7.38 mA | 160 mA (10 mA a cut) | 5% |
-| Ballast head, Via1 | 18 cuts | 7.38 mA | 7.2 mA | 102% |
-| Ballast foot, Via1 to Via4 | 70 cuts each | 7.38 mA | 28 mA | 26% |
-| Ballast foot, TopVia1 | 20 cuts | 7.38 mA | 28 mA | 26% |
-| Collector tree (TopMetal2), finger and level 3 | 4 um | 7.4 mA | 64 mA (16 mA/um) | 12% |
-| Collector tree, level 2 | 6 um | 14.8 mA | 96 mA | 15% |
-| Collector tree, level 1 | 10 um | 29.5 mA | 160 mA | 18% |
-| Collector tree, trunk | 4 um | 59.0 mA | 64 mA | 92% |
-| Emitter tree (TopMetal1), finger | 3 um | 7.4 mA | 45 mA (15 mA/um) | 16% |
-| Emitter tree, level 3 | 4 um | 7.4 mA | 60 mA | 12% |
-| Emitter tree, level 2 | 6 um | 14.8 mA | 90 mA | 16% |
-| Emitter tree, level 1 | 10 um | 29.5 mA | 150 mA | 20% |
-| Emitter tree, trunk | 14 um | 59.0 mA | 210 mA | 28% |
+| Collector stack, Via1 | 29 cuts | 6.91 mA | 11.6 mA (0.4 mA a cut) | 60% |
+| Collector stack, Via2 | 29 cuts | 6.91 mA | 11.6 mA (0.4 mA a cut) | 60% |
+| Collector stack, Via3 and Via4 | 444 cuts each | 6.91 mA | 177.6 mA | 4% |
+| Collector stack, TopVia1 | 147 cuts | 6.91 mA | 205.8 mA (1.4 mA a cut) | 3% |
+| Collector stack, TopVia2 | 16 cuts | 6.91 mA | 160 mA (10 mA a cut) | 4% |
+| Ballast head, Via1 | 36 cuts | 6.91 mA | 14.4 mA | 48% |
+| Ballast foot, Via1 to Via4 | 70 cuts each | 6.91 mA | 28 mA | 25% |
+| Ballast foot, TopVia1 | 20 cuts | 6.91 mA | 28 mA | 25% |
+| Collector tree (TopMetal2), finger and level 3 | 4 um | 6.9 mA | 64 mA (16 mA/um) | 11% |
+| Collector tree, level 2 | 6 um | 13.8 mA | 96 mA | 14% |
+| Collector tree, level 1 | 10 um | 27.6 mA | 160 mA | 17% |
+| Emitter tree (TopMetal1), finger | 3 um | 6.9 mA | 45 mA (15 mA/um) | 15% |
+| Emitter tree, level 3 | 4 um | 6.9 mA | 60 mA | 12% |
+| Emitter tree, level 2 | 6 um | 13.8 mA | 90 mA | 15% |
+| Emitter tree, level 1 | 10 um | 27.6 mA | 150 mA | 18% |
 
-The ballast head (18 Via1 cuts) is over its rating, and it already carries about 94% at idle. The
-collector trunk, 4 um of TopMetal2 for the whole stage, is at 92%. Both need more metal before
-tape-out. The peak currents are about twice these means, which the DC ratings do not cover.
+The level above must land on the level-1 bar of each tree, where the OUT and VSS pins sit. The
+4 um TopMetal2 trunk above the collector bar carries only the feedback current; if the whole stage
+current (55 mA) were brought in through it instead, it would run at 86% of its rating. The peak
+currents are about twice these means, which the DC ratings do not cover.
 
 ### Absolute maximum input
 
 The collectors swing past the open-base breakdown, so the RF input is rated where the greatest
 peak collector-emitter voltage of any corner reaches the array's BVcer at that corner (design.rst,
 "Bias loop"). `make ratings` runs the compression staircase, extended in 1 dB steps to 11 dBm, at
-the six corners with the extracted stage, and a BVcer sweep at each corner's process and
-temperature.
+the six corners with the extracted stage, and a BVcer sweep (`make bvcer`) at each corner's process
+and temperature. BVcer is taken where the stage's reversed base current has used up the standing
+sink, so the driver no longer holds the rail.
 
 | Corner | BVcer | Input P1dB | Peak Vce at P1dB | Peak Vce at 11 dBm | Input where Vce reaches BVcer |
 |---|---|---|---|---|---|
-| tt | 2.673 V | 3.73 dBm | 2.207 V | 2.654 V | above 11 dBm |
-| slow_cold | 2.711 V | 3.52 dBm | 2.081 V | 2.446 V | above 11 dBm |
-| slow_hot | 2.572 V | 3.90 dBm | 2.008 V | 2.257 V | above 11 dBm |
-| fast_cold | 2.799 V | 3.72 dBm | 2.414 V | 3.146 V | 8.05 dBm |
-| fast_hot | 2.589 V | 3.94 dBm | 2.339 V | 2.897 V | 6.82 dBm |
-| slow_bcs_hot | 2.621 V | 3.96 dBm | 2.047 V | 2.249 V | above 11 dBm |
+| tt | 2.584 V | 4.14 dBm | 2.126 V | 2.575 V | above 11 dBm |
+| slow_cold | 2.667 V | 3.90 dBm | 2.002 V | 2.380 V | above 11 dBm |
+| slow_hot | 2.472 V | 4.19 dBm | 1.898 V | 2.166 V | above 11 dBm |
+| fast_cold | 2.694 V | 4.17 dBm | 2.367 V | 2.924 V | 7.69 dBm |
+| fast_hot | 2.470 V | 4.35 dBm | 2.254 V | 2.763 V | 6.37 dBm |
+| slow_bcs_hot | 2.518 V | 4.19 dBm | 1.963 V | 2.206 V | above 11 dBm |
 
-The rating is 6.5 dBm (6.82 dBm at fast_hot, rounded down to 0.5 dB). It is 2.5 dB above the
-greatest input P1dB (3.96 dBm at slow_bcs_hot), short of the 3 dB the design aims for. Lower feed
-resistances do not mend it, since BVcer is set by the standing sink and falls slightly with the
-feeds (`runs/ratings_attempts.txt`). Both BVcer and these swings lie above 2.0 V, the top of the
-range the kit's HBT model was fitted on, so every figure in this section is an extrapolation of
-the model. Under RF the driver's current dips by at most 2% near P1dB and then rises with drive at
-every corner (to 2.20 to 2.70 mA at 11 dBm), because the peak Vce comes when the collector current
-is least, so the DC figure is a cautious one.
+The rating is 6 dBm (6.37 dBm at fast_hot, rounded down to 0.5 dB). It is 1.65 dB above the
+greatest input P1dB (4.35 dBm at fast_hot), short of the 3 dB the design aims for, and the item
+stays open in `signoff/pending`. Three attempts did not mend it. Lower feed resistances lower BVcer
+slightly, since BVcer is set by the standing sink (`runs/ratings_attempts.txt`, 300, 150 and 100 ohm
+feeds, on the earlier stage). A sink of seven fingers with a driver a third wider raises BVcer by
+85 mV at fast_hot, but takes 4.6% off the stage current at the slow corner at 85 C
+(`runs/sink_trial.txt`, schematic), which the 0.1 dB of P1dB margin at slow_hot can't spare. Both
+BVcer and these swings lie above 2.0 V, the top of the range the kit's HBT model was fitted on, so
+every figure in this section is an extrapolation of the model.
 
 ## Pins
 
