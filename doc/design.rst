@@ -139,11 +139,12 @@ The sink, not the feeds, sets how far the collector may swing. Avalanche current
 and is returned to the rail, and once the eight devices' reversed base current has taken the whole
 sink the driver stops sourcing, the rail is no longer held and the current runs away. We call that
 collector voltage BVcer. A DC sweep of the kit model (``make bvcer``, ``runs/bvcer.txt``) puts it at
-2.57 to 2.62 V at 85 C and 2.71 to 2.80 V at -20 C with the 300 ohm feeds. Feeds of 100 ohm lower
-it by about 40 mV, because the smaller drop of the base current in them leaves each device a little
-more current (6.96 against 6.87 mA at 1.2 V, fast, 85 C), but they keep the device current flatter
-on the way (it rises by half at 2.31 V with 300 ohm and 2.46 V with 100 ohm
-at the fast corner, 85 C). Every figure above 2.0 V is an extrapolation of the model, which was
+2.47 to 2.52 V at 85 C and 2.67 to 2.71 V at -20 C with the 300 ohm feeds. Feeds of 100 ohm lower
+it by about 10 mV, because the smaller drop of the base current in them leaves each device a little
+more current (6.90 against 6.85 mA at 1.2 V, fast, 85 C), though they keep the device current flatter
+on the way (it rises by half at 2.44 V with 300 ohm and 2.46 V with 100 ohm
+at the fast corner, 85 C). Three sweeps at off-design feeds of the ss/bcs corner found no operating
+point and are listed as failed in the record. Every figure above 2.0 V is an extrapolation of the model, which was
 fitted up to that Vce. The replica's own feed hangs from BSENSE, which
 the top level joins to BDRIVE, so the replica's base sees none of the array's RF. A high level on DIS diverts IBIAS, starves
 the driver and grounds the rail.
@@ -154,9 +155,10 @@ Reference
 ``pa_reference`` adds a PTAT current (delta-Vbe of an 8:1 pair over 1.05 kohm) to a CTAT one (Vbe
 over 7.4 kohm), so the sum is flat in temperature and follows only the rppd corner. PMOS mirrors
 give IA, IB and the detector's IDET. The core is self-biased, so a small injector (M14) pulls the
-base node up until the PTAT branch conducts, and then turns off. An 8 pF Miller capacitor with a
-1.9 kohm nulling resistor keeps the core loop well damped. The stage current stays between 44.4 and
-54.0 mA over the corners.
+base node up until the PTAT branch conducts, and then turns off. A 16 pF Miller capacitor with a
+1.9 kohm nulling resistor keeps the core loop well damped (8 pF was enough until the branch
+mirrors grew tenfold for the replica's 2 mA, see the design notes). The stage current stays between 44.1 and
+54.1 mA over the corners.
 
 Detector
 --------
