@@ -31,34 +31,38 @@ sign-off run) gives the figures an integrator needs.
 ## Results
 
 <!-- results table: written by make datasheet (doc/datasheet.py) from the run it names; edit the script, not the table -->
-The figures below are written by `make datasheet RUN=/tmp/clean3/build/signoff/combined_pa STAGE_RUN=/tmp/clean3/build/signoff/pa_stage` from the sign-off run `/tmp/clean3/build/signoff/combined_pa` (commit 8a7c8d5, verdict OPEN) and
-the stage's run `/tmp/clean3/build/signoff/pa_stage` (commit 8a7c8d5, verdict PASS). In the first pa_stage is the extracted layout and every other block the schematic, and in the
+The figures below are written by `make datasheet RUN=... STAGE_RUN=...` (RUN and STAGE_RUN set to the two run folders) from the sign-off run `signoff run signoff/combined_pa.toml` (commit 6aea3aa, verdict OPEN) and
+the stage's run `signoff run signoff/pa_stage.toml` (commit 6aea3aa, verdict PASS). In the first pa_stage is the extracted layout and every other block the schematic, and in the
 second every block (pa_stage) is the extracted layout. The datasheet (doc/datasheet.md) adds the margins, the plots,
 the pins and the production test.
 
 | Figure | At tt | Worst corner | Limit | Netlist |
 |---|---|---|---|---|
-| 5.2 GHz tone amplified from 50 ohm to 50 ohm, both branches on, typical corner | 13.01 dB | 13.01 dB, tt | at least 9 dB | mixed |
-| 5.2 GHz tone amplified from 50 ohm to 50 ohm, both branches on | 13.01 dB | 11.47 dB, slow_hot | at least 9 dB | mixed |
-| Output 1 dB compression point at 5.2 GHz, into 50 ohm | 15.65 dBm | 14.24 dBm, slow_hot | at least 13 dBm | mixed |
-| Power-added efficiency at P1dB | 25.98% | 20.73%, slow_hot | at least 12% | mixed |
-| Small-signal gain, least from 5.15 to 5.35 GHz | 12.82 dB | 11.17 dB, slow_hot | at least 9 dB | mixed |
-| Input reflection, greatest from 5.15 to 5.35 GHz | -19.07 dB | -15.11 dB, slow_bcs_hot | at most -10 dB | mixed |
-| Output reflection, greatest from 5.15 to 5.35 GHz | -14.50 dB | -11.78 dB, fast_cold | at most -6 dB | mixed |
-| Rollett K, least from 1 to 20 GHz, with both branches on and with either one disabled | 1.324 | 1.228, fast_cold | at least 1.001 | mixed |
-| \|delta\|, greatest from 1 to 20 GHz, with both branches on and with either one disabled | 0.7528 | 0.7992, fast_cold | at most 0.999 | mixed |
-| Output power drop at 0 dBm input with either branch disabled | 6.391 dB | 7.387 dB, slow_cold | 4.5 to 7.5 dB | mixed |
-| Detector output drop at 0 dBm input with either branch disabled | 56.71% | 49.21%, fast_cold | at least 30% | mixed |
-| DC power from every supply, no RF drive | 125.7 mW | 125.7 mW, tt | at most 170 mW | mixed |
-| Output power drop with either branch disabled, under mismatch | samples only | 6.593 dB, tt sample 6 | 4.5 to 7.5 dB | mixed |
-| Detector output drop with either branch disabled, under mismatch | samples only | 55.56%, tt sample 6 | at least 30% | mixed |
-| Phase margin of the base-current loop in the bias cell, with its branch as load | 55.80 deg | 48.30 deg, fast_cold | at least 45 deg | mixed |
-| Time from the end of a 0 to vdd supply ramp until both branches hold their bias | 0.08615 us | 0.2334 us, slow_cold | at most 5 us | mixed |
-| Model P1dB against the transistors' P1dB, magnitude of the difference | 0.1066 dB | 0.2999 dB, fast_cold | at most 1 dB | model |
-| Model EVM, 64-QAM OFDM burst at 6 dB back-off from P1dB (stretch) | 3.414% | 3.463%, fast_cold | at most 5% | model |
-| Small-signal gain of one branch at 5.2 GHz from the splitter's port impedance into the combiner's, fed through its choke, with its emitter strap and the ground lead | 14.45 dB | 13.42 dB, slow_hot | at least 11.5 dB | extracted |
+| 5.2 GHz tone amplified from 50 ohm to 50 ohm, both branches on, typical corner | 11.69 dB | 11.69 dB, tt | at least 9 dB | mixed |
+| 5.2 GHz tone amplified from 50 ohm to 50 ohm, both branches on | 11.69 dB | 10.02 dB, slow_hot | at least 9 dB | mixed |
+| Output 1 dB compression point at 5.2 GHz, into 50 ohm | 14.75 dBm | 13.10 dBm, slow_hot | at least 13 dBm | mixed |
+| Power-added efficiency at P1dB | 20.74% | 15.64%, slow_hot | at least 12% | mixed |
+| Small-signal gain, least from 5.15 to 5.35 GHz | 11.53 dB | 9.786 dB, slow_hot | at least 9 dB | mixed |
+| Input reflection, greatest from 5.15 to 5.35 GHz | -18.57 dB | -14.39 dB, slow_hot | at most -10 dB | mixed |
+| Output reflection, greatest from 5.15 to 5.35 GHz | -16.28 dB | -13.23 dB, slow_bcs_hot | at most -6 dB | mixed |
+| Rollett K, least from 1 to 20 GHz, with both branches on and with either one disabled | 1.308 | 1.216, fast_cold | at least 1.001 | mixed |
+| \|delta\|, greatest from 1 to 20 GHz, with both branches on and with either one disabled | 0.7527 | 0.7994, fast_cold | at most 0.999 | mixed |
+| Output power drop at 0 dBm input with either branch disabled | 6.238 dB | 6.238 dB, tt | 4.5 to 7.5 dB | mixed |
+| Detector output drop at 0 dBm input with either branch disabled | 56.98% | 54.66%, fast_cold | at least 30% | mixed |
+| DC power from every supply, no RF drive | 129.2 mW | 129.2 mW, tt | at most 170 mW | mixed |
+| Output power drop with either branch disabled, under mismatch | samples only | 6.391 dB, tt sample 6 | 4.5 to 7.5 dB | mixed |
+| Detector output drop with either branch disabled, under mismatch | samples only | 55.28%, tt sample 6 | at least 30% | mixed |
+| Phase margin of the base-current loop in the bias cell, with its branch as load | 60.90 deg | 53.10 deg, fast_hot | at least 45 deg | mixed |
+| Time from the end of a 0 to vdd supply ramp until both branches hold their bias | 0.5307 us | 0.6914 us, slow_bcs_hot | at most 5 us | mixed |
+| Model P1dB against the transistors' P1dB, magnitude of the difference | 0.07793 dB | 0.2910 dB, slow_hot | at most 1 dB | model |
+| Model EVM, 64-QAM OFDM burst at 6 dB back-off from P1dB (stretch) | 3.487% | 3.541%, fast_cold | at most 5% | model |
+| Output power drop with either branch disabled, under mismatch, at slow_cold and fast_hot | samples only | 6.342 dB, slow_cold sample 6 | 4.5 to 7.5 dB | mixed |
+| Detector output drop with either branch disabled, under mismatch, at slow_cold and fast_hot | samples only | 54.45%, slow_cold sample 6 | at least 30% | mixed |
+| VCC current of stage A alone over that of stage B alone, no RF | 1.004 | 1.002, slow_cold | 0.935 to 1.085 | mixed |
+| Sigma of the halves' current ratio under mismatch, 30 seeds | samples only | 0.01775, tt, sigma of 30 samples | at most 0.02 | mixed |
+| Small-signal gain of one branch at 5.2 GHz from the splitter's port impedance into the combiner's, fed through its choke, with its emitter strap and the ground lead | 13.12 dB | 11.96 dB, slow_hot | at least 11.5 dB | extracted |
 
-The least margin for its size is in `disabled_drop`, 7.387 dB at slow_cold against 4.5 to 7.5 dB.
+The least margin for its size is in `p1db`, 13.10 dBm at slow_hot against at least 13 dBm.
 <!-- end of the results table -->
 
 The review criteria on the compression staircase hold at every corner in that run (extracted
