@@ -66,7 +66,8 @@ def main():
         statuses = {(corner, variant): status for (corner, variant, _), status in zip(jobs, results)}
 
     lines = ["# compression bench, staircase as written against every step twice as long (schematic)",
-             "# made by design/step_length.py; each run's deck and log are in build/design_step_length"]
+             f"# made by design/step_length.py on commit {corner_deck.commit()}; each run's deck and log are in "
+             "build/design_step_length"]
     failed = False
     figures = {}
     for corner, variant, folder in jobs:

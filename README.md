@@ -65,22 +65,23 @@ the pins and the production test.
 The least margin for its size is in `p1db`, 13.10 dBm at slow_hot against at least 13 dBm.
 <!-- end of the results table -->
 
-The review criteria on the compression staircase hold at every corner in that run (extracted
-stage): the stage current moves by at most 1.7% over the 100 ns hold at 11 dBm (slow_bcs_hot, R4
-asks 10%), and the base rail by at most 0.28 mV across a measured 10 ns window (fast_hot, R7 asks
-0.5 mV). The collector peaks at 3.15 V at that step at fast_cold, and the driver keeps sourcing at
-least 1.6 mA. Every log of the amplifier's benches, mismatch samples included, is free of the
-thermal NaN line, gmin stepping and the transient fallback. In the CI run, with fourteen runs
-sharing 8 cores, the slowest `compression` run took 17 minutes of wall time and the slowest
-`testmode` run 5. That run used the earlier 605 ns staircase. The present one (246 ns, the 100 ns
-hold kept) reads P1dB within 0.001 dB of it at all six corners and takes 0.58 to 0.70 of its CPU
-time, 284 against 424 s at tt (`runs/compression_length.txt`, extracted stage, `make
-compression_length`).
+In that run (extracted stage) the stage current moves by at most 1.9% over the 100 ns hold at
+11 dBm (slow_bcs_hot, R4 asks 10%), the collector peaks at 2.93 V at that step at fast_cold, and the
+driver keeps sourcing at least 1.5 mA. The base rail, however, moves by 1.0 to 2.0 mV across a
+measured 10 ns window (2.0 mV at fast_hot), where R7 asks 0.5 mV, so that review criterion is missed
+since the ten-unit replica and its larger loop capacitor came in, and it is listed in
+`signoff/pending`. Every log of the amplifier's benches, mismatch samples included, is free of the
+thermal NaN line, gmin stepping and the transient fallback. The whole CI run took 1383 s on 8 cores
+(clean clone, empty HOME), 1277 s of it in the amplifier's spec check; under that load the longest
+single runs were `model` (about 400 s a corner), `compression` (about 360 s) and `testmode` (about
+330 s). The staircase is 246 ns long (the 100 ns hold kept) and reads P1dB within 0.001 dB of the
+earlier 605 ns one at all six corners with 0.58 to 0.70 of its CPU time (`runs/compression_length.txt`,
+extracted stage, `make compression_length`, on the stage before the replica was redrawn).
 
 The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic) fed the stage
 through the coil model's 1.1 nH choke from an ideal 200 uA bias and gave 12.5 dBm at 15 to 18 ohm.
-With both stages, the dividers and the reference, the whole amplifier reaches 14.24 dBm there in
-the CI run above.
+With both stages, the dividers and the reference, the whole amplifier reaches 13.10 dBm there in
+the CI run above, where the 16.9 ohm ballasts of the screen take their share of the headroom.
 
 In simulation each stage's array runs hotter than its replica, because the kit keeps the thermal
 node of every npn13G2 inside its own instance. `main` prints the array current over 25 times the
