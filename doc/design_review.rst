@@ -49,7 +49,7 @@ now.
      - ``compression`` holds 11 dBm, 5 dB past the greatest input P1dB of the corners, for 100 ns
        and prints the drift of the supply and stage currents and the least driver current at every
        corner (exists; the table under the review of the first cut). In the CI run of the README the
-       stage current moves by at most 1.7% (slow_bcs_hot), with the replica fed from its own port
+       stage current moves by at most 1.9% (slow_bcs_hot), with the replica fed from its own port
        and the reference decoupled (design notes, "Base rail drift in compression").
    * - R5
      - serious
@@ -75,8 +75,9 @@ now.
        10 ns measured.
      - ``bias_loop`` at every corner (exists); ``design/step_length.py`` reruns ``compression``
        with every step twice as long at slow_hot and fast_hot (exists, ``runs/step_length.txt``:
-       P1dB moves by -0.001 and 0.000 dB, schematic, on the final circuit). In the CI run of the
-       README the rail moves by at most 0.28 mV across a measured window (fast_hot).
+       P1dB moves by -0.001 and +0.004 dB, schematic, on the present circuit). In the CI run of the
+       README the rail moves by up to 2.0 mV across a measured window (fast_hot), past the 0.5 mV
+       asked, an open item since the ten-unit replica (table under the review of the first cut).
    * - R8
      - moderate
      - Separate collector pins are joined at DC through the chokes, arms and isolation resistor, so
@@ -201,7 +202,8 @@ under ``runs/`` is named.
      - The README and these documents said the slow_hot gain had the least margin of any row, that
        the load-pull used an ideal choke, and that the operating point came from a singular first
        step at IBIAS.
-     - The least margin is the test-mode drop at slow_cold, 0.11 dB in the CI run of the README.
+     - The least margin is now P1dB at slow_hot, 0.10 dB in the CI run of the README (it was the
+       test-mode drop at slow_cold, 0.11 dB, before the combiner's isolation was recentred).
        The load-pull fed the stage through the coil model's 1.1 nH choke
        (``runs/loadpull_slow_hot.txt``). The operating-point note follows the logs of
        ``runs/crossings.txt``. The README gives the self-heating offset and the crossings with
@@ -214,9 +216,9 @@ under ``runs/`` is named.
      - The 20 pF rail capacitor sits on BDRIVE, and a 6 nH coil joins BDRIVE to BFEED in the top
        level and in the stage bench. The replica's feed hangs from BDRIVE through its own port
        (BSENSE), because BFEED carries the bases' RF.
-     - ``sparams`` at slow_hot (11.17 dB with the extracted stage, CI run of the README);
-       ``bias_loop`` with the coil, its probe between BDRIVEA and BSENSEA (phase margin 55.8 deg at
-       tt, 48.3 deg at fast_cold, 50.1 to 59.5 deg at the other corners, same run).
+     - ``sparams`` at slow_hot (9.79 dB with the extracted stage, CI run of the README);
+       ``bias_loop`` with the coil, its probe between BDRIVEA and BSENSEA (phase margin 60.9 deg at
+       tt and 53.1 deg or more at every corner, same run).
    * - V8
      - serious
      - The PMOS driver only sources, and the 250 uA sink was a quarter of the 1.1 mA a stage that
@@ -274,50 +276,52 @@ driver current is averaged over one RF period. Both stages read the same at the 
      - fast_hot
      - slow_bcs_hot
    * - Peak collector-emitter voltage at P1dB, top step (V)
-     - 2.18, 2.66
-     - 2.08, 2.46
-     - 2.02, 2.31
-     - 2.39, 3.15
-     - 2.35, 2.90
-     - 2.05, 2.38
+     - 2.11, 2.58
+     - 2.01, 2.41
+     - 1.88, 2.24
+     - 2.35, 2.93
+     - 2.27, 2.77
+     - 1.94, 2.34
    * - Net base current at P1dB, top step (mA)
-     - 0.09, 0.73
-     - 0.11, 0.74
-     - 0.22, 1.11
-     - 0.02, 0.29
-     - 0.04, 0.68
-     - 0.24, 1.12
+     - 0.09, 0.65
+     - 0.11, 0.63
+     - 0.21, 0.95
+     - 0.02, 0.30
+     - 0.05, 0.63
+     - 0.23, 0.98
    * - Least driver current at P1dB, top step (mA)
-     - 1.82, 1.93
-     - 1.56, 1.61
-     - 1.56, 1.65
-     - 2.23, 2.38
-     - 2.05, 2.17
-     - 1.77, 1.89
+     - 1.83, 1.87
+     - 1.57, 1.51
+     - 1.57, 1.58
+     - 2.24, 2.35
+     - 2.07, 2.16
+     - 1.78, 1.84
    * - Stage current drift over the top step (%)
-     - +0.3
-     - +1.3
-     - +0.4
+     - +1.5
+     - +1.6
+     - -0.6
      - -0.1
-     - +0.1
-     - -1.7
+     - +1.4
+     - -1.9
    * - Largest rail drift in a measured window of the staircase, over the top step (mV)
-     - 0.17, -0.01
-     - 0.10, -0.01
-     - 0.23, 0.02
-     - 0.09, 0.02
-     - 0.28, 0.00
-     - 0.19, 0.00
+     - 1.52, -0.81
+     - 1.11, -0.08
+     - 1.01, 0.21
+     - 1.95, 0.17
+     - 1.98, -1.85
+     - 1.01, 0.23
 
-The figures are stage A's from the CI run of the README (extracted stage); stage B reads the same.
-The driver sources current at every step of every corner, and no corner reverses the net base
-current. Both review criteria on the staircase are met: the stage current moves by at most 1.7%
-over the held top step (R4 allows 10%), and the rail by at most 0.28 mV across a measured window
-(R7 allows 0.5 mV). An earlier cut fell by up to 22% over the top step and moved the rail by up to
-12.8 mV, because the replica rectified the bases' RF on BFEED, VDD carried RF into the reference,
-and the reference's own loop rang for about 150 ns after each step (design notes, "Base rail drift
-in compression"). The collector now peaks at 3.15 V at the top step at fast_cold, where the current
-no longer sags; no locked row judges it.
+The figures are stage A's from the CI run of commit 6aea3aa (``signoff run
+signoff/combined_pa.toml``, extracted stage); stage B reads the same. The driver sources current at
+every step of every corner, and no corner reverses the net base current. R4 is met: the stage
+current moves by at most 1.9% over the held top step (R4 allows 10%). R7 is met on P1dB, which moves
+by at most 0.004 dB with steps twice as long (``runs/step_length.txt``), but not on the rail, which
+moves by 1.0 to 2.0 mV across a measured window against the 0.5 mV allowed. Longer steps do not
+shrink it, so it is not settling; it came in with the ten-unit replica and is an open item. An
+earlier cut fell by up to 22% over the top step and moved the rail by up to 12.8 mV, because the
+replica rectified the bases' RF on BFEED, VDD carried RF into the reference, and the reference's
+own loop rang for about 150 ns after each step (design notes, "Base rail drift in compression").
+The collector now peaks at 2.93 V at the top step at fast_cold; no locked row judges it.
 
 Review of the drawn design
 --------------------------
