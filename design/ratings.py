@@ -80,7 +80,7 @@ def simulate(folder):
                                 env=env).returncode
     text = open(os.path.join(folder, "run.log")).read()
     if status != 0 or "error" in text.lower():
-        return f"ngspice failed (exit {status}), see {folder}/run.log"
+        return f"ngspice failed (exit {status}), see {os.path.relpath(folder, ROOT)}/run.log"
     return None
 
 
