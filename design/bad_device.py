@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The amplifier with one of stage A's array devices on an open or a shorted ballast, against the good part."""
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -53,8 +52,7 @@ def main():
     jobs = [(part, bench, corner) for corner in CORNERS for part in PARTS for bench in ("dc", "testmode")]
     with ThreadPoolExecutor(JOBS) as pool:
         results = dict(pool.map(one, jobs))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=corner_deck.ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = corner_deck.commit()
     lines = ["# dc and testmode benches with schematic netlists, no mismatch; stage A is an edited copy of",
              f"# pa_stage in which Q1's ballast ({BALLAST}) is 1 Gohm (open) or 1 mohm (short).",
              f"# Made by design/bad_device.py (make bad_device) on commit {commit}. drop_a and drop_b are the",

@@ -3,8 +3,6 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -89,23 +87,12 @@ def deck(process, temperature, folder):
 def simulate(job):
     """Runs one sweep; job is (process, temperature, feed length in um, folder)."""
     process, temperature, feed_length, folder = job
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    start_up = open(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")).read()
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(start_up + "\nset num_threads=1\n")
+    corner_deck.prepare(folder)
     with open(os.path.join(folder, "pa_stage.spice"), "w") as handle:
         handle.write(stage_netlist(feed_length))
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck(process, temperature, folder))
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=env).returncode
-    text = open(os.path.join(folder, "run.log")).read()
-    if status != 0 or "error" in text.lower():
-        return f"ngspice failed (exit {status}), see {os.path.relpath(folder, ROOT)}/run.log"
-    return None
+    return corner_deck.ngspice(folder)
 
 
 def crossing(x, y, level):

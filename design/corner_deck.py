@@ -68,15 +68,17 @@ def deck(bench, corner, folder, netlists=None, params=None, includes=None):
     return "\n".join(lines) + "\n"
 
 
-def run(bench, corner, folder, netlists=None, params=None, includes=None):
-    """Runs the deck in folder; returns an error message, or None when ngspice ran cleanly."""
+def prepare(folder):
+    """Empties folder and gives it the kit's start-up file, with one thread."""
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     start_up = open(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")).read()
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(start_up + "\nset num_threads=1\n")
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck(bench, corner, folder, netlists, params, includes))
+
+
+def ngspice(folder):
+    """Runs run.sp in folder; returns an error message, or None when ngspice ran cleanly."""
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     # ngspice's notes on stderr land in the middle of printed lines when both share a file
     with open(os.path.join(folder, "run.log"), "w") as log, open(os.path.join(folder, "run.err"), "w") as err:
@@ -84,8 +86,16 @@ def run(bench, corner, folder, netlists=None, params=None, includes=None):
                                 env=env).returncode
     text = open(os.path.join(folder, "run.log")).read() + open(os.path.join(folder, "run.err")).read()
     if status != 0 or "error" in text.lower():
-        return f"ngspice failed (exit {status}), see {folder}/run.log and run.err"
+        return f"ngspice failed (exit {status}), see {os.path.relpath(folder, ROOT)}/run.log and run.err"
     return None
+
+
+def run(bench, corner, folder, netlists=None, params=None, includes=None):
+    """Runs the deck in folder; returns an error message, or None when ngspice ran cleanly."""
+    prepare(folder)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck(bench, corner, folder, netlists, params, includes))
+    return ngspice(folder)
 
 
 def commit():

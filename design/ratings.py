@@ -73,17 +73,6 @@ def via_cuts():
     return cuts
 
 
-def simulate(folder):
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=env).returncode
-    text = open(os.path.join(folder, "run.log")).read()
-    if status != 0 or "error" in text.lower():
-        return f"ngspice failed (exit {status}), see {os.path.relpath(folder, ROOT)}/run.log"
-    return None
-
-
 def step_figures(post, folder):
     """Input level, peak Vce, mean current of the hottest device, driver current and P1dB of each step."""
     columns = post.read_vectors(os.path.join(folder, "compression.dat"), list(post.VECTORS.values()))
@@ -149,10 +138,7 @@ def main():
     folders = {}
     for corner in corners:
         folder = os.path.join(work, corner)
-        os.makedirs(folder)
-        start_up = open(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")).read()
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(start_up + "\nset num_threads=1\n")
+        corner_deck.prepare(folder)
         with open(os.path.join(folder, "staircase.inc"), "w") as handle:
             handle.write(deck_steps)
         with open(os.path.join(folder, "run.sp"), "w") as handle:
@@ -160,7 +146,7 @@ def main():
                                           includes={"benches/staircase.inc": os.path.join(folder, "staircase.inc")}))
         folders[corner] = folder
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        errors = dict(zip(folders, pool.map(simulate, folders.values())))
+        errors = dict(zip(folders, pool.map(corner_deck.ngspice, folders.values())))
 
     levels = ", ".join(f"{level:g}" for level, _ in steps)
     lines = [f"# Absolute maximum RF input; made by design/ratings.py (make ratings) on commit {commit}.",
