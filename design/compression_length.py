@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Compression bench with the staircase of 455a9ba against the present one, at every corner."""
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -23,13 +22,6 @@ LIMIT_DB = 0.05
 PARALLEL = 2
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def simulate(folder):
     """Runs ngspice in folder; exit status and the CPU seconds of the run."""
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -43,7 +35,7 @@ def simulate(folder):
 
 def main():
     reuse = "--reuse-old" in sys.argv[1:]
-    post = load(os.path.join(ROOT, "benches", "post_compression.py"), "post_compression")
+    post = corner_deck.load(os.path.join(ROOT, "benches", "post_compression.py"), "post_compression")
     old_staircase = subprocess.run(["git", "show", f"{OLD_COMMIT}:benches/staircase.inc"], cwd=ROOT,
                                    capture_output=True, text=True, check=True).stdout
     extracted = open(os.path.join(ROOT, "build", "extracted", "pa_stage.spice")).read()

@@ -1,4 +1,5 @@
 """Bench decks at one of the specification's corners, run with ngspice outside signoff."""
+import importlib.util
 import os
 import re
 import shutil
@@ -66,6 +67,14 @@ def deck(bench, corner, folder, netlists=None, params=None, includes=None):
     deck_path = os.path.join(ROOT, bench) if bench.endswith(".sp") else os.path.join(ROOT, "benches", f"{bench}.sp")
     lines += inline(open(deck_path).read().splitlines()[1:], params, includes)
     return "\n".join(lines) + "\n"
+
+
+def load(path, name):
+    """A bench's Python script as a module, e.g. benches/staircase.py."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def prepare(folder):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Absolute maximum RF input from the array's BVcer, and the via and strap currents there."""
 import argparse
-import importlib.util
 import math
 import os
 import re
@@ -48,13 +47,6 @@ TREES = [("collector tree (TopMetal2), device finger", "TopMetal2", 4, 1),
          ("emitter tree, level 1", "TopMetal1", 10, 4),
          ("emitter tree, trunk to the cell edge", "TopMetal1", 14, 8)]
 ARRAY_NAMES = {"collector": "collector stack", "head": "ballast head", "foot": "ballast foot"}
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def via_cuts():
@@ -112,8 +104,8 @@ def main():
     parser.add_argument("--workers", type=int, default=PARALLEL, help="ngspice runs at once, one thread each")
     args = parser.parse_args()
     corners = {name: CORNERS[name] for name in args.corners.split(",")} if args.corners else CORNERS
-    staircase = load(os.path.join(ROOT, "benches", "staircase.py"), "staircase")
-    post = load(os.path.join(ROOT, "benches", "post_compression.py"), "post_compression")
+    staircase = corner_deck.load(os.path.join(ROOT, "benches", "staircase.py"), "staircase")
+    post = corner_deck.load(os.path.join(ROOT, "benches", "post_compression.py"), "post_compression")
     extracted = open(os.path.join(ROOT, "build", "extracted", "pa_stage.spice")).read()
     schematic = open(os.path.join(ROOT, "build", "xschem", "pa_stage.spice")).read()
     feed_length = float(re.search(r"^XRF1 BFEED B1 VSS rppd w=2u l=([\d.]+)u", schematic, flags=re.M).group(1))

@@ -7,7 +7,6 @@ benches/staircase.py; the overdrive step keeps its length. The four runs go two 
 thread each, and the figures and their differences are written to runs/step_length.txt. A failed run
 fails the script.
 """
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -26,16 +25,9 @@ FIGURES = ["p1db_dbm", "pae_pct", "gain_small_signal_db", "rail_drift_a_mv"]
 PARALLEL = 2
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def main():
-    staircase = load(os.path.join(ROOT, "benches", "staircase.py"), "staircase")
-    post = load(os.path.join(ROOT, "benches", "post_compression.py"), "post_compression")
+    staircase = corner_deck.load(os.path.join(ROOT, "benches", "staircase.py"), "staircase")
+    post = corner_deck.load(os.path.join(ROOT, "benches", "post_compression.py"), "post_compression")
     shutil.rmtree(WORK, ignore_errors=True)
     jobs = []
     for corner in CORNERS:
