@@ -128,22 +128,23 @@ datasheet:
 crossings: netlist
 	$(PYTHON) design/crossings.py
 
-# layout of pa_stage (one GDS, never committed) and its picture
+# layout of the drawn cells (one GDS each, never committed) and their pictures
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := pa_stage $(patsubst layout/%.tcl,%,$(filter-out layout/common.tcl layout/pa_stage.tcl,$(wildcard layout/*.tcl)))
 
 .PHONY: layout layout-picture
-layout: build/layout/pa_stage.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/pa_stage.gds: layout/pa_stage.tcl layout/cells.py
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/cells.py
 	@mkdir -p build/layout
 	rm -f $@
-	cd build/layout && $(MAGIC) ../../layout/pa_stage.tcl > magic.log 2>&1 < /dev/null
-	@! grep -i 'error' build/layout/magic.log || exit 1
-	@test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@! grep -i 'error' build/layout/$*.log || exit 1
+	@test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 
-layout-picture: doc/pa_stage_layout.png
+layout-picture: $(DRAWN:%=doc/%_layout.png)
 
-doc/pa_stage_layout.png: build/layout/pa_stage.gds layout/render.py
+doc/%_layout.png: build/layout/%.gds layout/render.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py -rd gds=$< -rd out=$@ -rd width=1200 -rd height=600
 
 # S-parameters of the amplifier at tt as a Touchstone file, build/combined_pa_tt.s2p

@@ -1,4 +1,4 @@
-# Render the pa_stage GDS to a PNG with the kit's layer colours
+# Render a drawn cell's GDS to a PNG with the kit's layer colours
 import os
 import pya
 
