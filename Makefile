@@ -119,10 +119,9 @@ compression_length: netlist layout
 	$(PYTHON) design/compression_length.py
 
 # the datasheet (doc/datasheet.md, doc/datasheet/*.png) and the README's results table from a sign-off run
-RUN ?= build/signoff/combined_pa
-STAGE_RUN ?= build/signoff/pa_stage
+SIGNOFF ?= build/signoff
 datasheet:
-	$(PYTHON) doc/datasheet.py --run $(RUN) --stage-run $(STAGE_RUN)
+	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF)
 
 # benches at the crossings of the specification's ranges, outside CI, recorded in runs/crossings.txt
 crossings: netlist

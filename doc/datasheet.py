@@ -27,11 +27,11 @@ sys.path.insert(0, ROOT)
 from benches import post_dc, post_testmode
 from pa.measure import MeasureError, rollett
 
-LIMITS = ["signoff/combined_pa.limits.toml", "signoff/pa_stage.limits.toml"]
+LIMITS = "signoff/combined_pa.limits.toml"
 CONFIG = "signoff/combined_pa.toml"
+DRAWN = ("pa_stage", "pa_reference", "pa_detector")
 THRESHOLDS = "runs/disable_threshold.txt"
 RATINGS = "runs/ratings.txt"
-LAYOUT_PICTURE = "doc/pa_stage_layout.png"
 README_START = ("<!-- results table: written by make datasheet (doc/datasheet.py) from the run it names; "
                 "edit the script, not the table -->")
 README_END = "<!-- end of the results table -->"
@@ -83,13 +83,13 @@ def project_rows(path):
 
 def corner_names():
     """The locked corners, then those the project's configuration adds."""
-    names = [corner["name"] for corner in read_toml(os.path.join(ROOT, LIMITS[0]))["corner"]]
+    names = [corner["name"] for corner in read_toml(os.path.join(ROOT, LIMITS))["corner"]]
     names += [corner["name"] for corner in read_toml(os.path.join(ROOT, CONFIG)).get("corner", [])]
     return names
 
 
 def supply_range():
-    voltages = [corner["vdd"] for corner in read_toml(os.path.join(ROOT, LIMITS[0]))["corner"]]
+    voltages = [corner["vdd"] for corner in read_toml(os.path.join(ROOT, LIMITS))["corner"]]
     return min(voltages), max(voltages)
 
 
@@ -798,25 +798,71 @@ def recipe_section(summaries, limits_by_name, states, dc, corners):
     return markdown_table(["Step", "Condition", "Read", "Typical (tt)", "Over the corners", "Limit"], rows), mismatch
 
 
+def check_item(report, check, cell):
+    """Status and text of one drawn check of a cell, which must have run."""
+    items = [item for item in report.get("checks", {}).get(check, {}).get("items", []) if item.get("name") == cell]
+    if len(items) != 1:
+        raise DatasheetError(f"the run of {cell} has no {check} item for it")
+    return items[0]["status"], items[0]["text"]
+
+
+def layout_section(drawn, out_folder):
+    table, pictures = [], []
+    for run in drawn:
+        cell, report = run["cell"], run["report"]
+        area = report.get("figures", {}).get(f"{cell}.area_um2")
+        if area is None:
+            raise DatasheetError(f"the run of {cell} has no {cell}.area_um2")
+        drc = check_item(report, "drc", cell)
+        lvs = check_item(report, "lvs", cell)
+        measured_rows = [row for row in run["rows"] if "reason" not in row]
+        if not measured_rows:
+            raise DatasheetError(f"the run of {cell} measured none of its rows")
+        row_text = "; ".join(f"`{row['limit']['name']}` {with_unit(row['worst'], row['limit'].get('unit', ''))} "
+                             f"at {place_text(row['where'])} ({limit_text(row['limit'])})" for row in measured_rows)
+        table.append([f"`{cell}`", f"{area / 1e6:.4f} mm2 ({area:.0f} um2)", f"{drc[0]}: {drc[1]}",
+                      f"{lvs[0]}: {lvs[1]}", row_text, run["verdict"]])
+        picture = os.path.join(ROOT, "doc", f"{cell}_layout.png")
+        need_file(picture)
+        pictures.append(f"![{cell} layout]({os.path.relpath(picture, out_folder)})\n\n"
+                        f"*Drawn layout of `{cell}`, rendered by `make layout-picture` from build/layout/{cell}.gds. "
+                        "It is a picture of the drawing, not a result of the runs above.*")
+    text = ("Three cells are drawn in Magic (layout/*.tcl) and simulated from their extracted netlists, "
+            "capacitance only, in every bench of the amplifier. Each has its own sign-off run, named in the "
+            "table at the top, with DRC, LVS and one row on the cell alone, from its extracted netlist.\n\n")
+    text += markdown_table(["Cell", "Area", "DRC", "LVS", "Row, worst corner", "Verdict"], table)
+    return text + "\n\n" + "\n\n".join(pictures)
+
+
 def write_datasheet(args):
     corners = corner_names()
+    args.run = os.path.join(args.signoff, "combined_pa")
     combined = provenance(args.run)
-    stage = provenance(args.stage_run)
     combined["netlist"], combined["netlist_text"] = netlist_source(args.run)
-    stage["netlist"], stage["netlist_text"] = netlist_source(args.stage_run)
+    drawn = []
+    for cell in DRAWN:
+        run = provenance(os.path.join(args.signoff, cell))
+        run["cell"] = cell
+        run["netlist"], run["netlist_text"] = netlist_source(os.path.join(args.signoff, cell))
+        drawn.append(run)
     combined_source = combined["netlist"]
     combined_origin = f"Run `{combined['command']}` (commit {combined['commit']}), {combined['netlist_text']}"
     model_origin = f"Run `{combined['command']}` (commit {combined['commit']}), behavioural model (dashed) against " \
                    f"the transistors (solid), where {combined['netlist_text']}"
 
-    # rows of both limits files
-    combined_limits = limit_rows(os.path.join(ROOT, LIMITS[0])) + project_rows(os.path.join(ROOT, CONFIG))
-    stage_limits = limit_rows(os.path.join(ROOT, LIMITS[1]))
+    # rows of every limits file
+    combined_limits = limit_rows(os.path.join(ROOT, LIMITS)) + project_rows(os.path.join(ROOT, CONFIG))
     rows = build_rows(combined_limits, read_values(os.path.join(args.run, "spec", "values.csv")),
                       read_table(os.path.join(args.run, "spec", "table.md")), combined["report"], combined_source)
-    rows += build_rows(stage_limits, read_values(os.path.join(args.stage_run, "spec", "values.csv")),
-                       read_table(os.path.join(args.stage_run, "spec", "table.md")), stage["report"], stage["netlist"])
-    limits_by_name = {limit["name"]: limit for limit in combined_limits + stage_limits}
+    drawn_limits = []
+    for run in drawn:
+        folder = os.path.join(args.signoff, run["cell"])
+        limits = limit_rows(os.path.join(ROOT, f"signoff/{run['cell']}.limits.toml"))
+        run["rows"] = build_rows(limits, read_values(os.path.join(folder, "spec", "values.csv")),
+                                 read_table(os.path.join(folder, "spec", "table.md")), run["report"], run["netlist"])
+        rows += run["rows"]
+        drawn_limits += limits
+    limits_by_name = {limit["name"]: limit for limit in combined_limits + drawn_limits}
     summaries = {row["limit"]["name"]: row for row in rows if "reason" not in row}
 
     # data of the run
@@ -843,16 +889,15 @@ def write_datasheet(args):
 
     pins, pin_facts = pins_section(summaries, states, dc, main_figures, drives, thresholds, laws, corners, ratings)
     recipe, mismatch = recipe_section(summaries, limits_by_name, states, dc, corners)
-    layout_link = os.path.relpath(os.path.join(ROOT, LAYOUT_PICTURE), os.path.dirname(os.path.abspath(args.out)))
-    need_file(os.path.join(ROOT, LAYOUT_PICTURE))
-    command = "make datasheet RUN=... STAGE_RUN=..."
+    layout = layout_section(drawn, os.path.dirname(os.path.abspath(args.out)))
+    command = "make datasheet SIGNOFF=..."
 
     text = f"""# Combined 5.2 GHz WLAN power amplifier
 
-This datasheet is generated by `{command}` (doc/datasheet.py), with RUN and STAGE_RUN the run
-folders of the two sign-off runs below, so it must not be edited by hand.{changed_sentence(combined)}{changed_sentence(stage)}
+This datasheet is generated by `{command}` (doc/datasheet.py), with SIGNOFF the folder of the
+sign-off runs below, so it must not be edited by hand.{''.join(changed_sentence(run) for run in [combined, *drawn])}
 
-{runs_table(combined, stage)}
+{runs_table(combined, *drawn)}
 
 The corners are {', '.join(corners)}.
 
@@ -942,18 +987,15 @@ inside their windows with one bad device, so the RF steps alone can't see it.
 
 ## Layout
 
-![pa_stage layout]({layout_link})
-
-*Drawn layout of `pa_stage`, rendered by `make layout-picture` from build/layout/pa_stage.gds. It is
-a picture of the drawing, not a result of the runs above.*
+{layout}
 """
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     with open(args.out, "w") as handle:
         handle.write(re.sub(r"\n{3,}", "\n\n", text))
-    return rows, combined, stage, command
+    return rows, combined, drawn, command
 
 
-def readme_block(rows, combined, stage, command):
+def readme_block(rows, combined, drawn, command):
     table = []
     for row in rows:
         unit = row["limit"].get("unit", "")
@@ -965,10 +1007,10 @@ def readme_block(rows, combined, stage, command):
                       limit_text(row["limit"]), row["source"]])
     return "\n".join([
         README_START,
-        f"The figures below are written by `{command}` (RUN and STAGE_RUN set to the two run folders) from the sign-off run {run_sentence(combined)} and",
-        f"the stage's run {run_sentence(stage)}. In the first {combined['netlist_text']}, and in the",
-        f"second {stage['netlist_text']}. The datasheet (doc/datasheet.md) adds the margins, the plots,",
-        "the pins and the production test.",
+        f"The figures below are written by `{command}` (SIGNOFF set to the runs' folder) from the sign-off run",
+        f"{run_sentence(combined)}, where {combined['netlist_text']}, and the drawn cells' runs",
+        ", ".join(f"{run_sentence(run)}" for run in drawn) + ", each on its own extracted layout.",
+        "The datasheet (doc/datasheet.md) adds the margins, the plots, the pins, the production test and the layout.",
         "",
         markdown_table(["Figure", "At tt", "Worst corner", "Limit", "Netlist"], table),
         "",
@@ -988,16 +1030,16 @@ def rewrite_readme(path, block):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--run", required=True, help="signoff's folder of the combined_pa run")
-    parser.add_argument("--stage-run", required=True, help="signoff's folder of the pa_stage run")
+    parser.add_argument("--signoff", required=True,
+                        help="signoff's folder holding the runs of combined_pa and of each drawn cell")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     parser.add_argument("--figures", default=os.path.join(ROOT, "doc", "datasheet"))
     parser.add_argument("--readme", default=os.path.join(ROOT, "README.md"), help="README to rewrite, or none")
     args = parser.parse_args()
     try:
-        rows, combined, stage, command = write_datasheet(args)
+        rows, combined, drawn, command = write_datasheet(args)
         if args.readme != "none":
-            rewrite_readme(args.readme, readme_block(rows, combined, stage, command))
+            rewrite_readme(args.readme, readme_block(rows, combined, drawn, command))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

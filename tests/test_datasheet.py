@@ -97,8 +97,8 @@ def test_value_that_is_not_a_number_fails(tmp_path):
 
 
 def test_script_exits_nonzero_on_a_missing_run(tmp_path):
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "doc", "datasheet.py"), "--run", str(tmp_path / "none"),
-                           "--stage-run", str(tmp_path / "none"), "--out", str(tmp_path / "datasheet.md"),
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "doc", "datasheet.py"), "--signoff", str(tmp_path / "none"),
+                           "--out", str(tmp_path / "datasheet.md"),
                            "--figures", str(tmp_path / "figures"), "--readme", "none"],
                           capture_output=True, text=True)
     assert done.returncode != 0
