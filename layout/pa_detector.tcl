@@ -4,7 +4,7 @@
 array set size {
     feed_w      0.5     feed_l      96
     couple_cap  4.08
-    divide_cap  4.47
+    divide_cap  4.19
     hold_cap    14.1
 }
 

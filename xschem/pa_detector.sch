@@ -8,10 +8,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=4.08e-6 l=4.08e-6 m
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=RF}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=DB}
 T {25 fF coupling} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=4.47e-6 l=4.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=4.19e-6 l=4.19e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=DB}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l4 lab=VSS}
-T {30 fF, divider near 0.4 with the base} 340 40 0 0 0.2 0.2 {}
+T {26 fF, divider near 0.4 with the base and the drawn base node (5 fF)} 340 40 0 0 0.2 0.2 {}
 C {symbols/npn_isothermal.sym} 600 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=DB}
@@ -36,7 +36,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=C4 model=cap_cmim w=4.08e-6 l=4.08e-6
 C {devices/lab_pin.sym} 0 220 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 0 280 0 1 {name=l18 lab=RB}
 T {replica of the coupling capacitor} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C5 model=cap_cmim w=4.47e-6 l=4.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C5 model=cap_cmim w=4.19e-6 l=4.19e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 220 0 1 {name=l19 lab=RB}
 C {devices/lab_pin.sym} 300 280 0 1 {name=l20 lab=VSS}
 C {symbols/npn_isothermal.sym} 600 250 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 1520 220 0 1 {name=l29 lab=VREF}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l30 lab=IBIAS}
 C {devices/lab_pin.sym} 1520 280 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1520 250 0 1 {name=l32 lab=VSS}
-C {symbols/lv_nmos.sym} 0 500 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u}
+C {symbols/lv_nmos.sym} 0 500 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l33 lab=IBIAS}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l34 lab=IBIAS}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l35 lab=VSS}
@@ -67,12 +67,12 @@ C {devices/lab_pin.sym} 320 470 0 1 {name=l37 lab=PB}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l38 lab=IBIAS}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l40 lab=VSS}
-C {symbols/lv_pmos.sym} 600 500 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u}
+C {symbols/lv_pmos.sym} 600 500 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l42 lab=PB}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l43 lab=PB}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l44 lab=VDD}
-C {symbols/lv_pmos.sym} 900 500 0 0 {name=M6 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u}
+C {symbols/lv_pmos.sym} 900 500 0 0 {name=M6 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l46 lab=PB}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l47 lab=VB}
