@@ -63,13 +63,18 @@ def _subckt_instances(words, name):
 
 
 def _device_under_test(deck, words):
-    """Supply and ground pins of the one amplifier or stage in the deck."""
+    """Supply and ground pins of the one amplifier, stage or detector in the deck."""
     amplifiers = [w for name in AMPLIFIERS for w in _subckt_instances(words, name)]
     stages = _subckt_instances(words, "pa_stage")
-    assert len(amplifiers) + len(stages) == 1, f"{deck.name}: expected one amplifier or one stage"
+    detectors = [] if amplifiers else _subckt_instances(words, "pa_detector")
+    assert len(amplifiers) + len(stages) + len(detectors) == 1, \
+        f"{deck.name}: expected one amplifier, one stage or one detector"
     if amplifiers:
         pins = amplifiers[0]
         return {"supplies": [pins[3], pins[4]], "ground": pins[5], "strapped": False}
+    if detectors:
+        pins = detectors[0]
+        return {"supplies": [pins[2]], "ground": pins[3], "strapped": False}
 
     # A stage: VDD on its own pin, VCC through its collector strap and choke, VSS through its strap
     pins = stages[0]
@@ -86,7 +91,7 @@ def _device_under_test(deck, words):
 def test_benches_exist():
     names = {p.stem for p in BENCHES}
     for bench in ("main", "dc", "sparams", "stability", "compression", "testmode", "startup",
-                  "bias_loop", "stage"):
+                  "bias_loop", "stage", "detector"):
         assert bench in names, f"bench {bench} is missing"
 
 
@@ -155,9 +160,10 @@ def test_emitter_named_gnd_is_the_bench_ground():
 
 
 def test_amplifier_benches_start_from_the_operating_point_guess():
-    # startup begins at zero supply with uic, and the stage bench has no amplifier around its stage
+    # startup begins at zero supply with uic, and the stage and detector benches have no amplifier
+    # around their block
     for deck in BENCHES:
-        if deck.stem in ("startup", "stage"):
+        if deck.stem in ("startup", "stage", "detector"):
             continue
         words = _instances(deck.read_text())
         assert any(w[0].lower() == ".include" and w[1] == "benches/operating_point.inc" for w in words), \
