@@ -544,3 +544,23 @@ Reference core oscillated after the branch mirrors grew tenfold
    swung 50 mV peak to peak at 13 MHz). The Miller capacitor C1 went from 8 to 16 pF, which moves
    the crossover below the PTAT pole, and the start-up now settles within 0.7 us at the six
    corners (``signoff sim signoff/combined_pa.toml startup``, schematic reference, extracted stage).
+
+Drawn base node lowered the detector level
+   The first drawing of ``pa_detector`` kept the schematic's 30 fF divider capacitors. Its base
+   node (the via stack up to the coupling capacitor's bottom plate, the TopMetal1 strap to the
+   divider's top plate and the Metal1 run to the feed head) adds about 4.5 fF to VSS and 0.8 fF to
+   RF, so less of RFOUT reached the follower's base. At tt the level at 14 dBm fell from 540.6 mV
+   (schematic) to 509.7 mV, while the drop for 4.5 dB stayed at 44.4% (``signoff sim
+   signoff/pa_detector.toml detector``). C2 and C5 went from 4.47 to 4.19 um a side (30 to 26 fF),
+   which puts the divider back near 0.4 with the drawn node, and the extracted level is now
+   540.9 mV at tt (``runs/detector_extracted.txt``).
+
+Extracted detector devices self-heat
+   The schematic draws the detector's three npn13G2 with self-heating off (``selft=0``), but the
+   extracted netlist writes them as plain ``npn13g2 nx=1``, so the kit's default ``selft=1``
+   applies. They dissipate a few microwatts, which moves nothing we measure, but at slow_hot and
+   fast_hot the detector bench's operating point now starts with "The temperature limiting
+   function received NaN" and needs dynamic gmin stepping, where the schematic converges directly.
+   Nodesets of 0.25 V on VDET, VREF and EB made it worse (the rppd models warned of their vmax
+   during the first iterations), and the thermal nodes can't be set on an extracted netlist
+   (see "Operating point needed gmin stepping"). This is not mended yet.
