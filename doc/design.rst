@@ -170,6 +170,14 @@ VDET minus VREF cancels the Vbe and its temperature drift. The coupling loads RF
 thousandths of a dB. With one branch disabled the detector level falls by 54.1% or more
 (``testmode`` on commit 317482e at the six corners and four crossings).
 
+In the drawn detector the follower and its replica are mirrored about a vertical axis. Each has its
+coupling and divider capacitors at the RF edge, the hold capacitor beside the follower, and its
+96 um base feed running down to the VB bus over the MOS row. The sinks M2 and M3 stand either side
+of the bias diode M1, and the VB bias (M4 to M6, Q3 and R3) lies on the replica's side. The drawn
+base node adds about 5 fF, so the divider capacitors are 26 fF rather than 30 fF, which keeps the
+extracted detector's level at 14 dBm within 0.7% of the undrawn design at every corner
+(``runs/detector_extracted.txt``).
+
 Test mode
 ---------
 

@@ -51,7 +51,7 @@ proc drop {level x y_from net} {
 }
 
 # MOS devices from Magic's generator, wired on Metal2 and Metal3.  This is
-# the mos procedure of pa_stage.tcl with its two-strip case only.
+# pa_stage.tcl's mos procedure without its thin-finger and three-net cases.
 proc mos {name type finger_w l nf pattern gate body x y} {
     set pitch [expr {$l + 0.38}]
     set strip_nets {}
