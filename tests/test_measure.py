@@ -297,7 +297,7 @@ def test_touchstone_without_cell_list_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("script", ["post_main.py", "post_dc.py", "post_sparams.py", "post_stability.py",
-                                    "post_compression.py", "post_testmode.py"])
+                                    "post_compression.py", "post_testmode.py", "post_detector.py"])
 def test_post_script_fails_without_output(tmp_path, script):
     benches = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
     result = subprocess.run([sys.executable, os.path.join(benches, script)], capture_output=True, text=True,
