@@ -563,4 +563,8 @@ Extracted detector devices self-heat
    function received NaN" and needs dynamic gmin stepping, where the schematic converges directly.
    Nodesets of 0.25 V on VDET, VREF and EB made it worse (the rppd models warned of their vmax
    during the first iterations), and the thermal nodes can't be set on an extracted netlist
-   (see "Operating point needed gmin stepping"). This is not mended yet.
+   (see "Operating point needed gmin stepping"). The same slow_hot deck run with ngspice alone,
+   with ``selft=0`` put back on the three extracted devices, converges directly and reads the
+   same level within 0.04 mV. With the extracted detector in the amplifier, ``compression`` at
+   fast_hot also needs gmin stepping (a singular matrix at a detector PMOS, then the thermal NaN),
+   where the schematic detector converges directly. This is not mended yet.
