@@ -567,4 +567,5 @@ Extracted detector devices self-heat
    with ``selft=0`` put back on the three extracted devices, converges directly and reads the
    same level within 0.04 mV. With the extracted detector in the amplifier, ``compression`` at
    fast_hot also needs gmin stepping (a singular matrix at a detector PMOS, then the thermal NaN),
-   where the schematic detector converges directly. This is not mended yet.
+   and so does the first operating point of ``testmode`` at slow_hot and slow_bcs_hot, where the
+   schematic detector converges directly. This is not mended yet.
