@@ -24,69 +24,79 @@ C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=4e-6 l=113.8e-6 model=rppd body=VSS 
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l11 lab=BASE}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l12 lab=VSS}
 T {Vbe over R2 (7.4 kohm) gives about 105 uA CTAT} 940 40 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1200 0 0 0 {name=M3 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u}
+C {symbols/lv_pmos.sym} 1200 0 0 0 {name=M3 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PTAT}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=PTAT}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
-C {symbols/lv_pmos.sym} 1500 0 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u}
+C {symbols/lv_pmos.sym} 1500 0 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l18 lab=PTAT}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l19 lab=CTAT}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l20 lab=VDD}
-C {symbols/lv_pmos.sym} 0 250 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=64u l=1u ng=32 as=11.56p ad=10.88p ps=79.56u pd=74.88u}
+T {M3 and M4 in two fingers of 16 um, M5 in two of 30.4 um} 1240 40 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 0 250 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=60.8u l=1u ng=2 as=20.672p ad=11.552p ps=122.96u pd=61.56u}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 lab=CTAT}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 lab=BASE}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l24 lab=VDD}
 T {drives the base node, 0.32 V of Vsd at slow_cold} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C1 model=cap_cmim w=103.3e-6 l=103.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C1A model=cap_cmim w=73.05e-6 l=73.05e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 220 0 1 {name=l25 lab=CTAT}
 C {devices/lab_pin.sym} 300 280 0 1 {name=l26 lab=ZERO}
-T {16 pF Miller capacitor across M5. At 8 pF the core oscillated once the tenfold branch mirrors loaded PTAT, whose pole fell near the old crossover} 340 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 380 0 0 {name=C1B model=cap_cmim w=73.05e-6 l=73.05e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 350 0 1 {name=l114 lab=CTAT}
+C {devices/lab_pin.sym} 300 410 0 1 {name=l115 lab=ZERO}
+T {16 pF Miller capacitor across M5, in two 73.05 um squares (C1A, C1B) since one MIM device may hold at most 5625 um2. At 8 pF the core oscillated once the tenfold branch mirrors loaded PTAT, whose pole fell near the old crossover} 340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R3 w=1e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 220 0 1 {name=l27 lab=ZERO}
 C {devices/lab_pin.sym} 600 280 0 1 {name=l28 lab=BASE}
 T {1.9 kohm nulling resistor} 640 290 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 900 250 0 0 {name=M6 model=sg13_lv_pmos spiceprefix=X w=400u l=1u ng=200 as=68.68p ad=68p ps=472.68u pd=468u}
+C {symbols/lv_pmos.sym} 900 250 0 0 {name=M6 model=sg13_lv_pmos spiceprefix=X w=400u l=1u ng=20 as=76p ad=76p ps=407.6u pd=407.6u}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l30 lab=PTAT}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l31 lab=IA}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l32 lab=VDD}
-T {12.5x PTAT share in the core's 2 um fingers, for 2 mA into the ten-unit replica} 940 290 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=800u l=1u ng=400 as=136.68p ad=136p ps=940.68u pd=936u}
+T {12.5x PTAT share, for 2 mA into the ten-unit replica. 20 fingers of 20 um, interleaved with M8 about one centroid} 940 290 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=760u l=1u ng=20 as=144.4p ad=144.4p ps=767.6u pd=767.6u}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l34 lab=CTAT}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l35 lab=IA}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l36 lab=VDD}
-T {12.5x CTAT share in the core's 2 um fingers} 1240 290 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1500 250 0 0 {name=M8 model=sg13_lv_pmos spiceprefix=X w=400u l=1u ng=200 as=68.68p ad=68p ps=472.68u pd=468u}
+T {12.5x CTAT share (of M5). 20 fingers of 38 um, interleaved with M9 about one centroid; at 40 um the middle of a finger lies past 20 um from the well tie (LU.a)} 1240 290 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 1500 250 0 0 {name=M8 model=sg13_lv_pmos spiceprefix=X w=400u l=1u ng=20 as=76p ad=76p ps=407.6u pd=407.6u}
 C {devices/lab_pin.sym} 1520 220 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l38 lab=PTAT}
 C {devices/lab_pin.sym} 1520 280 0 1 {name=l39 lab=IB}
 C {devices/lab_pin.sym} 1520 250 0 1 {name=l40 lab=VDD}
-C {symbols/lv_pmos.sym} 0 500 0 0 {name=M9 model=sg13_lv_pmos spiceprefix=X w=800u l=1u ng=400 as=136.68p ad=136p ps=940.68u pd=936u}
+C {symbols/lv_pmos.sym} 0 500 0 0 {name=M9 model=sg13_lv_pmos spiceprefix=X w=760u l=1u ng=20 as=144.4p ad=144.4p ps=767.6u pd=767.6u}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l42 lab=CTAT}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l43 lab=IB}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l44 lab=VDD}
-C {symbols/lv_pmos.sym} 300 500 0 0 {name=M10 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u}
+C {symbols/lv_pmos.sym} 300 500 0 0 {name=M10 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l46 lab=PTAT}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l47 lab=IDET}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l48 lab=VDD}
-C {symbols/lv_pmos.sym} 600 500 0 0 {name=M11 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u}
+C {symbols/lv_pmos.sym} 600 500 0 0 {name=M11A model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.06p ad=0.76p ps=7.06u pd=4.76u}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l50 lab=CTAT}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l51 lab=IDET}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l52 lab=VDD}
-C {symbols/lv_nmos.sym} 900 500 0 0 {name=M12 model=sg13_lv_nmos spiceprefix=X w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {symbols/lv_pmos.sym} 600 650 0 0 {name=M11B model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.06p ad=0.76p ps=7.06u pd=4.76u}
+C {devices/lab_pin.sym} 620 620 0 1 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 580 650 0 0 {name=l111 lab=CTAT}
+C {devices/lab_pin.sym} 620 680 0 1 {name=l112 lab=IDET}
+C {devices/lab_pin.sym} 620 650 0 1 {name=l113 lab=VDD}
+T {M11A and M11B are the two halves of the detector's CTAT share, drawn either side of M10 (PTAT share) so the pair keeps one centroid} 640 690 0 0 0.2 0.2 {}
+C {symbols/lv_nmos.sym} 900 500 0 0 {name=M12 model=sg13_lv_nmos spiceprefix=X w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l53 lab=KICK}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l56 lab=VSS}
-T {weak pull-down, about 1 uA} 940 540 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1200 500 0 0 {name=M13 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u}
+T {weak pull-down, about 1 uA. 0.3/20 rather than 0.15/10, whose contacts broke the Metal1 spacing} 940 540 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 1200 500 0 0 {name=M13 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l58 lab=PTAT}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l59 lab=KICK}
@@ -147,3 +157,19 @@ C {sg13g2_pr/rsil.sym} 1200 920 0 0 {name=RD6 w=2e-6 l=5.6e-6 model=rsil body=VS
 C {devices/lab_pin.sym} 1200 950 0 0 {name=l97 lab=VSS}
 C {devices/lab_pin.sym} 1200 890 0 0 {name=l105 lab=DAMP6}
 T {30 pF behind 4 ohm of rsil damps the supply lead resonance near 1.3 GHz. Without the decoupling VDD carried up to 0.6 V p-p of RF at 11 dBm in, which the core rectified} 450 980 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 1800 250 0 0 {name=MDP model=sg13_lv_pmos spiceprefix=X w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u}
+C {devices/lab_pin.sym} 1820 220 0 1 {name=l120 lab=VDD}
+C {devices/lab_pin.sym} 1780 250 0 0 {name=l121 lab=PTAT}
+C {devices/lab_pin.sym} 1820 280 0 1 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 1820 250 0 1 {name=l123 lab=VDD}
+C {symbols/lv_pmos.sym} 1800 500 0 0 {name=MDC model=sg13_lv_pmos spiceprefix=X w=76u l=1u ng=2 as=25.84p ad=14.44p ps=153.36u pd=76.76u}
+C {devices/lab_pin.sym} 1820 470 0 1 {name=l124 lab=VDD}
+C {devices/lab_pin.sym} 1780 500 0 0 {name=l125 lab=CTAT}
+C {devices/lab_pin.sym} 1820 530 0 1 {name=l126 lab=VDD}
+C {devices/lab_pin.sym} 1820 500 0 1 {name=l127 lab=VDD}
+C {symbols/lv_pmos.sym} 1800 650 0 0 {name=MDI model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {devices/lab_pin.sym} 1820 620 0 1 {name=l128 lab=VDD}
+C {devices/lab_pin.sym} 1780 650 0 0 {name=l129 lab=CTAT}
+C {devices/lab_pin.sym} 1820 680 0 1 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l131 lab=VDD}
+T {End dummies of the mirror rows, drain and source on VDD: MDP closes the PTAT row (M6, M8), MDC the CTAT row (M7, M9) and MDI the IDET group} 1840 700 0 0 0.2 0.2 {}
