@@ -5,11 +5,11 @@
 # - for a spare strip tied to VDD).  Both rows are palindromes, so IA and IB
 # share one centroid, and a VDD-VDD dummy finger closes each end.
 array set size {
-    ptat_finger_w   20     ctat_finger_w   38
-    core_finger_w   16     base_finger_w   30.4
+    finger_w        16
+    ptat_resistor_l 25.63  ctat_resistor_l 90.98
 }
 set ptat_drains {A B B A A B B A A B B A A B B A A B B A}
-set ctat_drains {A B B A A B B A A B B A A B B A A B B A}
+set ctat_drains {A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A}
 
 # Strip nets of a mirror row from its drain list
 proc mirror_strips {drains} {
@@ -29,26 +29,26 @@ set ctat_strips [mirror_strips $ctat_drains]
 
 # name type finger_w l nf strip_pattern gate body
 set core_devices {}
-lappend core_devices M3  pmos $size(core_finger_w) 1  2 {VDD PTAT} PTAT VDD
-lappend core_devices M4  pmos $size(core_finger_w) 1  2 {VDD CTAT} PTAT VDD
-lappend core_devices M5  pmos $size(base_finger_w) 1  2 {VDD BASE} CTAT VDD
+lappend core_devices M3  pmos $size(finger_w) 1  2 {VDD PTAT} PTAT VDD
+lappend core_devices M4  pmos $size(finger_w) 1  2 {VDD CTAT} PTAT VDD
+lappend core_devices M5  pmos $size(finger_w) 1  4 {VDD BASE} CTAT VDD
 lappend core_devices M13 pmos 2    1  2 {VDD KICK} PTAT VDD
 lappend core_devices M14 pmos 8    1  1 {VDD BASE} KICK VDD
 lappend core_devices M12 nmos 0.3  20 1 {KICK VSS} VDD  VSS
 set mirror_devices {}
-lappend mirror_devices MPTAT pmos $size(ptat_finger_w) 1 [expr {[llength $ptat_strips] - 1}] $ptat_strips PTAT VDD
-lappend mirror_devices MCTAT pmos $size(ctat_finger_w) 1 [expr {[llength $ctat_strips] - 1}] $ctat_strips CTAT VDD
+lappend mirror_devices MPTAT pmos $size(finger_w) 1 [expr {[llength $ptat_strips] - 1}] $ptat_strips PTAT VDD
+lappend mirror_devices MCTAT pmos $size(finger_w) 1 [expr {[llength $ctat_strips] - 1}] $ctat_strips CTAT VDD
 # M11 in two halves either side of M10, so the IDET pair shares a centroid
-lappend mirror_devices M11A  pmos 2 1 3 {VDD VDD IDET VDD} CTAT VDD
-lappend mirror_devices M10   pmos 2 1 2 {VDD IDET VDD}     PTAT VDD
-lappend mirror_devices M11B  pmos 2 1 3 {VDD IDET VDD VDD} CTAT VDD
+lappend mirror_devices M11A  pmos 1.4 1 3 {VDD VDD IDET VDD} CTAT VDD
+lappend mirror_devices M10   pmos 1.4 1 2 {VDD IDET VDD}     PTAT VDD
+lappend mirror_devices M11B  pmos 1.4 1 3 {VDD IDET VDD VDD} CTAT VDD
 
 set top pa_reference
 source [file join [file dirname [info script]] common.tcl]
 
 export q2_array npn13G2 Nx=8
-export ptat_resistor rppd w=8u,l=32.1u
-export ctat_resistor rppd w=4u,l=113.8u
+export ptat_resistor rppd w=8u,l=$size(ptat_resistor_l)u
+export ctat_resistor rppd w=4u,l=$size(ctat_resistor_l)u
 export zero_resistor rppd w=1u,l=7u
 export miller_cap cmim w=73.05u,l=73.05u
 export decoupling_cap cmim w=58u,l=58u
@@ -139,7 +139,7 @@ rise [expr {$q2_x + 1.5}] [expr {$hbt_y - 2.1}] BASE
 set r1_x 142.0
 set r1_y -80.0
 place ptat_resistor R1 $r1_x $r1_y
-set r1_head [expr {$r1_y + 32.1 + 0.13}]
+set r1_head [expr {$r1_y + $size(ptat_resistor_l) + 0.13}]
 rect metal1 [expr {$r1_x + 0.02}] $r1_head [expr {$r1_x + 7.98}] [expr {$r1_head + 1.4}]
 vias 1 2 [expr {$r1_x + 5.2}] [expr {$r1_head + 0.3}] [expr {$r1_x + 6.8}] [expr {$r1_head + 1.1}]
 vwire metal2 [expr {$q2_x + 8.0}] [expr {$hbt_y + 0.5}] [expr {$r1_head + 1.1}] 1.6
@@ -170,7 +170,7 @@ rect metal5 [expr {$c1_x - 0.6}] [expr {$c1b_y + $c1_w}] [expr {$c1_x + $c1_w + 
 vwire metal6 40.0 [expr {$c1b_y + 1.0}] [expr {$track(CTAT) + 0.5}] 3.0
 vias 4 6 38.8 [expr {$track(CTAT) - 0.4}] 41.2 [expr {$track(CTAT) + 0.4}]
 
-set r3_x 70.5
+set r3_x 75.0
 set r3_y -55.0
 place zero_resistor R3 $r3_x $r3_y
 rect metal1 [expr {$r3_x - 0.5}] [expr {$r3_y - 2.6}] [expr {$r3_x + 1.5}] [expr {$r3_y - 0.13}]
@@ -186,7 +186,7 @@ rise [expr {$r3_x + 0.5}] [expr {$r3_head + 0.7}] BASE
 set r2_x 113.0
 set r2_y -180.0
 place ctat_resistor R2 $r2_x $r2_y
-set r2_head [expr {$r2_y + 113.8 + 0.13}]
+set r2_head [expr {$r2_y + $size(ctat_resistor_l) + 0.13}]
 rect metal1 [expr {$r2_x + 0.02}] $r2_head [expr {$r2_x + 3.98}] [expr {$r2_head + 1.4}]
 vias 1 3 [expr {$r2_x + 2.6}] [expr {$r2_head + 0.3}] [expr {$r2_x + 3.4}] [expr {$r2_head + 1.1}]
 rise [expr {$r2_x + 3.0}] [expr {$r2_head + 0.7}] BASE
