@@ -33,7 +33,7 @@ lappend core_devices M3  pmos $size(finger_w) 1  2 {VDD PTAT} PTAT VDD
 lappend core_devices M4  pmos $size(finger_w) 1  2 {VDD CTAT} PTAT VDD
 lappend core_devices M5  pmos $size(finger_w) 1  4 {VDD BASE} CTAT VDD
 lappend core_devices M13 pmos 2    1  2 {VDD KICK} PTAT VDD
-lappend core_devices M14 pmos 8    1  1 {VDD BASE} KICK VDD
+lappend core_devices M14 pmos 10   1  1 {VDD BASE} KICK VDD
 lappend core_devices M12 nmos 0.3  20 1 {KICK VSS} VDD  VSS
 set mirror_devices {}
 lappend mirror_devices MPTAT pmos $size(finger_w) 1 [expr {[llength $ptat_strips] - 1}] $ptat_strips PTAT VDD

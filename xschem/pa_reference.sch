@@ -9,21 +9,21 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=PTAT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=BASE}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {unit device, 54 uA. Self-heating off: about 36 uW, 0.4 K at tt} 40 40 0 0 0.2 0.2 {}
+T {unit device, 67 uA. Self-heating off in the schematic (the extracted device keeps it): about 45 uW, 0.5 K at tt} 40 40 0 0 0.2 0.2 {}
 C {symbols/npn_isothermal.sym} 300 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=CTAT}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=BASE}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=EMIT}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
-T {area ratio 8 sets the delta-Vbe. Self-heating off: about 38 uW, under 0.1 K} 340 40 0 0 0.2 0.2 {}
+T {area ratio 8 sets the delta-Vbe. Self-heating off in the schematic: about 47 uW, under 0.1 K} 340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=8e-6 l=25.63e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l9 lab=EMIT}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l10 lab=VSS}
-T {delta-Vbe over R1 (1.05 kohm) gives 54 uA PTAT} 640 40 0 0 0.2 0.2 {}
+T {delta-Vbe over R1 (841 ohm) gives 67 uA PTAT} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=4e-6 l=90.98e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l11 lab=BASE}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l12 lab=VSS}
-T {Vbe over R2 (7.4 kohm) gives about 105 uA CTAT} 940 40 0 0 0.2 0.2 {}
+T {Vbe over R2 (5.92 kohm) gives about 131 uA CTAT} 940 40 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1200 0 0 0 {name=M3 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PTAT}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l18 lab=PTAT}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l19 lab=CTAT}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l20 lab=VDD}
-T {M3 and M4 in two fingers of 16 um, M5 in two of 30.4 um} 1240 40 0 0 0.2 0.2 {}
+T {M3 and M4 in two fingers of 16 um, M5 in four. Every branch mirror repeats these fingers: in the kit model a finger wider than about 19 um carries less current, not more, so only equal fingers mirror true} 1240 40 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 0 250 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 lab=CTAT}
@@ -57,13 +57,13 @@ C {devices/lab_pin.sym} 920 220 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l30 lab=PTAT}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l31 lab=IA}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l32 lab=VDD}
-T {12.5x PTAT share, for 2 mA into the ten-unit replica. 20 fingers of 20 um, interleaved with M8 about one centroid} 940 290 0 0 0.2 0.2 {}
+T {10x PTAT share, for 2 mA into the ten-unit replica. 20 fingers of 16 um, interleaved with M8 about one centroid} 940 290 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=640u l=1u ng=40 as=121.6p ad=121.6p ps=655.2u pd=655.2u}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l34 lab=CTAT}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l35 lab=IA}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l36 lab=VDD}
-T {12.5x CTAT share (of M5). 20 fingers of 38 um, interleaved with M9 about one centroid; at 40 um the middle of a finger lies past 20 um from the well tie (LU.a)} 1240 290 0 0 0.2 0.2 {}
+T {10x CTAT share (of M5). 40 fingers of 16 um, interleaved with M9 about one centroid} 1240 290 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1500 250 0 0 {name=M8 model=sg13_lv_pmos spiceprefix=X w=320u l=1u ng=20 as=60.8p ad=60.8p ps=327.6u pd=327.6u}
 C {devices/lab_pin.sym} 1520 220 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l38 lab=PTAT}
@@ -89,25 +89,25 @@ C {devices/lab_pin.sym} 620 620 0 1 {name=l110 lab=VDD}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l111 lab=CTAT}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l112 lab=IDET}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l113 lab=VDD}
-T {M11A and M11B are the two halves of the detector's CTAT share, drawn either side of M10 (PTAT share) so the pair keeps one centroid} 640 690 0 0 0.2 0.2 {}
+T {M11A and M11B are the two halves of the detector's CTAT share, drawn either side of M10 (PTAT share) so the pair keeps one centroid. Fingers of 1.4 um give about 20 uA} 640 690 0 0 0.2 0.2 {}
 C {symbols/lv_nmos.sym} 900 500 0 0 {name=M12 model=sg13_lv_nmos spiceprefix=X w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l53 lab=KICK}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l56 lab=VSS}
-T {weak pull-down, about 1 uA. 0.3/20 rather than 0.15/10, whose contacts broke the Metal1 spacing} 940 540 0 0 0.2 0.2 {}
+T {weak pull-down, about 2 uA. 0.3/20 rather than 0.15/10, whose contacts broke the Metal1 spacing} 940 540 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1200 500 0 0 {name=M13 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l58 lab=PTAT}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l59 lab=KICK}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l60 lab=VDD}
-T {senses the PTAT current, 6 uA against 1 uA} 1240 540 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1500 500 0 0 {name=M14 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+T {senses the PTAT current, about 8 uA against 2 uA} 1240 540 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 1500 500 0 0 {name=M14 model=sg13_lv_pmos spiceprefix=X w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l62 lab=KICK}
 C {devices/lab_pin.sym} 1520 530 0 1 {name=l63 lab=BASE}
 C {devices/lab_pin.sym} 1520 500 0 1 {name=l64 lab=VDD}
-T {start-up injection into the base node, W/L 8. At W/L 4 the reference alone took 5 us to start at slow_cold and 1.14 V; with a core at a quarter of this current, W/L 0.5 left the DC solution in the off state} 1540 540 0 0 0.2 0.2 {}
+T {start-up injection into the base node, W/L 10, since R2 draws a quarter more than at W/L 8. At W/L 4 the reference alone took 5 us to start at slow_cold and 1.14 V; with a core at a quarter of this current, W/L 0.5 left the DC solution in the off state} 1540 540 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=IA}
