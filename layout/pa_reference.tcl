@@ -8,8 +8,8 @@ array set size {
     finger_w        16
     ptat_resistor_l 25.63  ctat_resistor_l 90.98
 }
-set ptat_drains {A B B A A B B A A B B A A B B A A B B A}
-set ctat_drains {A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A}
+set ptat_drains [lrepeat 5 A B B A]
+set ctat_drains [lrepeat 10 A B B A]
 
 # Strip nets of a mirror row from its drain list
 proc mirror_strips {drains} {
@@ -57,19 +57,8 @@ export substrate ptap1 w=3u,l=3u
 load $top -force
 box 0 0 0 0
 
-# Metal4 tracks under the MOS row
+# Metal4 tracks under the MOS row, drawn once the row's length is known
 array set track {VDD -5.5 IA -8.0 IB -10.0 IDET -12.0 PTAT -14.0 CTAT -16.0 KICK -18.0 BASE -20.0 VSS -23.0}
-set track_left 0.0
-set track_right 388.0
-foreach net [array names track] {
-    set width 1.0
-    if {$net eq "VDD"} {set width 2.0}
-    if {$net eq "VSS"} {set width 2.6}
-    hwire metal4 $track_left $track_right $track($net) $width
-}
-foreach net {VDD VSS IA IB IDET PTAT CTAT KICK BASE} {
-    pin $net metal4 [expr {$track_left + 1.0}] $track($net)
-}
 
 # MOS row, core and start-up on the left, mirrors on the right.  The
 # metal3 drops of each device sit within 4.5 um of its ends and its body
@@ -92,8 +81,16 @@ foreach {name type finger_w l nf pattern gate body} $mirror_devices {
         [list [expr {$centre - 0.8}] [expr {$centre + 0.8}]]
     set x [expr {$right + 8.0}]
 }
-if {$x > $track_right} {
-    error "MOS row ends at $x, past the tracks at $track_right"
+set track_left 0.0
+set track_right [expr {max($x, 388.0)}]
+foreach net [array names track] {
+    set width 1.0
+    if {$net eq "VDD"} {set width 2.0}
+    if {$net eq "VSS"} {set width 2.6}
+    hwire metal4 $track_left $track_right $track($net) $width
+}
+foreach net {VDD VSS IA IB IDET PTAT CTAT KICK BASE} {
+    pin $net metal4 [expr {$track_left + 1.0}] $track($net)
 }
 
 # Riser on Metal3 from a terminal below up to its track
