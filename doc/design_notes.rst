@@ -544,3 +544,42 @@ Reference core oscillated after the branch mirrors grew tenfold
    swung 50 mV peak to peak at 13 MHz). The Miller capacitor C1 went from 8 to 16 pF, which moves
    the crossover below the PTAT pole, and the start-up now settles within 0.7 us at the six
    corners (``signoff sim signoff/combined_pa.toml startup``, schematic reference, extracted stage).
+
+Reference mirrors in wide fingers ran a quarter low
+   The first drawing of ``pa_reference`` put M6 and M8 in 20 um fingers, M7 and M9 in 38 um ones
+   and the core in 16 and 30 um fingers, keeping the schematic's widths. The reference alone then
+   gave 1.44 mA into each stage branch at tt instead of 2.0 mA, and IDET doubled to 43 uA. In the
+   kit's PSP model a PMOS finger wider than about 19 um carries less current, not more: one 1 um
+   long finger at 0.66 V of gate drive gives 25.5 uA at 19 um, 13.9 uA at 30 um and 8.6 uA at
+   38 um, so the wide core fingers needed far more gate voltage and the mirrors no longer copied
+   them. Every branch mirror now repeats the core's own 16 um finger, so the ratios are finger
+   counts. A ratio of 12.5 would have put M8 in 25 fingers, which the screen's fault (one finger
+   in ten) can't take, so the mirrors are tenfold (M6 and M8 in 20 fingers, M7 and M9 in 40) and
+   R1 and R2 are 20% shorter (841 ohm and 5.92 kohm), which raises the core's currents by a
+   quarter. IA is 2.004 mA at tt in the amplifier against 2.000 mA before, and IDET 20.7 uA against
+   20.5 uA with M10 and M11 in 1.4 um fingers (``runs/reference_extracted.txt``, extracted layout).
+
+Mirror fingers over 38 um broke the latch-up rule
+   With 40 um fingers the middle of each finger lay just over 20 um from the guard ring's well tie
+   (LU.a). The 16 um fingers of the note above keep every finger well inside it.
+
+Miller capacitor over the MIM area limit
+   C1 was one 103.3 um square, and the kit allows at most 5625 um2 of MIM in one device (MIM.g).
+   It is now two squares of 73.05 um (C1A, C1B) on one Metal5 sheet, and their TopMetal1 plates
+   stand 1.8 um apart, since 1.5 um left the plates 1.54 um apart against TM1.b's 1.64 um.
+
+Narrow start-up pull-down broke the Metal1 spacing
+   M12 at 0.15 um by 10 um gave M1.b at its contacts in Magic's generator. It is now 0.3 um by
+   20 um, the same W/L, and sinks about 2.2 uA at tt against 2.1 uA.
+
+End dummies of the mirror rows counted in LVS
+   The VDD-VDD dummy fingers at the ends of the mirror rows were not dropped as shorted devices,
+   and LVS reported 13 PMOS groups in the layout against 11 in the schematic. The schematic now
+   lists them (MDP on PTAT, MDC and MDI on CTAT), and they are simulated as drawn.
+
+Reference came up late in a slow ramp
+   With the core at a quarter more current, R2 draws a quarter more from the base node and the
+   W/L 8 injector brought the core up only when a 10 us ramp passed 1.09 to 1.12 V at slow_cold,
+   against 1.05 to 1.08 V for the first cut (``signoff sim signoff/pa_reference.toml reference``,
+   extracted layout, and the same bench on the first cut's schematic). The injector M14 is now
+   W/L 10, which brings it back to 1.05 to 1.08 V.
