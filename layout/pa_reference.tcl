@@ -9,7 +9,7 @@ array set size {
     ptat_resistor_l 25.63  ctat_resistor_l 90.98
 }
 set ptat_drains [lrepeat 5 A B B A]
-set ctat_drains [lrepeat 10 A B B A]
+set ctat_drains [lrepeat 5 A B B A]
 
 # Strip nets of a mirror row from its drain list
 proc mirror_strips {drains} {
@@ -31,7 +31,7 @@ set ctat_strips [mirror_strips $ctat_drains]
 set core_devices {}
 lappend core_devices M3  pmos $size(finger_w) 1  2 {VDD PTAT} PTAT VDD
 lappend core_devices M4  pmos $size(finger_w) 1  2 {VDD CTAT} PTAT VDD
-lappend core_devices M5  pmos $size(finger_w) 1  4 {VDD BASE} CTAT VDD
+lappend core_devices M5  pmos $size(finger_w) 1  2 {VDD BASE} CTAT VDD
 lappend core_devices M13 pmos 2    1  2 {VDD KICK} PTAT VDD
 lappend core_devices M14 pmos 10   1  1 {VDD BASE} KICK VDD
 lappend core_devices M12 nmos 0.3  20 1 {KICK VSS} VDD  VSS
@@ -39,9 +39,9 @@ set mirror_devices {}
 lappend mirror_devices MPTAT pmos $size(finger_w) 1 [expr {[llength $ptat_strips] - 1}] $ptat_strips PTAT VDD
 lappend mirror_devices MCTAT pmos $size(finger_w) 1 [expr {[llength $ctat_strips] - 1}] $ctat_strips CTAT VDD
 # M11 in two halves either side of M10, so the IDET pair shares a centroid
-lappend mirror_devices M11A  pmos 1.4 1 3 {VDD VDD IDET VDD} CTAT VDD
+lappend mirror_devices M11A  pmos 1.4 1 2 {VDD VDD IDET} CTAT VDD
 lappend mirror_devices M10   pmos 1.4 1 2 {VDD IDET VDD}     PTAT VDD
-lappend mirror_devices M11B  pmos 1.4 1 3 {VDD IDET VDD VDD} CTAT VDD
+lappend mirror_devices M11B  pmos 1.4 1 2 {IDET VDD VDD} CTAT VDD
 
 set top pa_reference
 source [file join [file dirname [info script]] common.tcl]

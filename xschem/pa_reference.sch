@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l18 lab=PTAT}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l19 lab=CTAT}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l20 lab=VDD}
-T {M3 and M4 in two fingers of 16 um, M5 in four. Every branch mirror repeats these fingers: in the kit model a finger wider than about 19 um carries less current, not more, so only equal fingers mirror true} 1240 40 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 0 250 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u}
+T {M3, M4 and M5 each in two fingers of 16 um. Every branch mirror repeats these fingers: in the kit model a finger wider than about 19 um carries less current, not more, so only equal fingers mirror true} 1240 40 0 0 0.2 0.2 {}
+C {symbols/lv_pmos.sym} 0 250 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 lab=CTAT}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 lab=BASE}
@@ -58,18 +58,18 @@ C {devices/lab_pin.sym} 880 250 0 0 {name=l30 lab=PTAT}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l31 lab=IA}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l32 lab=VDD}
 T {10x PTAT share, for 2 mA into the ten-unit replica. 20 fingers of 16 um, interleaved with M8 about one centroid} 940 290 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=640u l=1u ng=40 as=121.6p ad=121.6p ps=655.2u pd=655.2u}
+C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=320u l=1u ng=20 as=60.8p ad=60.8p ps=327.6u pd=327.6u}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l34 lab=CTAT}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l35 lab=IA}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l36 lab=VDD}
-T {10x CTAT share (of M5). 40 fingers of 16 um, interleaved with M9 about one centroid} 1240 290 0 0 0.2 0.2 {}
+T {10x CTAT share (of M5). 20 fingers of 16 um, interleaved with M9 about one centroid} 1240 290 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1500 250 0 0 {name=M8 model=sg13_lv_pmos spiceprefix=X w=320u l=1u ng=20 as=60.8p ad=60.8p ps=327.6u pd=327.6u}
 C {devices/lab_pin.sym} 1520 220 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l38 lab=PTAT}
 C {devices/lab_pin.sym} 1520 280 0 1 {name=l39 lab=IB}
 C {devices/lab_pin.sym} 1520 250 0 1 {name=l40 lab=VDD}
-C {symbols/lv_pmos.sym} 0 500 0 0 {name=M9 model=sg13_lv_pmos spiceprefix=X w=640u l=1u ng=40 as=121.6p ad=121.6p ps=655.2u pd=655.2u}
+C {symbols/lv_pmos.sym} 0 500 0 0 {name=M9 model=sg13_lv_pmos spiceprefix=X w=320u l=1u ng=20 as=60.8p ad=60.8p ps=327.6u pd=327.6u}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l42 lab=CTAT}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l43 lab=IB}
@@ -79,17 +79,17 @@ C {devices/lab_pin.sym} 320 470 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l46 lab=PTAT}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l47 lab=IDET}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l48 lab=VDD}
-C {symbols/lv_pmos.sym} 600 500 0 0 {name=M11A model=sg13_lv_pmos spiceprefix=X w=2.8u l=1u ng=2 as=0.742p ad=0.532p ps=5.26u pd=3.56u}
+C {symbols/lv_pmos.sym} 600 500 0 0 {name=M11A model=sg13_lv_pmos spiceprefix=X w=1.4u l=1u ng=1 as=0.266p ad=0.476p ps=1.78u pd=3.48u}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l50 lab=CTAT}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l51 lab=IDET}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l52 lab=VDD}
-C {symbols/lv_pmos.sym} 600 650 0 0 {name=M11B model=sg13_lv_pmos spiceprefix=X w=2.8u l=1u ng=2 as=0.742p ad=0.532p ps=5.26u pd=3.56u}
+C {symbols/lv_pmos.sym} 600 650 0 0 {name=M11B model=sg13_lv_pmos spiceprefix=X w=1.4u l=1u ng=1 as=0.266p ad=0.476p ps=1.78u pd=3.48u}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l110 lab=VDD}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l111 lab=CTAT}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l112 lab=IDET}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l113 lab=VDD}
-T {M11A and M11B are the two halves of the detector's CTAT share, drawn either side of M10 (PTAT share) so the pair keeps one centroid. Fingers of 1.4 um give about 20 uA} 640 690 0 0 0.2 0.2 {}
+T {M11A and M11B are the two halves of the detector's CTAT share, drawn either side of M10 (PTAT share) so the pair keeps one centroid. Fingers of 1.4 um (two in M10, one in each half of M11) give about 20 uA} 640 690 0 0 0.2 0.2 {}
 C {symbols/lv_nmos.sym} 900 500 0 0 {name=M12 model=sg13_lv_nmos spiceprefix=X w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l53 lab=KICK}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l54 lab=VDD}
