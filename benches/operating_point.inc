@@ -5,16 +5,16 @@
 
 * reference core
 .nodeset v(xdut.xcore.xreference.base)=0.862
-.nodeset v(xdut.xcore.xreference.ptat)=0.531
-.nodeset v(xdut.xcore.xreference.ctat)=0.510
+.nodeset v(xdut.xcore.xreference.ptat)=0.532
+.nodeset v(xdut.xcore.xreference.ctat)=0.418
 .nodeset v(xdut.xcore.xreference.kick)=1.109
 .nodeset v(xdut.xcore.xreference.zero)=0.862
 
 * detector
-.nodeset v(xdut.xcore.xdetector.db)=1.011
-.nodeset v(xdut.xcore.xdetector.rb)=1.011
-.nodeset v(xdut.xcore.xdetector.vb)=1.011
-.nodeset v(xdut.xcore.xdetector.pb)=0.631
+.nodeset v(xdut.xcore.xdetector.db)=1.010
+.nodeset v(xdut.xcore.xdetector.rb)=1.010
+.nodeset v(xdut.xcore.xdetector.vb)=1.010
+.nodeset v(xdut.xcore.xdetector.pb)=0.632
 .nodeset v(xdut.xcore.idet)=0.358
 
 * stage A: bias input, bases and thermal nodes, off with DISA high
@@ -28,24 +28,24 @@
 .nodeset v(xdut.xcore.xstagea.b6)={disa ? 0.001 : 1.037}
 .nodeset v(xdut.xcore.xstagea.b7)={disa ? 0.001 : 1.037}
 .nodeset v(xdut.xcore.xstagea.b8)={disa ? 0.001 : 1.037}
-.nodeset v(xdut.xcore.xstagea.xq1.t)={disa ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstagea.xq2.t)={disa ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstagea.xq3.t)={disa ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstagea.xq4.t)={disa ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstagea.xq5.t)={disa ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstagea.xq6.t)={disa ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstagea.xq7.t)={disa ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstagea.xq8.t)={disa ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstagea.xqr1.t)={disa ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstagea.xqr2.t)={disa ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstagea.xqr3.t)={disa ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstagea.xqr4.t)={disa ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstagea.xqr5.t)={disa ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstagea.xqr6.t)={disa ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstagea.xqr7.t)={disa ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstagea.xqr8.t)={disa ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstagea.xqr9.t)={disa ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstagea.xqr10.t)={disa ? 0.000 : 1.262}
+.nodeset v(xdut.xcore.xstagea.xq1.t)={disa ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstagea.xq2.t)={disa ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstagea.xq3.t)={disa ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstagea.xq4.t)={disa ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstagea.xq5.t)={disa ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstagea.xq6.t)={disa ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstagea.xq7.t)={disa ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstagea.xq8.t)={disa ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstagea.xqr1.t)={disa ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstagea.xqr2.t)={disa ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstagea.xqr3.t)={disa ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstagea.xqr4.t)={disa ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstagea.xqr5.t)={disa ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstagea.xqr6.t)={disa ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstagea.xqr7.t)={disa ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstagea.xqr8.t)={disa ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstagea.xqr9.t)={disa ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstagea.xqr10.t)={disa ? 0.000 : 1.261}
 
 * stage B: bias input, bases and thermal nodes, off with DISB high
 .nodeset v(xdut.xcore.ib)={disb ? 0.065 : 0.749}
@@ -58,21 +58,21 @@
 .nodeset v(xdut.xcore.xstageb.b6)={disb ? 0.001 : 1.037}
 .nodeset v(xdut.xcore.xstageb.b7)={disb ? 0.001 : 1.037}
 .nodeset v(xdut.xcore.xstageb.b8)={disb ? 0.001 : 1.037}
-.nodeset v(xdut.xcore.xstageb.xq1.t)={disb ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstageb.xq2.t)={disb ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstageb.xq3.t)={disb ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstageb.xq4.t)={disb ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstageb.xq5.t)={disb ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstageb.xq6.t)={disb ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstageb.xq7.t)={disb ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstageb.xq8.t)={disb ? 0.000 : 7.960}
-.nodeset v(xdut.xcore.xstageb.xqr1.t)={disb ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstageb.xqr2.t)={disb ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstageb.xqr3.t)={disb ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstageb.xqr4.t)={disb ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstageb.xqr5.t)={disb ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstageb.xqr6.t)={disb ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstageb.xqr7.t)={disb ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstageb.xqr8.t)={disb ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstageb.xqr9.t)={disb ? 0.000 : 1.262}
-.nodeset v(xdut.xcore.xstageb.xqr10.t)={disb ? 0.000 : 1.262}
+.nodeset v(xdut.xcore.xstageb.xq1.t)={disb ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstageb.xq2.t)={disb ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstageb.xq3.t)={disb ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstageb.xq4.t)={disb ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstageb.xq5.t)={disb ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstageb.xq6.t)={disb ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstageb.xq7.t)={disb ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstageb.xq8.t)={disb ? 0.000 : 7.954}
+.nodeset v(xdut.xcore.xstageb.xqr1.t)={disb ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstageb.xqr2.t)={disb ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstageb.xqr3.t)={disb ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstageb.xqr4.t)={disb ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstageb.xqr5.t)={disb ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstageb.xqr6.t)={disb ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstageb.xqr7.t)={disb ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstageb.xqr8.t)={disb ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstageb.xqr9.t)={disb ? 0.000 : 1.261}
+.nodeset v(xdut.xcore.xstageb.xqr10.t)={disb ? 0.000 : 1.261}

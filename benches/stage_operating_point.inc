@@ -3,8 +3,8 @@
 
 * reference core
 .nodeset v(xreference.base)=0.862
-.nodeset v(xreference.ptat)=0.531
-.nodeset v(xreference.ctat)=0.510
+.nodeset v(xreference.ptat)=0.532
+.nodeset v(xreference.ctat)=0.418
 .nodeset v(xreference.kick)=1.109
 .nodeset v(xreference.zero)=0.862
 
@@ -19,21 +19,21 @@
 .nodeset v(xdut.b6)=1.037
 .nodeset v(xdut.b7)=1.037
 .nodeset v(xdut.b8)=1.037
-.nodeset v(xdut.xq1.t)=7.960
-.nodeset v(xdut.xq2.t)=7.960
-.nodeset v(xdut.xq3.t)=7.960
-.nodeset v(xdut.xq4.t)=7.960
-.nodeset v(xdut.xq5.t)=7.960
-.nodeset v(xdut.xq6.t)=7.960
-.nodeset v(xdut.xq7.t)=7.960
-.nodeset v(xdut.xq8.t)=7.960
-.nodeset v(xdut.xqr1.t)=1.262
-.nodeset v(xdut.xqr2.t)=1.262
-.nodeset v(xdut.xqr3.t)=1.262
-.nodeset v(xdut.xqr4.t)=1.262
-.nodeset v(xdut.xqr5.t)=1.262
-.nodeset v(xdut.xqr6.t)=1.262
-.nodeset v(xdut.xqr7.t)=1.262
-.nodeset v(xdut.xqr8.t)=1.262
-.nodeset v(xdut.xqr9.t)=1.262
-.nodeset v(xdut.xqr10.t)=1.262
+.nodeset v(xdut.xq1.t)=7.954
+.nodeset v(xdut.xq2.t)=7.954
+.nodeset v(xdut.xq3.t)=7.954
+.nodeset v(xdut.xq4.t)=7.954
+.nodeset v(xdut.xq5.t)=7.954
+.nodeset v(xdut.xq6.t)=7.954
+.nodeset v(xdut.xq7.t)=7.954
+.nodeset v(xdut.xq8.t)=7.954
+.nodeset v(xdut.xqr1.t)=1.261
+.nodeset v(xdut.xqr2.t)=1.261
+.nodeset v(xdut.xqr3.t)=1.261
+.nodeset v(xdut.xqr4.t)=1.261
+.nodeset v(xdut.xqr5.t)=1.261
+.nodeset v(xdut.xqr6.t)=1.261
+.nodeset v(xdut.xqr7.t)=1.261
+.nodeset v(xdut.xqr8.t)=1.261
+.nodeset v(xdut.xqr9.t)=1.261
+.nodeset v(xdut.xqr10.t)=1.261
