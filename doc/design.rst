@@ -152,13 +152,25 @@ the driver and grounds the rail.
 Reference
 ---------
 
-``pa_reference`` adds a PTAT current (delta-Vbe of an 8:1 pair over 1.05 kohm) to a CTAT one (Vbe
-over 7.4 kohm), so the sum is flat in temperature and follows only the rppd corner. PMOS mirrors
-give IA, IB and the detector's IDET. The core is self-biased, so a small injector (M14) pulls the
+``pa_reference`` adds a PTAT current (delta-Vbe of an 8:1 pair over 841 ohm, 67 uA) to a CTAT one
+(Vbe over 5.92 kohm, about 131 uA), so the sum is flat in temperature and follows only the rppd
+corner. PMOS mirrors give IA, IB and the detector's IDET. Each branch mirror is ten times its core
+device (M3 for the PTAT share, M5 for the CTAT share) and is built from the same 16 um finger,
+because in the kit's model a finger wider than about 19 um carries less current and wide fingers
+would not mirror true. The core is self-biased, so a small injector (M14) pulls the
 base node up until the PTAT branch conducts, and then turns off. A 16 pF Miller capacitor with a
 1.9 kohm nulling resistor keeps the core loop well damped (8 pF was enough until the branch
 mirrors grew tenfold for the replica's 2 mA, see the design notes). The stage current stays between 44.1 and
 54.1 mA over the corners.
+
+The drawn reference puts its MOS devices in one row above nine Metal4 tracks. The IA and IB
+mirrors sit in two rows of 16 um fingers, one on the PTAT gate (M6 with M8) and one on the CTAT
+gate (M7 with M9). Each row has 20 drain strips in the order ABBA repeated, so IA and IB share one
+centroid, and a dummy finger with both sides on VDD closes each end. The IDET pair is drawn as
+M11, M10, M11 so it shares a centroid too. The core, the start-up devices, the two Miller
+capacitor squares and the eight decoupling capacitors with their damping resistors sit to the
+left and below. Every finger is its own instance in the extracted netlist, which has 100 MOS
+instances, and the amplifier's benches run it in place of the schematic.
 
 Detector
 --------

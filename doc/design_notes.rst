@@ -554,10 +554,11 @@ Reference mirrors in wide fingers ran a quarter low
    38 um, so the wide core fingers needed far more gate voltage and the mirrors no longer copied
    them. Every branch mirror now repeats the core's own 16 um finger, so the ratios are finger
    counts. A ratio of 12.5 would have put M8 in 25 fingers, which the screen's fault (one finger
-   in ten) can't take, so the mirrors are tenfold (M6 and M8 in 20 fingers, M7 and M9 in 40) and
-   R1 and R2 are 20% shorter (841 ohm and 5.92 kohm), which raises the core's currents by a
-   quarter. IA is 2.004 mA at tt in the amplifier against 2.000 mA before, and IDET 20.7 uA against
-   20.5 uA with M10 and M11 in 1.4 um fingers (``runs/reference_extracted.txt``, extracted layout).
+   in ten) can't take, so the mirrors are tenfold (M6 and M8 in 20 fingers of a two-finger M3, M7
+   and M9 in 20 fingers of a two-finger M5) and R1 and R2 are 20% shorter (841 ohm and
+   5.92 kohm), which raises the core's currents by a quarter. IA is 1.998 mA at tt in the
+   amplifier against 2.000 mA before, and IDET 20.5 uA in both, with M10 and M11 in 1.4 um fingers
+   (``runs/reference_extracted.txt``, extracted layout).
 
 Mirror fingers over 38 um broke the latch-up rule
    With 40 um fingers the middle of each finger lay just over 20 um from the guard ring's well tie

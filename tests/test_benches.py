@@ -66,6 +66,12 @@ def _device_under_test(deck, words):
     """Supply and ground pins of the one amplifier or stage in the deck."""
     amplifiers = [w for name in AMPLIFIERS for w in _subckt_instances(words, name)]
     stages = _subckt_instances(words, "pa_stage")
+    if not amplifiers and not stages:
+        # the reference's own bench: VDD, VSS, IA, IB, IDET
+        references = _subckt_instances(words, "pa_reference")
+        assert len(references) == 1, f"{deck.name}: expected one amplifier, one stage or one reference"
+        pins = references[0]
+        return {"supplies": [pins[1]], "ground": pins[2], "strapped": False}
     assert len(amplifiers) + len(stages) == 1, f"{deck.name}: expected one amplifier or one stage"
     if amplifiers:
         pins = amplifiers[0]
@@ -155,9 +161,10 @@ def test_emitter_named_gnd_is_the_bench_ground():
 
 
 def test_amplifier_benches_start_from_the_operating_point_guess():
-    # startup begins at zero supply with uic, and the stage bench has no amplifier around its stage
+    # startup and reference begin at zero supply with uic, and the stage bench has no amplifier
+    # around its stage
     for deck in BENCHES:
-        if deck.stem in ("startup", "stage"):
+        if deck.stem in ("startup", "stage", "reference"):
             continue
         words = _instances(deck.read_text())
         assert any(w[0].lower() == ".include" and w[1] == "benches/operating_point.inc" for w in words), \
