@@ -132,22 +132,26 @@ rect metal1 [expr {$q2_x + 1.0}] [expr {$hbt_y - 2.6}] [expr {$q2_x + 2.0}] [exp
 vias 1 3 [expr {$q2_x + 1.1}] [expr {$hbt_y - 2.4}] [expr {$q2_x + 1.9}] [expr {$hbt_y - 1.8}]
 rise [expr {$q2_x + 1.5}] [expr {$hbt_y - 2.1}] BASE
 
-# R1 below Q2, its head on Q2's emitter and its foot on the VSS spine
-set r1_x 142.0
+# R1 beside the VSS spine, its head on Q2's emitter through Metal3 over the
+# spine and its foot on the spine
+set r1_x 119.0
 set r1_y -80.0
 place ptat_resistor R1 $r1_x $r1_y
 set r1_head [expr {$r1_y + $size(ptat_resistor_l) + 0.13}]
+set emit_y [expr {$r1_head + 0.7}]
 rect metal1 [expr {$r1_x + 0.02}] $r1_head [expr {$r1_x + 7.98}] [expr {$r1_head + 1.4}]
-vias 1 2 [expr {$r1_x + 5.2}] [expr {$r1_head + 0.3}] [expr {$r1_x + 6.8}] [expr {$r1_head + 1.1}]
-vwire metal2 [expr {$q2_x + 8.0}] [expr {$hbt_y + 0.5}] [expr {$r1_head + 1.1}] 1.6
+vias 1 3 [expr {$r1_x + 3.6}] [expr {$emit_y - 0.4}] [expr {$r1_x + 4.4}] [expr {$emit_y + 0.4}]
+hwire metal3 [expr {$r1_x + 3.6}] [expr {$q2_x + 8.4}] $emit_y 0.8
+vwire metal2 [expr {$q2_x + 8.0}] [expr {$hbt_y + 0.5}] [expr {$emit_y - 0.4}] 1.6
+vias 2 3 [expr {$q2_x + 7.6}] [expr {$emit_y - 0.3}] [expr {$q2_x + 8.4}] [expr {$emit_y + 0.3}]
 pin EMIT metal2 [expr {$q2_x + 8.0}] [expr {$hbt_y - 3.0}]
 
 # VSS spine on Metal2 beside the decoupling block, with the substrate tap
 set spine_x 132.0
-set channel_y -169.0
+set channel_y -129.0
 vwire metal2 $spine_x [expr {$channel_y - 0.75}] [expr {$track(VSS) + 0.5}] 1.2
 vias 2 4 [expr {$spine_x - 0.4}] [expr {$track(VSS) - 0.9}] [expr {$spine_x + 0.4}] [expr {$track(VSS) + 0.9}]
-rect metal1 [expr {$spine_x - 0.6}] [expr {$r1_y - 1.5}] [expr {$r1_x + 7.98}] [expr {$r1_y - 0.13}]
+rect metal1 [expr {$r1_x + 0.02}] [expr {$r1_y - 1.5}] [expr {$spine_x + 0.6}] [expr {$r1_y - 0.13}]
 vias 1 2 [expr {$spine_x - 0.4}] [expr {$r1_y - 1.3}] [expr {$spine_x + 0.4}] [expr {$r1_y - 0.4}]
 place substrate TAP [expr {$spine_x - 1.5}] -52.0
 vias 1 2 [expr {$spine_x - 0.4}] -51.2 [expr {$spine_x + 0.4}] -49.8
@@ -197,8 +201,8 @@ rise [expr {$r2_x - 0.9}] [expr {$r2_y - 0.85}] VSS
 # and a riser at the right up to the VDD track.
 set cap_x 140.0
 set cap_pitch 60.5
-set row_a_y -160.0
-set row_b_y -236.0
+set row_a_y -120.0
+set row_b_y -196.0
 hwire metal1 [expr {$spine_x - 0.6}] [expr {$cap_x + 4 * $cap_pitch}] $channel_y 1.5
 vias 1 2 [expr {$spine_x - 0.4}] [expr {$channel_y - 0.5}] [expr {$spine_x + 0.4}] [expr {$channel_y + 0.5}]
 set damp 0
@@ -217,14 +221,14 @@ for {set k 0} {$k < 8} {incr k} {
     incr damp
     if {$row == 0} {
         # head up to the bottom plate above, foot on the bar
-        set ry -168.6
+        set ry [expr {$channel_y + 0.4}]
         place damping RD$damp [expr {$mid - 1.0}] $ry
         rect metal1 [expr {$mid - 0.98}] [expr {$ry + 5.67}] [expr {$mid + 0.98}] [expr {$ry + 7.6}]
         vias 1 5 [expr {$mid - 0.7}] [expr {$ry + 6.0}] [expr {$mid + 0.7}] [expr {$ry + 7.3}]
         rect metal5 [expr {$mid - 1.0}] [expr {$ry + 5.9}] [expr {$mid + 1.0}] [expr {$row_a_y - 0.3}]
     } else {
         # head on the bar, foot down to the bottom plate below
-        set ry -175.5
+        set ry [expr {$channel_y - 6.5}]
         place damping RD$damp [expr {$mid - 1.0}] $ry
         rect metal1 [expr {$mid - 0.98}] [expr {$ry - 1.9}] [expr {$mid + 0.98}] [expr {$ry - 0.07}]
         vias 1 5 [expr {$mid - 0.7}] [expr {$ry - 1.6}] [expr {$mid + 0.7}] [expr {$ry - 0.3}]
