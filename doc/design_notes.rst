@@ -584,3 +584,15 @@ Reference came up late in a slow ramp
    against 1.05 to 1.08 V for the first cut (``signoff sim signoff/pa_reference.toml reference``,
    extracted layout, and the same bench on the first cut's schematic). The injector M14 is now
    W/L 10, which brings it back to 1.05 to 1.08 V.
+
+Extracted reference doubled the amplifier's simulation time
+   Each drawn finger of ``pa_reference`` is its own PSP103 instance once extracted, where the
+   schematic had twelve multi-finger devices. With 144 instances ``testmode`` at tt took 330 s
+   against 152 s with the reference's schematic. The finger width can't grow past about 16 um
+   (see "Reference mirrors in wide fingers ran a quarter low"), so the count was cut instead: M5
+   went to two fingers, which halves the CTAT mirror rows, and the IDET devices lost a finger each.
+   With 100 instances ``testmode`` takes 262 s. Merging each device's parallel fingers into one
+   instance would bring a dc run from 15.6 to 8.0 CPU-seconds, but the amplifier then no longer
+   simulates the netlist that signoff extracts, so it has not been done
+   (``runs/reference_extracted.txt``).
+
