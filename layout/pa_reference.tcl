@@ -39,9 +39,9 @@ set mirror_devices {}
 lappend mirror_devices MPTAT pmos $size(finger_w) 1 [expr {[llength $ptat_strips] - 1}] $ptat_strips PTAT VDD
 lappend mirror_devices MCTAT pmos $size(finger_w) 1 [expr {[llength $ctat_strips] - 1}] $ctat_strips CTAT VDD
 # M11 in two halves either side of M10, so the IDET pair shares a centroid
-lappend mirror_devices M11A  pmos 1.4 1 2 {VDD VDD IDET} CTAT VDD
+lappend mirror_devices M11A  pmos 1.4 1 2 {VDD VDD IDET}     CTAT VDD
 lappend mirror_devices M10   pmos 1.4 1 2 {VDD IDET VDD}     PTAT VDD
-lappend mirror_devices M11B  pmos 1.4 1 2 {IDET VDD VDD} CTAT VDD
+lappend mirror_devices M11B  pmos 1.4 1 2 {IDET VDD VDD}     CTAT VDD
 
 set top pa_reference
 source [file join [file dirname [info script]] common.tcl]
@@ -107,7 +107,8 @@ proc rise {x y_from net} {
 }
 
 # Core HBTs.  Q1's collector and base come off its bars at the centre; the
-# base riser runs over the device.  Q2's emitter runs down to R1 on Metal2.
+# base riser runs over the device.  Q2's emitter comes down on Metal2 and
+# crosses to R1 on Metal3.
 set hbt_y -36.0
 set q1_x 185.0
 place npn13G2 Q1 $q1_x $hbt_y
