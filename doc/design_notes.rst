@@ -1,5 +1,5 @@
 Design notes
-============
+=====
 
 Failures met while building the first cut, each with its cause and the fix now in the design.
 
@@ -569,3 +569,55 @@ Extracted detector devices self-heat
    fast_hot also needs gmin stepping (a singular matrix at a detector PMOS, then the thermal NaN),
    and so does the first operating point of ``testmode`` at slow_hot and slow_bcs_hot, where the
    schematic detector converges directly. This is not mended yet.
+=======
+Reference mirrors in wide fingers ran a quarter low
+   The first drawing of ``pa_reference`` put M6 and M8 in 20 um fingers, M7 and M9 in 38 um ones
+   and the core in 16 and 30 um fingers, keeping the schematic's widths. The reference alone then
+   gave 1.44 mA into each stage branch at tt instead of 2.0 mA, and IDET doubled to 43 uA. In the
+   kit's PSP model a PMOS finger wider than about 19 um carries less current, not more: one 1 um
+   long finger at 0.66 V of gate drive gives 25.5 uA at 19 um, 13.9 uA at 30 um and 8.6 uA at
+   38 um, so the wide core fingers needed far more gate voltage and the mirrors no longer copied
+   them. Every branch mirror now repeats the core's own 16 um finger, so the ratios are finger
+   counts. A ratio of 12.5 would have put M8 in 25 fingers, which the screen's fault (one finger
+   in ten) can't take, so the mirrors are tenfold (M6 and M8 in 20 fingers of a two-finger M3, M7
+   and M9 in 20 fingers of a two-finger M5) and R1 and R2 are 20% shorter (841 ohm and
+   5.92 kohm), which raises the core's currents by a quarter. IA is 1.998 mA at tt in the
+   amplifier against 2.000 mA before, and IDET 20.5 uA in both, with M10 and M11 in 1.4 um fingers
+   (``runs/reference_extracted.txt``, extracted layout).
+
+Mirror fingers over 38 um broke the latch-up rule
+   With 40 um fingers the middle of each finger lay just over 20 um from the guard ring's well tie
+   (LU.a). The 16 um fingers of the note above keep every finger well inside it.
+
+Miller capacitor over the MIM area limit
+   C1 was one 103.3 um square, and the kit allows at most 5625 um2 of MIM in one device (MIM.g).
+   It is now two squares of 73.05 um (C1A, C1B) on one Metal5 sheet, and their TopMetal1 plates
+   stand 1.8 um apart, since 1.5 um left the plates 1.54 um apart against TM1.b's 1.64 um.
+
+Narrow start-up pull-down broke the Metal1 spacing
+   M12 at 0.15 um by 10 um gave M1.b at its contacts in Magic's generator. It is now 0.3 um by
+   20 um, the same W/L, and sinks about 2.2 uA at tt against 2.1 uA.
+
+End dummies of the mirror rows counted in LVS
+   The VDD-VDD dummy fingers at the ends of the mirror rows were not dropped as shorted devices,
+   and LVS reported 13 PMOS groups in the layout against 11 in the schematic. The schematic now
+   lists them (MDP on PTAT, MDC and MDI on CTAT), and they are simulated as drawn.
+
+Reference came up late in a slow ramp
+   With the core at a quarter more current, R2 draws a quarter more from the base node and the
+   W/L 8 injector brought the core up only when a 10 us ramp passed 1.09 to 1.12 V at slow_cold,
+   against 1.05 to 1.08 V for the first cut (``signoff sim signoff/pa_reference.toml reference``,
+   extracted layout, and the same bench on the first cut's schematic). The injector M14 is now
+   W/L 10, which brings it back to 1.05 to 1.08 V.
+
+Extracted reference doubled the amplifier's simulation time
+   Each drawn finger of ``pa_reference`` is its own PSP103 instance once extracted, where the
+   schematic had twelve multi-finger devices. With 144 instances ``testmode`` at tt took 330 s
+   against 152 s with the reference's schematic. The finger width can't grow past about 16 um
+   (see "Reference mirrors in wide fingers ran a quarter low"), so the count was cut instead: M5
+   went to two fingers, which halves the CTAT mirror rows, and the IDET devices lost a finger each.
+   With 100 instances ``testmode`` takes 262 s. Merging each device's parallel fingers into one
+   instance would bring a dc run from 15.6 to 8.0 CPU-seconds, but the amplifier then no longer
+   simulates the netlist that signoff extracts, so it has not been done
+   (``runs/reference_extracted.txt``).
+

@@ -67,6 +67,12 @@ def _device_under_test(deck, words):
     amplifiers = [w for name in AMPLIFIERS for w in _subckt_instances(words, name)]
     stages = _subckt_instances(words, "pa_stage")
     detectors = [] if amplifiers else _subckt_instances(words, "pa_detector")
+    if not amplifiers and not stages and not detectors:
+        # the reference's own bench: VDD, VSS, IA, IB, IDET
+        references = _subckt_instances(words, "pa_reference")
+        assert len(references) == 1, f"{deck.name}: expected one amplifier, stage, detector or reference"
+        pins = references[0]
+        return {"supplies": [pins[1]], "ground": pins[2], "strapped": False}
     assert len(amplifiers) + len(stages) + len(detectors) == 1, \
         f"{deck.name}: expected one amplifier, one stage or one detector"
     if amplifiers:
@@ -91,7 +97,7 @@ def _device_under_test(deck, words):
 def test_benches_exist():
     names = {p.stem for p in BENCHES}
     for bench in ("main", "dc", "sparams", "stability", "compression", "testmode", "startup",
-                  "bias_loop", "stage", "detector"):
+                  "bias_loop", "stage", "detector", "reference"):
         assert bench in names, f"bench {bench} is missing"
 
 
@@ -160,10 +166,10 @@ def test_emitter_named_gnd_is_the_bench_ground():
 
 
 def test_amplifier_benches_start_from_the_operating_point_guess():
-    # startup begins at zero supply with uic, and the stage and detector benches have no amplifier
-    # around their block
+    # startup and reference begin at zero supply with uic, and the stage, detector and reference
+    # benches have no amplifier around their block
     for deck in BENCHES:
-        if deck.stem in ("startup", "stage", "detector"):
+        if deck.stem in ("startup", "stage", "detector", "reference"):
             continue
         words = _instances(deck.read_text())
         assert any(w[0].lower() == ".include" and w[1] == "benches/operating_point.inc" for w in words), \
