@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep drop_sweep resistor_values mirror_offset crossings operating_point disable_threshold half_ratio_budget bad_device datasheet clean bvcer sink_trial ratings ratings_attempts compression_length
+.PHONY: all netlist test main design strap_sweep stability_sweep drop_sweep resistor_values mirror_offset crossings operating_point disable_threshold half_ratio_budget bad_device datasheet clean bvcer sink_trial ratings ratings_attempts compression_length testmode_length
 all: netlist
 
 netlist: $(NETLISTS)
@@ -117,6 +117,11 @@ ratings_attempts: netlist layout
 compression_length: netlist layout
 	signoff extract signoff/combined_pa.toml pa_stage
 	$(PYTHON) design/compression_length.py
+
+# test-mode figures from 60 ns states against the present 40 ns ones, in runs/testmode_length.txt
+testmode_length: netlist layout
+	signoff extract signoff/combined_pa.toml pa_stage pa_reference pa_detector
+	$(PYTHON) design/testmode_length.py
 
 # the datasheet (doc/datasheet.md, doc/datasheet/*.png) and the README's results table from a sign-off run
 SIGNOFF ?= build/signoff
