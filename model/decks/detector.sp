@@ -3,6 +3,11 @@
 .include @NETLIST@
 .param fin=5.2e9
 
+* The drawn followers self-heat, since their extracted devices take the kit's selft=1, and with
+* KLU the followers' cut-off from about 8 dBm up gives a NaN in the thermal node and the run stops.
+* Sparse 1.3 solves the same deck, so this small deck uses it.
+.options sparse
+
 * starting guess from the amplifier benches' (benches/operating_point.inc)
 .nodeset v(xreference.base)=0.856 v(xreference.ptat)=0.563 v(xreference.ctat)=0.546
 .nodeset v(xreference.kick)=1.105 v(xreference.zero)=0.856
