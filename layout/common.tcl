@@ -145,12 +145,14 @@ proc mos {name type finger_w l nf pattern gate body x y} {
             rect metal1 [expr {$sx - 0.25 * ($k == 0 ? 1 : -1)}] [expr {$sy - 0.105}] [expr {$sx + $inward}] [expr {$sy + 0.105}]
             rect metal2 [expr {$sx - 0.145}] [expr {$sy - 0.105}] [expr {$sx + 0.145 + $outward}] [expr {$sy + 0.105}]
         } else {
-            rect metal2 [expr {$sx - 0.105}] [expr {$y + 0.70}] [expr {$sx + 0.105}] $strip_top
+            # narrow fingers: strip long enough for its band's cut and the Metal2 area rule
+            set band [lsearch $nets [lindex $strip_nets $k]]
+            set band_y [expr {$y + 0.85 + 0.6 * $band}]
+            rect metal2 [expr {$sx - 0.105}] [expr {$y + 0.70}] [expr {$sx + 0.105}] [expr {max($strip_top, $band_y + 0.145, $y + 1.4)}]
             for {set cy [expr {$y + 0.85}]} {$cy <= $strip_top - 0.15} {set cy [expr {$cy + 0.5}]} {
                 cut cut1 $sx $cy 1
             }
-            set band [lsearch $nets [lindex $strip_nets $k]]
-            cut cut2 $sx [expr {$y + 0.85 + 0.6 * $band}] 1
+            cut cut2 $sx $band_y 1
         }
     }
     if {$finger_w < 0.5} {

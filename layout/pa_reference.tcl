@@ -1,27 +1,30 @@
 # pa_reference layout, run by `make layout`
 
-# Branch mirrors.  Each drain strip of a mirror row feeds two fingers, and
-# the rows list their drain strips from left to right (A for IA, B for IB,
-# - for a spare strip tied to VDD).  Both rows are palindromes, so IA and IB
-# share one centroid, and a VDD-VDD dummy finger closes each end.
+# Branch mirrors.  The rows list their drain strips from left to right (A
+# for IA, B for IB, - for a strip tied to VDD), with a VDD strip between
+# neighbours, so an inner drain strip feeds two fingers and an end one feeds
+# one.  B at both ends and A and B alternating puts IA and IB on one
+# centroid with ten fingers each.  The end dummies repeat the end strip's
+# net on their far side, so they carry no current.
 array set size {
-    finger_w        16
-    ptat_resistor_l 25.63  ctat_resistor_l 90.98
+    finger_w 16  finger_l 0.5
+    ptat_resistor_l 23.45  ctat_resistor_l 95.8
+    idet_w 1.32  idet_half_w 0.66
 }
-set ptat_drains [lrepeat 5 A B B A]
-set ctat_drains [lrepeat 5 A B B A]
+set ptat_drains [list B {*}[lrepeat 5 A B]]
+set ctat_drains [list B {*}[lrepeat 5 A B]]
 
 # Strip nets of a mirror row from its drain list
 proc mirror_strips {drains} {
-    set strips {VDD VDD}
+    set nets {}
     foreach drain $drains {
-        switch $drain {
-            A {lappend strips IA VDD}
-            B {lappend strips IB VDD}
-            - {lappend strips VDD VDD}
-        }
+        lappend nets [dict get {A IA B IB - VDD} $drain]
     }
-    lappend strips VDD
+    set strips [list [lindex $nets 0]]
+    foreach net $nets {
+        lappend strips $net VDD
+    }
+    lset strips end [lindex $nets end]
     return $strips
 }
 set ptat_strips [mirror_strips $ptat_drains]
@@ -29,19 +32,19 @@ set ctat_strips [mirror_strips $ctat_drains]
 
 # name type finger_w l nf strip_pattern gate body
 set core_devices {}
-lappend core_devices M3  pmos $size(finger_w) 1  2 {VDD PTAT} PTAT VDD
-lappend core_devices M4  pmos $size(finger_w) 1  2 {VDD CTAT} PTAT VDD
-lappend core_devices M5  pmos $size(finger_w) 1  2 {VDD BASE} CTAT VDD
-lappend core_devices M13 pmos 2    1  2 {VDD KICK} PTAT VDD
+lappend core_devices M3  pmos $size(finger_w) $size(finger_l) 1 {VDD PTAT} PTAT VDD
+lappend core_devices M4  pmos $size(finger_w) $size(finger_l) 1 {VDD CTAT} PTAT VDD
+lappend core_devices M5  pmos $size(finger_w) $size(finger_l) 1 {VDD BASE} CTAT VDD
+lappend core_devices M13 pmos 4    1  1 {VDD KICK} PTAT VDD
 lappend core_devices M14 pmos 10   1  1 {VDD BASE} KICK VDD
 lappend core_devices M12 nmos 0.3  20 1 {KICK VSS} VDD  VSS
 set mirror_devices {}
-lappend mirror_devices MPTAT pmos $size(finger_w) 1 [expr {[llength $ptat_strips] - 1}] $ptat_strips PTAT VDD
-lappend mirror_devices MCTAT pmos $size(finger_w) 1 [expr {[llength $ctat_strips] - 1}] $ctat_strips CTAT VDD
+lappend mirror_devices MPTAT pmos $size(finger_w) $size(finger_l) [expr {[llength $ptat_strips] - 1}] $ptat_strips PTAT VDD
+lappend mirror_devices MCTAT pmos $size(finger_w) $size(finger_l) [expr {[llength $ctat_strips] - 1}] $ctat_strips CTAT VDD
 # M11 in two halves either side of M10, so the IDET pair shares a centroid
-lappend mirror_devices M11A  pmos 1.4 1 2 {VDD VDD IDET}     CTAT VDD
-lappend mirror_devices M10   pmos 1.4 1 2 {VDD IDET VDD}     PTAT VDD
-lappend mirror_devices M11B  pmos 1.4 1 2 {IDET VDD VDD}     CTAT VDD
+lappend mirror_devices M11A  pmos $size(idet_half_w) $size(finger_l) 2 {VDD VDD IDET} CTAT VDD
+lappend mirror_devices M10   pmos $size(idet_w)      $size(finger_l) 1 {VDD IDET}     PTAT VDD
+lappend mirror_devices M11B  pmos $size(idet_half_w) $size(finger_l) 2 {IDET VDD VDD} CTAT VDD
 
 set top pa_reference
 source [file join [file dirname [info script]] common.tcl]

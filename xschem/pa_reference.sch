@@ -16,26 +16,26 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=BASE}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=EMIT}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 T {area ratio 8 sets the delta-Vbe. Self-heating off in the schematic: about 47 uW, under 0.1 K} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=8e-6 l=25.63e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=8e-6 l=23.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l9 lab=EMIT}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l10 lab=VSS}
 T {delta-Vbe over R1 (841 ohm) gives 67 uA PTAT} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=4e-6 l=90.98e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=4e-6 l=95.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l11 lab=BASE}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l12 lab=VSS}
 T {Vbe over R2 (5.92 kohm) gives about 131 uA CTAT} 940 40 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1200 0 0 0 {name=M3 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
+C {symbols/lv_pmos.sym} 1200 0 0 0 {name=M3 model=sg13_lv_pmos spiceprefix=X w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PTAT}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=PTAT}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
-C {symbols/lv_pmos.sym} 1500 0 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
+C {symbols/lv_pmos.sym} 1500 0 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l18 lab=PTAT}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l19 lab=CTAT}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l20 lab=VDD}
 T {M3, M4 and M5 each in two fingers of 16 um. Every branch mirror repeats these fingers: in the kit model a finger wider than about 19 um carries less current, not more, so only equal fingers mirror true} 1240 40 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 0 250 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
+C {symbols/lv_pmos.sym} 0 250 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 lab=CTAT}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 lab=BASE}
@@ -52,39 +52,39 @@ C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R3 w=1e-6 l=7e-6 model=rppd body=VSS sp
 C {devices/lab_pin.sym} 600 220 0 1 {name=l27 lab=ZERO}
 C {devices/lab_pin.sym} 600 280 0 1 {name=l28 lab=BASE}
 T {1.9 kohm nulling resistor} 640 290 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 900 250 0 0 {name=M6 model=sg13_lv_pmos spiceprefix=X w=320u l=1u ng=20 as=60.8p ad=60.8p ps=327.6u pd=327.6u}
+C {symbols/lv_pmos.sym} 900 250 0 0 {name=M6 model=sg13_lv_pmos spiceprefix=X w=160u l=0.5u ng=10 as=30.4p ad=30.4p ps=163.8u pd=163.8u}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l30 lab=PTAT}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l31 lab=IA}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l32 lab=VDD}
 T {10x PTAT share, for 2 mA into the ten-unit replica. 20 fingers of 16 um, interleaved with M8 about one centroid} 940 290 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=320u l=1u ng=20 as=60.8p ad=60.8p ps=327.6u pd=327.6u}
+C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=160u l=0.5u ng=10 as=30.4p ad=30.4p ps=163.8u pd=163.8u}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l34 lab=CTAT}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l35 lab=IA}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l36 lab=VDD}
 T {10x CTAT share (of M5). 20 fingers of 16 um, interleaved with M9 about one centroid} 1240 290 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1500 250 0 0 {name=M8 model=sg13_lv_pmos spiceprefix=X w=320u l=1u ng=20 as=60.8p ad=60.8p ps=327.6u pd=327.6u}
+C {symbols/lv_pmos.sym} 1500 250 0 0 {name=M8 model=sg13_lv_pmos spiceprefix=X w=160u l=0.5u ng=10 as=30.4p ad=30.4p ps=163.8u pd=163.8u}
 C {devices/lab_pin.sym} 1520 220 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l38 lab=PTAT}
 C {devices/lab_pin.sym} 1520 280 0 1 {name=l39 lab=IB}
 C {devices/lab_pin.sym} 1520 250 0 1 {name=l40 lab=VDD}
-C {symbols/lv_pmos.sym} 0 500 0 0 {name=M9 model=sg13_lv_pmos spiceprefix=X w=320u l=1u ng=20 as=60.8p ad=60.8p ps=327.6u pd=327.6u}
+C {symbols/lv_pmos.sym} 0 500 0 0 {name=M9 model=sg13_lv_pmos spiceprefix=X w=160u l=0.5u ng=10 as=30.4p ad=30.4p ps=163.8u pd=163.8u}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l42 lab=CTAT}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l43 lab=IB}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l44 lab=VDD}
-C {symbols/lv_pmos.sym} 300 500 0 0 {name=M10 model=sg13_lv_pmos spiceprefix=X w=2.8u l=1u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u}
+C {symbols/lv_pmos.sym} 300 500 0 0 {name=M10 model=sg13_lv_pmos spiceprefix=X w=1.32u l=0.5u ng=1 as=0.4488p ad=0.4488p ps=3.32u pd=3.32u}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l46 lab=PTAT}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l47 lab=IDET}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l48 lab=VDD}
-C {symbols/lv_pmos.sym} 600 500 0 0 {name=M11A model=sg13_lv_pmos spiceprefix=X w=1.4u l=1u ng=1 as=0.266p ad=0.476p ps=1.78u pd=3.48u}
+C {symbols/lv_pmos.sym} 600 500 0 0 {name=M11A model=sg13_lv_pmos spiceprefix=X w=0.66u l=0.5u ng=1 as=0.2244p ad=0.2244p ps=2u pd=2u}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l50 lab=CTAT}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l51 lab=IDET}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l52 lab=VDD}
-C {symbols/lv_pmos.sym} 600 650 0 0 {name=M11B model=sg13_lv_pmos spiceprefix=X w=1.4u l=1u ng=1 as=0.266p ad=0.476p ps=1.78u pd=3.48u}
+C {symbols/lv_pmos.sym} 600 650 0 0 {name=M11B model=sg13_lv_pmos spiceprefix=X w=0.66u l=0.5u ng=1 as=0.2244p ad=0.2244p ps=2u pd=2u}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l110 lab=VDD}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l111 lab=CTAT}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l112 lab=IDET}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 880 500 0 0 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l56 lab=VSS}
 T {weak pull-down, about 2 uA. 0.3/20 rather than 0.15/10, whose contacts broke the Metal1 spacing} 940 540 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1200 500 0 0 {name=M13 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {symbols/lv_pmos.sym} 1200 500 0 0 {name=M13 model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l58 lab=PTAT}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l59 lab=KICK}
@@ -157,17 +157,17 @@ C {sg13g2_pr/rsil.sym} 1200 920 0 0 {name=RD6 w=2e-6 l=5.6e-6 model=rsil body=VS
 C {devices/lab_pin.sym} 1200 950 0 0 {name=l97 lab=VSS}
 C {devices/lab_pin.sym} 1200 890 0 0 {name=l105 lab=DAMP6}
 T {30 pF behind 4 ohm of rsil damps the supply lead resonance near 1.3 GHz. Without the decoupling VDD carried up to 0.6 V p-p of RF at 11 dBm in, which the core rectified} 450 980 0 0 0.2 0.2 {}
-C {symbols/lv_pmos.sym} 1800 250 0 0 {name=MDP model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
-C {devices/lab_pin.sym} 1820 220 0 1 {name=l120 lab=VDD}
+C {symbols/lv_pmos.sym} 1800 250 0 0 {name=MDP model=sg13_lv_pmos spiceprefix=X w=32u l=0.5u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
+C {devices/lab_pin.sym} 1820 220 0 1 {name=l120 lab=IB}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l121 lab=PTAT}
-C {devices/lab_pin.sym} 1820 280 0 1 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 1820 280 0 1 {name=l122 lab=IB}
 C {devices/lab_pin.sym} 1820 250 0 1 {name=l123 lab=VDD}
-C {symbols/lv_pmos.sym} 1800 500 0 0 {name=MDC model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
-C {devices/lab_pin.sym} 1820 470 0 1 {name=l124 lab=VDD}
+C {symbols/lv_pmos.sym} 1800 500 0 0 {name=MDC model=sg13_lv_pmos spiceprefix=X w=32u l=0.5u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u}
+C {devices/lab_pin.sym} 1820 470 0 1 {name=l124 lab=IB}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l125 lab=CTAT}
-C {devices/lab_pin.sym} 1820 530 0 1 {name=l126 lab=VDD}
+C {devices/lab_pin.sym} 1820 530 0 1 {name=l126 lab=IB}
 C {devices/lab_pin.sym} 1820 500 0 1 {name=l127 lab=VDD}
-C {symbols/lv_pmos.sym} 1800 650 0 0 {name=MDI model=sg13_lv_pmos spiceprefix=X w=2.8u l=1u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u}
+C {symbols/lv_pmos.sym} 1800 650 0 0 {name=MDI model=sg13_lv_pmos spiceprefix=X w=1.32u l=0.5u ng=2 as=0.4488p ad=0.2508p ps=4u pd=2.08u}
 C {devices/lab_pin.sym} 1820 620 0 1 {name=l128 lab=VDD}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l129 lab=CTAT}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l130 lab=VDD}
