@@ -11,14 +11,14 @@
 .nodeset v(xdut.xcore.xreference.zero)=0.864
 
 * detector
-.nodeset v(xdut.xcore.xdetector.db)=1.008
-.nodeset v(xdut.xcore.xdetector.rb)=1.008
+.nodeset v(xdut.xcore.xdetector.db)=1.009
+.nodeset v(xdut.xcore.xdetector.rb)=1.009
 .nodeset v(xdut.xcore.xdetector.vb)=1.009
 .nodeset v(xdut.xcore.xdetector.pb)=0.632
 .nodeset v(xdut.xcore.idet)=0.358
 
 * stage A: bias input, bases and thermal nodes, off with DISA high
-.nodeset v(xdut.xcore.ia)={disa ? 0.067 : 0.747}
+.nodeset v(xdut.xcore.ia)={disa ? 0.067 : 0.748}
 .nodeset v(xdut.xcore.xstagea.br)={disa ? 0.001 : 1.036}
 .nodeset v(xdut.xcore.xstagea.b1)={disa ? 0.001 : 1.036}
 .nodeset v(xdut.xcore.xstagea.b2)={disa ? 0.001 : 1.036}
@@ -28,27 +28,27 @@
 .nodeset v(xdut.xcore.xstagea.b6)={disa ? 0.001 : 1.036}
 .nodeset v(xdut.xcore.xstagea.b7)={disa ? 0.001 : 1.036}
 .nodeset v(xdut.xcore.xstagea.b8)={disa ? 0.001 : 1.036}
-.nodeset v(xdut.xcore.xstagea.xq1.t)={disa ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstagea.xq2.t)={disa ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstagea.xq3.t)={disa ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstagea.xq4.t)={disa ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstagea.xq5.t)={disa ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstagea.xq6.t)={disa ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstagea.xq7.t)={disa ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstagea.xq8.t)={disa ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstagea.xqr1.t)={disa ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstagea.xqr2.t)={disa ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstagea.xqr3.t)={disa ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstagea.xqr4.t)={disa ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstagea.xqr5.t)={disa ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstagea.xqr6.t)={disa ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstagea.xqr7.t)={disa ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstagea.xqr8.t)={disa ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstagea.xqr9.t)={disa ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstagea.xqr10.t)={disa ? 0.000 : 1.251}
+.nodeset v(xdut.xcore.xstagea.xq1.t)={disa ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstagea.xq2.t)={disa ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstagea.xq3.t)={disa ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstagea.xq4.t)={disa ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstagea.xq5.t)={disa ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstagea.xq6.t)={disa ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstagea.xq7.t)={disa ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstagea.xq8.t)={disa ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstagea.xqr1.t)={disa ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstagea.xqr2.t)={disa ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstagea.xqr3.t)={disa ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstagea.xqr4.t)={disa ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstagea.xqr5.t)={disa ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstagea.xqr6.t)={disa ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstagea.xqr7.t)={disa ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstagea.xqr8.t)={disa ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstagea.xqr9.t)={disa ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstagea.xqr10.t)={disa ? 0.000 : 1.254}
 
 * stage B: bias input, bases and thermal nodes, off with DISB high
-.nodeset v(xdut.xcore.ib)={disb ? 0.067 : 0.747}
+.nodeset v(xdut.xcore.ib)={disb ? 0.067 : 0.748}
 .nodeset v(xdut.xcore.xstageb.br)={disb ? 0.001 : 1.036}
 .nodeset v(xdut.xcore.xstageb.b1)={disb ? 0.001 : 1.036}
 .nodeset v(xdut.xcore.xstageb.b2)={disb ? 0.001 : 1.036}
@@ -58,21 +58,21 @@
 .nodeset v(xdut.xcore.xstageb.b6)={disb ? 0.001 : 1.036}
 .nodeset v(xdut.xcore.xstageb.b7)={disb ? 0.001 : 1.036}
 .nodeset v(xdut.xcore.xstageb.b8)={disb ? 0.001 : 1.036}
-.nodeset v(xdut.xcore.xstageb.xq1.t)={disb ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstageb.xq2.t)={disb ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstageb.xq3.t)={disb ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstageb.xq4.t)={disb ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstageb.xq5.t)={disb ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstageb.xq6.t)={disb ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstageb.xq7.t)={disb ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstageb.xq8.t)={disb ? 0.000 : 7.901}
-.nodeset v(xdut.xcore.xstageb.xqr1.t)={disb ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstageb.xqr2.t)={disb ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstageb.xqr3.t)={disb ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstageb.xqr4.t)={disb ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstageb.xqr5.t)={disb ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstageb.xqr6.t)={disb ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstageb.xqr7.t)={disb ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstageb.xqr8.t)={disb ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstageb.xqr9.t)={disb ? 0.000 : 1.251}
-.nodeset v(xdut.xcore.xstageb.xqr10.t)={disb ? 0.000 : 1.251}
+.nodeset v(xdut.xcore.xstageb.xq1.t)={disb ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstageb.xq2.t)={disb ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstageb.xq3.t)={disb ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstageb.xq4.t)={disb ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstageb.xq5.t)={disb ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstageb.xq6.t)={disb ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstageb.xq7.t)={disb ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstageb.xq8.t)={disb ? 0.000 : 7.918}
+.nodeset v(xdut.xcore.xstageb.xqr1.t)={disb ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstageb.xqr2.t)={disb ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstageb.xqr3.t)={disb ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstageb.xqr4.t)={disb ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstageb.xqr5.t)={disb ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstageb.xqr6.t)={disb ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstageb.xqr7.t)={disb ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstageb.xqr8.t)={disb ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstageb.xqr9.t)={disb ? 0.000 : 1.254}
+.nodeset v(xdut.xcore.xstageb.xqr10.t)={disb ? 0.000 : 1.254}

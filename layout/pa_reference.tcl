@@ -8,7 +8,7 @@
 # net on their far side, so they carry no current.
 array set size {
     finger_w 16  finger_l 0.5
-    ptat_resistor_l 23.45  ctat_resistor_l 95.8
+    ptat_resistor_l 23.3  ctat_resistor_l 95.8
     idet_w 1.32  idet_half_w 0.66
 }
 set ptat_drains [list B {*}[lrepeat 5 A B]]

@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=BASE}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=EMIT}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 T {area ratio 8 sets the delta-Vbe. Self-heating off in the schematic: about 47 uW, under 0.1 K} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=8e-6 l=23.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=8e-6 l=23.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l9 lab=EMIT}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l10 lab=VSS}
 T {delta-Vbe over R1 (841 ohm) gives 67 uA PTAT} 640 40 0 0 0.2 0.2 {}
