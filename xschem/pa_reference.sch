@@ -19,11 +19,11 @@ T {area ratio 8 sets the delta-Vbe. Self-heating off in the schematic: about 47 
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=8e-6 l=23.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l9 lab=EMIT}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l10 lab=VSS}
-T {delta-Vbe over R1 (841 ohm) gives 67 uA PTAT} 640 40 0 0 0.2 0.2 {}
+T {delta-Vbe over R1 (765 ohm) gives 74 uA PTAT. A larger PTAT share than with the l = 1 um mirrors (841 ohm), whose current fell less at slow_hot} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=4e-6 l=95.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l11 lab=BASE}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l12 lab=VSS}
-T {Vbe over R2 (5.92 kohm) gives about 131 uA CTAT} 940 40 0 0 0.2 0.2 {}
+T {Vbe over R2 (6.23 kohm) gives about 126 uA CTAT} 940 40 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1200 0 0 0 {name=M3 model=sg13_lv_pmos spiceprefix=X w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PTAT}
@@ -34,13 +34,13 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l18 lab=PTAT}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l19 lab=CTAT}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l20 lab=VDD}
-T {M3, M4 and M5 each in two fingers of 16 um. Every branch mirror repeats these fingers: in the kit model a finger wider than about 19 um carries less current, not more, so only equal fingers mirror true} 1240 40 0 0 0.2 0.2 {}
+T {M3, M4 and M5 each in one finger of 16 um at l = 0.5 um, which carries what two 1 um long fingers did. Every branch mirror repeats this finger: in the kit model a finger wider than about 19 um carries less current, not more, so only equal fingers mirror true} 1240 40 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 0 250 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 lab=CTAT}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 lab=BASE}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l24 lab=VDD}
-T {drives the base node, 0.32 V of Vsd at slow_cold} 40 290 0 0 0.2 0.2 {}
+T {drives the base node, 0.31 V of Vsd at slow_cold against a saturation voltage of 0.26 V} 40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C1A model=cap_cmim w=73.05e-6 l=73.05e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 220 0 1 {name=l25 lab=CTAT}
 C {devices/lab_pin.sym} 300 280 0 1 {name=l26 lab=ZERO}
@@ -57,13 +57,13 @@ C {devices/lab_pin.sym} 920 220 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l30 lab=PTAT}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l31 lab=IA}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l32 lab=VDD}
-T {10x PTAT share, for 2 mA into the ten-unit replica. 20 fingers of 16 um, interleaved with M8 about one centroid} 940 290 0 0 0.2 0.2 {}
+T {10x PTAT share, for 2 mA into the ten-unit replica. 10 fingers of 16 um, alternating with M8 about one centroid} 940 290 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1200 250 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=160u l=0.5u ng=10 as=30.4p ad=30.4p ps=163.8u pd=163.8u}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l34 lab=CTAT}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l35 lab=IA}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l36 lab=VDD}
-T {10x CTAT share (of M5). 20 fingers of 16 um, interleaved with M9 about one centroid} 1240 290 0 0 0.2 0.2 {}
+T {10x CTAT share (of M5). 10 fingers of 16 um, alternating with M9 about one centroid. In the amplifier 0.36 V of Vsd at slow_hot against a saturation voltage of 0.30 V} 1240 290 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1500 250 0 0 {name=M8 model=sg13_lv_pmos spiceprefix=X w=160u l=0.5u ng=10 as=30.4p ad=30.4p ps=163.8u pd=163.8u}
 C {devices/lab_pin.sym} 1520 220 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l38 lab=PTAT}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 620 620 0 1 {name=l110 lab=VDD}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l111 lab=CTAT}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l112 lab=IDET}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l113 lab=VDD}
-T {M11A and M11B are the two halves of the detector's CTAT share, drawn either side of M10 (PTAT share) so the pair keeps one centroid. Fingers of 1.4 um (two in M10, one in each half of M11) give about 20 uA} 640 690 0 0 0.2 0.2 {}
+T {M11A and M11B are the two halves of the detector's CTAT share, drawn either side of M10 (PTAT share) so the pair keeps one centroid. One finger of 1.32 um in M10 and one of 0.66 um in each half of M11 give about 20.5 uA} 640 690 0 0 0.2 0.2 {}
 C {symbols/lv_nmos.sym} 900 500 0 0 {name=M12 model=sg13_lv_nmos spiceprefix=X w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l53 lab=KICK}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l54 lab=VDD}
@@ -172,4 +172,4 @@ C {devices/lab_pin.sym} 1820 620 0 1 {name=l128 lab=VDD}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l129 lab=CTAT}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l130 lab=VDD}
 C {devices/lab_pin.sym} 1820 650 0 1 {name=l131 lab=VDD}
-T {End dummies of the mirror rows, drain and source on VDD: MDP closes the PTAT row (M6, M8), MDC the CTAT row (M7, M9) and MDI the IDET group} 1840 700 0 0 0.2 0.2 {}
+T {End dummies: MDP closes the PTAT row (M6, M8) and MDC the CTAT row (M7, M9), drain and source on IB, the net of each row's end strips. MDI closes the IDET group, drain and source on VDD} 1840 700 0 0 0.2 0.2 {}
