@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep drop_sweep resistor_values mirror_offset crossings operating_point disable_threshold half_ratio_budget bad_device datasheet clean bvcer sink_trial ratings ratings_attempts compression_length
+.PHONY: all netlist test main design strap_sweep stability_sweep drop_sweep resistor_values mirror_offset crossings operating_point disable_threshold half_ratio_budget bad_device datasheet clean bvcer sink_trial ratings ratings_attempts compression_length reference_sizing
 all: netlist
 
 netlist: $(NETLISTS)
@@ -71,6 +71,17 @@ resistor_values: netlist
 # mirror ratio of each stage at the five corners, with and without self-heating in the array and replica
 mirror_offset: netlist
 	$(PYTHON) design/mirror_offset.py
+
+# pa_reference's branch currents and mirror headroom at the five corners: the l = 1 um resistor
+# lengths, the first pick and the design, in runs/reference_sizing.txt
+reference_sizing: netlist
+	$(PYTHON) design/reference_sizing.py --r1 25.63 --r2 90.98 --record build/reference_sizing_old.txt
+	$(PYTHON) design/reference_sizing.py --r1 23.45 --r2 95.8 --record build/reference_sizing_first.txt
+	$(PYTHON) design/reference_sizing.py --record build/reference_sizing_design.txt
+	{ echo "# R1 and R2 of the l = 0.5 um reference (make reference_sizing)."; \
+	  echo; echo "## 1: the resistor lengths of the l = 1 um drawing"; cat build/reference_sizing_old.txt; \
+	  echo; echo "## 2: first pick"; cat build/reference_sizing_first.txt; \
+	  echo; echo "## 3: the design"; cat build/reference_sizing_design.txt; } > runs/reference_sizing.txt
 
 # the benches' starting guess, benches/operating_point.inc, from the slow_cold operating point
 operating_point: netlist

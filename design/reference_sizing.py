@@ -52,8 +52,10 @@ def one_finger(width):
 
 def netlist(args):
     text = open(args.netlist).read()
-    text = re.sub(r"^(XR1 .* l=)\S+", rf"\g<1>{args.r1}e-6", text, flags=re.M)
-    text = re.sub(r"^(XR2 .* l=)\S+", rf"\g<1>{args.r2}e-6", text, flags=re.M)
+    if args.r1:
+        text = re.sub(r"^(XR1 .* l=)\S+", rf"\g<1>{args.r1}e-6", text, flags=re.M)
+    if args.r2:
+        text = re.sub(r"^(XR2 .* l=)\S+", rf"\g<1>{args.r2}e-6", text, flags=re.M)
     if args.w10:
         text = re.sub(r"^(XM10 \S+ \S+ \S+ \S+ sg13_lv_pmos) .*$", rf"\1 {one_finger(args.w10)}", text, flags=re.M)
     if args.w11:
@@ -91,8 +93,8 @@ def run(corner, text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--r1", type=float, required=True, help="R1 length, um (8 um wide)")
-    parser.add_argument("--r2", type=float, required=True, help="R2 length, um (4 um wide)")
+    parser.add_argument("--r1", type=float, help="R1 length, um (8 um wide); default the schematic's")
+    parser.add_argument("--r2", type=float, help="R2 length, um (4 um wide); default the schematic's")
     parser.add_argument("--w10", type=float, help="M10 finger width, um")
     parser.add_argument("--w11", type=float, help="M11A and M11B finger width, um")
     parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "xschem", "pa_reference.spice"))
@@ -105,8 +107,10 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda corner: run(corner, text), corners))
 
+    sizes = re.findall(r"^XR([12]) .* l=(\S+)", text, flags=re.M)
     lines = ["pa_reference alone into stage-like diode loads (schematic), read 4.9 us after a 1 us supply ramp (ngspice outside signoff).",
              f"Commit {corner_deck.commit()}, python3 design/reference_sizing.py {' '.join(sys.argv[1:])}",
+             "Lengths: " + ", ".join(f"R{name} {float(length) * 1e6:.2f} um" for name, length in sizes),
              "Headroom of M7 is VDD - v_ia against its saturation voltage vdss_m7, of M5 VDD - v_base against vdss_m5.",
              "",
              "| Corner | ia_ma | ib_ma | idet_ua | M3, uA | M5, uA | VDD - v_ia | vdss_m7 | VDD - v_base | vdss_m5 |",
