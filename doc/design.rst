@@ -152,25 +152,26 @@ the driver and grounds the rail.
 Reference
 ---------
 
-``pa_reference`` adds a PTAT current (delta-Vbe of an 8:1 pair over 841 ohm, 67 uA) to a CTAT one
-(Vbe over 5.92 kohm, about 131 uA), so the sum is flat in temperature and follows only the rppd
+``pa_reference`` adds a PTAT current (delta-Vbe of an 8:1 pair over 765 ohm, 74 uA) to a CTAT one
+(Vbe over 6.23 kohm, about 126 uA), so the sum is flat in temperature and follows only the rppd
 corner. PMOS mirrors give IA, IB and the detector's IDET. Each branch mirror is ten times its core
-device (M3 for the PTAT share, M5 for the CTAT share) and is built from the same 16 um finger,
-because in the kit's model a finger wider than about 19 um carries less current and wide fingers
-would not mirror true. The core is self-biased, so a small injector (M14) pulls the
+device (M3 for the PTAT share, M5 for the CTAT share) and is built from the same finger, 16 um wide
+and 0.5 um long. The finger can't be wider, because in the kit's model a finger wider than about
+19 um carries less current and wide fingers would not mirror true. The core is self-biased, so a small injector (M14) pulls the
 base node up until the PTAT branch conducts, and then turns off. A 16 pF Miller capacitor with a
 1.9 kohm nulling resistor keeps the core loop well damped (8 pF was enough until the branch
-mirrors grew tenfold for the replica's 2 mA, see the design notes). The stage current stays between 44.1 and
-54.1 mA over the corners.
+mirrors grew tenfold for the replica's 2 mA, see the design notes). The stage current stays between 44.0 and
+54.7 mA over the corners.
 
 The drawn reference puts its MOS devices in one row above nine Metal4 tracks. The IA and IB
-mirrors sit in two rows of 16 um fingers, one on the PTAT gate (M6 with M8) and one on the CTAT
-gate (M7 with M9). Each row has 20 drain strips in the order ABBA repeated, so IA and IB share one
-centroid, and a dummy finger with both sides on VDD closes each end. The IDET pair is drawn as
-M11, M10, M11 so it shares a centroid too. The core, the start-up devices, the two Miller
-capacitor squares and the eight decoupling capacitors with their damping resistors sit to the
-left and below. Every finger is its own instance in the extracted netlist, which has 100 MOS
-instances, and the amplifier's benches run it in place of the schematic.
+mirrors sit in two rows of ten fingers each, one on the PTAT gate (M6 with M8) and one on the CTAT
+gate (M7 with M9). A row has eleven drain strips, IB at both ends and IA and IB alternating between
+them, so an inner strip feeds two fingers, an end strip one, and IA and IB share one centroid. A
+dummy finger closes each end with both its sides on IB, so it carries no current. The IDET pair is
+drawn as M11, M10, M11 in fingers of 0.66 and 1.32 um, so it shares a centroid too. The core, the
+start-up devices, the two Miller capacitor squares and the eight decoupling capacitors with their
+damping resistors sit to the left and below. Every finger is its own instance in the extracted
+netlist, which has 55 MOS instances, and the amplifier's benches run it in place of the schematic.
 
 Detector
 --------

@@ -1,5 +1,5 @@
 Design notes
-=====
+============
 
 Failures met while building the first cut, each with its cause and the fix now in the design.
 
@@ -569,7 +569,7 @@ Extracted detector devices self-heat
    fast_hot also needs gmin stepping (a singular matrix at a detector PMOS, then the thermal NaN),
    and so does the first operating point of ``testmode`` at slow_hot and slow_bcs_hot, where the
    schematic detector converges directly. This is not mended yet.
-=======
+
 Reference mirrors in wide fingers ran a quarter low
    The first drawing of ``pa_reference`` put M6 and M8 in 20 um fingers, M7 and M9 in 38 um ones
    and the core in 16 and 30 um fingers, keeping the schematic's widths. The reference alone then
@@ -621,3 +621,32 @@ Extracted reference doubled the amplifier's simulation time
    simulates the netlist that signoff extracts, so it has not been done
    (``runs/reference_extracted.txt``).
 
+Reference fingers at half the channel length
+   With 100 instances the extracted reference still cost more than the stages. A 16 um finger at
+   l = 0.5 um carries 1.76 times the current of one at l = 1 um (69.7 against 39.7 uA at 0.6 V of
+   Vsd and Vsg), so the whole PMOS family went to l = 0.5 um at the same W/L: M3, M4 and M5 in one
+   finger each and the branch mirrors in ten. Ten is the least the screen's fault can take, since
+   it leaves one finger out. Five two-finger drain strips per device can't share a centroid in one
+   row, because the two devices' strip positions would each have to sum to a half-integer. Each row
+   therefore has eleven drain strips with IB at both ends, where an end strip feeds a single
+   finger, and its end dummies have both sides on IB. The IDET devices went to 1.32 and 0.66 um
+   fingers at the same length. The extracted reference now has 55 MOS instances, and ``testmode``
+   at tt takes 216 s against 262 s with 100 instances and 152 s with the reference's schematic.
+   IA and IDET at tt and the testmode drops moved by 0.4% or less, and the amplifier's start-up
+   at slow_cold settles sooner (``runs/reference_extracted.txt``).
+
+Shorter mirrors fell at slow_hot
+   With the resistors of the l = 1 um drawing the new mirrors gave the same IA at tt (1.999 mA) but
+   1.813 mA at slow_hot against 1.830 mA before (the reference alone, schematic). P1dB at slow_hot
+   has about 0.1 dB of margin and follows the stage current, so the PTAT share grew: R1 went from
+   25.63 to 23.3 um (765 ohm) and R2 from 90.98 to 95.8 um (6.23 kohm). In the amplifier IA is
+   now 2.005 mA at tt and 1.824 mA at slow_hot, against 1.998 and 1.819 mA with the l = 1 um
+   drawing, and P1dB at slow_hot is 13.102 dBm. The fast_hot stage current rose from 54.1 to
+   54.7 mA (``runs/reference_sizing.txt``, ``runs/reference_extracted.txt``).
+
+Narrow IDET fingers broke the Metal2 area rule
+   The shared MOS procedure ends each Metal2 strip at the top of its finger. The 0.66 um fingers of
+   M11A and M11B then had 0.48 um strips of 0.10 um2 against the 0.144 um2 of M2.d, and their
+   second band's cut would have sat above the strip. A strip now runs on up to its band's cut and
+   to at least 0.7 um. Every other MOS finger of the drawn cells is wide enough to keep its old strip,
+   and the stage's and detector's GDS came out unchanged (``strmxor``).
