@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 1220 470 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l58 lab=PTAT}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l59 lab=KICK}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l60 lab=VDD}
-T {senses the PTAT current, about 8 uA against 2 uA} 1240 540 0 0 0.2 0.2 {}
+T {senses the PTAT current, about 11 uA in saturation at tt against the 2 uA pull-down} 1240 540 0 0 0.2 0.2 {}
 C {symbols/lv_pmos.sym} 1500 500 0 0 {name=M14 model=sg13_lv_pmos spiceprefix=X w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l62 lab=KICK}
