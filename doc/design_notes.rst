@@ -630,8 +630,9 @@ Reference fingers at half the channel length
    row, because the two devices' strip positions would each have to sum to a half-integer. Each row
    therefore has eleven drain strips with IB at both ends, where an end strip feeds a single
    finger, and its end dummies have both sides on IB. The IDET devices went to 1.32 and 0.66 um
-   fingers at the same length. The extracted reference now has 55 MOS instances, and ``testmode``
-   at tt takes 216 s against 262 s with 100 instances and 152 s with the reference's schematic.
+   fingers at the same length. The extracted reference now has 55 MOS instances. Run side by side,
+   ``testmode`` at tt took 217 s against 281 s with 100 instances (152 s with the reference's
+   schematic in an earlier run), and ``compression`` at slow_hot 357 against 461 CPU-seconds.
    IA and IDET at tt and the testmode drops moved by 0.4% or less, and the amplifier's start-up
    at slow_cold settles sooner (``runs/reference_extracted.txt``).
 
