@@ -622,7 +622,8 @@ Extracted reference doubled the amplifier's simulation time
    (``runs/reference_extracted.txt``).
 
 Reference fingers at half the channel length
-   With 100 instances the extracted reference still cost more than the stages. A 16 um finger at
+   With 100 instances ``testmode`` at tt still took about 280 s against 152 s with the reference's
+   schematic. A 16 um finger at
    l = 0.5 um carries 1.76 times the current of one at l = 1 um (69.7 against 39.7 uA at 0.6 V of
    Vsd and Vsg), so the whole PMOS family went to l = 0.5 um at the same W/L: M3, M4 and M5 in one
    finger each and the branch mirrors in ten. Ten is the least the screen's fault can take, since
@@ -631,8 +632,8 @@ Reference fingers at half the channel length
    therefore has eleven drain strips with IB at both ends, where an end strip feeds a single
    finger, and its end dummies have both sides on IB. The IDET devices went to 1.32 and 0.66 um
    fingers at the same length. The extracted reference now has 55 MOS instances. Run side by side,
-   ``testmode`` at tt took 217 s against 281 s with 100 instances (152 s with the reference's
-   schematic in an earlier run), and ``compression`` at slow_hot 357 against 461 CPU-seconds.
+   ``testmode`` at tt took 217 s against 281 s with 100 instances, and ``compression`` at
+   slow_hot 357 against 461 CPU-seconds.
    IA and IDET at tt and the testmode drops moved by 0.4% or less, and the amplifier's start-up
    at slow_cold settles sooner (``runs/reference_extracted.txt``).
 
@@ -642,8 +643,9 @@ Shorter mirrors fell at slow_hot
    has about 0.1 dB of margin and follows the stage current, so the PTAT share grew: R1 went from
    25.63 to 23.3 um (765 ohm) and R2 from 90.98 to 95.8 um (6.23 kohm). In the amplifier IA is
    now 2.005 mA at tt and 1.824 mA at slow_hot, against 1.998 and 1.819 mA with the l = 1 um
-   drawing, and P1dB at slow_hot is 13.102 dBm. The fast_hot stage current rose from 54.1 to
-   54.7 mA (``runs/reference_sizing.txt``, ``runs/reference_extracted.txt``).
+   drawing, and P1dB at slow_hot is 13.102 dBm against 13.100 dBm. Each stage alone now draws
+   44.0 mA at slow_cold and 54.7 mA at fast_hot (``runs/reference_sizing.txt``,
+   ``runs/reference_extracted.txt``).
 
 Narrow IDET fingers broke the Metal2 area rule
    The shared MOS procedure ends each Metal2 strip at the top of its finger. The 0.66 um fingers of
