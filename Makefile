@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist test main design strap_sweep stability_sweep drop_sweep resistor_values mirror_offset crossings operating_point disable_threshold half_ratio_budget bad_device datasheet clean bvcer sink_trial ratings ratings_attempts compression_length testmode_length reference_sizing
+.PHONY: all netlist test main design strap_sweep stability_sweep drop_sweep resistor_values mirror_offset crossings operating_point disable_threshold half_ratio_budget bad_device datasheet clean bvcer sink_trial ratings ratings_attempts compression_length testmode_length reference_sizing detector_step_length
 all: netlist
 
 netlist: $(NETLISTS)
@@ -22,14 +22,23 @@ build/xschem:
 clean:
 	rm -rf build
 
-# the test command: the project's own tests, then the sign-off of every configuration
+# the test command: the project's own tests, then the sign-off of every configuration. The drawn
+# cells' configurations run beside the amplifier's on two cores each, so they fill the cores that
+# its last long runs leave idle.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist layout
 	$(PYTHON) -m pytest -q tests
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -q 'SIGNOFF \(PASS\|OPEN\)' || exit 1; \
-	done
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in combined_pa) cores=8;; *) cores=2;; esac; \
+	  signoff run $$config -j $$cores > build/signoff_$$name.log 2>&1 & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff_$$name.log; \
+	  tail -n 1 build/signoff_$$name.log | grep -q 'SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 # the main benches at the typical corner, with their figures
 main: netlist
@@ -129,10 +138,16 @@ compression_length: netlist layout
 	signoff extract signoff/combined_pa.toml pa_stage
 	$(PYTHON) design/compression_length.py
 
-# test-mode figures from 60 ns states against the present 40 ns ones, in runs/testmode_length.txt
+# test-mode figures from 60 ns states against the present 30 ns ones, in runs/testmode_length.txt
 testmode_length: netlist layout
 	signoff extract signoff/combined_pa.toml pa_stage pa_reference pa_detector
 	$(PYTHON) design/testmode_length.py
+
+# the model's detector law from 30 ns steps against 15 ns ones, from a model run made with 30 ns steps
+MODEL_RUN ?= build/signoff/combined_pa/spec/model/tt
+MODEL_RUN_COMMAND ?= signoff sim signoff/combined_pa.toml model --corner tt
+detector_step_length:
+	$(PYTHON) design/detector_step_length.py --run $(MODEL_RUN) --command "$(MODEL_RUN_COMMAND)"
 
 # the datasheet (doc/datasheet.md, doc/datasheet/*.png) and the README's results table from a sign-off run
 SIGNOFF ?= build/signoff

@@ -17,6 +17,15 @@
 .nodeset v(xdut.xcore.xdetector.pb)=0.632
 .nodeset v(xdut.xcore.idet)=0.358
 
+* Thermal nodes of the drawn reference's and detector's HBTs, which self-heat only in their
+* extracted netlists and by well under a kelvin. Without a start here the operating point
+* at slow_bcs_hot met the thermal NaN and failed.
+.nodeset v(xdut.xcore.xreference.xq1.t)=0
+.nodeset v(xdut.xcore.xreference.xq2.t)=0
+.nodeset v(xdut.xcore.xdetector.xq1.t)=0
+.nodeset v(xdut.xcore.xdetector.xq2.t)=0
+.nodeset v(xdut.xcore.xdetector.xq3.t)=0
+
 * stage A: bias input, bases and thermal nodes, off with DISA high
 .nodeset v(xdut.xcore.ia)={disa ? 0.067 : 0.748}
 .nodeset v(xdut.xcore.xstagea.br)={disa ? 0.001 : 1.036}

@@ -23,6 +23,8 @@ CORE = "xdut.xcore"
 REPLICA_UNITS = 10
 REFERENCE = ["base", "ptat", "ctat", "kick", "zero"]
 DETECTOR = ["db", "rb", "vb", "pb"]
+# HBTs that self-heat only once drawn, since the extracted devices take the kit's selft=1
+COOL_DEVICES = ["xreference.xq1", "xreference.xq2", "xdetector.xq1", "xdetector.xq2", "xdetector.xq3"]
 BASES = re.compile(r"xreference\.(base|zero)$|xdetector\.(db|rb|vb)$|xstage[ab]\.(b\d|br)$")
 
 # VCC current of the slow_cold bias in each state, mA: both stages, then one
@@ -97,6 +99,11 @@ def guess_lines(states, corner):
         "",
         "* detector",
         *nodesets([f"{CORE}.xdetector.{n}" for n in DETECTOR] + [f"{CORE}.idet"], on),
+        "",
+        "* Thermal nodes of the drawn reference's and detector's HBTs, which self-heat only in their",
+        "* extracted netlists and by well under a kelvin. Without a start here the operating point",
+        "* at slow_bcs_hot met the thermal NaN and failed.",
+        *[f".nodeset v({CORE}.{device}.t)=0" for device in COOL_DEVICES],
     ]
     for stage, state in [("a", "a_disabled"), ("b", "b_disabled")]:
         lines += ["", f"* stage {stage.upper()}: bias input, bases and thermal nodes, off with DIS{stage.upper()} high",

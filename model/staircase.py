@@ -14,10 +14,11 @@ FINE_NS = 16.0
 # The stage staircase goes on past the amplifier's top step, so the fit sees saturation.
 STAGE_EXTRA_DBM = [6.5, 7.5, 8.5, 10.0]
 
-# Detector: output power at its pin, 1 dB steps over the amplifier's output range
+# Detector: output power at its pin, 1 dB steps over the amplifier's output range. Steps of 30 ns
+# read over 10 to 15 ns agree with their last 10 ns within 0.04% (runs/detector_step_length.txt).
 DETECTOR_DBM = [-4.0 + k for k in range(23)]
-DETECTOR_NS = 30.0
-DETECTOR_MEASURED_NS = 10.0
+DETECTOR_NS = 15.0
+DETECTOR_MEASURED_NS = 5.0
 
 
 def amplifier_steps():
