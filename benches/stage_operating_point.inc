@@ -8,6 +8,10 @@
 .nodeset v(xreference.kick)=1.112
 .nodeset v(xreference.zero)=0.864
 
+* thermal nodes of the reference's HBTs, which self-heat once extracted
+.nodeset v(xreference.xq1.t)=0
+.nodeset v(xreference.xq2.t)=0
+
 * stage: bias input, bases and thermal nodes
 .nodeset v(ibias)=0.748
 .nodeset v(xdut.br)=1.036

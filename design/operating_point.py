@@ -152,6 +152,9 @@ def main():
         "* reference core",
         *nodesets(reference, on, rename),
         "",
+        "* thermal nodes of the reference's HBTs, which self-heat once extracted",
+        *[f".nodeset v({device}.t)=0" for device in COOL_DEVICES if device.startswith("xreference.")],
+        "",
         "* stage: bias input, bases and thermal nodes",
         *nodesets(stage, on, rename),
     ]

@@ -9,9 +9,11 @@
 .options sparse
 
 * starting guess from the amplifier benches' (benches/operating_point.inc)
-.nodeset v(xreference.base)=0.856 v(xreference.ptat)=0.563 v(xreference.ctat)=0.546
-.nodeset v(xreference.kick)=1.105 v(xreference.zero)=0.856
-.nodeset v(xdet.db)=1.010 v(xdet.rb)=1.010 v(xdet.vb)=1.010 v(xdet.pb)=0.632 v(idet)=0.358
+.nodeset v(xreference.base)=0.864 v(xreference.ptat)=0.506 v(xreference.ctat)=0.403
+.nodeset v(xreference.kick)=1.112 v(xreference.zero)=0.864
+.nodeset v(xreference.xq1.t)=0 v(xreference.xq2.t)=0
+.nodeset v(xdet.db)=1.009 v(xdet.rb)=1.009 v(xdet.vb)=1.009 v(xdet.pb)=0.632 v(idet)=0.358
+.nodeset v(xdet.xq1.t)=0 v(xdet.xq2.t)=0 v(xdet.xq3.t)=0
 
 * supply and the reference that biases the detector; the stage outputs are parked at 0.6 V
 Vdd vdd 0 {vdd}

@@ -8,5 +8,6 @@ Vdis DIS 0 {vdd}
 .nodeset v(xdut.xq5.t)=0 v(xdut.xq6.t)=0 v(xdut.xq7.t)=0 v(xdut.xq8.t)=0
 .nodeset v(xdut.xqr1.t)=0 v(xdut.xqr2.t)=0 v(xdut.xqr3.t)=0 v(xdut.xqr4.t)=0 v(xdut.xqr5.t)=0
 .nodeset v(xdut.xqr6.t)=0 v(xdut.xqr7.t)=0 v(xdut.xqr8.t)=0 v(xdut.xqr9.t)=0 v(xdut.xqr10.t)=0
-.nodeset v(xreference.base)=0.856 v(xreference.ptat)=0.563 v(xreference.ctat)=0.545
-.nodeset v(xreference.kick)=1.105 v(xreference.zero)=0.856
+.nodeset v(xreference.base)=0.864 v(xreference.ptat)=0.506 v(xreference.ctat)=0.403
+.nodeset v(xreference.kick)=1.112 v(xreference.zero)=0.864
+.nodeset v(xreference.xq1.t)=0 v(xreference.xq2.t)=0
