@@ -568,7 +568,24 @@ Extracted detector devices self-heat
    same level within 0.04 mV. With the extracted detector in the amplifier, ``compression`` at
    fast_hot also needs gmin stepping (a singular matrix at a detector PMOS, then the thermal NaN),
    and so does the first operating point of ``testmode`` at slow_hot and slow_bcs_hot, where the
-   schematic detector converges directly. This is not mended yet.
+   schematic detector converges directly.
+
+   Once the reference was drawn too, its Q1 and Q2 self-heated as well, and ``dc`` at slow_bcs_hot
+   failed outright: dynamic and true gmin stepping both gave up after the thermal NaN. In the
+   amplifier the drawn devices keep their names, so their thermal nodes can be set there, unlike in
+   the stage bench. ``benches/operating_point.inc`` now starts the thermal nodes of the reference's
+   and detector's five HBTs at zero (``make operating_point``), and ``dc`` at slow_bcs_hot then
+   converges directly. The model's decks do the same.
+
+   The model's detector sweep still stopped, from about 8 dBm up, in the transient: "The
+   temperature limiting function received NaN" at the follower Q1, at its cut-off near the negative
+   RF peak, then "Timestep too small". A 2 ps step limit, 3 ns edges between the steps, itl4 = 200,
+   gmin of 1e-10 or 1e-9, the trapezoidal method and reltol = 1e-3 all stopped the same way
+   between 362 and 391 ns. With ``selft=0`` put back on the three devices, or with ngspice's Sparse
+   1.3 solver in place of KLU, the deck runs through, so the model's detector deck sets
+   ``.options sparse``. Sparse doubles that deck's time, and took a ``testmode`` run at tt (states of
+   40 ns, 100-instance reference) from 179 to 391 s, so the amplifier's benches keep KLU. The
+   tool item is in ``signoff/pending``.
 
 Reference mirrors in wide fingers ran a quarter low
    The first drawing of ``pa_reference`` put M6 and M8 in 20 um fingers, M7 and M9 in 38 um ones
@@ -653,3 +670,17 @@ Narrow IDET fingers broke the Metal2 area rule
    second band's cut would have sat above the strip. A strip now runs on up to its band's cut and
    to at least 0.7 um. Every other MOS finger of the drawn cells is wide enough to keep its old strip,
    and the stage's and detector's GDS came out unchanged (``strmxor``).
+
+Whole CI run past 25 minutes with every drawn cell extracted
+   With the reference (55 MOS instances) and the detector extracted, ``testmode`` at tt took 217 s
+   and the model bench about 550 CPU-seconds a corner, which put a whole CI run near 30 minutes
+   against the 25 asked. ``testmode`` ran each state for 60 ns and read the last 10 ns. The drops
+   and levels have settled by 20 ns: read over 20 to 30 ns they differ from the 50 to 60 ns reading
+   by 0.0001 dB and 0.011 percentage points at most at tt, slow_cold, fast_cold and fast_hot
+   (``runs/testmode_length.txt``, extracted cells), so each state now stops at 30 ns. A 4 ps step
+   limit instead moved the output power by 0.06 dB, since the gear method damps the carrier when
+   it has fewer points a period, so the 2 ps limit stays. The model's detector steps went from 30
+   to 15 ns, read over their last 5 ns, which moves the detector law by 0.035% at most
+   (``runs/detector_step_length.txt``). The drawn cells' own configurations now run beside the
+   amplifier's in ``make test``.
+

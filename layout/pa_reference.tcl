@@ -68,21 +68,18 @@ array set track {VDD -5.5 IA -8.0 IB -10.0 IDET -12.0 PTAT -14.0 CTAT -16.0 KICK
 # drop at its centre, so the risers from below must keep out of those bands.
 set keep_out {}
 set x 10.0
-foreach {name type finger_w l nf pattern gate body} $core_devices {
-    set right [mos $name $type $finger_w $l $nf $pattern $gate $body $x 0.0]
-    set centre [expr {($x + $right) / 2.0}]
-    lappend keep_out [list [expr {$x - 4.6}] [expr {$x + 0.5}]] [list [expr {$right - 0.5}] [expr {$right + 2.0}]] \
-        [list [expr {$centre - 0.8}] [expr {$centre + 0.8}]]
-    set x [expr {$right + 8.0}]
-}
-set x [expr {$x + 8.0}]
-set mirror_left $x
-foreach {name type finger_w l nf pattern gate body} $mirror_devices {
-    set right [mos $name $type $finger_w $l $nf $pattern $gate $body $x 0.0]
-    set centre [expr {($x + $right) / 2.0}]
-    lappend keep_out [list [expr {$x - 4.6}] [expr {$x + 0.5}]] [list [expr {$right - 0.5}] [expr {$right + 2.0}]] \
-        [list [expr {$centre - 0.8}] [expr {$centre + 0.8}]]
-    set x [expr {$right + 8.0}]
+foreach group {core mirror} {
+    if {$group eq "mirror"} {
+        set x [expr {$x + 8.0}]
+        set mirror_left $x
+    }
+    foreach {name type finger_w l nf pattern gate body} [set ${group}_devices] {
+        set right [mos $name $type $finger_w $l $nf $pattern $gate $body $x 0.0]
+        set centre [expr {($x + $right) / 2.0}]
+        lappend keep_out [list [expr {$x - 4.6}] [expr {$x + 0.5}]] [list [expr {$right - 0.5}] [expr {$right + 2.0}]] \
+            [list [expr {$centre - 0.8}] [expr {$centre + 0.8}]]
+        set x [expr {$right + 8.0}]
+    }
 }
 set track_left 0.0
 set track_right [expr {max($x, 388.0)}]

@@ -133,10 +133,24 @@ An earlier run, before the isolation resistors were raised and the start-up inje
 (commit 043a465, not kept), missed the test-mode drop at three crossings (3.79 to 3.95 dB), and
 its reference cycled after the 10 ns ramp at fast_wcs_cold.
 
-## Drawn stage
+## Drawn cells
 
-`pa_stage` is drawn by `layout/pa_stage.tcl`, one Magic script that places the kit's cells and
-KLayout PCells and draws every wire by coordinates. `make layout` writes `build/layout/pa_stage.gds`.
+Three cells are drawn, each by one Magic script in `layout/` that places the kit's cells and KLayout
+PCells and draws every wire by coordinates (`layout/common.tcl` holds the setup and the drawing
+procedures they share). `make layout` writes `build/layout/CELL.gds` for each, and `make
+layout-picture` their pictures. Every bench of the amplifier simulates their extracted netlists
+(capacitance only), and each cell has its own configuration of kind analog with DRC, LVS and one row
+on the cell alone. The coils, the dividers' R and C and the collector feed stay schematics.
+
+@DRAWN_TABLE@
+
+The two circuit faults of the reference (`mirror_width` and `ib_mirror_finger` in
+`tests/faults/`) patch its layout script as well as its schematic, so LVS still matches under
+each and the amplifier simulates the faulty drawing. @FAULT_SENTENCE@
+
+### pa_stage
+
+`pa_stage` is drawn by `layout/pa_stage.tcl`.
 The eight Nx = 10 devices stand in a row at an 11 um pitch, turned a quarter so that the emitter
 fingers run up each column. The replica's ten Nx = 1 units fill a 76 um gap at the centre of the row
 at a 7.6 um pitch, so they share the array's temperature. Each unit's 1 x 103 um rsil ballast hangs
@@ -190,7 +204,7 @@ branch length:
 Both straps sit in the top level and in the stage bench. The collector strap's resistance costs
 about 0.04 dB of stage gain and 7 mV of collector headroom at 50 mA.
 
-### Current density
+#### Current density
 
 The table gives the mean current of each via array of one array device and of each branch of the
 two trees at the rated maximum input (6 dBm) at fast_hot, the hottest junction, where the highest
@@ -221,7 +235,7 @@ The level above must land on the level-1 bar of each tree, where the OUT and VSS
 current (55 mA) were brought in through it instead, it would run at 86% of its rating. The peak
 currents are about twice these means, which the DC ratings do not cover.
 
-### Absolute maximum input
+#### Absolute maximum input
 
 The collectors swing past the open-base breakdown, so the RF input is rated where the greatest
 peak collector-emitter voltage of any corner reaches the array's BVcer at that corner (design.rst,
@@ -248,6 +262,48 @@ feeds, on the earlier stage). A sink of seven fingers with a driver a third wide
 (`runs/sink_trial.txt`, schematic), which the 0.1 dB of P1dB margin at slow_hot can't spare. Both
 BVcer and these swings lie above 2.0 V, the top of the range the kit's HBT model was fitted on, so
 every figure in this section is an extrapolation of the model.
+
+### pa_reference
+
+`pa_reference` is drawn by `layout/pa_reference.tcl`. Its MOS devices stand in one row above nine
+Metal4 tracks. The IA and IB mirrors are two rows of 16 um fingers at l = 0.5 um, one on the PTAT
+gate (M6 with M8) and one on the CTAT gate (M7 with M9). Each row has eleven drain strips, IB at
+both ends and IA and IB alternating between them, with a VDD source strip between each two, so the
+two branches share one centroid. A dummy finger with both its sides on IB closes each end of a row.
+The IDET pair is drawn as M11A, M10, M11B about a common centroid. The core (Q1, Q2, R1 to R3, M3 to M5 and the two halves of the 16 pF
+Miller capacitor), the start-up devices and the eight decoupling capacitors with their damping
+resistors lie to one side. Each drawn MOS finger is its own instance once extracted, and the
+simulation time of every amplifier bench follows their number, so the reference has 55 (design
+notes, "Reference fingers at half the channel length").
+
+The reference's own bench (`reference`) ramps VDD from zero in 10 us and in 10 ns with IA and IB
+each loaded by an NMOS diode that holds them near the stage's bias input voltage and IDET by the
+detector's bias diode, and prints the time from the end of each ramp until all three currents hold
+within 2% of their final values.
+
+![pa_reference layout, drawn (make layout-picture)](doc/pa_reference_layout.png)
+
+### pa_detector
+
+`pa_detector` is drawn by `layout/pa_detector.tcl`. The follower and its replica are mirrored about
+a vertical axis, so VDET minus VREF cancels their offset and drift. Each side has its coupling and
+divider capacitors at the top (RF) edge, where RF enters on TopMetal1, the hold capacitor beside the
+follower, and its 96 um base feed running down to the VB bus. The sinks M2 and M3 stand either side
+of the bias diode M1 on the axis, and the VB bias (M4 to M6, Q3, R3) lies on the replica's side. The
+drawn base node adds about 5 fF, so the divider capacitors are 26 fF rather than 30 fF, which keeps
+the detector's level at 14 dBm within 0.7% of the undrawn design (`runs/detector_extracted.txt`).
+
+The detector's own bench (`detector`) drives RF at 5.2 GHz from 50 ohm into the 50 ohm load that the
+amplifier's output presents, at 14 dBm and 4.5 dB lower, with IBIAS from the reference's IDET
+mirror (its schematic, IA and IB loaded by NMOS diodes), and prints the drop of VDET minus VREF.
+
+![pa_detector layout, drawn (make layout-picture)](doc/pa_detector_layout.png)
+
+The three drawn HBTs of the detector and the two of the reference are drawn with self-heating off
+in their schematics (they dissipate microwatts), but signoff's extraction writes them with the
+kit's default, so they self-heat in every extracted run. The benches start their thermal nodes at
+zero, and the model's detector sweep runs on ngspice's Sparse 1.3 solver, since with KLU it stopped
+with a thermal NaN at the follower's cut-off. The item is open in `signoff/pending`.
 
 ## Pins
 
@@ -307,7 +363,7 @@ means every failing item is on the pending list in `signoff/pending`, which CI p
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic, and the project's MOS and coil symbols |
-| `layout/` | the Magic script that draws `pa_stage`, its PCell export and the picture renderer |
+| `layout/` | the Magic scripts that draw `pa_stage`, `pa_reference` and `pa_detector`, their shared procedures, the PCell export and the picture renderer |
 | `spice/` | the coil model, the top level `combined_pa` and the ground return |
 | `benches/` | ngspice testbenches and their Python post scripts |
 | `pa/` | measurement code (numpy, scikit-rf) |
