@@ -138,7 +138,7 @@ compression_length: netlist layout
 	signoff extract signoff/combined_pa.toml pa_stage
 	$(PYTHON) design/compression_length.py
 
-# test-mode figures from 60 ns states against the present 30 ns ones, in runs/testmode_length.txt
+# test-mode figures from 60 ns states against the present 20 ns ones, in runs/testmode_length.txt
 testmode_length: netlist layout
 	signoff extract signoff/combined_pa.toml pa_stage pa_reference pa_detector
 	$(PYTHON) design/testmode_length.py

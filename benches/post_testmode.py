@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from pa.measure import MeasureError, dbm, load_power, main, mean_over, phasor, read_vectors
 
 FREQUENCY = 5.2e9
-WINDOW = (20e-9, 30e-9)
+WINDOW = (10e-9, 20e-9)
 
 
 def state(path):

@@ -13,24 +13,24 @@ Rload RFOUT 0 50
 xdut RFIN RFOUT VCC VDD VSS DISA DISB VDET VREF combined_pa
 
 .control
-* Each state runs 30 ns and post_testmode.py reads its last 10 ns. States of 60 ns read over
+* Each state runs 20 ns and post_testmode.py reads its last 10 ns. States of 60 ns read over
 * 50 to 60 ns give the same drops (runs/testmode_length.txt).
 set wr_singlescale
 set wr_vecnames
 
 save v(src) v(rfout) v(vdet) v(vref) i(vcc)
-tran 2p 30n
+tran 2p 20n
 wrdata testmode_both.dat v(src) v(rfout) v(vdet) v(vref) i(vcc)
 
 alterparam disa=1
 reset
-tran 2p 30n
+tran 2p 20n
 wrdata testmode_a_disabled.dat v(src) v(rfout) v(vdet) v(vref) i(vcc)
 
 alterparam disa=0
 alterparam disb=1
 reset
-tran 2p 30n
+tran 2p 20n
 wrdata testmode_b_disabled.dat v(src) v(rfout) v(vdet) v(vref) i(vcc)
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Test-mode figures from the last 10 ns of 60 ns states against those of the present 30 ns states."""
+"""Test-mode figures from the last 10 ns of 60 ns states against those of the present 20 ns states."""
 import argparse
 import os
 import sys
@@ -52,7 +52,7 @@ def main():
     lines = [f"# Test-mode figures from states of 60 ns read over 50 to 60 ns, against the present",
              f"# reading over {short[0] * 1e9:g} to {short[1] * 1e9:g} ns of the same run (make testmode_length, commit {commit}).",
              "# Extracted pa_stage, pa_reference and pa_detector, schematics of the other cells.",
-             "# A state that stops at 30 ns follows the first 30 ns of these runs, since both step at",
+             "# A state that stops at 20 ns follows the first 20 ns of these runs, since both step at",
              "# most 2 ps. Power in dBm, level in mV, current in mA.",
              "",
              "| Corner | State | Output, 50-60 ns | Output, present | Level, 50-60 ns | Level, present | VCC current, 50-60 ns | VCC current, present |",

@@ -675,10 +675,11 @@ Whole CI run past 25 minutes with every drawn cell extracted
    With the reference (55 MOS instances) and the detector extracted, ``testmode`` at tt took 217 s
    and the model bench about 550 CPU-seconds a corner, which put a whole CI run near 30 minutes
    against the 25 asked. ``testmode`` ran each state for 60 ns and read the last 10 ns. The drops
-   and levels have settled by 20 ns: read over 20 to 30 ns they differ from the 50 to 60 ns reading
-   by 0.0001 dB and 0.011 percentage points at most at tt, slow_cold, fast_cold and fast_hot
-   (``runs/testmode_length.txt``, extracted cells), so each state now stops at 30 ns. A 4 ps step
-   limit instead moved the output power by 0.06 dB, since the gear method damps the carrier when
+   and levels have settled by 10 ns: read over 10 to 20 ns they differ from the 50 to 60 ns reading
+   by 0.0001 dB and 0.015 percentage points at most at tt, slow_cold, fast_cold, fast_hot and
+   slow_bcs_hot (``runs/testmode_length.txt``, extracted cells), so each state now stops at 20 ns.
+   A first CI run with 30 ns states took 1591 s, 1435 s of it in the amplifier's spec check. A 4 ps
+   step limit instead moved the output power by 0.06 dB, since the gear method damps the carrier when
    it has fewer points a period, so the 2 ps limit stays. The model's detector steps went from 30
    to 15 ns, read over their last 5 ns, which moves the detector law by 0.035% at most
    (``runs/detector_step_length.txt``). The drawn cells' own configurations now run beside the
