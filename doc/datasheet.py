@@ -239,7 +239,8 @@ def netlist_source(run):
         return "extracted", f"every block ({', '.join(extracted)}) is the extracted layout"
     if not extracted:
         return "schematic", "every block is the schematic"
-    return "mixed", f"{', '.join(extracted)} is the extracted layout and every other block the schematic"
+    verb = "is" if len(extracted) == 1 else "are"
+    return "mixed", f"{', '.join(extracted)} {verb} the extracted layout and every other block the schematic"
 
 
 # Table of the limits rows

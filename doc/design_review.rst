@@ -49,7 +49,7 @@ now.
      - ``compression`` holds 11 dBm, 5 dB past the greatest input P1dB of the corners, for 100 ns
        and prints the drift of the supply and stage currents and the least driver current at every
        corner (exists; the table under the review of the first cut). In the CI run of the README the
-       stage current moves by at most 1.9% (slow_bcs_hot), with the replica fed from its own port
+       stage current moves by at most 2.3% (slow_bcs_hot), with the replica fed from its own port
        and the reference decoupled (design notes, "Base rail drift in compression").
    * - R5
      - serious
@@ -75,9 +75,9 @@ now.
        10 ns measured.
      - ``bias_loop`` at every corner (exists); ``design/step_length.py`` reruns ``compression``
        with every step twice as long at slow_hot and fast_hot (exists, ``runs/step_length.txt``:
-       P1dB moves by -0.001 and +0.004 dB, schematic, on the present circuit). In the CI run of the
-       README the rail moves by up to 2.0 mV across a measured window (fast_hot), past the 0.5 mV
-       asked, an open item since the ten-unit replica (table under the review of the first cut).
+       P1dB moves by -0.001 and +0.004 dB, schematic, on the present circuit). In the CI run of
+       commit d172b6e the rail moves by at most 0.48 mV across a measured window (slow_hot), inside
+       the 0.5 mV asked (table under the review of the first cut).
    * - R8
      - moderate
      - Separate collector pins are joined at DC through the chokes, arms and isolation resistor, so
@@ -248,7 +248,7 @@ under ``runs/`` is named.
        2.0 GHz (fast_cold, both stages on). A 0.5 ohm rsil under the combiner's output
        capacitor and 2 ohm in series with RFIN add loss near 20 GHz.
      - ``stability`` at every corner; ``runs/stability_sweep.txt``. With the stage extracted the
-       least K is 1.228 (fast_cold, 20 GHz), above the 1.2 we aimed for (CI run in the README).
+       least K is 1.216 (fast_cold), above the 1.2 we aimed for (CI run in the README).
    * - V11
      - low
      - The plan's self-heating figures had the wrong sign. The array heats more than its replica,
@@ -277,59 +277,60 @@ driver current is averaged over one RF period. Both stages read the same at the 
      - slow_bcs_hot
    * - Peak collector-emitter voltage at P1dB, top step (V)
      - 2.11, 2.58
-     - 2.01, 2.41
+     - 2.01, 2.42
      - 1.88, 2.24
-     - 2.35, 2.93
+     - 2.35, 2.94
      - 2.27, 2.77
-     - 1.94, 2.34
+     - 1.94, 2.33
    * - Net base current at P1dB, top step (mA)
      - 0.09, 0.65
-     - 0.11, 0.63
-     - 0.21, 0.95
+     - 0.11, 0.62
+     - 0.21, 0.93
      - 0.02, 0.30
-     - 0.05, 0.63
-     - 0.23, 0.98
+     - 0.05, 0.64
+     - 0.22, 0.96
    * - Least driver current at P1dB, top step (mA)
-     - 1.83, 1.87
-     - 1.57, 1.51
+     - 1.84, 1.85
+     - 1.57, 1.50
      - 1.57, 1.58
-     - 2.24, 2.35
-     - 2.07, 2.16
-     - 1.78, 1.84
+     - 2.25, 2.32
+     - 2.08, 2.14
+     - 1.78, 1.82
    * - Stage current drift over the top step (%)
-     - +1.5
-     - +1.6
-     - -0.6
+     - +0.8
+     - +0.7
+     - -1.4
      - -0.1
-     - +1.4
-     - -1.9
+     - +0.3
+     - -2.3
    * - Largest rail drift in a measured window of the staircase, over the top step (mV)
-     - 1.52, -0.81
-     - 1.11, -0.08
-     - 1.01, 0.21
-     - 1.95, 0.17
-     - 1.98, -1.85
-     - 1.01, 0.23
+     - -0.07, -0.01
+     - 0.13, 0.00
+     - 0.48, -0.02
+     - -0.04, -0.02
+     - 0.05, 0.02
+     - 0.25, 0.00
 
-The figures are stage A's from the CI run of commit 6aea3aa (``signoff run
-signoff/combined_pa.toml``, extracted stage); stage B reads the same. The driver sources current at
-every step of every corner, and no corner reverses the net base current. R4 is met: the stage
-current moves by at most 1.9% over the held top step (R4 allows 10%). R7 is met on P1dB, which moves
-by at most 0.004 dB with steps twice as long (``runs/step_length.txt``), but not on the rail, which
-moves by 1.0 to 2.0 mV across a measured window against the 0.5 mV allowed. Longer steps do not
-shrink it, so it is not settling; it came in with the ten-unit replica and is an open item. An
+The figures are stage A's from the CI run of commit d172b6e (``signoff run
+signoff/combined_pa.toml``, every drawn cell extracted); stage B reads the same. The driver sources
+current at every step of every corner, and no corner reverses the net base current. R4 is met: the
+stage current moves by at most 2.3% over the held top step (R4 allows 10%). R7 is met: P1dB moves by
+at most 0.004 dB with steps twice as long (``runs/step_length.txt``), and the rail by at most
+0.48 mV across a measured window (slow_hot) against the 0.5 mV allowed. With the reference's
+schematic it moved by 1.0 to 2.0 mV (CI run of commit 6aea3aa), and longer steps did not shrink it;
+with the drawn reference in its place it settles. An
 earlier cut fell by up to 22% over the top step and moved the rail by up to 12.8 mV, because the
 replica rectified the bases' RF on BFEED, VDD carried RF into the reference, and the reference's
 own loop rang for about 150 ns after each step (design notes, "Base rail drift in compression").
-The collector now peaks at 2.93 V at the top step at fast_cold; no locked row judges it.
+The collector now peaks at 2.94 V at the top step at fast_cold; no locked row judges it.
 
 Review of the drawn design
 --------------------------
 
 These findings are on the design with ``pa_stage`` drawn and extracted. Figures come from
 ``signoff sim signoff/combined_pa.toml BENCH --corner NAME`` with the extracted stage and the other
-blocks from their schematics, unless a file under ``runs/`` is named. W8 is on the reference and
-its faults once that block is drawn, so it stays open here.
+blocks from their schematics, unless a file under ``runs/`` is named. W8 is covered by the CI run
+of commit d172b6e, where the reference and the detector are drawn and extracted as well.
 
 .. list-table::
    :header-rows: 1
@@ -409,11 +410,15 @@ its faults once that block is drawn, so it stays open here.
      - moderate
      - A mirror fault at three quarters width fails LVS once ``pa_reference`` is drawn, and a
        circuit fault that patches only a schematic is not simulated once its block is drawn.
-     - Circuit faults in drawn blocks patch the layout script too. The screen's fault
-       (``ib_mirror_finger``, one finger in ten of the IB mirror left out) and the mirror fault
-       patch the schematic of ``pa_reference``, which is not drawn yet.
-     - Open until ``pa_reference`` is drawn; both faults are caught on its schematic
-       (``ib_mirror_finger`` by ``half_ratio``, 1.137 at tt; ``mirror_width`` by ``dc_power``).
+     - Circuit faults in drawn blocks patch the layout script too. Both faults of ``pa_reference``
+       (``mirror_width``, its branch mirrors four times as wide, and ``ib_mirror_finger``, one
+       finger in ten of M8 and M9 left out) patch ``xschem/pa_reference.sch`` and
+       ``layout/pa_reference.tcl`` alike, with finger counts as parameters of the script, so LVS
+       matches under each and the amplifier simulates the faulty drawing.
+     - Closed. In the CI run of commit d172b6e (``signoff run signoff/combined_pa.toml``, every
+       drawn cell extracted) ``mirror_width`` is caught by ``dc_power`` (232.7 mW at tt) and
+       ``ib_mirror_finger`` by ``half_ratio`` (1.111 to 1.135 over the six corners, every one outside
+       0.935 to 1.085).
    * - W9
      - moderate
      - Eight seeds inside 0.92 to 1.08 can't show a 2% spread, and 0.92 lies only 2.5 sigma from

@@ -31,52 +31,55 @@ sign-off run) gives the figures an integrator needs.
 ## Results
 
 <!-- results table: written by make datasheet (doc/datasheet.py) from the run it names; edit the script, not the table -->
-The figures below are written by `make datasheet RUN=... STAGE_RUN=...` (RUN and STAGE_RUN set to the two run folders) from the sign-off run `signoff run signoff/combined_pa.toml` (commit 6aea3aa, verdict OPEN) and
-the stage's run `signoff run signoff/pa_stage.toml` (commit 6aea3aa, verdict PASS). In the first pa_stage is the extracted layout and every other block the schematic, and in the
-second every block (pa_stage) is the extracted layout. The datasheet (doc/datasheet.md) adds the margins, the plots,
-the pins and the production test.
+The figures below are written by `make datasheet SIGNOFF=...` (SIGNOFF set to the runs' folder) from the sign-off run
+`signoff run signoff/combined_pa.toml` (commit d172b6e, verdict OPEN), where pa_detector, pa_reference, pa_stage are the extracted layout and every other block the schematic, and the drawn cells' runs
+`signoff run signoff/pa_stage.toml` (commit d172b6e, verdict PASS), `signoff run signoff/pa_reference.toml` (commit d172b6e, verdict PASS), `signoff run signoff/pa_detector.toml` (commit d172b6e, verdict PASS), each on its own extracted layout.
+The datasheet (doc/datasheet.md) adds the margins, the plots, the pins, the production test and the layout.
 
 | Figure | At tt | Worst corner | Limit | Netlist |
 |---|---|---|---|---|
-| 5.2 GHz tone amplified from 50 ohm to 50 ohm, both branches on, typical corner | 11.69 dB | 11.69 dB, tt | at least 9 dB | mixed |
-| 5.2 GHz tone amplified from 50 ohm to 50 ohm, both branches on | 11.69 dB | 10.02 dB, slow_hot | at least 9 dB | mixed |
+| 5.2 GHz tone amplified from 50 ohm to 50 ohm, both branches on, typical corner | 11.70 dB | 11.70 dB, tt | at least 9 dB | mixed |
+| 5.2 GHz tone amplified from 50 ohm to 50 ohm, both branches on | 11.70 dB | 10.02 dB, slow_hot | at least 9 dB | mixed |
 | Output 1 dB compression point at 5.2 GHz, into 50 ohm | 14.75 dBm | 13.10 dBm, slow_hot | at least 13 dBm | mixed |
-| Power-added efficiency at P1dB | 20.74% | 15.64%, slow_hot | at least 12% | mixed |
-| Small-signal gain, least from 5.15 to 5.35 GHz | 11.53 dB | 9.786 dB, slow_hot | at least 9 dB | mixed |
-| Input reflection, greatest from 5.15 to 5.35 GHz | -18.57 dB | -14.39 dB, slow_hot | at most -10 dB | mixed |
-| Output reflection, greatest from 5.15 to 5.35 GHz | -16.28 dB | -13.23 dB, slow_bcs_hot | at most -6 dB | mixed |
+| Power-added efficiency at P1dB | 20.66% | 15.69%, slow_hot | at least 12% | mixed |
+| Small-signal gain, least from 5.15 to 5.35 GHz | 11.53 dB | 9.788 dB, slow_hot | at least 9 dB | mixed |
+| Input reflection, greatest from 5.15 to 5.35 GHz | -18.56 dB | -14.38 dB, slow_hot | at most -10 dB | mixed |
+| Output reflection, greatest from 5.15 to 5.35 GHz | -16.34 dB | -13.27 dB, slow_bcs_hot | at most -6 dB | mixed |
 | Rollett K, least from 1 to 20 GHz, with both branches on and with either one disabled | 1.308 | 1.216, fast_cold | at least 1.001 | mixed |
-| \|delta\|, greatest from 1 to 20 GHz, with both branches on and with either one disabled | 0.7527 | 0.7994, fast_cold | at most 0.999 | mixed |
+| \|delta\|, greatest from 1 to 20 GHz, with both branches on and with either one disabled | 0.7528 | 0.7994, fast_cold | at most 0.999 | mixed |
 | Output power drop at 0 dBm input with either branch disabled | 6.238 dB | 6.238 dB, tt | 4.5 to 7.5 dB | mixed |
-| Detector output drop at 0 dBm input with either branch disabled | 56.98% | 54.66%, fast_cold | at least 30% | mixed |
-| DC power from every supply, no RF drive | 129.2 mW | 129.2 mW, tt | at most 170 mW | mixed |
-| Output power drop with either branch disabled, under mismatch | samples only | 6.391 dB, tt sample 6 | 4.5 to 7.5 dB | mixed |
-| Detector output drop with either branch disabled, under mismatch | samples only | 55.28%, tt sample 6 | at least 30% | mixed |
-| Phase margin of the base-current loop in the bias cell, with its branch as load | 60.90 deg | 53.10 deg, fast_hot | at least 45 deg | mixed |
-| Time from the end of a 0 to vdd supply ramp until both branches hold their bias | 0.5307 us | 0.6914 us, slow_bcs_hot | at most 5 us | mixed |
-| Model P1dB against the transistors' P1dB, magnitude of the difference | 0.07793 dB | 0.2910 dB, slow_hot | at most 1 dB | model |
-| Model EVM, 64-QAM OFDM burst at 6 dB back-off from P1dB (stretch) | 3.487% | 3.541%, fast_cold | at most 5% | model |
-| Output power drop with either branch disabled, under mismatch, at slow_cold and fast_hot | samples only | 6.342 dB, slow_cold sample 6 | 4.5 to 7.5 dB | mixed |
-| Detector output drop with either branch disabled, under mismatch, at slow_cold and fast_hot | samples only | 54.45%, slow_cold sample 6 | at least 30% | mixed |
-| VCC current of stage A alone over that of stage B alone, no RF | 1.004 | 1.002, slow_cold | 0.935 to 1.085 | mixed |
-| Sigma of the halves' current ratio under mismatch, 30 seeds | samples only | 0.01775, tt, sigma of 30 samples | at most 0.02 | mixed |
-| Small-signal gain of one branch at 5.2 GHz from the splitter's port impedance into the combiner's, fed through its choke, with its emitter strap and the ground lead | 13.12 dB | 11.96 dB, slow_hot | at least 11.5 dB | extracted |
+| Detector output drop at 0 dBm input with either branch disabled | 56.97% | 54.68%, fast_cold | at least 30% | mixed |
+| DC power from every supply, no RF drive | 129.6 mW | 129.6 mW, tt | at most 170 mW | mixed |
+| Output power drop with either branch disabled, under mismatch | samples only | 6.297 dB, tt sample 6 | 4.5 to 7.5 dB | mixed |
+| Detector output drop with either branch disabled, under mismatch | samples only | 55.44%, tt sample 7 | at least 30% | mixed |
+| Phase margin of the base-current loop in the bias cell, with its branch as load | 60.20 deg | 53.60 deg, fast_hot | at least 45 deg | mixed |
+| Time from the end of a 0 to vdd supply ramp until both branches hold their bias | 0.2549 us | 0.5435 us, slow_cold | at most 5 us | mixed |
+| Model P1dB against the transistors' P1dB, magnitude of the difference | 0.07258 dB | 0.2885 dB, slow_hot | at most 1 dB | model |
+| Model EVM, 64-QAM OFDM burst at 6 dB back-off from P1dB (stretch) | 3.488% | 3.541%, fast_cold | at most 5% | model |
+| Output power drop with either branch disabled, under mismatch, at slow_cold and fast_hot | samples only | 6.239 dB, slow_cold sample 7 | 4.5 to 7.5 dB | mixed |
+| Detector output drop with either branch disabled, under mismatch, at slow_cold and fast_hot | samples only | 54.66%, slow_cold sample 7 | at least 30% | mixed |
+| VCC current of stage A alone over that of stage B alone, no RF | 1.000 | 1.000, tt | 0.935 to 1.085 | mixed |
+| Sigma of the halves' current ratio under mismatch, 30 seeds | samples only | 0.01497, tt, sigma of 30 samples | at most 0.02 | mixed |
+| Small-signal gain of one branch at 5.2 GHz from the splitter's port impedance into the combiner's, fed through its choke, with its emitter strap and the ground lead | 13.12 dB | 11.97 dB, slow_hot | at least 11.5 dB | extracted |
+| Time from the end of a 0 to vdd supply ramp until IA, IB and IDET hold their final currents within 2%, the reference alone driving its three branch loads | 0.2387 us | 0.5254 us, slow_cold | at most 5 us | extracted |
+| Drop of VDET minus VREF when the 5.2 GHz power at the detector's RF input falls by 4.5 dB, the least drop the specification allows with a branch disabled, from 14 dBm into 50 ohm, the detector alone | 44.21% | 43.72%, slow_cold | at least 30% | extracted |
 
 The least margin for its size is in `p1db`, 13.10 dBm at slow_hot against at least 13 dBm.
 <!-- end of the results table -->
 
-In that run (extracted stage) the stage current moves by at most 1.9% over the 100 ns hold at
-11 dBm (slow_bcs_hot, R4 asks 10%), the collector peaks at 2.93 V at that step at fast_cold, and the
-driver keeps sourcing at least 1.5 mA. The base rail, however, moves by 1.0 to 2.0 mV across a
-measured 10 ns window (2.0 mV at fast_hot), where R7 asks 0.5 mV, so that review criterion is missed
-since the ten-unit replica and its larger loop capacitor came in, and it is listed in
-`signoff/pending`. Every log of the amplifier's benches, mismatch samples included, is free of the
-thermal NaN line, gmin stepping and the transient fallback. The whole CI run took 1383 s on 8 cores
-(clean clone, empty HOME), 1277 s of it in the amplifier's spec check; under that load the longest
-single runs were `model` (about 400 s a corner), `compression` (about 360 s) and `testmode` (about
-330 s). The staircase is 246 ns long (the 100 ns hold kept) and reads P1dB within 0.001 dB of the
-earlier 605 ns one at all six corners with 0.58 to 0.70 of its CPU time (`runs/compression_length.txt`,
-extracted stage, `make compression_length`, on the stage before the replica was redrawn).
+In the amplifier's run (every drawn cell extracted) the stage current moves by at most 2.3% over the
+100 ns hold at 11 dBm (slow_bcs_hot, R4 asks 10%), the collector peaks at 2.94 V at that step at
+fast_cold, and the driver keeps sourcing at least 1.49 mA. The base rail moves by at most 0.48 mV
+across a measured 10 ns window (slow_hot), inside the 0.5 mV that R7 asks. It moved by 1.0 to
+2.0 mV with the reference's schematic and settles now that the drawn reference runs in its place.
+Every log of the amplifier's benches, mismatch samples included, is free of the thermal NaN line,
+gmin stepping and the transient fallback. The whole CI run took 1319 s on 8 cores (clean clone,
+empty HOME, commit d172b6e), 1179 s of it in the amplifier's spec check, with the drawn cells'
+configurations running beside it. Under that load the longest single runs were `model` (557 s a
+corner), `compression` (500 s) and `testmode` (151 s). The staircase is 246 ns long (the 100 ns
+hold kept) and reads P1dB within 0.001 dB of the earlier 605 ns one at all six corners with 0.58 to
+0.70 of its CPU time (`runs/compression_length.txt`, extracted stage, `make compression_length`, on
+the stage before the replica was redrawn).
 
 The load-pull of one stage at slow_hot (`runs/loadpull_slow_hot.txt`, schematic) fed the stage
 through the coil model's 1.1 nH choke from an ideal 200 uA bias and gave 12.5 dBm at 15 to 18 ohm.
@@ -94,13 +97,14 @@ and has not been run again.
 
 A tester reads each half's VCC current with the other half disabled and no RF. Their ratio
 (`half_ratio` of the `dc` bench) must lie between 0.935 and 1.085, and its sigma over the 30 fixed
-mismatch seeds at tt must be at most 0.02. With the extracted stage the ratio is 1.004 at tt and its
-sigma 1.78% (`signoff sim signoff/combined_pa.toml dc --corner tt --samples 30`, commit 1699f49;
-the attempts are in `runs/half_ratio_attempts.txt`). One array device of stage A with an open ballast reads 0.876
-to 0.878 at tt, slow_cold and fast_hot, and a shorted one 1.36 to 1.73, all outside the window,
-while every drop and detector figure stays inside its limits (`runs/bad_device.txt`, schematic).
-The screen's planted fault, `tests/faults/ib_mirror_finger.patch`, leaves out one finger in ten of
-stage B's branch mirror and reads 1.137 at tt (schematic).
+mismatch seeds at tt must be at most 0.02. With every drawn cell extracted the ratio is 1.000 at
+every corner and its sigma 1.50% (CI run of commit d172b6e; with only the stage extracted it was
+1.78%, and the attempts are in `runs/half_ratio_attempts.txt`). One array device of stage A with an
+open ballast reads 0.876 to 0.878 at tt, slow_cold and fast_hot, and a shorted one 1.36 to 1.73, all
+outside the window, while every drop and detector figure stays inside its limits
+(`runs/bad_device.txt`, schematic). The screen's planted fault, `tests/faults/ib_mirror_finger.patch`,
+leaves out one finger in ten of stage B's branch mirror in the reference's schematic and drawing
+alike, and reads 1.111 to 1.135 over the six corners (same CI run, extracted reference).
 
 ## Crossings
 
@@ -142,11 +146,22 @@ layout-picture` their pictures. Every bench of the amplifier simulates their ext
 (capacitance only), and each cell has its own configuration of kind analog with DRC, LVS and one row
 on the cell alone. The coils, the dividers' R and C and the collector feed stay schematics.
 
-@DRAWN_TABLE@
+| Cell | Script | Area | DRC | LVS | Row on the cell alone, worst corner |
+|---|---|---|---|---|---|
+| `pa_stage` | `layout/pa_stage.tcl` | 91,204 um2 | no errors | 72 devices and 9 ports match | `stage_gain` 11.97 dB at slow_hot (at least 11.5 dB) |
+| `pa_reference` | `layout/pa_reference.tcl` | 88,402 um2 | no errors | 37 devices and 5 ports match | `reference_startup` 0.53 us at slow_cold (at most 5 us) |
+| `pa_detector` | `layout/pa_detector.tcl` | 15,544 um2 | no errors | 18 devices and 6 ports match | `detector_drop` 43.7% at slow_cold (at least 30%) |
+
+The figures are from the CI run of commit d172b6e (`signoff run signoff/pa_stage.toml`,
+`signoff/pa_reference.toml` and `signoff/pa_detector.toml`, each SIGNOFF PASS on its extracted
+layout). LVS counts devices after parallel fingers merge; the extracted reference has 55 MOS
+instances.
 
 The two circuit faults of the reference (`mirror_width` and `ib_mirror_finger` in
 `tests/faults/`) patch its layout script as well as its schematic, so LVS still matches under
-each and the amplifier simulates the faulty drawing. @FAULT_SENTENCE@
+each and the amplifier simulates the faulty drawing. In the same CI run `mirror_width` is caught by `dc_power`
+(232.7 mW at tt against at most 170 mW) and `ib_mirror_finger` by `half_ratio` (1.111 to 1.135 over
+the six corners against 0.935 to 1.085).
 
 ### pa_stage
 
