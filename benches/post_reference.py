@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from pa.measure import MeasureError, read_vectors
+from pa.measure import MeasureError, final_means, read_vectors, settle_all
 
 # record file and ramp length of each supply ramp, in the order the bench runs them
 RAMPS = (("reference_slow.dat", 10e-6), ("reference_fast.dat", 10e-9))
@@ -37,13 +37,6 @@ def read_record(path, ramp_end):
     return time, {name: data[name] for name in WINDOWS}
 
 
-def finals_of(time, signals):
-    """Mean of each signal over the last tenth of the record, and the time that tenth starts."""
-    start = time[-1] - FINAL_WINDOW * (time[-1] - time[0])
-    final_part = time >= start
-    return {name: float(np.mean(values[final_part])) for name, values in signals.items()}, start
-
-
 def check_finals(finals):
     for name, value in finals.items():
         low, high = WINDOWS[name]
@@ -54,18 +47,10 @@ def check_finals(finals):
 
 def settle_time(time, signals, ramp_end):
     """Seconds from the end of the ramp until every branch stays within 2% of its final current."""
-    finals, final_start = finals_of(time, signals)
+    finals, final_start = final_means(time, signals, FINAL_WINDOW)
     check_finals(finals)
-    settled = ramp_end
-    for name, values in signals.items():
-        outside = np.nonzero(np.abs(values - finals[name]) > TOLERANCE * abs(finals[name]))[0]
-        if outside.size == 0:
-            continue
-        last = outside[-1]
-        if time[last] >= final_start:
-            raise MeasureError(f"{name} never settles within 2% of {finals[name]:.4g} A")
-        settled = max(settled, time[last + 1])
-    return settled - ramp_end, finals
+    tolerances = {name: TOLERANCE * abs(final) for name, final in finals.items()}
+    return settle_all(time, signals, finals, tolerances, final_start, ramp_end), finals
 
 
 def measure(folder):

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from pa.measure import MeasureError, read_vectors
+from pa.measure import MeasureError, final_means, read_vectors, settle_all
 
 # record file and ramp length of each supply ramp, in the order the bench runs them
 RAMPS = (("startup_slow.dat", 1e-6), ("startup_fast.dat", 10e-9))
@@ -34,14 +34,6 @@ def read_record(path, ramp_end):
     return time, {name: list(data[name]) for name in COLUMNS}
 
 
-def final_values(time, signals):
-    """Mean of each signal over the last tenth of the record, and the index where that tenth starts."""
-    start_final = time[-1] - FINAL_WINDOW * (time[-1] - time[0])
-    final_index = next(k for k, t in enumerate(time) if t >= start_final)
-    finals = {name: sum(values[final_index:]) / len(values[final_index:]) for name, values in signals.items()}
-    return finals, final_index
-
-
 def check_bias(finals):
     """Refuse a final state that is steady but not the amplifier's bias."""
     supply_current = -finals["i(vcc)"]
@@ -56,21 +48,11 @@ def check_bias(finals):
 
 def settle_time(time, signals, ramp_end):
     """Seconds from the end of the ramp until every signal stays within its tolerance of its final value."""
-    finals, final_index = final_values(time, signals)
+    finals, final_start = final_means(time, signals, FINAL_WINDOW)
     check_bias(finals)
-
-    last_outside = -1
-    for name, values in signals.items():
-        final = finals[name]
-        tolerance = CURRENT_TOL * abs(final) if name.startswith("i(") else RAIL_TOL_V
-        outside = [k for k, value in enumerate(values) if abs(value - final) > tolerance]
-        if outside and outside[-1] >= final_index:
-            raise MeasureError(f"{name} never settles within {tolerance:.3g} of {final:.6g}")
-        if outside:
-            last_outside = max(last_outside, outside[-1])
-
-    settled_at = time[last_outside + 1] if last_outside >= 0 else time[0]
-    return max(0.0, settled_at - ramp_end)
+    tolerances = {name: CURRENT_TOL * abs(final) if name.startswith("i(") else RAIL_TOL_V
+                  for name, final in finals.items()}
+    return settle_all(time, signals, finals, tolerances, final_start, ramp_end)
 
 
 def measure(folder):
@@ -78,7 +60,7 @@ def measure(folder):
     results = []
     for name, ramp_end in RAMPS:
         time, signals = read_record(os.path.join(folder, name), ramp_end)
-        finals, _ = final_values(time, signals)
+        finals, _ = final_means(time, signals, FINAL_WINDOW)
         results.append((settle_time(time, signals, ramp_end), check_bias(finals)))
     return results
 

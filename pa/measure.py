@@ -231,6 +231,29 @@ def settle_time(time, signal, final_window, tolerance, after):
     return float(time[last + 1] - after)
 
 
+def final_means(time, signals, fraction):
+    """Mean of each signal over the last fraction of the record, and the time that part starts."""
+    time = np.asarray(time)
+    start = time[-1] - fraction * (time[-1] - time[0])
+    final_part = time >= start
+    return {name: float(np.mean(np.asarray(values)[final_part])) for name, values in signals.items()}, start
+
+
+def settle_all(time, signals, finals, tolerances, final_start, after):
+    """Time after 'after' from which every signal stays within its tolerance of its final value."""
+    time = np.asarray(time)
+    settled = after
+    for name, values in signals.items():
+        outside = np.nonzero(np.abs(np.asarray(values) - finals[name]) > tolerances[name])[0]
+        if outside.size == 0:
+            continue
+        last = outside[-1]
+        if time[last] >= final_start:
+            raise MeasureError(f"{name} never settles within {tolerances[name]:.3g} of {finals[name]:.6g}")
+        settled = max(settled, time[last + 1])
+    return float(settled - after)
+
+
 # Post scripts
 
 def run_dir():

@@ -10,7 +10,7 @@ import pytest
 import skrf
 
 from pa.measure import (MeasureError, available_power, dbm, load_power, network, p1db, phasor, plateaus,
-                        read_vectors, rollett, settle_time)
+                        read_vectors, rollett, settle_time, final_means, settle_all)
 
 import post_sparams
 import post_stability
@@ -305,3 +305,23 @@ def test_post_script_fails_without_output(tmp_path, script):
     assert result.returncode != 0
     assert "measurement failed" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_settle_all_takes_the_slowest_signal():
+    time = np.linspace(0, 10e-6, 10001)
+    fast = 1 - np.exp(-time / 0.2e-6)
+    slow = 2 * (1 - np.exp(-time / 0.5e-6))
+    signals = {"fast": fast, "slow": slow}
+    finals, start = final_means(time, signals, 0.1)
+    assert start == pytest.approx(9e-6)
+    assert finals["slow"] == pytest.approx(2.0, rel=1e-6)
+    tolerances = {name: 0.02 * final for name, final in finals.items()}
+    assert settle_all(time, signals, finals, tolerances, start, 0.0) == pytest.approx(0.5e-6 * math.log(50), rel=0.01)
+
+
+def test_settle_all_refuses_a_signal_still_moving():
+    time = np.linspace(0, 10e-6, 10001)
+    signals = {"ramp": time / 10e-6}
+    finals, start = final_means(time, signals, 0.1)
+    with pytest.raises(MeasureError, match="never settles"):
+        settle_all(time, signals, finals, {"ramp": 0.001}, start, 0.0)
