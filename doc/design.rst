@@ -152,16 +152,16 @@ the driver and grounds the rail.
 Reference
 ---------
 
-``pa_reference`` adds a PTAT current (delta-Vbe of an 8:1 pair over 765 ohm, 74 uA) to a CTAT one
-(Vbe over 6.23 kohm, about 126 uA), so the sum is flat in temperature and follows only the rppd
+``pa_reference`` adds a PTAT current (delta-Vbe of an 8:1 pair over 765 ohm, 74 uA at tt) to a CTAT
+one (Vbe over 6.23 kohm, about 126 uA; ``runs/reference_sizing.txt``, schematic), so the sum is flat in temperature and follows only the rppd
 corner. PMOS mirrors give IA, IB and the detector's IDET. Each branch mirror is ten times its core
 device (M3 for the PTAT share, M5 for the CTAT share) and is built from the same finger, 16 um wide
 and 0.5 um long. The finger can't be wider, because in the kit's model a finger wider than about
 19 um carries less current and wide fingers would not mirror true. The core is self-biased, so a small injector (M14) pulls the
 base node up until the PTAT branch conducts, and then turns off. A 16 pF Miller capacitor with a
 1.9 kohm nulling resistor keeps the core loop well damped (8 pF was enough until the branch
-mirrors grew tenfold for the replica's 2 mA, see the design notes). The stage current stays between 44.0 and
-54.7 mA over the corners.
+mirrors grew tenfold for the replica's 2 mA, see the design notes). Each stage alone draws between 44.0 and
+54.7 mA over the corners (``dc`` in the CI run of commit d172b6e, every drawn cell extracted).
 
 The drawn reference puts its MOS devices in one row above nine Metal4 tracks. The IA and IB
 mirrors sit in two rows of ten fingers each, one on the PTAT gate (M6 with M8) and one on the CTAT

@@ -581,10 +581,12 @@ Extracted detector devices self-heat
    temperature limiting function received NaN" at the follower Q1, at its cut-off near the negative
    RF peak, then "Timestep too small". A 2 ps step limit, 3 ns edges between the steps, itl4 = 200,
    gmin of 1e-10 or 1e-9, the trapezoidal method and reltol = 1e-3 all stopped the same way
-   between 362 and 391 ns. With ``selft=0`` put back on the three devices, or with ngspice's Sparse
+   between 362 and 391 ns (the model's detector deck of ``signoff sim signoff/combined_pa.toml model
+   --corner tt`` at commit 7df75e3, rerun with ngspice alone, extracted cells; not kept). With ``selft=0`` put back on the three devices, or with ngspice's Sparse
    1.3 solver in place of KLU, the deck runs through, so the model's detector deck sets
    ``.options sparse``. Sparse doubles that deck's time, and took a ``testmode`` run at tt (states of
-   40 ns, 100-instance reference) from 179 to 391 s, so the amplifier's benches keep KLU. The
+   40 ns, 100-instance reference, ``signoff sim`` at commit 7df75e3 with the option changed, not
+   kept) from 179 to 391 s, so the amplifier's benches keep KLU. The
    tool item is in ``signoff/pending``.
 
 Reference mirrors in wide fingers ran a quarter low
@@ -679,7 +681,8 @@ Whole CI run past 25 minutes with every drawn cell extracted
    by 0.0001 dB and 0.015 percentage points at most at tt, slow_cold, fast_cold, fast_hot and
    slow_bcs_hot (``runs/testmode_length.txt``, extracted cells), so each state now stops at 20 ns.
    A first CI run with 30 ns states took 1591 s, 1435 s of it in the amplifier's spec check. A 4 ps
-   step limit instead moved the output power by 0.06 dB, since the gear method damps the carrier when
+   step limit instead moved the output power by 0.06 dB (``testmode`` at tt, 60 ns states,
+   ``signoff sim`` at commit 7df75e3 with the step changed, extracted cells, not kept), since the gear method damps the carrier when
    it has fewer points a period, so the 2 ps limit stays. The model's detector steps went from 30
    to 15 ns, read over their last 5 ns, which moves the detector law by 0.035% at most
    (``runs/detector_step_length.txt``). The drawn cells' own configurations now run beside the
